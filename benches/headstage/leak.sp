@@ -1,0 +1,39 @@
+* headstage leak bench: summing-node leakage with the reset open
+.param vdd=1.8 vcm=0.5 ibias=0.25u
+
+Vlk_dd lk_vdd 0 {vdd}
+Vlk_ss lk_vss 0 0
+Vlk_cm lk_vcm 0 {vcm}
+Vlk_rst lk_rst 0 0
+Vlk_rstb lk_rstb 0 {vdd}
+Ilk_bias lk_ibias 0 {ibias}
+Clk_el lk_in 0 2p
+Clk_load lk_out 0 1p
+
+* DC path across C_F, cut once IN is held
+Llk_dc lk_out lk_dcm 1G
+Rlk_dc lk_dcm lk_in 1m
+
+* holding source, first cut off to find the operating point of IN, then joined
+Vlk_hold lk_src 0 {vcm}
+Rlk_hold lk_src lk_in 1e18
+
+Xlk_dut lk_vdd lk_vss lk_in lk_vcm lk_out lk_out lk_rst lk_rstb lk_ibias headstage
+
+.control
+set gmin_floor = 1e-15
+option gmin = $gmin_floor
+echo "gmin_floor = $gmin_floor"
+op
+let lk_vin = v(lk_in)
+set lk_plot = $curplot
+alter vlk_hold dc = lk_vin
+alter rlk_hold = 1
+alter rlk_dc = 1e18
+op
+let lk_shift_uv = abs(v(lk_in) - {$lk_plot}.lk_vin) * 1e6
+let lk_out_v = v(lk_out)
+let leakage_pa = abs(i(vlk_hold)) * 1e12
+print lk_shift_uv lk_out_v leakage_pa
+.endc
+.end

@@ -1,0 +1,34 @@
+* headstage noise bench: input-referred noise of the integrator at 10 kHz
+.param vdd=1.8 vcm=0.5 ibias=0.25u
+
+Vnz_dd nz_vdd 0 {vdd}
+Vnz_ss nz_vss 0 0
+Vnz_cm nz_vcm 0 dc {vcm} ac 1
+Vnz_rst nz_rst 0 0
+Vnz_rstb nz_rstb 0 {vdd}
+Inz_bias nz_ibias 0 {ibias}
+Cnz_el nz_in 0 2p
+Cnz_load nz_out 0 1p
+
+* DC path across C_F, open at 10 kHz
+Lnz_dc nz_out nz_in 1G
+
+Xnz_dut nz_vdd nz_vss nz_in nz_vcm nz_out nz_out nz_rst nz_rstb nz_ibias headstage
+
+.control
+set gmin_floor = 1e-15
+option gmin = $gmin_floor
+echo "gmin_floor = $gmin_floor"
+op
+let nz_offset_mv = abs(v(nz_out) - v(nz_vcm)) * 1e3
+print nz_offset_mv
+if nz_offset_mv > 50
+  echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
+end
+noise v(nz_out) vnz_cm lin 1 10k 10k
+setplot noise1
+let input_noise_nv = inoise_spectrum * 1e9
+let output_noise_uv = onoise_spectrum * 1e6
+print input_noise_nv output_noise_uv
+.endc
+.end

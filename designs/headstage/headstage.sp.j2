@@ -1,0 +1,35 @@
+* {{ title }}
+* Integrating headstage: two-stage Miller OTA, C_F with a T-switch reset
+{%- macro fet(name, d, g, s, b, dev) -%}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} m={{ dev.fingers }} ad={{ "%.4g" % (dev.w * 0.29) }} as={{ "%.4g" % (dev.w * 0.29) }} pd={{ "%.4g" % (2 * dev.w + 0.58) }} ps={{ "%.4g" % (2 * dev.w + 0.58) }}
+{%- endmacro %}
+.subckt headstage VDD VSS IN VCM OUT FB RST RSTB IBIAS
+
+* bias from the reference current
+{{ fet("mp0", "IBIAS", "IBIAS", "VDD", "VDD", bias) }}
+{{ fet("mp5", "tail", "IBIAS", "VDD", "VDD", tail) }}
+
+* input pair in its own n-well at the tail, IN on the diode side
+{{ fet("mp1", "x0", "IN", "tail", "tail", pair) }}
+{{ fet("mp2", "x1", "VCM", "tail", "tail", pair) }}
+
+* mirror load
+{{ fet("mn3", "x0", "x0", "VSS", "VSS", mirror) }}
+{{ fet("mn4", "x1", "x0", "VSS", "VSS", mirror) }}
+
+* second stage
+{{ fet("mn6", "OUT", "x1", "VSS", "VSS", stage2) }}
+{{ fet("mp7", "OUT", "IBIAS", "VDD", "VDD", load2) }}
+
+* Miller compensation with nulling resistor
+xrz x1 z VSS {{ rz.model }} w={{ rz.w }} l={{ rz.l }}
+xcc z OUT {{ cc.model }} w={{ cc.w }} l={{ cc.l }} m={{ cc.units }}
+
+* feedback capacitor, top plate on the summing node
+xcf IN FB {{ cf.model }} w={{ cf.w }} l={{ cf.l }} m={{ cf.units }}
+
+* reset T-switch, S1 in an isolated p-well at VCM
+{{ fet("ms1", "IN", "RST", "mid", "VCM", switch) }}
+{{ fet("ms2", "FB", "RST", "mid", "VSS", switch) }}
+{{ fet("ms3", "mid", "RSTB", "VCM", "VSS", switch) }}
+.ends headstage

@@ -1,0 +1,3 @@
+from saunter.cli import main
+
+raise SystemExit(main())
