@@ -21,6 +21,16 @@ $(SKY_NETLIST): $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/r
 
 layout: $(SKY_GDS)
 
+PDK_ROOT ?= /opt/pdk
+$(SKY_GDS): layout/sky130/headstage.tcl $(DESIGN)/sky130A/sizes.toml
+	mkdir -p $(@D)
+	rm -f $@
+	$(PYTHON) -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"))' \
+		$(DESIGN)/sky130A/sizes.toml $(@D)/sizes.json
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sky130/headstage.tcl < /dev/null > $(@D)/magic.log 2>&1
+	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)
+
 layout-check: $(SKY_GDS)
 	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SKY_GDS)
 

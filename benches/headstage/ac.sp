@@ -1,5 +1,6 @@
 * headstage ac bench: OTA open-loop gain and unity-gain frequency
-.param vdd=1.8 vcm=0.5 ibias=0.25u
+.param vdd=1.8
+.include operating.sp
 
 Vac_dd ac_vdd 0 {vdd}
 Vac_ss ac_vss 0 0

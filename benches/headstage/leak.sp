@@ -1,5 +1,6 @@
 * headstage leak bench: summing-node leakage with the reset open
-.param vdd=1.8 vcm=0.5 ibias=0.25u
+.param vdd=1.8
+.include operating.sp
 
 Vlk_dd lk_vdd 0 {vdd}
 Vlk_ss lk_vss 0 0

@@ -1,5 +1,6 @@
 * headstage loop bench: loop gain by double injection between OUT and FB
-.param vdd=1.8 vcm=0.5 ibias=0.25u
+.param vdd=1.8
+.include operating.sp
 .param lp_reset=0 lp_u=1
 
 Vlp_dd lp_vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * headstage noise bench: input-referred noise of the integrator at 10 kHz
-.param vdd=1.8 vcm=0.5 ibias=0.25u
+.param vdd=1.8
+.include operating.sp
 
 Vnz_dd nz_vdd 0 {vdd}
 Vnz_ss nz_vss 0 0

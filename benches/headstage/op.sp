@@ -1,5 +1,6 @@
 * headstage op bench: supply current, integrator with the reset closed
-.param vdd=1.8 vcm=0.5 ibias=0.25u
+.param vdd=1.8
+.include operating.sp
 
 Vop_dd op_vdd 0 {vdd}
 Vop_ss op_vss 0 0

@@ -1,0 +1,61 @@
+* headstage ramp bench: 5 pA integrated over one 62.5 us period near VCM and near each end of the swing
+.param vdd=1.8
+.include operating.sp
+* kT/C amplitude across C_F at tt, from the ktc bench
+.param rp_ktc=104u
+
+Vrp_dd rp_vdd 0 {vdd}
+Vrp_ss rp_vss 0 0
+Vrp_cm rp_vcm 0 {vcm}
+Irp_bias rp_ibias 0 {ibias}
+Crp_el rp_in 0 2p
+Crp_load rp_out 0 1p
+
+* reset: RST falls from 10 us with a 0.5 us time constant, RSTB rises once RST is low,
+* RSTB falls at 380 us and RST rises slowly from 381 us
+Vrp_rstd rp_rstd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 381u 0 381.01u {vdd})
+Rrp_rst rp_rstd rp_rst 50k
+Crp_rst rp_rst 0 10p
+Vrp_rstbd rp_rstbd 0 pwl(0 0 13u 0 13.01u {vdd} 380u {vdd} 380.01u 0)
+Rrp_rstb rp_rstbd rp_rstb 2k
+Crp_rstb rp_rstb 0 10p
+
+* kT/C: noise in series with the reset path while it is closed, held once it opens
+Vrp_kn rp_kn 0 dc 0 trnoise({rp_ktc} 1u 0 0)
+Brp_sh 0 rp_kh I = 0.5 * (1 + tanh((v(rp_rst) - vdd / 2) / 0.02)) * (v(rp_kn) - v(rp_kh))
+Crp_kh rp_kh 0 1n
+Erp_kt rp_out rp_ser rp_kh 0 1
+Rrp_ser rp_ser rp_fb 1k
+
+* input: 5 pA from 15 us, and a servo that parks OUT near each end of the swing
+Irp_sig 0 rp_in pwl(0 0 15u 0 15.01u 5p)
+Vrp_gate rp_gate 0 pwl(0 0 95u 0 95.1u 1 140u 1 140.1u 0 215u 0 215.1u 1 300u 1 300.1u 0)
+Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200u {swing_low + 0.05} 201u {swing_high - 0.05})
+Brp_park 0 rp_in I = v(rp_gate) * 1e-7 * (v(rp_out) - v(rp_target))
+
+Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstage
+
+.control
+set gmin_floor = 1e-15
+option gmin = $gmin_floor
+echo "gmin_floor = $gmin_floor"
+* trapezoidal integration stalls where RST starts to fall
+option method=gear
+tran 20n 400u
+meas tran rp_a0 find v(rp_out) at=25u
+meas tran rp_a1 find v(rp_out) at=87.5u
+meas tran rp_b0 find v(rp_out) at=150u
+meas tran rp_b1 find v(rp_out) at=212.5u
+meas tran rp_c0 find v(rp_out) at=310u
+meas tran rp_c1 find v(rp_out) at=372.5u
+let rp_dev = abs(v(rp_in) - v(rp_vcm))
+meas tran rp_kick max rp_dev from=379u to=400u
+let ramp_mv = (rp_a0 - rp_a1) * 1e3
+let ramp_low_mv = (rp_b0 - rp_b1) * 1e3
+let ramp_high_mv = (rp_c0 - rp_c1) * 1e3
+let ramp_low_start_v = rp_b0
+let ramp_high_start_v = rp_c0
+let reset_kick_mv = rp_kick * 1e3
+print ramp_mv ramp_low_mv ramp_high_mv ramp_low_start_v ramp_high_start_v reset_kick_mv
+.endc
+.end
