@@ -39,9 +39,9 @@ Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstag
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-* trapezoidal integration stalls where RST starts to fall
+* the time step collapses where RST starts to fall unless it is bounded
 option method=gear
-tran 20n 400u
+tran 20n 400u 0 50n
 meas tran rp_a0 find v(rp_out) at=25u
 meas tran rp_a1 find v(rp_out) at=87.5u
 meas tran rp_b0 find v(rp_out) at=150u
