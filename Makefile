@@ -9,7 +9,16 @@ SKY_GDS := build/layout/sky130A/headstage.gds
 
 .PHONY: check test render layout layout-check signoff clean
 
-check: test render layout layout-check signoff
+CHECK_STEPS := test render layout layout-check signoff
+
+# Every step runs and is timed, and check fails at the end if any step failed.
+check:
+	@failed=""; for step in $(CHECK_STEPS); do \
+		began=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || failed="$$failed $$step"; \
+		echo "== $$step took $$(( $$(date +%s) - began )) s"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,6 +38,8 @@ GBW_TARGET = 2e6
 
 C_F = 0.6e-12
 CF_UNITS = 4
+# IN to FB wiring of the extracted layout (first signoff run of the hand-sized layout)
+CF_WIRING = 30e-15
 CC_UNIT = 10.0
 RZ_WIDTH = 0.35
 MIRROR_L = 20.0                    # longest nfet_01v8 bin
@@ -84,8 +86,8 @@ def compensation(gm_pair):
 
 
 def feedback_capacitor():
-    side = math.sqrt(C_F / CF_UNITS / MIM_DENSITY) - MIM_GROWTH
-    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": round(side * 2) / 2, "l": round(side * 2) / 2, "units": CF_UNITS}
+    side = round(math.sqrt((C_F - CF_WIRING) / CF_UNITS / MIM_DENSITY) - MIM_GROWTH, 2)
+    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side, "units": CF_UNITS}
 
 
 def sizes():
