@@ -1,5 +1,7 @@
 # saunter: build, check and sign off the headstage
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export OMP_NUM_THREADS := 1
 
@@ -7,7 +9,16 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check test render layout layout-check signoff clean
+.PHONY: check size test render layout layout-check signoff clean
+
+# pinned Python packages in a venv of the project's own
+$(VENV)/ready: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+size: $(VENV)/ready
+	$(VENV)/bin/saunter size $(DESIGN) --kit sky130A
 
 CHECK_STEPS := test render layout layout-check signoff
 
@@ -20,18 +31,18 @@ check:
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 render: $(SKY_NETLIST)
 
-$(SKY_NETLIST): $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/render.py
+$(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/render.py
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A --out $@
 
 layout: $(SKY_GDS)
 
 PDK_ROOT ?= /opt/pdk
-$(SKY_GDS): layout/sky130/headstage.tcl $(DESIGN)/sky130A/sizes.toml
+$(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl $(DESIGN)/sky130A/sizes.toml
 	mkdir -p $(@D)
 	rm -f $@
 	$(PYTHON) -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"))' \

@@ -1,0 +1,49 @@
+# saunter
+
+saunter sizes microwatt CMOS readouts for single ion-channel currents (5 to 10 pA with
+transitions at 2 to 2.5 kHz) and carries them through layout, extraction and sign-off on the
+open PDKs SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). The first block is the
+capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated Transimpedance
+Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130. Its datasheet is
+doc/headstage.md.
+
+## Set-up
+
+On a fresh machine of the project's kind (the `chip` machine, with ngspice, Magic, Netgen,
+KLayout, `signoff` and the kits under `$PDK_ROOT`), these two commands do all the set-up:
+
+    make size     # the main job: size the headstage on SKY130 and run its benches at tt
+    make check    # the tests: unit tests, netlist, layout, guard-ring check and signoff run
+
+Both make a venv in build/venv with the pinned packages of pyproject.toml. At this stage the
+main job renders the hand-sized headstage (designs/headstage/hand.py) and runs every bench at
+tt on the schematic with `signoff sim`; the optimiser comes later. The command behind it is
+`saunter size designs/headstage --kit sky130A`, and `--kit ihp-sg13g2` names the other kit.
+CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which the machine provides. It runs the kit's
+DRC decks, Magic and Netgen LVS, RC extraction and our benches on the extracted netlist at the
+locked corners. Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet,
+and every part of the plan not built yet, is listed in signoff/pending with its reason, and CI
+prints that list.
+
+The locked limits in signoff/*.limits.toml are copies of the shared lock and are never edited.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| saunter/ | the tool: kits, specification reader, renderer, ngspice runner, command line |
+| designs/headstage/ | template, hand equations, and per kit the sizes and the rendered netlist |
+| benches/headstage/ | ngspice decks, shared by signoff and saunter |
+| layout/ | the Magic generator for SKY130, and the guard-ring check |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere |
+| doc/ | datasheet and the design review table |
+
+## Packages
+
+The Python packages are Jinja2 and pytest, pinned in pyproject.toml. The EDA tools and the
+kits are the machine's own and are not installed by the project.
