@@ -1,0 +1,141 @@
+Design review of the headstage
+==============================
+
+The plan of the headstage was reviewed twice before design work. The first review (fourteen
+findings) changed the plan itself; the second (three cases) came as an issue after the first
+design existed. This table keeps each finding with the test, bench or run that covers it in
+the project, or "open" with the part still to be built. Figures named here come from the
+signoff run recorded in doc/headstage.md.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Budgets made at 27 C miss the noise limit at ss and 85 C.
+     - high
+     - Budgets are made at ss 85 C (designs/headstage/hand.py), with a wide LVT pair and a
+       2.75 uA tail.
+     - noise bench at ss_hot after extraction (57.2 nV/rtHz against 60).
+   * - 2
+     - The default gmin of 1e-12 S puts about 0.5 pA on IN.
+     - high
+     - Every bench sets gmin to 1e-15 before its first analysis and prints the floor it used;
+       the signoff options set it too.
+     - tests/test_design.py (every deck sets and prints the floor, the configuration sets it);
+       tests/test_benches.py (each bench prints a floor of at most 1e-15 when run).
+   * - 3
+     - A probe at a port cannot see the loop, because C_F and the switches are inside.
+     - high
+     - FB is a port. The loop bench breaks the loop between OUT and FB by double injection.
+     - loop bench; the two-pole stand-in in tests/test_benches.py checks the probe against the
+       hand phase margin.
+   * - 4
+     - With the reset open and no DC path, OUT rails and the probe measures a dead loop.
+     - high
+     - A 1 GH inductor across C_F in the loop bench; the loop and noise benches print ERROR
+       when v(out) is more than 50 mV from VCM.
+     - loop and noise benches; tests/test_benches.py runs the loop bench with a stand-in
+       offset just past and just inside 50 mV.
+   * - 5
+     - An inductor from OUT to IN with 2 pF at IN keeps the feedback on up to about 190 Hz.
+     - high
+     - IN is on AC ground through 1 F, and the gain is read at 0.1 Hz.
+     - ac bench; hand gain gm1/gds and gm6/gds in doc/headstage.md (78.5 dB against 78.5 dB
+       simulated at tt); two-pole stand-in in tests/test_benches.py.
+   * - 6
+     - gm/ID tables without a width axis miss the current by up to 20 % on SKY130.
+     - high
+     - Each device class has a fixed finger width in sizes.toml, shared by the layout.
+     - open: the gm/ID tables and their operating-point check are not built
+       (signoff/pending, saunter:module:gmid).
+   * - 7
+     - A second stage budgeted for the integrator load leaves 26 to 41 deg of margin with the
+       reset closed.
+     - medium
+     - Compensation is set for the reset load (about 3.5 pF); the project row
+       reset_phase_margin asks for 45 deg.
+     - reset_phase_margin row (53 deg at ff_cold after extraction).
+   * - 8
+     - One merged deck per corner cannot hold each bench's temperature and options.
+     - medium
+     - Temperature, gmin and options per bench inside the candidate loop.
+     - open: the merged batch evaluation is not built (saunter:module:evaluate). The benches
+       run one deck at a time, and signoff runs the leak bench at the rows' temperatures.
+   * - 9
+     - trnoise at a 2 ns step makes the ramp and the sizing far too slow.
+     - high
+     - The reset noise steps every 1 us and is held once the reset opens; ramp runs only in
+       sign-off and at the end of sizing.
+     - ramp bench; CI log times every step.
+   * - 10
+     - nfet trim switches drop out near the top of the swing, and the ramp is only measured
+       near VCM.
+     - high
+     - Trim switches are transmission gates; ramp_low and ramp_high rows near each end of the
+       declared swing (0.2 to 1.6 V).
+     - ramp_low and ramp_high rows; the trim itself is open (saunter:trim:cf).
+   * - 11
+     - The locked SKY130 file names its kit sky130 while saunter takes sky130A.
+     - medium
+     - saunter/kits.py maps sky130A to sky130; saunter/spec.py reads both locked files.
+     - tests/test_design.py reads both locked files as they are, and refuses nokit as the
+       option and as the file's kit.
+   * - 12
+     - The tenfold reset switch survives on both kits; the halved pair is caught only where the
+       noise is already above about 52 nV/rtHz.
+     - medium
+     - The expected figure of each fault is predicted by hand and a miss is listed.
+     - open: the planted faults are not built (saunter:fault:*).
+   * - 13
+     - Closing the reset with OUT near a rail kicks the electrode by about 0.3 V.
+     - medium
+     - RST has a slow edge in the benches, and the ramp bench reports the kick.
+     - reset_kick row (31 to 51 mV after extraction, reset from 1.55 V).
+   * - 14
+     - A minimum SKY130 switch junction on IN leaks about 0.28 pA at 85 C.
+     - high
+     - S1 sits in an isolated p-well at VCM inside a deep n-well.
+     - leak bench at 27 C and at 85 C (at most 0.12 pA at 85 C after extraction).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - With a slow RST edge and a plain complement RSTB, S3 can tie the middle node to VCM while
+       S1 still conducts, and the OTA offset then drives OUT through C_F as the reset opens.
+     - Port rule: RSTB falls before RST starts to rise and rises only once RST is fully low.
+       The ramp bench keeps this order (RST falls with a 0.5 us time constant from 10 us,
+       RSTB rises at 13 us; RSTB falls at 380 us, RST rises from 381 us).
+     - Fixed in the port rule and the benches. The check of OUT after the reset with plus
+       and minus three-sigma offset is still open (saunter:bench:release_offset).
+   * - 2
+     - A reset between the two samples of one difference gives a false step hundreds of times
+       the channel's signal.
+     - RST must start and settle between two samples of the 16 kHz clock, and the
+       differentiator holds its previous output for the pair that spans a reset.
+     - Not built yet: the rule is in the datasheet's port rules and in the tile's pending row
+       (saunter:block:tile).
+   * - 3
+     - Leakage and the CDS residual have only an upper limit, so a large negative figure
+       would pass.
+     - Benches print magnitudes before any reduction.
+     - Fixed for leakage (the leak bench prints abs(i)); tests/test_benches.py reads the same
+       magnitude for leakage out of IN and into IN. The cds bench is not built yet
+       (saunter:bench:cds), and its pending row carries the rule.
