@@ -1,0 +1,35 @@
+* headstage slew bench: unity-gain step through the closed reset, 0.6 V up and down
+.param vdd=1.8
+.include operating.sp
+.param sl_low={vcm - 0.3} sl_high={vcm + 0.3}
+
+Vsl_dd sl_vdd 0 {vdd}
+Vsl_ss sl_vss 0 0
+Vsl_cm sl_vcm 0 pwl(0 {sl_low} 5u {sl_low} 5.01u {sl_high} 25u {sl_high} 25.01u {sl_low})
+Vsl_rst sl_rst 0 {vdd}
+Vsl_rstb sl_rstb 0 0
+Isl_bias sl_ibias 0 {ibias}
+Csl_el sl_in 0 2p
+Csl_load sl_out 0 1p
+Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias headstage
+
+.control
+set gmin_floor = 1e-15
+option gmin = $gmin_floor
+echo "gmin_floor = $gmin_floor"
+tran 5n 45u
+let sl_10 = v(sl_vcm)[0] + 0.06
+let sl_90 = v(sl_vcm)[0] + 0.54
+meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1
+meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1
+meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1
+meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1
+let rise_v_per_us = 0.48 / (sl_r9 - sl_r1) / 1e6
+let fall_v_per_us = 0.48 / (sl_f1 - sl_f9) / 1e6
+let slew_v_per_us = rise_v_per_us
+if fall_v_per_us < rise_v_per_us
+  let slew_v_per_us = fall_v_per_us
+end
+print rise_v_per_us fall_v_per_us slew_v_per_us
+.endc
+.end
