@@ -32,8 +32,9 @@ source-gate voltage at this current, which leaves the tail no headroom. The pair
 inversion (gm/ID about 18 at ss and 85 C), and the mirror runs at a 0.5 V overdrive so that its
 gm is about a fifth of the pair's. The mirror then sits near 1 V, and a thin-oxide second stage
 would hold x1 near 0.5 V and push the mirror out of saturation. The thick-oxide nfet_g5v0d10v5
-in weak inversion holds x1 near 0.7 V instead. VCM is 0.9 V, which leaves the pair at least 0.22 V and the tail
-at least 0.5 V of drain-source voltage (ss and 85 C, the tightest corner).
+in weak inversion holds x1 near 0.7 V instead. VCM is 0.9 V, which leaves the pair at least 0.22 V (at ss and 85 C)
+and the tail at least 0.55 V of drain-source voltage over the three corners, and the mirror
+0.25 V above its saturation voltage (noise bench operating points, schematic).
 
 C_F is drawn at 0.570 pF because the extracted layout adds 30 fF of wiring between IN and FB.
 S1 sits in an isolated p-well tied to VCM inside a deep n-well, so its junctions on IN carry no
