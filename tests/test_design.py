@@ -103,3 +103,30 @@ def test_garbled_limits_file_is_refused(tmp_path, text):
 def test_missing_limits_file_is_refused(tmp_path):
     with pytest.raises(spec.SpecError):
         spec.load(tmp_path / "none.limits.toml")
+
+
+def _bench_lines(deck):
+    lines, control = [], False
+    for line in deck.read_text().split("\n")[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        control = word == ".control" or control and word != ".endc"
+        if word and not control and not word.startswith(("*", ".", "+")) and word != ".endc":
+            lines.append(line.split())
+    return lines
+
+
+@pytest.mark.parametrize("deck", BENCH_DECKS, ids=lambda path: path.stem)
+def test_bench_names_carry_the_bench_prefix(deck):
+    lines = _bench_lines(deck)
+    prefixes = {words[0][1:].split("_")[0].lower() for words in lines}
+    assert len(prefixes) == 1, prefixes
+    prefix = prefixes.pop() + "_"
+    for words in lines:
+        nodes = words[1:-1] if words[0][0].lower() == "x" else words[1:3]
+        for node in nodes:
+            assert node == "0" or node.lower().startswith(prefix), (words[0], node)
+
+
+def test_bench_prefixes_differ():
+    prefixes = [_bench_lines(deck)[0][0][1:].split("_")[0].lower() for deck in BENCH_DECKS]
+    assert len(prefixes) == len(set(prefixes))
