@@ -11,17 +11,18 @@ Icd_bias cd_ibias 0 {ibias}
 Ccd_el cd_in 0 2p
 Ccd_load cd_out 0 1p
 
-* reset opens as in the ramp bench
-Vcd_rstd cd_rstd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+* reset opens as in the ramp bench, between two trnoise steps
+Vcd_rstd cd_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0)
 Rcd_rst cd_rstd cd_rst 50k
 Ccd_rst cd_rst 0 10p
-Vcd_rstbd cd_rstbd 0 pwl(0 0 13u 0 13.01u {vdd})
+Vcd_rstbd cd_rstbd 0 pwl(0 0 13.5u 0 13.51u {vdd})
 Rcd_rstb cd_rstbd cd_rstb 2k
 Ccd_rstb cd_rstb 0 10p
 
 * kT/C held once the reset opens
 Vcd_kn cd_kn 0 dc 0 trnoise({cd_ktc} 1u 0 0)
-Bcd_sh 0 cd_kh I = 0.5 * (1 + tanh((v(cd_rst) - vdd / 2) / 0.02)) * (v(cd_kn) - v(cd_kh))
+* a 1 pS leak keeps the held node in the matrix once the reset opens (1000 s droop)
+Bcd_sh 0 cd_kh I = (0.5 * (1 + tanh((v(cd_rst) - vdd / 2) / 0.02)) + 1e-12) * (v(cd_kn) - v(cd_kh))
 Ccd_kh cd_kh 0 1n
 Ecd_kt cd_out cd_ser cd_kh 0 1
 Rcd_ser cd_ser cd_fb 1k
@@ -32,9 +33,7 @@ Xcd_dut cd_vdd cd_vss cd_in cd_vcm cd_out cd_fb cd_rst cd_rstb cd_ibias headstag
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-* the time step collapses where RST starts to fall unless it is bounded
-option method=gear
-tran 20n 100u 0 50n
+tran 20n 100u
 meas tran cd_s0 find v(cd_out) at=30u
 meas tran cd_s1 find v(cd_out) at=92.5u
 * a magnitude, since the row has only an upper limit

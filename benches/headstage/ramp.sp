@@ -11,26 +11,28 @@ Irp_bias rp_ibias 0 {ibias}
 Crp_el rp_in 0 2p
 Crp_load rp_out 0 1p
 
-* reset: RST falls from 10 us with a 0.5 us time constant, RSTB rises once RST is low,
-* RSTB falls at 380 us and RST rises slowly from 381 us
-Vrp_rstd rp_rstd 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 381u 0 381.01u {vdd})
+* reset: RST falls from 10.5 us with a 0.5 us time constant, RSTB rises once RST is low,
+* RSTB falls at 380.5 us and RST rises slowly from 381.5 us. Every corner of a source sits
+* between the 1 us steps of trnoise, because a corner on the same instant stalls the time step.
+Vrp_rstd rp_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0 381.5u 0 381.51u {vdd})
 Rrp_rst rp_rstd rp_rst 50k
 Crp_rst rp_rst 0 10p
-Vrp_rstbd rp_rstbd 0 pwl(0 0 13u 0 13.01u {vdd} 380u {vdd} 380.01u 0)
+Vrp_rstbd rp_rstbd 0 pwl(0 0 13.5u 0 13.51u {vdd} 380.5u {vdd} 380.51u 0)
 Rrp_rstb rp_rstbd rp_rstb 2k
 Crp_rstb rp_rstb 0 10p
 
 * kT/C: noise in series with the reset path while it is closed, held once it opens
 Vrp_kn rp_kn 0 dc 0 trnoise({rp_ktc} 1u 0 0)
-Brp_sh 0 rp_kh I = 0.5 * (1 + tanh((v(rp_rst) - vdd / 2) / 0.02)) * (v(rp_kn) - v(rp_kh))
+* a 1 pS leak keeps the held node in the matrix once the reset opens (1000 s droop)
+Brp_sh 0 rp_kh I = (0.5 * (1 + tanh((v(rp_rst) - vdd / 2) / 0.02)) + 1e-12) * (v(rp_kn) - v(rp_kh))
 Crp_kh rp_kh 0 1n
 Erp_kt rp_out rp_ser rp_kh 0 1
 Rrp_ser rp_ser rp_fb 1k
 
-* input: 5 pA from 15 us, and a servo that parks OUT near each end of the swing
-Irp_sig 0 rp_in pwl(0 0 15u 0 15.01u 5p)
-Vrp_gate rp_gate 0 pwl(0 0 95u 0 95.1u 1 140u 1 140.1u 0 215u 0 215.1u 1 300u 1 300.1u 0)
-Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200u {swing_low + 0.05} 201u {swing_high - 0.05})
+* input: 5 pA from 15.5 us, and a servo that parks OUT near each end of the swing
+Irp_sig 0 rp_in pwl(0 0 15.5u 0 15.51u 5p)
+Vrp_gate rp_gate 0 pwl(0 0 95.5u 0 95.6u 1 140.5u 1 140.6u 0 215.5u 0 215.6u 1 300.5u 1 300.6u 0)
+Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200.5u {swing_low + 0.05} 201.5u {swing_high - 0.05})
 Brp_park 0 rp_in I = v(rp_gate) * 1e-7 * (v(rp_out) - v(rp_target))
 
 Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstage
@@ -39,9 +41,7 @@ Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstag
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-* the time step collapses where RST starts to fall unless it is bounded
-option method=gear
-tran 20n 400u 0 50n
+tran 20n 400u
 meas tran rp_a0 find v(rp_out) at=25u
 meas tran rp_a1 find v(rp_out) at=87.5u
 meas tran rp_b0 find v(rp_out) at=150u

@@ -1,0 +1,236 @@
+"""The headstage benches run on a behavioural headstage whose figures are worked out here by hand."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from saunter import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "headstage"
+STAND_IN = ROOT / "tests" / "cases" / "benches" / "headstage.sp"
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15 + 27
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", word.lower())
+    assert match, f"not a SPICE number: {word}"
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def deck_params(path):
+    lines = [line for line in path.read_text().splitlines() if line.lower().startswith(".param")]
+    return {name.lower(): spice_number(value) for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", " ".join(lines))}
+
+
+# bench conditions
+OPERATING = deck_params(BENCHES / "operating.sp")
+VDD = deck_params(BENCHES / "op.sp")["vdd"]
+VCM, IBIAS = OPERATING["vcm"], OPERATING["ibias"]
+SWING_LOW, SWING_HIGH = OPERATING["swing_low"], OPERATING["swing_high"]
+C_IN, C_LOAD = 2e-12, 1e-12
+RAMP_CURRENT, RAMP_PERIOD = 5e-12, 62.5e-6
+
+# stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F and a T-switch reset
+STAND_IN_VALUES = dict(
+    rbias=400e3, iload=2e-6, rload=1.8e6,
+    offset=0.0, rnoise=1.0,
+    gm1=10e-6, r1=10e6, c1=100e-12,
+    gm2=2e-3, r2=50e3, c2=0.4e-12,
+    cf=0.6e-12, rleak_ss=1e30, rleak_dd=1e30,
+    ron=100.0, roff=1e14, edge=1e-3,
+)
+DC_GAIN = STAND_IN_VALUES["gm1"] * STAND_IN_VALUES["r1"] * STAND_IN_VALUES["gm2"] * STAND_IN_VALUES["r2"]
+
+
+def stand_in(**changes):
+    values = STAND_IN_VALUES | changes
+    lines = [f".param hs_{name}={value!r}" for name, value in values.items()]
+    return "\n".join([*lines, f'.include "{STAND_IN}"'])
+
+
+def run(bench, folder, expect, **changes):
+    figures = ngspice.run_deck(BENCHES / f"{bench}.sp", stand_in(**changes), folder / bench,
+                               expect=["gmin_floor", *expect])
+    assert figures["gmin_floor"] <= 1e-15
+    return figures
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def unity_gain(gain, pole1, pole2):
+    """Angular frequency where gain / ((1 + s/pole1)(1 + s/pole2)) has magnitude 1."""
+    # (1 + w^2/pole1^2)(1 + w^2/pole2^2) = gain^2 is a quadratic in w^2
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1**2 + 1 / pole2**2, 1 - gain**2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+def loop_by_hand(feedback, output_load, values=STAND_IN_VALUES):
+    """Phase margin in degrees and crossover in kHz of feedback times the two-pole OTA."""
+    pole1 = 1 / (values["r1"] * values["c1"])
+    pole2 = 1 / (values["r2"] * (values["c2"] + output_load))
+    crossover = unity_gain(feedback * DC_GAIN, pole1, pole2)
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+    return margin, crossover / (2 * math.pi) / 1e3
+
+
+def thermal_rms(capacitance):
+    return math.sqrt(BOLTZMANN * KELVIN / capacitance)
+
+
+# op
+
+def test_supply_current(tmp_path):
+    figures = run("op", tmp_path, ["supply_ua"])
+    load = IBIAS + STAND_IN_VALUES["iload"] + VDD / STAND_IN_VALUES["rload"]
+    assert figures["supply_ua"] == pytest.approx(load * 1e6, rel=0.01)
+
+
+# ac
+
+def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
+    figures = run("ac", tmp_path, ["dc_gain_db", "ugbw_mhz"])
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(DC_GAIN), abs=0.5)
+
+    # IN is on AC ground, so all of C_F loads OUT
+    values = STAND_IN_VALUES
+    pole1 = 1 / (values["r1"] * values["c1"])
+    pole2 = 1 / (values["r2"] * (values["c2"] + C_LOAD + values["cf"]))
+    ugbw = unity_gain(DC_GAIN, pole1, pole2) / (2 * math.pi)
+    assert figures["ugbw_mhz"] == pytest.approx(ugbw / 1e6, rel=0.03)
+
+
+# loop
+
+def test_phase_margin_reset_open_and_closed(tmp_path):
+    figures = run("loop", tmp_path, ["phase_margin_deg", "crossover_khz", "reset_phase_margin_deg", "reset_crossover_khz"])
+    cf = STAND_IN_VALUES["cf"]
+
+    # reset open: C_F and the electrode capacitance divide the feedback and load OUT in series
+    margin, crossover = loop_by_hand(cf / (cf + C_IN), C_LOAD + series(cf, C_IN))
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2.0)
+    assert figures["crossover_khz"] == pytest.approx(crossover, rel=0.03)
+
+    # Reset closed: full feedback, and the electrode capacitance loads OUT. The pole of the two
+    # switch arms with the electrode capacitance is near 400 MHz and is left out.
+    margin, crossover = loop_by_hand(1.0, C_LOAD + C_IN)
+    assert figures["reset_phase_margin_deg"] == pytest.approx(margin, abs=2.0)
+    assert figures["reset_crossover_khz"] == pytest.approx(crossover, rel=0.03)
+
+    assert figures.every["lp_offset_mv"] == pytest.approx([0.0, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.040, -0.040, 0.049, -0.049])
+def test_loop_offset_inside_limit_passes(tmp_path, offset):
+    figures = run("loop", tmp_path, ["phase_margin_deg"], offset=offset)
+    held = abs(offset) * DC_GAIN / (1 + DC_GAIN) * 1e3
+    assert figures.every["lp_offset_mv"] == pytest.approx([held, held], abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.051, -0.051, 0.060, -0.060])
+def test_loop_offset_past_limit_fails(tmp_path, offset):
+    with pytest.raises(ngspice.DeckError, match="ERROR: v\\(out\\) is more than 50 mV from VCM"):
+        run("loop", tmp_path, ["phase_margin_deg"], offset=offset)
+
+
+# noise
+
+def test_input_noise_of_series_resistor(tmp_path):
+    resistance = 100e3
+    figures = run("noise", tmp_path, ["input_noise_nv"], rnoise=resistance)
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
+    assert density == pytest.approx(40.7, abs=0.05)
+    assert figures["input_noise_nv"] == pytest.approx(density, rel=0.02)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
+def test_noise_offset_limit(tmp_path, offset, fails):
+    if fails:
+        with pytest.raises(ngspice.DeckError, match="ERROR: v\\(out\\) is more than 50 mV from VCM"):
+            run("noise", tmp_path, ["input_noise_nv"], offset=offset)
+    else:
+        figures = run("noise", tmp_path, ["input_noise_nv", "nz_offset_mv"], offset=offset)
+        assert figures["nz_offset_mv"] == pytest.approx(abs(offset) * 1e3, abs=0.01)
+
+
+# leak
+
+@pytest.mark.parametrize("rail", ["ss", "dd"])
+def test_leakage_from_either_rail(tmp_path, rail):
+    resistance = 1e12
+    figures = run("leak", tmp_path, ["leakage_pa"], **{f"rleak_{rail}": resistance})
+    across = VCM if rail == "ss" else VDD - VCM
+    assert figures["leakage_pa"] == pytest.approx(across / resistance * 1e12, rel=0.02)
+
+
+# ktc
+
+def test_reset_noise_with_virtual_ground(tmp_path):
+    # With 50 Mohm arms the switch's band ends near 17 krad/s, far inside the loop's
+    # 6.6 Mrad/s, so IN is a virtual ground there and the switch sees C_F alone.
+    figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=50e6)
+    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(STAND_IN_VALUES["cf"]) * 1e6, rel=0.03)
+
+
+def test_reset_noise_with_amplifier_off(tmp_path):
+    # No transconductance and a 1 Pohm output resistance: the switch sees C_F in parallel with
+    # the electrode capacitance in series with OUT's.
+    values = STAND_IN_VALUES
+    figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=10e3, gm1=0.0, gm2=0.0, r2=1e15)
+    seen = values["cf"] + series(C_IN, C_LOAD + values["c2"])
+    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(seen) * 1e6, rel=0.03)
+
+
+# ramp
+
+
+@pytest.fixture(scope="module")
+def ramp(tmp_path_factory):
+    return run("ramp", tmp_path_factory.mktemp("ramp"),
+               ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"])
+
+
+def test_ramp_at_three_positions(ramp):
+    step = RAMP_CURRENT * RAMP_PERIOD / STAND_IN_VALUES["cf"] * 1e3
+    assert step == pytest.approx(0.52083, abs=1e-5)
+    assert [ramp["ramp_mv"], ramp["ramp_low_mv"], ramp["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.02)
+    assert ramp["ramp_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
+    assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
+
+
+def reset_kick_by_hand(values=STAND_IN_VALUES):
+    """Largest step of IN from VCM when the reset closes with OUT parked at the top of the swing.
+
+    The switch joins IN and OUT within a nanosecond (hs_edge of 1 mV), so they first share charge.
+    The OTA then acts on the joined node (voltage u from VCM, first-stage output y) as a linear
+    second-order system whose first peak is found in closed form.
+    """
+    assert VCM == pytest.approx(VDD / 2)
+    out_load = C_LOAD + values["c2"]
+    joined = C_IN + out_load
+    parked = SWING_HIGH - 0.05
+
+    u0 = out_load * (parked - VCM) / joined
+    y0 = (parked - VDD / 2) / (values["gm2"] * values["r2"])
+    slope0 = (values["gm2"] * y0 - u0 / values["r2"]) / joined
+
+    trace = -1 / (values["r2"] * joined) - 1 / (values["r1"] * values["c1"])
+    determinant = 1 / (values["r2"] * joined * values["r1"] * values["c1"]) + values["gm1"] * values["gm2"] / (joined * values["c1"])
+    sigma = trace / 2
+    omega = math.sqrt(determinant - sigma**2)
+    if slope0 <= 0:
+        return u0
+    peak = math.atan2(slope0 * omega, (sigma**2 + omega**2) * u0 - sigma * slope0) / omega
+    return math.exp(sigma * peak) * (u0 * math.cos(omega * peak) + (slope0 - sigma * u0) / omega * math.sin(omega * peak))
+
+
+def test_reset_kick_from_top_of_swing(ramp):
+    assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
+    assert ramp["reset_kick_mv"] == pytest.approx(reset_kick_by_hand() * 1e3, rel=0.03)
