@@ -31,7 +31,7 @@ First review
      - Every bench sets gmin to 1e-15 before its first analysis and prints the floor it used;
        the signoff options set it too.
      - tests/test_design.py (every deck sets and prints the floor, the configuration sets it);
-       tests/test_benches.py (each bench prints a floor of at most 1e-15 when run).
+       tests/test_benches.py (every bench run on the stand-in prints a floor of at most 1e-15).
    * - 3
      - A probe at a port cannot see the loop, because C_F and the switches are inside.
      - high
@@ -136,6 +136,6 @@ Second review
      - Leakage and the CDS residual have only an upper limit, so a large negative figure
        would pass.
      - Benches print magnitudes before any reduction.
-     - Fixed for leakage (the leak bench prints abs(i)); tests/test_benches.py reads the same
-       magnitude for leakage out of IN and into IN. The cds bench is not built yet
-       (saunter:bench:cds), and its pending row carries the rule.
+     - Fixed. The leak and cds benches print magnitudes. tests/test_benches.py reads the
+       same leakage for a resistor from IN to either rail, and the same residual (101 uV, just
+       past the row's 100 uV) for a leak that moves OUT either way.

@@ -234,3 +234,23 @@ def reset_kick_by_hand(values=STAND_IN_VALUES):
 def test_reset_kick_from_top_of_swing(ramp):
     assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
     assert ramp["reset_kick_mv"] == pytest.approx(reset_kick_by_hand() * 1e3, rel=0.03)
+
+
+# offset
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_offset_keeps_its_sign(tmp_path, offset):
+    # the stand-in's offset source sits from VCM to the OTA's input, so the input is VCM - offset
+    figures = run("offset", tmp_path, ["offset_mv"], offset=offset)
+    assert figures["offset_mv"] == pytest.approx(-offset * DC_GAIN / (1 + DC_GAIN) * 1e3, rel=0.01)
+
+
+# cds
+
+@pytest.mark.parametrize("rail", ["ss", "dd"])
+def test_cds_residual_is_a_magnitude_from_either_rail(tmp_path, rail):
+    # a leak that moves OUT by 101 uV over one period, just past the row's 100 uV, in either direction
+    across = VCM if rail == "ss" else VDD - VCM
+    resistance = across * RAMP_PERIOD / (STAND_IN_VALUES["cf"] * 101e-6)
+    figures = run("cds", tmp_path, ["residual_uv"], **{f"rleak_{rail}": resistance})
+    assert figures["residual_uv"] == pytest.approx(101.0, rel=0.02)
