@@ -123,8 +123,11 @@ Second review
      - Port rule: RSTB falls before RST starts to rise and rises only once RST is fully low.
        The ramp bench keeps this order (RST falls with a 0.5 us time constant from 10 us,
        RSTB rises at 13 us; RSTB falls at 380 us, RST rises from 381 us).
-     - Fixed in the port rule and the benches. The check of OUT after the reset with plus
-       and minus three-sigma offset is still open (saunter:bench:release_offset).
+     - Fixed in the port rule and the benches. tests/test_release.py runs the cds bench on the
+       schematic at tt with 4.8 mV (three sigma of the offset row) in series with the pair's
+       VCM gate, both signs: OUT settles at VCM plus the offset and holds over the next period.
+       A one-off run of the same bench with RSTB rising together with RST's fall moved OUT by a
+       further 3.4 mV at minus three sigma, which the rule avoids.
    * - 2
      - A reset between the two samples of one difference gives a false step hundreds of times
        the channel's signal.

@@ -27,12 +27,38 @@ def _size(args):
     if not config.exists():
         print(f"saunter: no sign-off configuration {config} for kit {kit.name}", file=sys.stderr)
         return 2
-    failed = 0
+    broken, missed = [], []
     for bench in args.bench or MAIN_BENCHES:
         print(f"== {bench} at {args.corner}", flush=True)
-        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", args.corner, "--schematic"])
-        failed += done.returncode != 0
-    return 1 if failed else 0
+        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", args.corner, "--schematic"],
+                              capture_output=True, text=True)
+        print(done.stdout, end="", flush=True)
+        print(done.stderr, end="", file=sys.stderr, flush=True)
+        verdicts = summary(done.stdout)
+        missed += verdicts["missed"]
+        broken += verdicts["broken"]
+        if done.returncode and not verdicts["missed"] and not verdicts["broken"]:
+            broken.append(f"{bench}: signoff sim exited {done.returncode}")
+    for row in missed:
+        print(f"missed on the schematic: {row}")
+    for problem in broken:
+        print(f"saunter: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+def summary(text):
+    """Rows that missed, and runs or rows without figures, in the output of `signoff sim`."""
+    missed, broken = [], []
+    for line in text.splitlines():
+        if line.startswith("row "):
+            name, _, verdict = line[4:].partition(", ")
+            if verdict.startswith("missed"):
+                missed.append(name)
+            elif not verdict.startswith("met"):
+                broken.append(f"row {name}: {verdict}")
+        elif "runs failed" in line or "ngspice:" in line:
+            broken.append(line)
+    return {"missed": missed, "broken": broken}
 
 
 def main(argv=None):

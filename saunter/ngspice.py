@@ -110,10 +110,11 @@ def write_deck(deck, prepend, folder):
     return path
 
 
-def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspice", timeout=TIMEOUT_SECONDS):
+def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspice", timeout=TIMEOUT_SECONDS, init=()):
     """Run deck with ngspice -b and return its Figures. folder receives the deck, .spiceinit and the log.
 
     prepend goes in as written after the deck's title line, so any path in it must be absolute.
+    init holds more .spiceinit lines, such as the compatibility mode a kit's models need.
     """
     deck = pathlib.Path(deck)
     folder = pathlib.Path(folder) if folder else pathlib.Path(tempfile.mkdtemp(prefix=f"{deck.stem}-"))
@@ -123,8 +124,8 @@ def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspi
 
     # one thread and a fixed seed, and no user's .spiceinit
     # The seed fixes sunif, sgauss and the like. trnoise in ngspice-45 draws anew on every run whatever the seed.
-    init = ["set num_threads=1", f"set rndseed={int(seed)}", "set numdgt=10"]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    lines = ["set num_threads=1", f"set rndseed={int(seed)}", "set numdgt=10", *init]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
 
     program = shutil.which(executable)

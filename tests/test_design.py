@@ -130,3 +130,19 @@ def test_bench_names_carry_the_bench_prefix(deck):
 def test_bench_prefixes_differ():
     prefixes = [_bench_lines(deck)[0][0][1:].split("_")[0].lower() for deck in BENCH_DECKS]
     assert len(prefixes) == len(set(prefixes))
+
+
+def test_sim_summary_sorts_misses_from_failures():
+    from saunter.cli import summary
+
+    text = "\n".join([
+        "ramp tt: gmin_floor=1e-15, ramp_mv=0.5481",
+        "row ramp, missed on the schematic: 0.5481 mV (at least 0.49479, at most 0.54688) at tt",
+        "row reset_kick, met on the schematic: 40.3 mV (at most 1000) at tt",
+        "noise tt: ngspice: doAnalyses: TRAN:  Timestep too small",
+        "row input_noise, not measured: 1 of 1 runs gave no value",
+    ])
+    found = summary(text)
+    assert found["missed"] == ["ramp"]
+    assert len(found["broken"]) == 2
+    assert summary("row dc_gain, met on the schematic: 78.5 dB (at least 70) at tt") == {"missed": [], "broken": []}
