@@ -20,7 +20,7 @@ $(VENV)/ready: pyproject.toml
 size: $(VENV)/ready
 	$(VENV)/bin/saunter size $(DESIGN) --kit sky130A
 
-CHECK_STEPS := test render layout layout-check signoff
+CHECK_STEPS := render layout test layout-check signoff
 
 # Every step runs and is timed, and check fails at the end if any step failed.
 check:
@@ -31,8 +31,9 @@ check:
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
-test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+# the guard-ring test on the real layout must not skip here
+test: $(VENV)/ready $(SKY_GDS)
+	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests
 
 render: $(SKY_NETLIST)
 

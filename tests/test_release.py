@@ -27,8 +27,6 @@ def shifted_netlist(folder, shift):
     return path
 
 
-@pytest.mark.skipif(not KIT_MODELS.exists() and os.environ.get("SAUNTER_REQUIRE_KIT") != "1",
-                    reason="sky130A models are not installed here")
 @pytest.mark.parametrize("shift", [THREE_SIGMA, -THREE_SIGMA], ids=["plus", "minus"])
 def test_reset_opens_without_walking(tmp_path, shift):
     netlist = shifted_netlist(tmp_path, shift)
