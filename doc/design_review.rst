@@ -1,10 +1,10 @@
 Design review of the headstage
 ==============================
 
-The plan of the headstage was reviewed twice before design work. The first review (fourteen
-findings) changed the plan itself; the second (three cases) came as an issue after the first
-design existed. This table keeps each finding with the test, bench or run that covers it in
-the project, or "open" with the part still to be built. Figures named here come from the
+The headstage plan has two sets of review findings. The first (fourteen findings, in the plan's
+own design review) changed the plan before design work. The second (three cases) came as an
+issue once the first design existed. The tables keep each finding with the test, bench or run
+that covers it in the project, or "open" with the part still to be built. Figures named here come from the
 signoff run recorded in doc/headstage.md.
 
 First review

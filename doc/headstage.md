@@ -81,14 +81,16 @@ loads OUT with 1 pF and IN with the 2 pF electrode.
 | noise | integrator, reset open, 1 GH across C_F, single-point .noise at 10 kHz referred to VCM; same operating-point check | input_noise_nv |
 | leak | reset open; IN first found by the loop, then held at that voltage by a source while the DC path is cut | leakage_pa, a magnitude |
 | ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv |
-| ramp | reset released at 10 us, 5 pA from 15 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380 us | ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
+| ramp | reset released at 10.5 us, 5 pA from 15.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
 | slew | unity gain through the closed reset, 0.6 V step on VCM | slew_v_per_us (the slower edge) |
 | offset | unity gain through the closed reset, 30 mismatch samples | offset_mv |
 | cds | reset released, no input, two samples 62.5 us apart | residual_uv, a magnitude |
 
 The kT/C noise enters the ramp and cds benches as a trnoise source that steps every 1 us,
 placed in series with the reset path between OUT and FB, and held once the reset opens. S1
-itself is inside the cell, so this is the nearest place a bench can reach. Its amplitude
+itself is inside the cell, so this is the nearest place a bench can reach. Every corner of the
+benches' sources sits between two trnoise steps, because ngspice stalls when a source corner
+falls on the same instant as a step. Its amplitude
 (104 uV) is the ktc bench's figure at tt on the schematic. By hand, the switches alone give
 sqrt(kT/C_F) = 83 uV at 27 C, and the OTA's own noise makes up the rest of the 114.5 uV that
 the extracted cell gives.
@@ -119,7 +121,9 @@ signoff/pending.
 | reset_kick (mV), reported | | 40.5 | 31.0 | 51.3 | |
 | reset_noise (uV), reported | | 114.5 | 133.8 | 93.2 | 83 from the switches at tt |
 
-The ramp and cds figures vary slightly from run to run because trnoise does not repeat.
+The ramp and cds figures vary slightly from run to run because trnoise does not repeat. The
+schematic alone reads 0.548 mV at tt, because it lacks the 30 fF of IN to FB wiring that C_F is
+drawn to absorb, so `make size` lists the ramp rows as missed on the schematic.
 
 Hand estimates, from the operating points of the schematic at each corner:
 
