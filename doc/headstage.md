@@ -97,7 +97,7 @@ the extracted cell gives.
 
 ## Results
 
-Sign-off run of commit d492f36 on 2026-12-20 (`signoff run signoff/headstage_sky130.toml`,
+Sign-off run of commit 3c39e5c on 2026-12-20, in CI on a clean clone (`signoff run signoff/headstage_sky130.toml`,
 extracted netlist with RC parasitics). DRC, LVS and extraction pass. The area is 66.9 um by
 210.8 um (14079 um2). SIGNOFF OPEN: the ramp rows miss at ss_hot and ff_cold and stand in
 signoff/pending.
@@ -109,15 +109,15 @@ signoff/pending.
 | phase_margin (deg) | at least 55 | 105.5 | 107.0 | 99.3 | 103 at tt |
 | input_noise (nV/rtHz) | at most 60 | 53.6 | 57.2 | 52.8 | 36 thermal at ss_hot |
 | leakage at 27 C (pA) | at most 0.5 | 0.0047 | 0.0047 | 0.0046 | |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5213 | 0.4655 | 0.5961 | 0.5209 at nominal C_F |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5223 | 0.4661 | 0.5981 | 0.5209 at nominal C_F |
 | reset_phase_margin (deg) | at least 45 | 53.5 | 58.3 | 52.9 | |
-| ramp_low (mV) | as ramp | 0.5209 | 0.4653 | 0.5945 | |
-| ramp_high (mV) | as ramp | 0.5210 | 0.4660 | 0.5950 | |
+| ramp_low (mV) | as ramp | 0.5220 | 0.4660 | 0.5971 | |
+| ramp_high (mV) | as ramp | 0.5220 | 0.4660 | 0.5980 | |
 | unity_gain_bandwidth (MHz), stretch | at least 1 | 2.79 | 2.37 | 2.81 | |
 | slew_rate (V/us), stretch | at least 0.5 | 0.155 | 0.132 | 0.163 | 0.23 (0.75 uA into 3.3 pF) |
 | leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.082 | 0.068 | 0.122 | |
 | offset_sigma (mV), stretch | at most 1 | 1.61 (30 samples) | | | |
-| cds_residual (uV), stretch | at most 100 | 0.2 | 5.4 | 1.0 | |
+| cds_residual (uV), stretch | at most 100 | 1.3 | 6.2 | 2.6 | 7.0 at ss_hot from 0.068 pA over one period |
 | reset_kick (mV), reported | | 40.5 | 31.0 | 51.3 | |
 | reset_noise (uV), reported | | 114.5 | 133.8 | 93.2 | 83 from the switches at tt |
 
@@ -143,6 +143,6 @@ Hand estimates, from the operating points of the schematic at each corner:
 ## Open items
 
 The ramp rows miss at ss_hot and ff_cold by the MIM spread (+11.5 % gives 0.466 mV and -11.5 %
-gives 0.596 mV), which the C_F trim array will correct. The slew rate and the offset spread
+gives 0.598 mV), which the C_F trim array will correct. The slew rate and the offset spread
 miss their stretch rows. These and every part of the plan not built yet are listed in
 signoff/pending.
