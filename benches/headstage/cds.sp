@@ -33,7 +33,8 @@ Xcd_dut cd_vdd cd_vss cd_in cd_vcm cd_out cd_fb cd_rst cd_rstb cd_ibias headstag
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-tran 20n 100u
+* the run ends between two trnoise steps too
+tran 20n 100.5u
 meas tran cd_s0 find v(cd_out) at=30u
 meas tran cd_s1 find v(cd_out) at=92.5u
 * a magnitude, since the row has only an upper limit

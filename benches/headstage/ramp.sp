@@ -41,7 +41,8 @@ Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstag
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-tran 20n 400u
+* the run ends between two trnoise steps too
+tran 20n 400.5u
 meas tran rp_a0 find v(rp_out) at=25u
 meas tran rp_a1 find v(rp_out) at=87.5u
 meas tran rp_b0 find v(rp_out) at=150u
