@@ -97,7 +97,7 @@ the extracted cell gives.
 
 ## Results
 
-Sign-off run of commit 3c39e5c on 2026-12-20, in CI on a clean clone (`signoff run signoff/headstage_sky130.toml`,
+Sign-off run of commit 0ccd783 on 2026-12-20, by .ci/run on a clean clone (`signoff run signoff/headstage_sky130.toml`,
 extracted netlist with RC parasitics). DRC, LVS and extraction pass. The area is 66.9 um by
 210.8 um (14079 um2). SIGNOFF OPEN: the ramp rows miss at ss_hot and ff_cold and stand in
 signoff/pending.
@@ -109,9 +109,9 @@ signoff/pending.
 | phase_margin (deg) | at least 55 | 105.5 | 107.0 | 99.3 | 103 at tt |
 | input_noise (nV/rtHz) | at most 60 | 53.6 | 57.2 | 52.8 | 36 thermal at ss_hot |
 | leakage at 27 C (pA) | at most 0.5 | 0.0047 | 0.0047 | 0.0046 | |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5223 | 0.4661 | 0.5981 | 0.5209 at nominal C_F |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5223 | 0.4662 | 0.5981 | 0.5209 at nominal C_F |
 | reset_phase_margin (deg) | at least 45 | 53.5 | 58.3 | 52.9 | |
-| ramp_low (mV) | as ramp | 0.5220 | 0.4660 | 0.5971 | |
+| ramp_low (mV) | as ramp | 0.5220 | 0.4660 | 0.5970 | |
 | ramp_high (mV) | as ramp | 0.5220 | 0.4660 | 0.5980 | |
 | unity_gain_bandwidth (MHz), stretch | at least 1 | 2.79 | 2.37 | 2.81 | |
 | slew_rate (V/us), stretch | at least 0.5 | 0.155 | 0.132 | 0.163 | 0.23 (0.75 uA into 3.3 pF) |
