@@ -4,10 +4,10 @@ import argparse
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 from saunter import kits, render
 
-MAIN_BENCHES = ("op", "ac", "loop", "noise", "leak", "ramp")
 
 
 def _render(args):
@@ -28,7 +28,9 @@ def _size(args):
         print(f"saunter: no sign-off configuration {config} for kit {kit.name}", file=sys.stderr)
         return 2
     broken, missed = [], []
-    for bench in args.bench or MAIN_BENCHES:
+    with open(config, "rb") as handle:
+        benches = [entry["name"] for entry in tomllib.load(handle).get("bench", [])]
+    for bench in args.bench or benches:
         print(f"== {bench} at {args.corner}", flush=True)
         done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", args.corner, "--schematic"],
                               capture_output=True, text=True)

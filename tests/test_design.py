@@ -43,7 +43,8 @@ def test_bench_operating_point_matches_sizes():
     assert float(values["swing_high"]) == sizes["swing_high"]
 
 
-BENCH_DECKS = sorted(path for path in BENCHES.glob("*.sp") if path.name != "operating.sp")
+INCLUDES = {"operating.sp", "ktc_hold.sp"}
+BENCH_DECKS = sorted(path for path in BENCHES.glob("*.sp") if path.name not in INCLUDES)
 
 
 def test_every_bench_is_in_the_signoff_configuration():
@@ -122,7 +123,9 @@ def test_bench_names_carry_the_bench_prefix(deck):
     assert len(prefixes) == 1, prefixes
     prefix = prefixes.pop() + "_"
     for words in lines:
-        nodes = words[1:-1] if words[0][0].lower() == "x" else words[1:3]
+        named = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        positional = words[:named]
+        nodes = positional[1:-1] if words[0][0].lower() == "x" else words[1:3]
         for node in nodes:
             assert node == "0" or node.lower().startswith(prefix), (words[0], node)
 

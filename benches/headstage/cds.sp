@@ -1,6 +1,7 @@
 * headstage cds bench: two samples one 62.5 us period apart with no input current
 .param vdd=1.8
 .include operating.sp
+.include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench
 .param cd_ktc=104u
 
@@ -20,12 +21,7 @@ Rcd_rstb cd_rstbd cd_rstb 2k
 Ccd_rstb cd_rstb 0 10p
 
 * kT/C held once the reset opens
-Vcd_kn cd_kn 0 dc 0 trnoise({cd_ktc} 1u 0 0)
-* a 1 pS leak keeps the held node in the matrix once the reset opens (1000 s droop)
-Bcd_sh 0 cd_kh I = (0.5 * (1 + tanh((v(cd_rst) - vdd / 2) / 0.02)) + 1e-12) * (v(cd_kn) - v(cd_kh))
-Ccd_kh cd_kh 0 1n
-Ecd_kt cd_out cd_ser cd_kh 0 1
-Rcd_ser cd_ser cd_fb 1k
+Xcd_kt cd_rst cd_out cd_fb ktc_hold threshold={vdd / 2} amplitude={cd_ktc}
 
 Xcd_dut cd_vdd cd_vss cd_in cd_vcm cd_out cd_fb cd_rst cd_rstb cd_ibias headstage
 

@@ -1,6 +1,7 @@
 * headstage ramp bench: 5 pA integrated over one 62.5 us period near VCM and near each end of the swing
 .param vdd=1.8
 .include operating.sp
+.include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench
 .param rp_ktc=104u
 
@@ -22,12 +23,7 @@ Rrp_rstb rp_rstbd rp_rstb 2k
 Crp_rstb rp_rstb 0 10p
 
 * kT/C: noise in series with the reset path while it is closed, held once it opens
-Vrp_kn rp_kn 0 dc 0 trnoise({rp_ktc} 1u 0 0)
-* a 1 pS leak keeps the held node in the matrix once the reset opens (1000 s droop)
-Brp_sh 0 rp_kh I = (0.5 * (1 + tanh((v(rp_rst) - vdd / 2) / 0.02)) + 1e-12) * (v(rp_kn) - v(rp_kh))
-Crp_kh rp_kh 0 1n
-Erp_kt rp_out rp_ser rp_kh 0 1
-Rrp_ser rp_ser rp_fb 1k
+Xrp_kt rp_rst rp_out rp_fb ktc_hold threshold={vdd / 2} amplitude={rp_ktc}
 
 * input: 5 pA from 15.5 us, and a servo that parks OUT near each end of the swing
 Irp_sig 0 rp_in pwl(0 0 15.5u 0 15.51u 5p)
