@@ -40,12 +40,18 @@ C_F = 0.6e-12
 CF_UNITS = 4
 # IN to FB wiring of the extracted layout (first signoff run of the hand-sized layout)
 CF_WIRING = 30e-15
+
+# cap_mim_m3_1 of the kit's model at the sign-off corners: F/um^2, and um added to w and l
+MIM_CORNERS = {"tt": (2.00e-15, 0.150), "ss_hot": (2.23e-15, 0.245), "ff_cold": (1.78e-15, 0.055)}
+TRIM_BITS = 4
+TRIM_SPARE = 1.5                   # codes kept free at each end of the range, by hand
 CC_UNIT = 10.0
 RZ_WIDTH = 0.35
 MIRROR_L = 20.0                    # longest nfet_01v8 bin
 MIRROR_GM_SHARE = 0.22             # gm3 / gm1
 
 FINGER = {"bias": 2.0, "pair": 8.0, "stage2": 8.0, "switch": 0.42}
+GRID = 0.01
 
 
 def pair():
@@ -85,28 +91,72 @@ def compensation(gm_pair):
             "rz_sizes": {"model": "sky130_fd_pr__res_xhigh_po", "w": RZ_WIDTH, "l": float(length)}}
 
 
+def mim(side, corner="tt", units=1):
+    density, growth = MIM_CORNERS[corner]
+    return units * density * (side + growth) ** 2
+
+
+def trim_codes(fixed_side, unit_side):
+    """Exact trim code at each corner that brings the integrating capacitance to C_F."""
+    wanted = C_F - CF_WIRING
+    return {corner: (wanted - mim(fixed_side, corner, CF_UNITS)) / mim(unit_side, corner) for corner in MIM_CORNERS}
+
+
+def balanced_fixed_side(unit_side):
+    # the same number of spare codes below the ss_hot code and above the ff_cold one
+    top = 2 ** TRIM_BITS - 1
+    low, high = 1.0, 20.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        codes = trim_codes(middle, unit_side)
+        if codes["ss_hot"] > top - codes["ff_cold"]:
+            low = middle
+        else:
+            high = middle
+    return round(middle / GRID) * GRID
+
+
 def feedback_capacitor():
-    side = round(math.sqrt((C_F - CF_WIRING) / CF_UNITS / MIM_DENSITY) - MIM_GROWTH, 2)
-    return {"model": "sky130_fd_pr__cap_mim_m3_1", "w": side, "l": side, "units": CF_UNITS}
+    # the smallest trim unit that leaves TRIM_SPARE codes at both ends
+    top = 2 ** TRIM_BITS - 1
+    unit_side = 2.0
+    while True:
+        fixed_side = balanced_fixed_side(unit_side)
+        codes = trim_codes(fixed_side, unit_side)
+        if codes["ss_hot"] >= TRIM_SPARE and codes["ff_cold"] <= top - TRIM_SPARE:
+            break
+        unit_side = round(unit_side + 0.05, 2)
+    code = round(codes["tt"])
+    nominal = mim(fixed_side, units=CF_UNITS) + code * mim(unit_side) + CF_WIRING
+    return {"codes": codes, "code": code, "step": mim(unit_side) / nominal,
+            "fixed": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": fixed_side, "l": fixed_side, "units": CF_UNITS},
+            "trim": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": unit_side, "l": unit_side, "bits": TRIM_BITS}}
 
 
 def sizes():
     first = pair()
     load = mirror(first["gm"])
     comp = compensation(first["gm"])
+    feedback = feedback_capacitor()
     bias_unit = {"model": "sky130_fd_pr__pfet_01v8", "w": FINGER["bias"], "l": 4.0}
+    switch = {"w": FINGER["switch"], "l": 0.15, "fingers": 1}
     return {
-        "operating": {"vcm": 0.9, "ibias_ua": REFERENCE, "swing_low": 0.2, "swing_high": 1.6},
+        "operating": {"vcm": 0.9, "ibias_ua": REFERENCE, "swing_low": 0.2, "swing_high": 1.6,
+                      "trim_code": feedback["code"], "trim_step": round(feedback["step"], 5)},
         "bias": bias_unit | {"fingers": 1},
         "tail": bias_unit | {"fingers": round(TAIL / REFERENCE)},
         "pair": first["sizes"],
         "mirror": load["sizes"],
         "stage2": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w": FINGER["stage2"], "l": 1.0, "fingers": 2},
         "load2": bias_unit | {"fingers": round(STAGE2 / REFERENCE)},
-        "switch": {"model": "sky130_fd_pr__nfet_01v8", "w": FINGER["switch"], "l": 0.15, "fingers": 1},
+        "switch": {"model": "sky130_fd_pr__nfet_01v8"} | switch,
+        "switch_p": {"model": "sky130_fd_pr__pfet_01v8"} | switch,
+        "trim_n": {"model": "sky130_fd_pr__nfet_01v8"} | switch,
+        "trim_p": {"model": "sky130_fd_pr__pfet_01v8"} | switch,
         "rz": comp["rz_sizes"],
         "cc": comp["cc_sizes"],
-        "cf": feedback_capacitor(),
+        "cf": feedback["fixed"],
+        "trim": feedback["trim"],
     }
 
 
@@ -137,6 +187,12 @@ def main():
         print(f"pair gm {first['gm'] * 1e6:.1f} uS, gm/ID {first['gm_over_id']:.1f}, IC {first['inversion']:.2f}")
         print(f"mirror gm {load['gm'] * 1e6:.2f} uS, overdrive {load['overdrive']:.2f} V")
         print(f"Cc {comp['cc'] * 1e12:.2f} pF, Rz {comp['rz'] / 1e3:.0f} kohm, gm6 {comp['gm_stage2'] * 1e6:.1f} uS")
+        feedback = feedback_capacitor()
+        unit = feedback["trim"]["w"]
+        print(f"C_F fixed {mim(feedback['fixed']['w'], units=CF_UNITS) * 1e15:.1f} fF, trim unit {mim(unit) * 1e15:.2f} fF, "
+              f"step {feedback['step'] * 100:.2f} % at code {feedback['code']}")
+        for corner, code in feedback["codes"].items():
+            print(f"trim code at {corner}: {code:.2f} exact, {round(code)} chosen, unit {mim(unit, corner) * 1e15:.2f} fF")
     text = to_toml(sizes())
     if args.write:
         (pathlib.Path(__file__).parent / "sky130A" / "sizes.toml").write_text(text)

@@ -1,9 +1,10 @@
 * {{ title }}
-* Integrating headstage: two-stage Miller OTA, C_F with a T-switch reset
+* Integrating headstage: two-stage Miller OTA, C_F with a binary trim and a T-switch reset
 {%- macro fet(name, d, g, s, b, dev) -%}
 x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} m={{ dev.fingers }} ad={{ "%.4g" % (dev.w * 0.29) }} as={{ "%.4g" % (dev.w * 0.29) }} pd={{ "%.4g" % (2 * dev.w + 0.58) }} ps={{ "%.4g" % (2 * dev.w + 0.58) }}
 {%- endmacro %}
-.subckt headstage VDD VSS IN VCM OUT FB RST RSTB IBIAS
+{%- set bits = range(trim.bits) | reverse | list %}
+.subckt headstage VDD VSS IN VCM OUT FB RST RSTB IBIAS{% for bit in bits %} TRIM[{{ bit }}]{% endfor %}
 
 * bias from the reference current
 {{ fet("mp0", "IBIAS", "IBIAS", "VDD", "VDD", bias) }}
@@ -25,11 +26,25 @@ x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ d
 xrz x1 z VSS {{ rz.model }} w={{ rz.w }} l={{ rz.l }}
 xcc z OUT {{ cc.model }} w={{ cc.w }} l={{ cc.l }} m={{ cc.units }}
 
-* feedback capacitor, top plate on the summing node
+* feedback capacitor, fixed part and binary trim units, top plates on the summing node
 xcf IN FB {{ cf.model }} w={{ cf.w }} l={{ cf.l }} m={{ cf.units }}
+{%- for bit in bits %}
+xct{{ bit }} IN plate{{ bit }} {{ trim.model }} w={{ trim.w }} l={{ trim.l }} m={{ 2 ** bit }}
+{%- endfor %}
 
-* reset T-switch, S1 in an isolated p-well at VCM
+* trim switches: a unit's plate goes to FB while its bit is set and to VCM while it is clear
+{%- for bit in bits %}
+{{ fet("mti%dn" % bit, "trimb%d" % bit, "TRIM[%d]" % bit, "VSS", "VSS", trim_n) }}
+{{ fet("mti%dp" % bit, "trimb%d" % bit, "TRIM[%d]" % bit, "VDD", "VDD", trim_p) }}
+{{ fet("mtf%dn" % bit, "FB", "TRIM[%d]" % bit, "plate%d" % bit, "VSS", trim_n) }}
+{{ fet("mtf%dp" % bit, "FB", "trimb%d" % bit, "plate%d" % bit, "VDD", trim_p) }}
+{{ fet("mtc%dn" % bit, "plate%d" % bit, "trimb%d" % bit, "VCM", "VSS", trim_n) }}
+{{ fet("mtc%dp" % bit, "plate%d" % bit, "TRIM[%d]" % bit, "VCM", "VDD", trim_p) }}
+{%- endfor %}
+
+* reset T-switch, S1 in an isolated p-well at VCM, S2 a transmission gate
 {{ fet("ms1", "IN", "RST", "mid", "VCM", switch) }}
 {{ fet("ms2", "FB", "RST", "mid", "VSS", switch) }}
+{{ fet("ms2p", "FB", "RSTB", "mid", "VDD", switch_p) }}
 {{ fet("ms3", "mid", "RSTB", "VCM", "VSS", switch) }}
 .ends headstage
