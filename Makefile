@@ -9,7 +9,7 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check size test render layout layout-check signoff clean
+.PHONY: check size test render netlist layout layout-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -39,6 +39,11 @@ render: $(SKY_NETLIST)
 
 $(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/render.py
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A --out $@
+
+# The committed netlist is rendered by hand after a change of sizes, and by the planted
+# faults that patch them. check never renders it, so the rebuilt check still compares.
+netlist: $(VENV)/ready
+	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A
 
 layout: $(SKY_GDS)
 
