@@ -459,43 +459,93 @@ proc resistor_block {ytop low_net high_net} {
     done $ytop [expr {$lower - 0.45}] $east
 }
 
-# MIM capacitor of equal units in columns, top plates joined on one side and
-# bottom plates on the other, each by a met4 strap
-proc cap_block {table ytop top_net bottom_net top_side} {
-    set model [size $table model]
-    set w [size $table w]
-    set l [size $table l]
-    set units [size $table units]
-    set columns [expr {int(ceil(sqrt($units)))}]
+# MIM capacitors
+#
+# Each group is {table units bottom_net}, drawn as columns of equal units from
+# west to east. The first group takes about as many columns as rows, and later
+# groups put as many units in a column as fit in its height. Top plates join on
+# one met4 strap on the top_side of the array. Each group's bottom plates join
+# on a strap of their own on the other side, stacked away from the array in
+# group order and ending at the group's last column, so no drop crosses the
+# strap of another group.
+
+proc mim {table count} {
+    set key [list $table $count]
+    if {![dict exists $::cells $key]} {
+        set name [magic::gencell_makecell sky130::[size $table model] w [size $table w] l [size $table l] \
+            nx 1 ny $count]
+        load $name
+        lassign [cell_box] x1 y1 x2 y2
+        dict set ::cells $key [dict create name $name box [lmap n [list $x1 $y1 $x2 $y2] {um $n}] \
+            plate [probe mimcap $x1 $y1 $x2 $y2] contact [probe via3 $x1 $y1 $x2 $y2]]
+        load headstage
+    }
+    dict get $::cells $key
+}
+
+proc mim_height {table count} {
+    lassign [dict get [mim $table $count] box] x1 y1 x2 y2
+    expr {$y2 - $y1}
+}
+
+proc spread {units columns} {
     set counts {}
     for {set c 0} {$c < $columns} {incr c} {
         lappend counts [expr {$units / $columns + ($c < $units % $columns ? 1 : 0)}]
     }
-    set made {}
-    foreach count [lsort -unique $counts] {
-        set name [magic::gencell_makecell sky130::$model w $w l $l nx 1 ny $count]
-        load $name
-        lassign [cell_box] x1 y1 x2 y2
-        dict set made $count [dict create name $name box [lmap n [list $x1 $y1 $x2 $y2] {um $n}] \
-            plate [probe mimcap $x1 $y1 $x2 $y2] contact [probe via3 $x1 $y1 $x2 $y2]]
+    return $counts
+}
+
+proc cap_block {ytop top_net top_side groups} {
+    set columns {}
+    set height 0.0
+    foreach group $groups {
+        lassign $group table units bottom_net
+        if {$columns eq ""} {
+            set counts [spread $units [expr {int(ceil(sqrt($units)))}]]
+            set height [max {*}[lmap count $counts {mim_height $table $count}]]
+        } else {
+            set most 1
+            while {$most < $units && [mim_height $table [expr {$most + 1}]] <= $height + 1e-6} { incr most }
+            set counts [spread $units [expr {($units + $most - 1) / $most}]]
+        }
+        foreach count $counts { lappend columns [list $table $count $bottom_net] }
     }
-    load headstage
+    set bottom_nets {}
+    foreach group $groups { lappend bottom_nets [lindex $group 2] }
 
-    set upper [expr {$ytop - 0.5}]
-    set array_top [expr {$upper - 0.5 - 1.5}]
-    set height [max {*}[lmap count $counts {
-        lassign [dict get $made $count box] x1 y1 x2 y2
-        expr {$y2 - $y1}
-    }]]
-    set array_bottom [expr {$array_top - $height}]
-    set lower [expr {$array_bottom - 1.5 - 0.5}]
-    set top_strap [expr {$top_side eq "up" ? $upper : $lower}]
-    set bottom_strap [expr {$top_side eq "up" ? $lower : $upper}]
+    # strap centres, the first bottom strap nearest the array
+    set clearance [expr {0.5 + 1.5}]
+    set pitch 1.6
+    set stacked [expr {([llength $bottom_nets] - 1) * $pitch}]
+    if {$top_side eq "up"} {
+        set top_strap [expr {$ytop - 0.5}]
+        set array_top [expr {$top_strap - $clearance}]
+        set array_bottom [expr {$array_top - $height}]
+        set near [expr {$array_bottom - $clearance}]
+        set step [expr {-$pitch}]
+        set lowest [expr {$near - $stacked}]
+    } else {
+        set near [expr {$ytop - 0.5 - $stacked}]
+        set array_top [expr {$near - $clearance}]
+        set array_bottom [expr {$array_top - $height}]
+        set top_strap [expr {$array_bottom - $clearance}]
+        set step $pitch
+        set lowest $top_strap
+    }
+    set straps {}
+    foreach net $bottom_nets {
+        dict set straps $net $near
+        set near [expr {$near + $step}]
+    }
 
+    # columns and their drops
     set x [expr {$::block_west + 2.5}]
     set east $x
-    foreach count $counts {
-        set cell [dict get $made $count]
+    set ends {}
+    foreach column $columns {
+        lassign $column table count bottom_net
+        set cell [mim $table $count]
         lassign [dict get $cell box] x1 y1 x2 y2
         set ox [g [expr {$x - $x1}]]
         set oy [g [expr {$array_bottom - $y1}]]
@@ -503,6 +553,7 @@ proc cap_block {table ytop top_net bottom_net top_side} {
         lassign [shifted [dict get $cell plate] $ox $oy] px1 py1 px2 py2
         lassign [shifted [dict get $cell contact] $ox $oy] vx1 vy1 vx2 vy2
         set pc [g [expr {($px1 + $px2) / 2.0}]]
+        set bottom_strap [dict get $straps $bottom_net]
         if {$top_side eq "up"} {
             rect m4 [expr {$pc - 0.5}] [expr {$py2 - 1.0}] [expr {$pc + 0.5}] $top_strap
             rect m4 [expr {$vx1 - 0.08}] $bottom_strap [expr {$vx2 + 0.08}] [expr {$vy1 + 0.5}]
@@ -510,12 +561,15 @@ proc cap_block {table ytop top_net bottom_net top_side} {
             rect m4 [expr {$pc - 0.5}] $top_strap [expr {$pc + 0.5}] [expr {$py1 + 1.0}]
             rect m4 [expr {$vx1 - 0.08}] [expr {$vy2 - 0.5}] [expr {$vx2 + 0.08}] $bottom_strap
         }
+        dict set ends $bottom_net [expr {$vx2 + 0.6}]
         set east [max $east [expr {$vx2 + 0.6}]]
         set x [expr {$ox + $x2 + 2.0}]
     }
     rail $top_net $top_strap [expr {$::block_west + 2.0}] $east m4
-    rail $bottom_net $bottom_strap [expr {$::block_west + 2.0}] $east m4
-    done $ytop [expr {$lower - 0.5}] $east
+    dict for {net ystrap} $straps {
+        rail $net $ystrap [expr {$::block_west + 2.0}] [dict get $ends $net] m4
+    }
+    done $ytop [expr {$lowest - 0.5}] $east
 }
 
 # Fingers of each block
@@ -569,7 +623,7 @@ proc folded {specs} {
 
 load headstage
 set y 0.0
-set y [expr {[cap_block cf $y IN FB down] - $block_gap}]
+set y [expr {[cap_block $y IN down [list [list cf [size cf units] FB]]] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch RST IN mid}]] dnwell [list [tap_kind switch p] VCM] VDD] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch RST FB mid} {switch RSTB mid VCM}]] plain [list [tap_kind switch p] VSS]] - $block_gap}]
 set y [expr {[mos_block $y [pair_rows] ring [tap_kind pair n] tail] - $block_gap}]
@@ -588,7 +642,7 @@ foreach group [by_oxide $nmos] {
     set y [expr {[mos_block $y [folded $group] plain [list $kind VSS]] - $block_gap}]
 }
 set y [expr {[resistor_block $y x1 z] - $block_gap}]
-set y [cap_block cc $y z OUT up]
+set y [cap_block $y z up [list [list cc [size cc units] OUT]]]
 
 # Trunks
 #
@@ -677,6 +731,6 @@ foreach net $ports {
 
 select top cell
 puts "headstage: [lmap n [box values] {um $n}] um"
-writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
+writeall force headstage {*}[cellname list children headstage]
 gds write headstage.gds
 quit -noprompt
