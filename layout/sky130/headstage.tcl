@@ -646,9 +646,9 @@ set y [cap_block $y z up [list [list cc [size cc units] OUT]]]
 
 # Trunks
 #
-# Nets that reach more than one rail get a vertical met2 trunk, west of the
-# blocks for most nets and east of them for the reset clocks, so that RST and
-# RSTB never cross the summing node. IN takes the trunk next to the blocks.
+# Nets that reach more than one rail get a vertical met2 trunk. Most run west
+# of the blocks, with IN on the track next to them. The reset clocks run east,
+# so that RST and RSTB never cross the summing node.
 
 set ports {VDD VSS IN VCM OUT FB RST RSTB IBIAS}
 set east_nets {RST RSTB}
@@ -666,24 +666,62 @@ foreach net [concat $west_order [lsort [dict keys $by_net]]] {
         lappend west_trunks $net
     }
 }
-set east_ys {}
-foreach entry $rails {
-    if {[lindex $entry 0] in $east_nets} { lappend east_ys [lindex $entry 1] }
-}
-set east_edge $block_west
-foreach extent $extents {
-    lassign $extent ytop ybottom xeast
-    if {$east_ys ne "" && $ybottom <= [max {*}$east_ys] && $ytop >= [min {*}$east_ys]} {
-        set east_edge [max $east_edge $xeast]
-    }
+
+# height a trunk takes, with room to the next one on its track
+proc trunk_span {net} {
+    set ys [lmap entry [dict get $::by_net $net] {lindex $entry 1}]
+    list [expr {[min {*}$ys] - 1.0}] [expr {[max {*}$ys] + 1.0}]
 }
 
-set trunk_x {}
-foreach net $west_trunks {
-    dict set trunk_x $net [expr {$block_west - 1.5 - [lsearch $west_trunks $net] * $trunk_pitch}]
+proc overlap {a b} {
+    expr {[lindex $a 0] < [lindex $b 1] && [lindex $a 1] > [lindex $b 0]}
 }
+
+# West trunks take the innermost track that is free over their length, so
+# nets of blocks far apart can share one.
+set trunk_x {}
+set tracks {}
+foreach net $west_trunks {
+    set span [trunk_span $net]
+    set track 0
+    foreach spans $tracks {
+        if {[lsearch -exact [lmap other $spans {overlap $span $other}] 1] < 0} { break }
+        incr track
+    }
+    if {$track == [llength $tracks]} { lappend tracks {} }
+    lset tracks $track [concat [lindex $tracks $track] [list $span]]
+    dict set trunk_x $net [expr {$block_west - 1.5 - $track * $trunk_pitch}]
+}
+
+# East trunks that overlap in height form a group beside the blocks it spans
+set groups {}
 foreach net $east_trunks {
-    dict set trunk_x $net [expr {$east_edge + 1.5 + [lsearch $east_trunks $net] * $trunk_pitch}]
+    set span [trunk_span $net]
+    set members [list $net]
+    set kept {}
+    foreach group $groups {
+        lassign $group low high nets
+        if {[overlap $span [list $low $high]]} {
+            set span [list [min [lindex $span 0] $low] [max [lindex $span 1] $high]]
+            set members [concat $nets $members]
+        } else {
+            lappend kept $group
+        }
+    }
+    set groups [lappend kept [concat $span [list $members]]]
+}
+foreach group $groups {
+    lassign $group low high nets
+    set edge $block_west
+    foreach extent $extents {
+        lassign $extent ytop ybottom xeast
+        if {$ybottom <= $high && $ytop >= $low} { set edge [max $edge $xeast] }
+    }
+    set track 0
+    foreach net $nets {
+        dict set trunk_x $net [expr {$edge + 1.5 + $track * $trunk_pitch}]
+        incr track
+    }
 }
 
 dict for {net x} $trunk_x {
