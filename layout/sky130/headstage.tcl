@@ -626,6 +626,7 @@ set y 0.0
 set y [expr {[cap_block $y IN down [list [list cf [size cf units] FB]]] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch RST IN mid}]] dnwell [list [tap_kind switch p] VCM] VDD] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch RST FB mid} {switch RSTB mid VCM}]] plain [list [tap_kind switch p] VSS]] - $block_gap}]
+set y [expr {[mos_block $y [list [list {switch_p RSTB FB mid}]] nwell [list [tap_kind switch_p n] VDD]] - $block_gap}]
 set y [expr {[mos_block $y [pair_rows] ring [tap_kind pair n] tail] - $block_gap}]
 set pmos [concat [repeated [size tail fingers] {tail IBIAS tail VDD}] \
     [repeated [size bias fingers] {bias IBIAS IBIAS VDD}] \
