@@ -622,11 +622,33 @@ proc folded {specs} {
 # Top cell
 
 load headstage
+set bits {}
+for {set bit [expr {[size trim bits] - 1}]} {$bit >= 0} {incr bit -1} { lappend bits $bit }
+
+# trim switches, an inverter and two transmission gates a bit
+set trim_p {}
+set trim_n {}
+foreach bit $bits {
+    set code "TRIM\[$bit\]"
+    lappend trim_p [list trim_p $code trimb$bit VDD] [list trim_p trimb$bit FB plate$bit] \
+        [list trim_p $code plate$bit VCM]
+    lappend trim_n [list trim_n $code trimb$bit VSS] [list trim_n $code FB plate$bit] \
+        [list trim_n trimb$bit plate$bit VCM]
+}
 set y 0.0
-set y [expr {[cap_block $y IN down [list [list cf [size cf units] FB]]] - $block_gap}]
+set y [expr {[mos_block $y [list $trim_p] nwell [list [tap_kind trim_p n] VDD]] - $block_gap}]
+set y [expr {[mos_block $y [list $trim_n] plain [list [tap_kind trim_n p] VSS]] - $block_gap}]
+
+# C_F and its trim units share the IN strap along the bottom
+set feedback [list [list cf [size cf units] FB]]
+foreach bit $bits { lappend feedback [list trim [expr {2 ** $bit}] plate$bit] }
+set y [expr {[cap_block $y IN down $feedback] - $block_gap}]
+
+# reset T-switch
 set y [expr {[mos_block $y [list [list {switch RST IN mid}]] dnwell [list [tap_kind switch p] VCM] VDD] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch RST FB mid} {switch RSTB mid VCM}]] plain [list [tap_kind switch p] VSS]] - $block_gap}]
 set y [expr {[mos_block $y [list [list {switch_p RSTB FB mid}]] nwell [list [tap_kind switch_p n] VDD]] - $block_gap}]
+
 set y [expr {[mos_block $y [pair_rows] ring [tap_kind pair n] tail] - $block_gap}]
 set pmos [concat [repeated [size tail fingers] {tail IBIAS tail VDD}] \
     [repeated [size bias fingers] {bias IBIAS IBIAS VDD}] \
@@ -648,11 +670,15 @@ set y [cap_block $y z up [list [list cc [size cc units] OUT]]]
 # Trunks
 #
 # Nets that reach more than one rail get a vertical met2 trunk. Most run west
-# of the blocks, with IN on the track next to them. The reset clocks run east,
-# so that RST and RSTB never cross the summing node.
+# of the blocks, with IN on the track next to them. The reset clocks and the
+# trim controls run east, so that RST and RSTB never cross the summing node.
 
 set ports {VDD VSS IN VCM OUT FB RST RSTB IBIAS}
 set east_nets {RST RSTB}
+foreach bit $bits {
+    lappend ports "TRIM\[$bit\]"
+    lappend east_nets "TRIM\[$bit\]" trimb$bit
+}
 set west_order {IN VCM FB mid tail x1 x0 z OUT IBIAS VDD VSS}
 set by_net {}
 foreach entry $rails { dict lappend by_net [lindex $entry 0] $entry }
