@@ -9,7 +9,7 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check size test render netlist layout layout-check signoff clean
+.PHONY: check size test render netlist layout layout-check ramp-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -59,6 +59,17 @@ $(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl $(DESIGN)/sky130A/sizes.to
 
 layout-check: $(SKY_GDS)
 	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SKY_GDS)
+
+# Ramp rows at tt on Magic's own flat extraction. It stands in where signoff cannot extract
+# a layout, as with the planted C_F short, whose IN and FB ports are one net.
+OWN_EXTRACTION := build/own_extraction
+ramp-check: $(VENV)/ready $(SKY_GDS)
+	rm -rf $(OWN_EXTRACTION)
+	mkdir -p $(OWN_EXTRACTION)
+	GDS=$(SKY_GDS) EXTRACT_DIR=$(OWN_EXTRACTION) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sky130/extract.tcl < /dev/null > $(OWN_EXTRACTION)/magic.log 2>&1
+	test -s $(OWN_EXTRACTION)/headstage.spice || (tail -20 $(OWN_EXTRACTION)/magic.log; exit 1)
+	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION)/headstage.spice --out $(OWN_EXTRACTION)/ramp
 
 signoff: render layout
 	signoff run signoff/headstage_sky130.toml

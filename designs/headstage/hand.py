@@ -38,8 +38,9 @@ GBW_TARGET = 2e6
 
 C_F = 0.6e-12
 CF_UNITS = 4
-# IN to FB wiring of the extracted layout (first signoff run of the hand-sized layout)
-CF_WIRING = 30e-15
+# IN to FB wiring, and IN to plate wiring per trim unit, of the extracted layout with the trim
+CF_WIRING = 25e-15
+TRIM_WIRING = 1.0e-15
 
 # cap_mim_m3_1 of the kit's model at the sign-off corners: F/um^2, and um added to w and l
 MIM_CORNERS = {"tt": (2.00e-15, 0.150), "ss_hot": (2.23e-15, 0.245), "ff_cold": (1.78e-15, 0.055)}
@@ -99,7 +100,8 @@ def mim(side, corner="tt", units=1):
 def trim_codes(fixed_side, unit_side):
     """Exact trim code at each corner that brings the integrating capacitance to C_F."""
     wanted = C_F - CF_WIRING
-    return {corner: (wanted - mim(fixed_side, corner, CF_UNITS)) / mim(unit_side, corner) for corner in MIM_CORNERS}
+    return {corner: (wanted - mim(fixed_side, corner, CF_UNITS)) / (mim(unit_side, corner) + TRIM_WIRING)
+            for corner in MIM_CORNERS}
 
 
 def balanced_fixed_side(unit_side):
@@ -127,8 +129,9 @@ def feedback_capacitor():
             break
         unit_side = round(unit_side + 0.05, 2)
     code = round(codes["tt"])
-    nominal = mim(fixed_side, units=CF_UNITS) + code * mim(unit_side) + CF_WIRING
-    return {"codes": codes, "code": code, "step": mim(unit_side) / nominal,
+    step = mim(unit_side) + TRIM_WIRING
+    nominal = mim(fixed_side, units=CF_UNITS) + code * step + CF_WIRING
+    return {"codes": codes, "code": code, "step": step / nominal,
             "fixed": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": fixed_side, "l": fixed_side, "units": CF_UNITS},
             "trim": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": unit_side, "l": unit_side, "bits": TRIM_BITS}}
 
