@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -35,17 +36,32 @@ VCM, IBIAS = OPERATING["vcm"], OPERATING["ibias"]
 SWING_LOW, SWING_HIGH = OPERATING["swing_low"], OPERATING["swing_high"]
 C_IN, C_LOAD = 2e-12, 1e-12
 RAMP_CURRENT, RAMP_PERIOD = 5e-12, 62.5e-6
+C_TARGET = 0.6e-12
+TRIM_CODE, TRIM_STEP = OPERATING["trim_code"], OPERATING["trim_step"]
+TOP_CODE = 15
 
-# stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F and a T-switch reset
+# Stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F with a binary trim and a T-switch
+# reset. One trim unit is one step of 0.6 pF, and the fixed part makes C_F 0.6 pF at trim_code.
+TRIM_UNIT = TRIM_STEP * C_TARGET
 STAND_IN_VALUES = dict(
     rbias=400e3, iload=2e-6, rload=1.8e6,
     offset=0.0, rnoise=1.0,
     gm1=10e-6, r1=10e6, c1=100e-12,
     gm2=2e-3, r2=50e3, c2=0.4e-12,
-    cf=0.6e-12, rleak_ss=1e30, rleak_dd=1e30,
+    cf=C_TARGET - TRIM_CODE * TRIM_UNIT, cunit=TRIM_UNIT, rleak_ss=1e30, rleak_dd=1e30,
     ron=100.0, roff=1e14, edge=1e-3,
 )
 DC_GAIN = STAND_IN_VALUES["gm1"] * STAND_IN_VALUES["r1"] * STAND_IN_VALUES["gm2"] * STAND_IN_VALUES["r2"]
+
+
+def feedback(code, values=STAND_IN_VALUES):
+    """C_F at a trim code: the fixed part and the units whose plates are on FB."""
+    return values["cf"] + code * values["cunit"]
+
+
+def grounded(code, values=STAND_IN_VALUES):
+    """Capacitance from IN to AC ground: the electrode and the units whose plates are on VCM."""
+    return C_IN + (TOP_CODE - code) * values["cunit"]
 
 
 def stand_in(**changes):
@@ -102,7 +118,7 @@ def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
     # IN is on AC ground, so all of C_F loads OUT
     values = STAND_IN_VALUES
     pole1 = 1 / (values["r1"] * values["c1"])
-    pole2 = 1 / (values["r2"] * (values["c2"] + C_LOAD + values["cf"]))
+    pole2 = 1 / (values["r2"] * (values["c2"] + C_LOAD + feedback(TRIM_CODE)))
     ugbw = unity_gain(DC_GAIN, pole1, pole2) / (2 * math.pi)
     assert figures["ugbw_mhz"] == pytest.approx(ugbw / 1e6, rel=0.03)
 
@@ -111,16 +127,16 @@ def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
 
 def test_phase_margin_reset_open_and_closed(tmp_path):
     figures = run("loop", tmp_path, ["phase_margin_deg", "crossover_khz", "reset_phase_margin_deg", "reset_crossover_khz"])
-    cf = STAND_IN_VALUES["cf"]
+    cf, ground = feedback(TRIM_CODE), grounded(TRIM_CODE)
 
-    # reset open: C_F and the electrode capacitance divide the feedback and load OUT in series
-    margin, crossover = loop_by_hand(cf / (cf + C_IN), C_LOAD + series(cf, C_IN))
+    # reset open: C_F and the grounded capacitance divide the feedback and load OUT in series
+    margin, crossover = loop_by_hand(cf / (cf + ground), C_LOAD + series(cf, ground))
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2.0)
     assert figures["crossover_khz"] == pytest.approx(crossover, rel=0.03)
 
-    # Reset closed: full feedback, and the electrode capacitance loads OUT. The pole of the two
+    # Reset closed: full feedback, and the grounded capacitance loads OUT. The pole of the two
     # switch arms with the electrode capacitance is near 400 MHz and is left out.
-    margin, crossover = loop_by_hand(1.0, C_LOAD + C_IN)
+    margin, crossover = loop_by_hand(1.0, C_LOAD + ground)
     assert figures["reset_phase_margin_deg"] == pytest.approx(margin, abs=2.0)
     assert figures["reset_crossover_khz"] == pytest.approx(crossover, rel=0.03)
 
@@ -142,12 +158,18 @@ def test_loop_offset_past_limit_fails(tmp_path, offset):
 
 # noise
 
+def vcm_share(code):
+    """Noise gain over VCM's gain. The units whose plates are on VCM also carry VCM to IN."""
+    total = feedback(code) + grounded(code)
+    return total / (total - (TOP_CODE - code) * STAND_IN_VALUES["cunit"])
+
+
 def test_input_noise_of_series_resistor(tmp_path):
     resistance = 100e3
     figures = run("noise", tmp_path, ["input_noise_nv"], rnoise=resistance)
     density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
     assert density == pytest.approx(40.7, abs=0.05)
-    assert figures["input_noise_nv"] == pytest.approx(density, rel=0.02)
+    assert figures["input_noise_nv"] == pytest.approx(density * vcm_share(TRIM_CODE), rel=0.02)
 
 
 @pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
@@ -176,29 +198,31 @@ def test_reset_noise_with_virtual_ground(tmp_path):
     # With 50 Mohm arms the switch's band ends near 17 krad/s, far inside the loop's
     # 6.6 Mrad/s, so IN is a virtual ground there and the switch sees C_F alone.
     figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=50e6)
-    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(STAND_IN_VALUES["cf"]) * 1e6, rel=0.03)
+    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(feedback(TRIM_CODE)) * 1e6, rel=0.03)
 
 
 def test_reset_noise_with_amplifier_off(tmp_path):
     # No transconductance and a 1 Pohm output resistance: the switch sees C_F in parallel with
-    # the electrode capacitance in series with OUT's.
+    # the grounded capacitance in series with OUT's.
     values = STAND_IN_VALUES
     figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=10e3, gm1=0.0, gm2=0.0, r2=1e15)
-    seen = values["cf"] + series(C_IN, C_LOAD + values["c2"])
+    seen = feedback(TRIM_CODE) + series(grounded(TRIM_CODE), C_LOAD + values["c2"])
     assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(seen) * 1e6, rel=0.03)
 
 
 # ramp
 
 
+RAMP_FIGURES = ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"]
+
+
 @pytest.fixture(scope="module")
 def ramp(tmp_path_factory):
-    return run("ramp", tmp_path_factory.mktemp("ramp"),
-               ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"])
+    return run("ramp", tmp_path_factory.mktemp("ramp"), RAMP_FIGURES)
 
 
 def test_ramp_at_three_positions(ramp):
-    step = RAMP_CURRENT * RAMP_PERIOD / STAND_IN_VALUES["cf"] * 1e3
+    step = RAMP_CURRENT * RAMP_PERIOD / feedback(TRIM_CODE) * 1e3
     assert step == pytest.approx(0.52083, abs=1e-5)
     assert [ramp["ramp_mv"], ramp["ramp_low_mv"], ramp["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.02)
     assert ramp["ramp_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
@@ -214,7 +238,7 @@ def reset_kick_by_hand(values=STAND_IN_VALUES):
     """
     assert VCM == pytest.approx(VDD / 2)
     out_load = C_LOAD + values["c2"]
-    joined = C_IN + out_load
+    joined = grounded(TRIM_CODE, values) + out_load
     parked = SWING_HIGH - 0.05
 
     u0 = out_load * (parked - VCM) / joined
@@ -236,6 +260,50 @@ def test_reset_kick_from_top_of_swing(ramp):
     assert ramp["reset_kick_mv"] == pytest.approx(reset_kick_by_hand() * 1e3, rel=0.03)
 
 
+# trim drive
+
+def test_trim_drive_sets_the_bits_of_every_code(tmp_path):
+    lines = ["* trim drive", ".param vdd=1.8", f'.include "{BENCHES / "trim_code.sp"}"']
+    for code in range(TOP_CODE + 1):
+        lines.append(f"Xtd_{code} td_{code}_3 td_{code}_2 td_{code}_1 td_{code}_0 trim_drive code={code} high={{vdd}}")
+    lines += [".control", "op"]
+    for code in range(TOP_CODE + 1):
+        bits = " + ".join(f"{2**bit} * v(td_{code}_{bit})" for bit in range(4))
+        lines += [f"let td_code = ({bits}) / 1.8", "print td_code"]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "trim_drive.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    figures = ngspice.run_deck(deck, folder=tmp_path / "run", expect=["td_code"])
+    assert figures.every["td_code"] == list(range(TOP_CODE + 1))
+
+
+# missing or garbled inputs
+
+def copied_benches(folder):
+    shutil.copytree(BENCHES, folder)
+    return folder
+
+
+def test_bench_without_the_trim_include_fails(tmp_path):
+    deck = copied_benches(tmp_path / "benches") / "op.sp"
+    text = deck.read_text()
+    assert text.count(".include trim_code.sp\n") == 1
+    deck.write_text(text.replace(".include trim_code.sp\n", ""))
+    with pytest.raises(ngspice.DeckError, match="unknown subckt"):
+        ngspice.run_deck(deck, stand_in(), tmp_path / "run", expect=["supply_ua"])
+
+
+@pytest.mark.parametrize("bench", ["op", "ramp"])
+def test_trim_code_that_is_not_a_number_fails(tmp_path, bench):
+    benches = copied_benches(tmp_path / "benches")
+    operating = benches / "operating.sp"
+    text, count = re.subn(r"\btrim_code=\S+", "trim_code=seven", operating.read_text())
+    assert count == 1
+    operating.write_text(text)
+    with pytest.raises(ngspice.DeckError, match="seven"):
+        ngspice.run_deck(benches / f"{bench}.sp", stand_in(), tmp_path / "run", expect=["gmin_floor"])
+
+
 # offset
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
@@ -251,6 +319,6 @@ def test_offset_keeps_its_sign(tmp_path, offset):
 def test_cds_residual_is_a_magnitude_from_either_rail(tmp_path, rail):
     # a leak that moves OUT by 101 uV over one period, just past the row's 100 uV, in either direction
     across = VCM if rail == "ss" else VDD - VCM
-    resistance = across * RAMP_PERIOD / (STAND_IN_VALUES["cf"] * 101e-6)
+    resistance = across * RAMP_PERIOD / (feedback(TRIM_CODE) * 101e-6)
     figures = run("cds", tmp_path, ["residual_uv"], **{f"rleak_{rail}": resistance})
     assert figures["residual_uv"] == pytest.approx(101.0, rel=0.02)

@@ -41,9 +41,11 @@ def test_bench_operating_point_matches_sizes():
     assert float(values["ibias"].rstrip("u")) == sizes["ibias_ua"]
     assert float(values["swing_low"]) == sizes["swing_low"]
     assert float(values["swing_high"]) == sizes["swing_high"]
+    assert int(values["trim_code"]) == sizes["trim_code"]
+    assert float(values["trim_step"]) == sizes["trim_step"]
 
 
-INCLUDES = {"operating.sp", "ktc_hold.sp"}
+INCLUDES = {"operating.sp", "ktc_hold.sp", "trim_code.sp"}
 BENCH_DECKS = sorted(path for path in BENCHES.glob("*.sp") if path.name not in INCLUDES)
 
 
@@ -128,6 +130,17 @@ def test_bench_names_carry_the_bench_prefix(deck):
         nodes = positional[1:-1] if words[0][0].lower() == "x" else words[1:3]
         for node in nodes:
             assert node == "0" or node.lower().startswith(prefix), (words[0], node)
+
+
+@pytest.mark.parametrize("deck", BENCH_DECKS, ids=lambda path: path.stem)
+def test_every_bench_drives_the_trim(deck):
+    assert re.search(r"(?m)^\.include trim_code\.sp$", deck.read_text())
+    instances = [words for words in _bench_lines(deck) if words[0][0].lower() == "x"]
+    cells = [words for words in instances if words[-1].lower() == "headstage"]
+    drives = [words for words in instances if "trim_drive" in words]
+    assert len(cells) == 1 and len(cells[0]) == 2 + 13, cells
+    assert len(drives) == 1 and drives[0][1:5] == cells[0][-5:-1], drives
+    assert drives[0][6:] == ["code={trim_code}", "high={vdd}"]
 
 
 def test_bench_prefixes_differ():

@@ -1,6 +1,7 @@
 * headstage ac bench: OTA open-loop gain and unity-gain frequency
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vac_dd ac_vdd 0 {vdd}
 Vac_ss ac_vss 0 0
@@ -15,7 +16,8 @@ Cac_load ac_out 0 1p
 Lac_dc ac_out ac_in 1G
 Cac_gnd ac_in 0 1
 
-Xac_dut ac_vdd ac_vss ac_in ac_vcm ac_out ac_out ac_rst ac_rstb ac_ibias headstage
+Xac_trim ac_trim3 ac_trim2 ac_trim1 ac_trim0 trim_drive code={trim_code} high={vdd}
+Xac_dut ac_vdd ac_vss ac_in ac_vcm ac_out ac_out ac_rst ac_rstb ac_ibias ac_trim3 ac_trim2 ac_trim1 ac_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

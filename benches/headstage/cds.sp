@@ -1,6 +1,7 @@
 * headstage cds bench: two samples one 62.5 us period apart with no input current
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 .include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench
 .param cd_ktc=104u
@@ -23,7 +24,8 @@ Ccd_rstb cd_rstb 0 10p
 * kT/C held once the reset opens
 Xcd_kt cd_rst cd_out cd_fb ktc_hold threshold={vdd / 2} amplitude={cd_ktc}
 
-Xcd_dut cd_vdd cd_vss cd_in cd_vcm cd_out cd_fb cd_rst cd_rstb cd_ibias headstage
+Xcd_trim cd_trim3 cd_trim2 cd_trim1 cd_trim0 trim_drive code={trim_code} high={vdd}
+Xcd_dut cd_vdd cd_vss cd_in cd_vcm cd_out cd_fb cd_rst cd_rstb cd_ibias cd_trim3 cd_trim2 cd_trim1 cd_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

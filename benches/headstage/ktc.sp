@@ -1,6 +1,7 @@
 * headstage ktc bench: noise across C_F with the reset closed, sampled when it opens
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vkt_dd kt_vdd 0 {vdd}
 Vkt_ss kt_vss 0 0
@@ -10,7 +11,8 @@ Vkt_rstb kt_rstb 0 0
 Ikt_bias kt_ibias 0 {ibias}
 Ckt_el kt_in 0 2p
 Ckt_load kt_out 0 1p
-Xkt_dut kt_vdd kt_vss kt_in kt_vcm kt_out kt_out kt_rst kt_rstb kt_ibias headstage
+Xkt_trim kt_trim3 kt_trim2 kt_trim1 kt_trim0 trim_drive code={trim_code} high={vdd}
+Xkt_dut kt_vdd kt_vss kt_in kt_vcm kt_out kt_out kt_rst kt_rstb kt_ibias kt_trim3 kt_trim2 kt_trim1 kt_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

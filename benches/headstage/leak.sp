@@ -1,6 +1,7 @@
 * headstage leak bench: summing-node leakage with the reset open
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vlk_dd lk_vdd 0 {vdd}
 Vlk_ss lk_vss 0 0
@@ -19,7 +20,8 @@ Rlk_dc lk_dcm lk_in 1m
 Vlk_hold lk_src 0 {vcm}
 Rlk_hold lk_src lk_in 1e18
 
-Xlk_dut lk_vdd lk_vss lk_in lk_vcm lk_out lk_out lk_rst lk_rstb lk_ibias headstage
+Xlk_trim lk_trim3 lk_trim2 lk_trim1 lk_trim0 trim_drive code={trim_code} high={vdd}
+Xlk_dut lk_vdd lk_vss lk_in lk_vcm lk_out lk_out lk_rst lk_rstb lk_ibias lk_trim3 lk_trim2 lk_trim1 lk_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

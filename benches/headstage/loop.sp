@@ -1,6 +1,7 @@
 * headstage loop bench: loop gain by double injection between OUT and FB
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 .param lp_reset=0 lp_u=1
 
 Vlp_dd lp_vdd 0 {vdd}
@@ -19,7 +20,8 @@ Ilp_pr 0 lp_out dc 0 ac {1 - lp_u}
 * DC path across C_F while the reset is open
 Llp_dc lp_fb lp_in 1G
 
-Xlp_dut lp_vdd lp_vss lp_in lp_vcm lp_out lp_fb lp_rst lp_rstb lp_ibias headstage
+Xlp_trim lp_trim3 lp_trim2 lp_trim1 lp_trim0 trim_drive code={trim_code} high={vdd}
+Xlp_dut lp_vdd lp_vss lp_in lp_vcm lp_out lp_fb lp_rst lp_rstb lp_ibias lp_trim3 lp_trim2 lp_trim1 lp_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

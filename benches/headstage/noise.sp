@@ -1,6 +1,7 @@
 * headstage noise bench: input-referred noise of the integrator at 10 kHz
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vnz_dd nz_vdd 0 {vdd}
 Vnz_ss nz_vss 0 0
@@ -14,7 +15,8 @@ Cnz_load nz_out 0 1p
 * DC path across C_F, open at 10 kHz
 Lnz_dc nz_out nz_in 1G
 
-Xnz_dut nz_vdd nz_vss nz_in nz_vcm nz_out nz_out nz_rst nz_rstb nz_ibias headstage
+Xnz_trim nz_trim3 nz_trim2 nz_trim1 nz_trim0 trim_drive code={trim_code} high={vdd}
+Xnz_dut nz_vdd nz_vss nz_in nz_vcm nz_out nz_out nz_rst nz_rstb nz_ibias nz_trim3 nz_trim2 nz_trim1 nz_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

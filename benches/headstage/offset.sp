@@ -1,6 +1,7 @@
 * headstage offset bench: input-referred offset of the OTA in unity gain through the closed reset
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vof_dd of_vdd 0 {vdd}
 Vof_ss of_vss 0 0
@@ -10,7 +11,8 @@ Vof_rstb of_rstb 0 0
 Iof_bias of_ibias 0 {ibias}
 Cof_el of_in 0 2p
 Cof_load of_out 0 1p
-Xof_dut of_vdd of_vss of_in of_vcm of_out of_out of_rst of_rstb of_ibias headstage
+Xof_trim of_trim3 of_trim2 of_trim1 of_trim0 trim_drive code={trim_code} high={vdd}
+Xof_dut of_vdd of_vss of_in of_vcm of_out of_out of_rst of_rstb of_ibias of_trim3 of_trim2 of_trim1 of_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

@@ -1,6 +1,7 @@
 * headstage op bench: supply current, integrator with the reset closed
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 
 Vop_dd op_vdd 0 {vdd}
 Vop_ss op_vss 0 0
@@ -10,7 +11,8 @@ Vop_rstb op_rstb 0 0
 Iop_bias op_ibias 0 {ibias}
 Cop_el op_in 0 2p
 Cop_load op_out 0 1p
-Xop_dut op_vdd op_vss op_in op_vcm op_out op_out op_rst op_rstb op_ibias headstage
+Xop_trim op_trim3 op_trim2 op_trim1 op_trim0 trim_drive code={trim_code} high={vdd}
+Xop_dut op_vdd op_vss op_in op_vcm op_out op_out op_rst op_rstb op_ibias op_trim3 op_trim2 op_trim1 op_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

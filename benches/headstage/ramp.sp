@@ -1,6 +1,7 @@
 * headstage ramp bench: 5 pA integrated over one 62.5 us period near VCM and near each end of the swing
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 .include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench
 .param rp_ktc=104u
@@ -31,7 +32,8 @@ Vrp_gate rp_gate 0 pwl(0 0 95.5u 0 95.6u 1 140.5u 1 140.6u 0 215.5u 0 215.6u 1 3
 Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200.5u {swing_low + 0.05} 201.5u {swing_high - 0.05})
 Brp_park 0 rp_in I = v(rp_gate) * 1e-7 * (v(rp_out) - v(rp_target))
 
-Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias headstage
+Xrp_trim rp_trim3 rp_trim2 rp_trim1 rp_trim0 trim_drive code={trim_code} high={vdd}
+Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias rp_trim3 rp_trim2 rp_trim1 rp_trim0 headstage
 
 .control
 set gmin_floor = 1e-15

@@ -1,6 +1,7 @@
 * headstage slew bench: unity-gain step through the closed reset, 0.6 V up and down
 .param vdd=1.8
 .include operating.sp
+.include trim_code.sp
 .param sl_low={vcm - 0.3} sl_high={vcm + 0.3}
 
 Vsl_dd sl_vdd 0 {vdd}
@@ -11,7 +12,8 @@ Vsl_rstb sl_rstb 0 0
 Isl_bias sl_ibias 0 {ibias}
 Csl_el sl_in 0 2p
 Csl_load sl_out 0 1p
-Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias headstage
+Xsl_trim sl_trim3 sl_trim2 sl_trim1 sl_trim0 trim_drive code={trim_code} high={vdd}
+Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias sl_trim3 sl_trim2 sl_trim1 sl_trim0 headstage
 
 .control
 set gmin_floor = 1e-15
