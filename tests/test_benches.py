@@ -127,27 +127,33 @@ def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
 
 def test_phase_margin_reset_open_and_closed(tmp_path):
     figures = run("loop", tmp_path, ["phase_margin_deg", "crossover_khz", "reset_phase_margin_deg", "reset_crossover_khz"])
-    cf, ground = feedback(TRIM_CODE), grounded(TRIM_CODE)
+    assert figures.every["lp_trim_code"] == [0, TOP_CODE]
 
-    # reset open: C_F and the grounded capacitance divide the feedback and load OUT in series
-    margin, crossover = loop_by_hand(cf / (cf + ground), C_LOAD + series(cf, ground))
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2.0)
-    assert figures["crossover_khz"] == pytest.approx(crossover, rel=0.03)
+    for index, code in enumerate([0, TOP_CODE]):
+        cf, ground = feedback(code), grounded(code)
 
-    # Reset closed: full feedback, and the grounded capacitance loads OUT. The pole of the two
-    # switch arms with the electrode capacitance is near 400 MHz and is left out.
-    margin, crossover = loop_by_hand(1.0, C_LOAD + ground)
-    assert figures["reset_phase_margin_deg"] == pytest.approx(margin, abs=2.0)
-    assert figures["reset_crossover_khz"] == pytest.approx(crossover, rel=0.03)
+        # reset open: C_F and the grounded capacitance divide the feedback and load OUT in series
+        margin, crossover = loop_by_hand(cf / (cf + ground), C_LOAD + series(cf, ground))
+        assert figures.every["phase_margin_deg"][index] == pytest.approx(margin, abs=2.0)
+        assert figures.every["crossover_khz"][index] == pytest.approx(crossover, rel=0.03)
 
-    assert figures.every["lp_offset_mv"] == pytest.approx([0.0, 0.0], abs=1e-6)
+        # Reset closed: full feedback, and the grounded capacitance loads OUT. The pole of the two
+        # switch arms with the electrode capacitance is near 400 MHz and is left out.
+        margin, crossover = loop_by_hand(1.0, C_LOAD + ground)
+        assert figures.every["reset_phase_margin_deg"][index] == pytest.approx(margin, abs=2.0)
+        assert figures.every["reset_crossover_khz"][index] == pytest.approx(crossover, rel=0.03)
+
+    # the two codes move the crossover far more than the tolerance, so a code that did not change fails
+    low, high = figures.every["crossover_khz"]
+    assert high > 1.2 * low
+    assert figures.every["lp_offset_mv"] == pytest.approx([0.0] * 4, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset", [0.040, -0.040, 0.049, -0.049])
 def test_loop_offset_inside_limit_passes(tmp_path, offset):
     figures = run("loop", tmp_path, ["phase_margin_deg"], offset=offset)
     held = abs(offset) * DC_GAIN / (1 + DC_GAIN) * 1e3
-    assert figures.every["lp_offset_mv"] == pytest.approx([held, held], abs=0.01)
+    assert figures.every["lp_offset_mv"] == pytest.approx([held] * 4, abs=0.01)
 
 
 @pytest.mark.parametrize("offset", [0.051, -0.051, 0.060, -0.060])
@@ -169,7 +175,12 @@ def test_input_noise_of_series_resistor(tmp_path):
     figures = run("noise", tmp_path, ["input_noise_nv"], rnoise=resistance)
     density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
     assert density == pytest.approx(40.7, abs=0.05)
-    assert figures["input_noise_nv"] == pytest.approx(density * vcm_share(TRIM_CODE), rel=0.02)
+    assert figures.every["nz_trim_code"] == [0, TOP_CODE]
+
+    # at code 15 no unit is on VCM, and at code 0 all fifteen are (8 % above the resistor's noise)
+    expected = [density * vcm_share(0), density]
+    assert vcm_share(0) == pytest.approx(1.08, abs=0.01)
+    assert figures.every["input_noise_nv"] == pytest.approx(expected, rel=0.02)
 
 
 @pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
@@ -189,7 +200,8 @@ def test_leakage_from_either_rail(tmp_path, rail):
     resistance = 1e12
     figures = run("leak", tmp_path, ["leakage_pa"], **{f"rleak_{rail}": resistance})
     across = VCM if rail == "ss" else VDD - VCM
-    assert figures["leakage_pa"] == pytest.approx(across / resistance * 1e12, rel=0.02)
+    assert figures.every["lk_trim_code"] == [0, TOP_CODE]
+    assert figures.every["leakage_pa"] == pytest.approx([across / resistance * 1e12] * 2, rel=0.02)
 
 
 # ktc

@@ -27,16 +27,23 @@ Xlk_dut lk_vdd lk_vss lk_in lk_vcm lk_out lk_out lk_rst lk_rstb lk_ibias lk_trim
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-op
-let lk_vin = v(lk_in)
-set lk_plot = $curplot
-alter vlk_hold dc = lk_vin
-alter rlk_hold = 1
-alter rlk_dc = 1e18
-op
-let lk_shift_uv = abs(v(lk_in) - {$lk_plot}.lk_vin) * 1e6
-let lk_out_v = v(lk_out)
-let leakage_pa = abs(i(vlk_hold)) * 1e12
-print lk_shift_uv lk_out_v leakage_pa
+
+foreach code 0 15
+  alterparam trim_code = $code
+  reset
+  op
+  let lk_trim_code = (8 * v(lk_trim3) + 4 * v(lk_trim2) + 2 * v(lk_trim1) + v(lk_trim0)) / v(lk_vdd)
+  print lk_trim_code
+  let lk_vin = v(lk_in)
+  set lk_plot = $curplot
+  alter vlk_hold dc = lk_vin
+  alter rlk_hold = 1
+  alter rlk_dc = 1e18
+  op
+  let lk_shift_uv = abs(v(lk_in) - {$lk_plot}.lk_vin) * 1e6
+  let lk_out_v = v(lk_out)
+  let leakage_pa = abs(i(vlk_hold)) * 1e12
+  print lk_shift_uv lk_out_v leakage_pa
+end
 .endc
 .end

@@ -28,39 +28,46 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 
-* reset open, then reset closed
-foreach mode 0 1
-  alterparam lp_reset = $mode
-  alterparam lp_u = 1
-  reset
-  op
-  let lp_offset_mv = abs(v(lp_out) - v(lp_vcm)) * 1e3
-  print lp_offset_mv
-  if lp_offset_mv > 50
-    echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
-  end
-  ac dec 40 100 1e9
-  let lp_tv = -v(lp_out) / v(lp_fb)
-  set lp_vplot = $curplot
-  alterparam lp_u = 0
-  reset
-  ac dec 40 100 1e9
-  let lp_ifb = -i(vlp_pr)
-  let lp_ti = (1 - lp_ifb) / lp_ifb
-  let lp_tvv = {$lp_vplot}.lp_tv
-  let lp_t = (lp_tvv * lp_ti - 1) / (lp_tvv + lp_ti + 2)
-  let lp_tdb = db(lp_t)
-  let lp_tph = cph(lp_t) * 180 / pi
-  meas ac lp_fc when lp_tdb=0 fall=1
-  meas ac lp_phc find lp_tph at=lp_fc
-  if $mode = 0
-    let phase_margin_deg = 180 + lp_phc
-    let crossover_khz = lp_fc / 1e3
-    print phase_margin_deg crossover_khz
-  else
-    let reset_phase_margin_deg = 180 + lp_phc
-    let reset_crossover_khz = lp_fc / 1e3
-    print reset_phase_margin_deg reset_crossover_khz
+* both end codes of the trim, reset open and then closed at each
+foreach code 0 15
+  alterparam trim_code = $code
+  foreach mode 0 1
+    alterparam lp_reset = $mode
+    alterparam lp_u = 1
+    reset
+    op
+    let lp_offset_mv = abs(v(lp_out) - v(lp_vcm)) * 1e3
+    print lp_offset_mv
+    if lp_offset_mv > 50
+      echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
+    end
+    if $mode = 0
+      let lp_trim_code = (8 * v(lp_trim3) + 4 * v(lp_trim2) + 2 * v(lp_trim1) + v(lp_trim0)) / v(lp_vdd)
+      print lp_trim_code
+    end
+    ac dec 40 100 1e9
+    let lp_tv = -v(lp_out) / v(lp_fb)
+    set lp_vplot = $curplot
+    alterparam lp_u = 0
+    reset
+    ac dec 40 100 1e9
+    let lp_ifb = -i(vlp_pr)
+    let lp_ti = (1 - lp_ifb) / lp_ifb
+    let lp_tvv = {$lp_vplot}.lp_tv
+    let lp_t = (lp_tvv * lp_ti - 1) / (lp_tvv + lp_ti + 2)
+    let lp_tdb = db(lp_t)
+    let lp_tph = cph(lp_t) * 180 / pi
+    meas ac lp_fc when lp_tdb=0 fall=1
+    meas ac lp_phc find lp_tph at=lp_fc
+    if $mode = 0
+      let phase_margin_deg = 180 + lp_phc
+      let crossover_khz = lp_fc / 1e3
+      print phase_margin_deg crossover_khz
+    else
+      let reset_phase_margin_deg = 180 + lp_phc
+      let reset_crossover_khz = lp_fc / 1e3
+      print reset_phase_margin_deg reset_crossover_khz
+    end
   end
 end
 .endc

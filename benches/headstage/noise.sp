@@ -22,16 +22,21 @@ Xnz_dut nz_vdd nz_vss nz_in nz_vcm nz_out nz_out nz_rst nz_rstb nz_ibias nz_trim
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-op
-let nz_offset_mv = abs(v(nz_out) - v(nz_vcm)) * 1e3
-print nz_offset_mv
-if nz_offset_mv > 50
-  echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
+
+foreach code 0 15
+  alterparam trim_code = $code
+  reset
+  op
+  let nz_trim_code = (8 * v(nz_trim3) + 4 * v(nz_trim2) + 2 * v(nz_trim1) + v(nz_trim0)) / v(nz_vdd)
+  let nz_offset_mv = abs(v(nz_out) - v(nz_vcm)) * 1e3
+  print nz_trim_code nz_offset_mv
+  if nz_offset_mv > 50
+    echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
+  end
+  noise v(nz_out) vnz_cm lin 1 10k 10k
+  let input_noise_nv = inoise_spectrum * 1e9
+  let output_noise_uv = onoise_spectrum * 1e6
+  print input_noise_nv output_noise_uv
 end
-noise v(nz_out) vnz_cm lin 1 10k 10k
-setplot noise1
-let input_noise_nv = inoise_spectrum * 1e9
-let output_noise_uv = onoise_spectrum * 1e6
-print input_noise_nv output_noise_uv
 .endc
 .end
