@@ -39,6 +39,7 @@ RAMP_CURRENT, RAMP_PERIOD = 5e-12, 62.5e-6
 C_TARGET = 0.6e-12
 TRIM_CODE, TRIM_STEP = OPERATING["trim_code"], OPERATING["trim_step"]
 TOP_CODE = 15
+DC_INDUCTOR = 1e9
 
 # Stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F with a binary trim and a T-switch
 # reset. One trim unit is one step of 0.6 pF, and the fixed part makes C_F 0.6 pF at trim_code.
@@ -172,7 +173,7 @@ def vcm_share(code):
 
 def test_input_noise_of_series_resistor(tmp_path):
     resistance = 100e3
-    figures = run("noise", tmp_path, ["input_noise_nv"], rnoise=resistance)
+    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=resistance)
     density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
     assert density == pytest.approx(40.7, abs=0.05)
     assert figures.every["nz_trim_code"] == [0, TOP_CODE]
@@ -181,6 +182,39 @@ def test_input_noise_of_series_resistor(tmp_path):
     expected = [density * vcm_share(0), density]
     assert vcm_share(0) == pytest.approx(1.08, abs=0.01)
     assert figures.every["input_noise_nv"] == pytest.approx(expected, rel=0.02)
+    assert figures.every["input_noise_1k_nv"] == pytest.approx(expected, rel=0.02)
+
+
+def inband_by_hand(density, capacitance, low=1.0, high=2.5e3, inductance=DC_INDUCTOR):
+    """rms of density * |j w C + 1/(j w L)| from low to high, in closed form."""
+    # |w C - 1/(w L)|^2 = w^2 C^2 - 2 C/L + 1/(w^2 L^2), integrated over f
+    power = ((2 * math.pi * capacitance) ** 2 * (high**3 - low**3) / 3
+             - 2 * capacitance / inductance * (high - low)
+             + (1 / low - 1 / high) / (2 * math.pi * inductance) ** 2)
+    return density * math.sqrt(power)
+
+
+def test_inband_current_noise(tmp_path):
+    resistance = 100e3
+    figures = run("noise", tmp_path, ["inband_current_pa"], rnoise=resistance)
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+
+    # every capacitance on IN counts, whichever side a unit's plate is on, so both codes agree
+    summing = feedback(TOP_CODE) + grounded(TOP_CODE)
+    assert summing == pytest.approx(feedback(0) + grounded(0))
+    expected = inband_by_hand(density, summing) * 1e12
+    assert expected == pytest.approx(0.050, abs=0.001)
+    assert figures.every["inband_current_pa"] == pytest.approx([expected] * 2, rel=0.01)
+
+
+def test_noise_contributions_by_device(tmp_path):
+    # the resistor is the only noisy part of the stand-in, so its share at OUT is all of OUT's noise
+    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=100e3)
+    share = figures.every["onoise_r.xnz_dut.rhs_noise"]
+    assert len(share) == 4
+    assert share == pytest.approx(figures.every["onoise_spectrum"], rel=1e-6)
+    assert [value * 1e6 for value in share[::2]] == pytest.approx(figures.every["output_noise_uv"], rel=1e-6)
+    assert figures.every["frequency"] == [10e3, 1e3] * 2
 
 
 @pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
