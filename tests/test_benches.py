@@ -36,7 +36,7 @@ VCM, IBIAS = OPERATING["vcm"], OPERATING["ibias"]
 SWING_LOW, SWING_HIGH = OPERATING["swing_low"], OPERATING["swing_high"]
 C_IN, C_LOAD = 2e-12, 1e-12
 RAMP_CURRENT, RAMP_PERIOD = 5e-12, 62.5e-6
-C_TARGET = 0.6e-12
+CALIBRATION_CURRENT, C_TARGET = 100e-12, 0.6e-12
 TRIM_CODE, TRIM_STEP = OPERATING["trim_code"], OPERATING["trim_step"]
 TOP_CODE = 15
 DC_INDUCTOR = 1e9
@@ -259,7 +259,8 @@ def test_reset_noise_with_amplifier_off(tmp_path):
 # ramp
 
 
-RAMP_FIGURES = ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"]
+RAMP_FIGURES = ["trim_cal_mv", "trim_exact", "trim_code",
+                "ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"]
 
 
 @pytest.fixture(scope="module")
@@ -267,9 +268,27 @@ def ramp(tmp_path_factory):
     return run("ramp", tmp_path_factory.mktemp("ramp"), RAMP_FIGURES)
 
 
+def integrating(code, values=STAND_IN_VALUES):
+    """Capacitance that a ramp sees. With a finite gain IN follows OUT by -1/A, which adds C_F and the grounded capacitance over A."""
+    return feedback(code, values) + (feedback(code, values) + grounded(code, values)) / DC_GAIN
+
+
+def exact_code(values=STAND_IN_VALUES):
+    """The trim code by the deck's own rule, from the capacitance the calibration ramp sees."""
+    return TRIM_CODE + (C_TARGET / integrating(TRIM_CODE, values) - 1) / TRIM_STEP
+
+
+def fixed_part_for(code):
+    """The fixed part of C_F that puts the exact code at code."""
+    wanted = C_TARGET / (1 + (code - TRIM_CODE) * TRIM_STEP)
+    ground = grounded(TRIM_CODE)
+    return (wanted - ground / DC_GAIN) / (1 + 1 / DC_GAIN) - TRIM_CODE * TRIM_UNIT
+
+
 def test_ramp_at_three_positions(ramp):
     step = RAMP_CURRENT * RAMP_PERIOD / feedback(TRIM_CODE) * 1e3
     assert step == pytest.approx(0.52083, abs=1e-5)
+    assert ramp["trim_code"] == TRIM_CODE
     assert [ramp["ramp_mv"], ramp["ramp_low_mv"], ramp["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.02)
     assert ramp["ramp_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
     assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
@@ -304,6 +323,25 @@ def reset_kick_by_hand(values=STAND_IN_VALUES):
 def test_reset_kick_from_top_of_swing(ramp):
     assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
     assert ramp["reset_kick_mv"] == pytest.approx(reset_kick_by_hand() * 1e3, rel=0.03)
+
+
+# trim search
+
+@pytest.mark.parametrize("exact, code", [(4.47, 4), (4.53, 5), (-1.5, 0), (16.5, TOP_CODE)],
+                         ids=["under_half", "over_half", "below_range", "above_range"])
+def test_trim_search_picks_and_clamps_the_code(tmp_path, exact, code):
+    values = STAND_IN_VALUES | {"cf": fixed_part_for(exact)}
+    assert exact_code(values) == pytest.approx(exact, abs=1e-9)
+    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"])
+
+    calibration = CALIBRATION_CURRENT * RAMP_PERIOD / integrating(TRIM_CODE, values) * 1e3
+    assert figures["trim_cal_mv"] == pytest.approx(calibration, rel=1e-3)
+    assert figures["trim_exact"] == pytest.approx(exact, abs=0.005)
+    assert figures["trim_code"] == code
+
+    # the confirmation runs at the chosen code
+    step = RAMP_CURRENT * RAMP_PERIOD / integrating(code, values) * 1e3
+    assert [figures["ramp_mv"], figures["ramp_low_mv"], figures["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.002)
 
 
 # trim drive

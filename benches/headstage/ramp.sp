@@ -1,10 +1,14 @@
-* headstage ramp bench: 5 pA integrated over one 62.5 us period near VCM and near each end of the swing
+* headstage ramp bench: C_F trim from a 100 pA ramp, then 5 pA over one 62.5 us period near VCM and near each end of the swing
 .param vdd=1.8
 .include operating.sp
 .include trim_code.sp
 .include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench
 .param rp_ktc=104u
+
+* the calibration current, changed to the 5 pA signal once the code is chosen
+.param rp_current=100p
+.csparam rp_start={trim_code} rp_step={trim_step} rp_calibration={rp_current}
 
 Vrp_dd rp_vdd 0 {vdd}
 Vrp_ss rp_vss 0 0
@@ -26,8 +30,8 @@ Crp_rstb rp_rstb 0 10p
 * kT/C: noise in series with the reset path while it is closed, held once it opens
 Xrp_kt rp_rst rp_out rp_fb ktc_hold threshold={vdd / 2} amplitude={rp_ktc}
 
-* input: 5 pA from 15.5 us, and a servo that parks OUT near each end of the swing
-Irp_sig 0 rp_in pwl(0 0 15.5u 0 15.51u 5p)
+* input: the current from 15.5 us, and a servo that parks OUT near each end of the swing
+Irp_sig 0 rp_in pwl(0 0 15.5u 0 15.51u {rp_current})
 Vrp_gate rp_gate 0 pwl(0 0 95.5u 0 95.6u 1 140.5u 1 140.6u 0 215.5u 0 215.6u 1 300.5u 1 300.6u 0)
 Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200.5u {swing_low + 0.05} 201.5u {swing_high - 0.05})
 Brp_park 0 rp_in I = v(rp_gate) * 1e-7 * (v(rp_out) - v(rp_target))
@@ -39,8 +43,36 @@ Xrp_dut rp_vdd rp_vss rp_in rp_vcm rp_out rp_fb rp_rst rp_rstb rp_ibias rp_trim3
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-* the run ends between two trnoise steps too
+
+* calibration at the start code
+* Both runs end between two trnoise steps too.
+tran 20n 90.5u
+meas tran rp_k0 find v(rp_out) at=25u
+meas tran rp_k1 find v(rp_out) at=87.5u
+let trim_cal_mv = (rp_k0 - rp_k1) * 1e3
+let rp_measured_f = rp_calibration * 62.5e-6 / (trim_cal_mv * 1e-3)
+* 0.6 pF is the C_F that the ramp row's I*T/C_F is written for
+let trim_exact = rp_start + (0.6e-12 / rp_measured_f - 1) / rp_step
+let trim_code = floor(trim_exact + 0.5)
+if trim_code < 0
+  let trim_code = 0
+end
+if trim_code > 15
+  let trim_code = 15
+end
+print trim_cal_mv trim_exact trim_code
+set rp_calplot = $curplot
+
+* confirmation at the chosen code with the signal current
+alterparam trim_code = $&trim_code
+alterparam rp_current = 5p
+reset
 tran 20n 400.5u
+let rp_applied = (8 * v(rp_trim3)[0] + 4 * v(rp_trim2)[0] + 2 * v(rp_trim1)[0] + v(rp_trim0)[0]) / v(rp_vdd)[0]
+let rp_chosen = {$rp_calplot}.trim_code
+if abs(rp_applied - rp_chosen) > 0.01
+  echo "ERROR: the confirmation ran at a trim code other than the one chosen"
+end
 meas tran rp_a0 find v(rp_out) at=25u
 meas tran rp_a1 find v(rp_out) at=87.5u
 meas tran rp_b0 find v(rp_out) at=150u
