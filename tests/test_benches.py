@@ -361,6 +361,58 @@ def test_trim_drive_sets_the_bits_of_every_code(tmp_path):
     assert figures.every["td_code"] == list(range(TOP_CODE + 1))
 
 
+# settle
+
+# ten times the stand-in's unity-gain frequency at the same DC gain, so the reset settles as a slow exponential
+FAST_FIRST_STAGE = dict(gm1=100e-6, r1=1e6)
+SETTLE_FIGURES = ["reset_settle_us", "settle_low_start_v", "settle_high_start_v"]
+SETTLE_HOLD = 40e-6
+SETTLE_BAND = 1e-3
+
+
+def settle_by_hand(switch, start, values):
+    """Time from RSTB's fall until OUT stays within 1 mV of its level at the end of the hold.
+
+    RST starts to rise 1 us after RSTB falls (10 ns edge) and crosses the arms' 0.9 V threshold
+    0.5 us * ln 2 later. The arms then put R = 2 ron across C_F. With the OTA taken as an
+    integrator of unity-gain frequency w, IN sits OUT'/w below VCM, and charge at IN gives
+    (C_sum / w) y'' + (C_F + 1 / (R w)) y' + y / R = 0 for y = OUT - VCM, from rest at y0.
+    Both roots are real, and the slow one is near -1 / (R C_F).
+    """
+    cf = feedback(TRIM_CODE, values)
+    summing = cf + grounded(TRIM_CODE, values)
+    unity = values["gm1"] / values["c1"] * values["gm2"] * values["r2"]
+    resistance = 2 * (switch + 1)
+    a, b, c = summing / unity, cf + 1 / (resistance * unity), 1 / resistance
+    root = math.sqrt(b * b - 4 * a * c)
+    slow, fast = (-b + root) / (2 * a), (-b - root) / (2 * a)
+    delay = 1e-6 + 5e-9 + 0.5e-6 * math.log(2)
+
+    def y(time):
+        return start * (fast * math.exp(slow * time) - slow * math.exp(fast * time)) / (fast - slow)
+
+    level = y(SETTLE_HOLD - delay)
+    # the error falls monotonically once it is under 1 mV, so bisect for the crossing
+    low, high = 0.0, SETTLE_HOLD - delay
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(y(middle) - level) > SETTLE_BAND else (low, middle)
+    return (delay + low) * 1e6
+
+
+@pytest.mark.parametrize("switch, slow", [(1.5e6, False), (3e6, True)], ids=["in_time", "too_slow"])
+def test_reset_settling_from_both_ends(tmp_path, switch, slow):
+    values = STAND_IN_VALUES | FAST_FIRST_STAGE | {"ron": switch}
+    figures = run("settle", tmp_path, SETTLE_FIGURES, **FAST_FIRST_STAGE, ron=switch)
+    assert figures["settle_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
+    assert figures["settle_high_start_v"] == pytest.approx(min(SWING_HIGH, VDD - 0.2) - 0.05, abs=1e-3)
+
+    expected = [settle_by_hand(switch, figures[f"settle_{end}_start_v"] - VCM, values) for end in ("low", "high")]
+    assert figures.every["reset_settle_us"] == pytest.approx(expected, rel=0.01)
+    # the row allows 20 us
+    assert all((time > 20.0) == slow for time in figures.every["reset_settle_us"])
+
+
 # missing or garbled inputs
 
 def copied_benches(folder):
