@@ -52,8 +52,7 @@ in the cell.
 | FB | inout | feedback side of C_F and S2; joined to OUT at the next level |
 | RST, RSTB | input | reset phase and its complement, full-swing levels |
 | IBIAS | input | reference current, 0.25 uA drawn out of the pin (the diode connects it to VDD) |
-
-The TRIM[3:0] port comes with the C_F trim array and is not in this cell yet.
+| TRIM[3:0] | input | C_F trim code, static, full-swing levels |
 
 Port rules:
 
@@ -71,17 +70,22 @@ Port rules:
 Every bench is a plain ngspice deck in benches/headstage/ with the operating point of
 benches/headstage/operating.sp. Each sets gmin to 1e-15 S before its first analysis and prints
 the floor it used, because the default 1e-12 S would put about 0.5 pA on IN. Every bench
-loads OUT with 1 pF and IN with the 2 pF electrode.
+loads OUT with 1 pF and IN with the 2 pF electrode, and drives TRIM[3:0] at VDD and VSS levels
+through the trim_drive subcircuit of benches/headstage/trim_code.sp. The code is trim_code of
+operating.sp (7, the code that hand.py predicts at tt) unless the table says otherwise. The
+loop, noise and leak benches run at both end codes, 0 and 15, and print every figure once for
+each.
 
 | Bench | Set-up | Figures |
 |---|---|---|
 | op | integrator with the reset closed | supply_ua (VDD current, reference included) |
 | ac | OTA open loop, DC through 1 GH from OUT to IN, IN on AC ground through 1 F, gain at 0.1 Hz | dc_gain_db, ugbw_mhz |
 | loop | Middlebrook double injection between OUT and FB, reset open with 1 GH across C_F, then reset closed; fails when v(out) is more than 50 mV from VCM | phase_margin_deg, reset_phase_margin_deg |
-| noise | integrator, reset open, 1 GH across C_F, single-point .noise at 10 kHz referred to VCM; same operating-point check | input_noise_nv |
+| noise | integrator, reset open, 1 GH across C_F; single-point .noise at 10 kHz and at 1 kHz referred to VCM, with each device's share at OUT; current noise into IN from 1 Hz to 2.5 kHz; same operating-point check | input_noise_nv, input_noise_1k_nv, inband_current_pa |
 | leak | reset open; IN first found by the loop, then held at that voltage by a source while the DC path is cut | leakage_pa, a magnitude |
 | ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv |
-| ramp | reset released at 10.5 us, 5 pA from 15.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
+| ramp | trim code from a 100 pA calibration ramp (below); then reset released at 10.5 us, 5 pA from 15.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | trim_code, trim_exact, trim_cal_mv, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
+| settle | OUT parked at swing_low + 0.05 V, reset closed by the port rules and held 40 us; OUT at the end of the hold is the reset level; then the same from min(swing_high, VDD - 0.2 V) - 0.05 V | reset_settle_us (bottom, then top), time from RSTB's fall until OUT stays within 1 mV of the level |
 | slew | unity gain through the closed reset, 0.6 V step on VCM | slew_v_per_us (the slower edge) |
 | offset | unity gain through the closed reset, 30 mismatch samples | offset_mv |
 | cds | reset released, no input, two samples 62.5 us apart | residual_uv, a magnitude |
@@ -94,6 +98,24 @@ falls on the same instant as a step. Its amplitude
 (104 uV) is the ktc bench's figure at tt on the schematic. By hand, the switches alone give
 sqrt(kT/C_F) = 83 uV at 27 C, and the OTA's own noise makes up the rest of the 114.5 uV that
 the extracted cell gives.
+
+The ramp bench picks the trim code as a production test would. A first transient at trim_code
+integrates 100 pA over 62.5 us, which gives the capacitance C_measured = 100 pA * 62.5 us /
+trim_cal_mv. The code is then
+
+    trim_exact = trim_code + (0.6 pF / C_measured - 1) / trim_step
+
+rounded to the nearest code and clamped to 0 to 15. trim_step (0.02321) is one unit as a share
+of C_F at code 7. For example, a calibration ramp of 10.861 mV reads 0.5755 pF, so trim_exact
+is 7 + (0.6 / 0.5755 - 1) / 0.02321 = 8.84 and the bench takes code 9. The second transient
+runs at that code with 5 pA and gives the ramp figures. On the schematic the code comes out
+about two above the extracted cell's, because the schematic lacks the 30 fF of IN to FB wiring.
+
+The trim units that are switched out have their plates on VCM, so VCM also reaches IN through
+them. The noise referred to VCM therefore reads above the OTA's own input noise by the factor
+C_sum / (C_sum - C_off), where C_sum is all the capacitance on IN and C_off that of the units on
+VCM. That is about 8 % at code 0 and nothing at code 15. The in-band current noise is referred
+to a current source at IN and does not carry this factor.
 
 ## Results
 
