@@ -12,6 +12,10 @@ Ist_bias st_ibias 0 {ibias}
 Cst_el st_in 0 2p
 Cst_load st_out 0 1p
 
+* Start the operating point at VCM. At 10 % low supply ngspice otherwise accepts a false
+* solution with OUT at the bottom rail and the Miller node at -7e14 V.
+.nodeset v(st_out)={vcm} v(st_in)={vcm}
+
 * reset: opened at 10.5 us, closed from the bottom at 70.5 us, opened at 110.5 us, closed from
 * the top at 170.5 us. RSTB falls 1 us before RST starts to rise with a 0.5 us time constant, and
 * rises 3 us after RST starts to fall.
