@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -35,17 +36,33 @@ VCM, IBIAS = OPERATING["vcm"], OPERATING["ibias"]
 SWING_LOW, SWING_HIGH = OPERATING["swing_low"], OPERATING["swing_high"]
 C_IN, C_LOAD = 2e-12, 1e-12
 RAMP_CURRENT, RAMP_PERIOD = 5e-12, 62.5e-6
+CALIBRATION_CURRENT, C_TARGET = 100e-12, 0.6e-12
+TRIM_CODE, TRIM_STEP = OPERATING["trim_code"], OPERATING["trim_step"]
+TOP_CODE = 15
+DC_INDUCTOR = 1e9
 
-# stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F and a T-switch reset
+# Stand-in: a two-pole VCCS OTA with DC gain 1e4, an ideal C_F with a binary trim and a T-switch
+# reset. One trim unit is one step of 0.6 pF, and the fixed part makes C_F 0.6 pF at trim_code.
+TRIM_UNIT = TRIM_STEP * C_TARGET
 STAND_IN_VALUES = dict(
     rbias=400e3, iload=2e-6, rload=1.8e6,
     offset=0.0, rnoise=1.0,
     gm1=10e-6, r1=10e6, c1=100e-12,
     gm2=2e-3, r2=50e3, c2=0.4e-12,
-    cf=0.6e-12, rleak_ss=1e30, rleak_dd=1e30,
+    cf=C_TARGET - TRIM_CODE * TRIM_UNIT, cunit=TRIM_UNIT, rleak_ss=1e30, rleak_dd=1e30,
     ron=100.0, roff=1e14, edge=1e-3,
 )
 DC_GAIN = STAND_IN_VALUES["gm1"] * STAND_IN_VALUES["r1"] * STAND_IN_VALUES["gm2"] * STAND_IN_VALUES["r2"]
+
+
+def feedback(code, values=STAND_IN_VALUES):
+    """C_F at a trim code: the fixed part and the units whose plates are on FB."""
+    return values["cf"] + code * values["cunit"]
+
+
+def grounded(code, values=STAND_IN_VALUES):
+    """Capacitance from IN to AC ground: the electrode and the units whose plates are on VCM."""
+    return C_IN + (TOP_CODE - code) * values["cunit"]
 
 
 def stand_in(**changes):
@@ -102,7 +119,7 @@ def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
     # IN is on AC ground, so all of C_F loads OUT
     values = STAND_IN_VALUES
     pole1 = 1 / (values["r1"] * values["c1"])
-    pole2 = 1 / (values["r2"] * (values["c2"] + C_LOAD + values["cf"]))
+    pole2 = 1 / (values["r2"] * (values["c2"] + C_LOAD + feedback(TRIM_CODE)))
     ugbw = unity_gain(DC_GAIN, pole1, pole2) / (2 * math.pi)
     assert figures["ugbw_mhz"] == pytest.approx(ugbw / 1e6, rel=0.03)
 
@@ -111,27 +128,33 @@ def test_open_loop_gain_and_unity_gain_frequency(tmp_path):
 
 def test_phase_margin_reset_open_and_closed(tmp_path):
     figures = run("loop", tmp_path, ["phase_margin_deg", "crossover_khz", "reset_phase_margin_deg", "reset_crossover_khz"])
-    cf = STAND_IN_VALUES["cf"]
+    assert figures.every["lp_trim_code"] == [0, TOP_CODE]
 
-    # reset open: C_F and the electrode capacitance divide the feedback and load OUT in series
-    margin, crossover = loop_by_hand(cf / (cf + C_IN), C_LOAD + series(cf, C_IN))
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2.0)
-    assert figures["crossover_khz"] == pytest.approx(crossover, rel=0.03)
+    for index, code in enumerate([0, TOP_CODE]):
+        cf, ground = feedback(code), grounded(code)
 
-    # Reset closed: full feedback, and the electrode capacitance loads OUT. The pole of the two
-    # switch arms with the electrode capacitance is near 400 MHz and is left out.
-    margin, crossover = loop_by_hand(1.0, C_LOAD + C_IN)
-    assert figures["reset_phase_margin_deg"] == pytest.approx(margin, abs=2.0)
-    assert figures["reset_crossover_khz"] == pytest.approx(crossover, rel=0.03)
+        # reset open: C_F and the grounded capacitance divide the feedback and load OUT in series
+        margin, crossover = loop_by_hand(cf / (cf + ground), C_LOAD + series(cf, ground))
+        assert figures.every["phase_margin_deg"][index] == pytest.approx(margin, abs=2.0)
+        assert figures.every["crossover_khz"][index] == pytest.approx(crossover, rel=0.03)
 
-    assert figures.every["lp_offset_mv"] == pytest.approx([0.0, 0.0], abs=1e-6)
+        # Reset closed: full feedback, and the grounded capacitance loads OUT. The pole of the two
+        # switch arms with the electrode capacitance is near 400 MHz and is left out.
+        margin, crossover = loop_by_hand(1.0, C_LOAD + ground)
+        assert figures.every["reset_phase_margin_deg"][index] == pytest.approx(margin, abs=2.0)
+        assert figures.every["reset_crossover_khz"][index] == pytest.approx(crossover, rel=0.03)
+
+    # the two codes move the crossover far more than the tolerance, so a code that did not change fails
+    low, high = figures.every["crossover_khz"]
+    assert high > 1.2 * low
+    assert figures.every["lp_offset_mv"] == pytest.approx([0.0] * 4, abs=1e-6)
 
 
 @pytest.mark.parametrize("offset", [0.040, -0.040, 0.049, -0.049])
 def test_loop_offset_inside_limit_passes(tmp_path, offset):
     figures = run("loop", tmp_path, ["phase_margin_deg"], offset=offset)
     held = abs(offset) * DC_GAIN / (1 + DC_GAIN) * 1e3
-    assert figures.every["lp_offset_mv"] == pytest.approx([held, held], abs=0.01)
+    assert figures.every["lp_offset_mv"] == pytest.approx([held] * 4, abs=0.01)
 
 
 @pytest.mark.parametrize("offset", [0.051, -0.051, 0.060, -0.060])
@@ -142,12 +165,56 @@ def test_loop_offset_past_limit_fails(tmp_path, offset):
 
 # noise
 
+def vcm_share(code):
+    """Noise gain over VCM's gain. The units whose plates are on VCM also carry VCM to IN."""
+    total = feedback(code) + grounded(code)
+    return total / (total - (TOP_CODE - code) * STAND_IN_VALUES["cunit"])
+
+
 def test_input_noise_of_series_resistor(tmp_path):
     resistance = 100e3
-    figures = run("noise", tmp_path, ["input_noise_nv"], rnoise=resistance)
+    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=resistance)
     density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
     assert density == pytest.approx(40.7, abs=0.05)
-    assert figures["input_noise_nv"] == pytest.approx(density, rel=0.02)
+    assert figures.every["nz_trim_code"] == [0, TOP_CODE]
+
+    # at code 15 no unit is on VCM, and at code 0 all fifteen are (8 % above the resistor's noise)
+    expected = [density * vcm_share(0), density]
+    assert vcm_share(0) == pytest.approx(1.08, abs=0.01)
+    assert figures.every["input_noise_nv"] == pytest.approx(expected, rel=0.02)
+    assert figures.every["input_noise_1k_nv"] == pytest.approx(expected, rel=0.02)
+
+
+def inband_by_hand(density, capacitance, low=1.0, high=2.5e3, inductance=DC_INDUCTOR):
+    """rms of density * |j w C + 1/(j w L)| from low to high, in closed form."""
+    # |w C - 1/(w L)|^2 = w^2 C^2 - 2 C/L + 1/(w^2 L^2), integrated over f
+    power = ((2 * math.pi * capacitance) ** 2 * (high**3 - low**3) / 3
+             - 2 * capacitance / inductance * (high - low)
+             + (1 / low - 1 / high) / (2 * math.pi * inductance) ** 2)
+    return density * math.sqrt(power)
+
+
+def test_inband_current_noise(tmp_path):
+    resistance = 100e3
+    figures = run("noise", tmp_path, ["inband_current_pa"], rnoise=resistance)
+    density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+
+    # every capacitance on IN counts, whichever side a unit's plate is on, so both codes agree
+    summing = feedback(TOP_CODE) + grounded(TOP_CODE)
+    assert summing == pytest.approx(feedback(0) + grounded(0))
+    expected = inband_by_hand(density, summing) * 1e12
+    assert expected == pytest.approx(0.050, abs=0.001)
+    assert figures.every["inband_current_pa"] == pytest.approx([expected] * 2, rel=0.01)
+
+
+def test_noise_contributions_by_device(tmp_path):
+    # the resistor is the only noisy part of the stand-in, so its share at OUT is all of OUT's noise
+    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=100e3)
+    share = figures.every["onoise_r.xnz_dut.rhs_noise"]
+    assert len(share) == 4
+    assert share == pytest.approx(figures.every["onoise_spectrum"], rel=1e-6)
+    assert [value * 1e6 for value in share[::2]] == pytest.approx(figures.every["output_noise_uv"], rel=1e-6)
+    assert figures.every["frequency"] == [10e3, 1e3] * 2
 
 
 @pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
@@ -167,7 +234,8 @@ def test_leakage_from_either_rail(tmp_path, rail):
     resistance = 1e12
     figures = run("leak", tmp_path, ["leakage_pa"], **{f"rleak_{rail}": resistance})
     across = VCM if rail == "ss" else VDD - VCM
-    assert figures["leakage_pa"] == pytest.approx(across / resistance * 1e12, rel=0.02)
+    assert figures.every["lk_trim_code"] == [0, TOP_CODE]
+    assert figures.every["leakage_pa"] == pytest.approx([across / resistance * 1e12] * 2, rel=0.02)
 
 
 # ktc
@@ -176,30 +244,51 @@ def test_reset_noise_with_virtual_ground(tmp_path):
     # With 50 Mohm arms the switch's band ends near 17 krad/s, far inside the loop's
     # 6.6 Mrad/s, so IN is a virtual ground there and the switch sees C_F alone.
     figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=50e6)
-    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(STAND_IN_VALUES["cf"]) * 1e6, rel=0.03)
+    assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(feedback(TRIM_CODE)) * 1e6, rel=0.03)
 
 
 def test_reset_noise_with_amplifier_off(tmp_path):
     # No transconductance and a 1 Pohm output resistance: the switch sees C_F in parallel with
-    # the electrode capacitance in series with OUT's.
+    # the grounded capacitance in series with OUT's.
     values = STAND_IN_VALUES
     figures = run("ktc", tmp_path, ["reset_noise_uv"], ron=10e3, gm1=0.0, gm2=0.0, r2=1e15)
-    seen = values["cf"] + series(C_IN, C_LOAD + values["c2"])
+    seen = feedback(TRIM_CODE) + series(grounded(TRIM_CODE), C_LOAD + values["c2"])
     assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(seen) * 1e6, rel=0.03)
 
 
 # ramp
 
 
+RAMP_FIGURES = ["trim_cal_mv", "trim_exact", "trim_code",
+                "ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"]
+
+
 @pytest.fixture(scope="module")
 def ramp(tmp_path_factory):
-    return run("ramp", tmp_path_factory.mktemp("ramp"),
-               ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"])
+    return run("ramp", tmp_path_factory.mktemp("ramp"), RAMP_FIGURES)
+
+
+def integrating(code, values=STAND_IN_VALUES):
+    """Capacitance that a ramp sees. With a finite gain IN follows OUT by -1/A, which adds C_F and the grounded capacitance over A."""
+    return feedback(code, values) + (feedback(code, values) + grounded(code, values)) / DC_GAIN
+
+
+def exact_code(values=STAND_IN_VALUES):
+    """The trim code by the deck's own rule, from the capacitance the calibration ramp sees."""
+    return TRIM_CODE + (C_TARGET / integrating(TRIM_CODE, values) - 1) / TRIM_STEP
+
+
+def fixed_part_for(code):
+    """The fixed part of C_F that puts the exact code at code."""
+    wanted = C_TARGET / (1 + (code - TRIM_CODE) * TRIM_STEP)
+    ground = grounded(TRIM_CODE)
+    return (wanted - ground / DC_GAIN) / (1 + 1 / DC_GAIN) - TRIM_CODE * TRIM_UNIT
 
 
 def test_ramp_at_three_positions(ramp):
-    step = RAMP_CURRENT * RAMP_PERIOD / STAND_IN_VALUES["cf"] * 1e3
+    step = RAMP_CURRENT * RAMP_PERIOD / feedback(TRIM_CODE) * 1e3
     assert step == pytest.approx(0.52083, abs=1e-5)
+    assert ramp["trim_code"] == TRIM_CODE
     assert [ramp["ramp_mv"], ramp["ramp_low_mv"], ramp["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.02)
     assert ramp["ramp_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
     assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
@@ -214,7 +303,7 @@ def reset_kick_by_hand(values=STAND_IN_VALUES):
     """
     assert VCM == pytest.approx(VDD / 2)
     out_load = C_LOAD + values["c2"]
-    joined = C_IN + out_load
+    joined = grounded(TRIM_CODE, values) + out_load
     parked = SWING_HIGH - 0.05
 
     u0 = out_load * (parked - VCM) / joined
@@ -236,6 +325,121 @@ def test_reset_kick_from_top_of_swing(ramp):
     assert ramp["reset_kick_mv"] == pytest.approx(reset_kick_by_hand() * 1e3, rel=0.03)
 
 
+# trim search
+
+@pytest.mark.parametrize("exact, code", [(4.47, 4), (4.53, 5), (-1.5, 0), (16.5, TOP_CODE)],
+                         ids=["under_half", "over_half", "below_range", "above_range"])
+def test_trim_search_picks_and_clamps_the_code(tmp_path, exact, code):
+    values = STAND_IN_VALUES | {"cf": fixed_part_for(exact)}
+    assert exact_code(values) == pytest.approx(exact, abs=1e-9)
+    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"])
+
+    calibration = CALIBRATION_CURRENT * RAMP_PERIOD / integrating(TRIM_CODE, values) * 1e3
+    assert figures["trim_cal_mv"] == pytest.approx(calibration, rel=1e-3)
+    assert figures["trim_exact"] == pytest.approx(exact, abs=0.005)
+    assert figures["trim_code"] == code
+
+    # the confirmation runs at the chosen code
+    step = RAMP_CURRENT * RAMP_PERIOD / integrating(code, values) * 1e3
+    assert [figures["ramp_mv"], figures["ramp_low_mv"], figures["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.002)
+
+
+# trim drive
+
+def test_trim_drive_sets_the_bits_of_every_code(tmp_path):
+    lines = ["* trim drive", ".param vdd=1.8", f'.include "{BENCHES / "trim_code.sp"}"']
+    for code in range(TOP_CODE + 1):
+        lines.append(f"Xtd_{code} td_{code}_3 td_{code}_2 td_{code}_1 td_{code}_0 trim_drive code={code} high={{vdd}}")
+    lines += [".control", "op"]
+    for code in range(TOP_CODE + 1):
+        bits = " + ".join(f"{2**bit} * v(td_{code}_{bit})" for bit in range(4))
+        lines += [f"let td_code = ({bits}) / 1.8", "print td_code"]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "trim_drive.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    figures = ngspice.run_deck(deck, folder=tmp_path / "run", expect=["td_code"])
+    assert figures.every["td_code"] == list(range(TOP_CODE + 1))
+
+
+# settle
+
+# ten times the stand-in's unity-gain frequency at the same DC gain, so the reset settles as a slow exponential
+FAST_FIRST_STAGE = dict(gm1=100e-6, r1=1e6)
+SETTLE_FIGURES = ["reset_settle_us", "settle_low_start_v", "settle_high_start_v"]
+SETTLE_HOLD = 40e-6
+SETTLE_BAND = 1e-3
+
+
+def settle_by_hand(switch, start, values):
+    """Time from RSTB's fall until OUT stays within 1 mV of its level at the end of the hold.
+
+    RST starts to rise 1 us after RSTB falls (10 ns edge) and crosses the arms' 0.9 V threshold
+    0.5 us * ln 2 later. The arms then put R = 2 ron across C_F. With the OTA taken as an
+    integrator of unity-gain frequency w, IN sits OUT'/w below VCM, and charge at IN gives
+    (C_sum / w) y'' + (C_F + 1 / (R w)) y' + y / R = 0 for y = OUT - VCM, from rest at y0.
+    Both roots are real, and the slow one is near -1 / (R C_F).
+    """
+    cf = feedback(TRIM_CODE, values)
+    summing = cf + grounded(TRIM_CODE, values)
+    unity = values["gm1"] / values["c1"] * values["gm2"] * values["r2"]
+    resistance = 2 * (switch + 1)
+    a, b, c = summing / unity, cf + 1 / (resistance * unity), 1 / resistance
+    root = math.sqrt(b * b - 4 * a * c)
+    slow, fast = (-b + root) / (2 * a), (-b - root) / (2 * a)
+    delay = 1e-6 + 5e-9 + 0.5e-6 * math.log(2)
+
+    def y(time):
+        return start * (fast * math.exp(slow * time) - slow * math.exp(fast * time)) / (fast - slow)
+
+    level = y(SETTLE_HOLD - delay)
+    # the error falls monotonically once it is under 1 mV, so bisect for the crossing
+    low, high = 0.0, SETTLE_HOLD - delay
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(y(middle) - level) > SETTLE_BAND else (low, middle)
+    return (delay + low) * 1e6
+
+
+@pytest.mark.parametrize("switch, slow", [(1.5e6, False), (3e6, True)], ids=["in_time", "too_slow"])
+def test_reset_settling_from_both_ends(tmp_path, switch, slow):
+    values = STAND_IN_VALUES | FAST_FIRST_STAGE | {"ron": switch}
+    figures = run("settle", tmp_path, SETTLE_FIGURES, **FAST_FIRST_STAGE, ron=switch)
+    assert figures["settle_low_start_v"] == pytest.approx(SWING_LOW + 0.05, abs=1e-3)
+    assert figures["settle_high_start_v"] == pytest.approx(min(SWING_HIGH, VDD - 0.2) - 0.05, abs=1e-3)
+
+    expected = [settle_by_hand(switch, figures[f"settle_{end}_start_v"] - VCM, values) for end in ("low", "high")]
+    assert figures.every["reset_settle_us"] == pytest.approx(expected, rel=0.01)
+    # the row allows 20 us
+    assert all((time > 20.0) == slow for time in figures.every["reset_settle_us"])
+
+
+# missing or garbled inputs
+
+def copied_benches(folder):
+    shutil.copytree(BENCHES, folder)
+    return folder
+
+
+def test_bench_without_the_trim_include_fails(tmp_path):
+    deck = copied_benches(tmp_path / "benches") / "op.sp"
+    text = deck.read_text()
+    assert text.count(".include trim_code.sp\n") == 1
+    deck.write_text(text.replace(".include trim_code.sp\n", ""))
+    with pytest.raises(ngspice.DeckError, match="unknown subckt"):
+        ngspice.run_deck(deck, stand_in(), tmp_path / "run", expect=["supply_ua"])
+
+
+@pytest.mark.parametrize("bench", ["op", "ramp"])
+def test_trim_code_that_is_not_a_number_fails(tmp_path, bench):
+    benches = copied_benches(tmp_path / "benches")
+    operating = benches / "operating.sp"
+    text, count = re.subn(r"\btrim_code=\S+", "trim_code=seven", operating.read_text())
+    assert count == 1
+    operating.write_text(text)
+    with pytest.raises(ngspice.DeckError, match="seven"):
+        ngspice.run_deck(benches / f"{bench}.sp", stand_in(), tmp_path / "run", expect=["gmin_floor"])
+
+
 # offset
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
@@ -251,6 +455,6 @@ def test_offset_keeps_its_sign(tmp_path, offset):
 def test_cds_residual_is_a_magnitude_from_either_rail(tmp_path, rail):
     # a leak that moves OUT by 101 uV over one period, just past the row's 100 uV, in either direction
     across = VCM if rail == "ss" else VDD - VCM
-    resistance = across * RAMP_PERIOD / (STAND_IN_VALUES["cf"] * 101e-6)
+    resistance = across * RAMP_PERIOD / (feedback(TRIM_CODE) * 101e-6)
     figures = run("cds", tmp_path, ["residual_uv"], **{f"rleak_{rail}": resistance})
     assert figures["residual_uv"] == pytest.approx(101.0, rel=0.02)
