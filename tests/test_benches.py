@@ -173,16 +173,18 @@ def vcm_share(code):
 
 def test_input_noise_of_series_resistor(tmp_path):
     resistance = 100e3
-    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=resistance)
+    figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv", "input_noise_code0_nv"], rnoise=resistance)
     density = math.sqrt(4 * BOLTZMANN * KELVIN * resistance) * 1e9
     assert density == pytest.approx(40.7, abs=0.05)
-    assert figures.every["nz_trim_code"] == [0, TOP_CODE]
+    assert figures.every["nz_trim_code"] == [TOP_CODE, 0]
 
-    # at code 15 no unit is on VCM, and at code 0 all fifteen are (8 % above the resistor's noise)
-    expected = [density * vcm_share(0), density]
+    # at code 15 no unit is on VCM, so VCM's gain is the noise gain
+    assert figures.every["input_noise_nv"] == pytest.approx([density], rel=0.01)
+    assert figures.every["input_noise_1k_nv"] == pytest.approx([density], rel=0.01)
+
+    # at code 0 all fifteen are, and the same noise reads 8 % higher
     assert vcm_share(0) == pytest.approx(1.08, abs=0.01)
-    assert figures.every["input_noise_nv"] == pytest.approx(expected, rel=0.02)
-    assert figures.every["input_noise_1k_nv"] == pytest.approx(expected, rel=0.02)
+    assert figures.every["input_noise_code0_nv"] == pytest.approx([density * vcm_share(0)], rel=0.01)
 
 
 def inband_by_hand(density, capacitance, low=1.0, high=2.5e3, inductance=DC_INDUCTOR):
@@ -211,10 +213,10 @@ def test_noise_contributions_by_device(tmp_path):
     # the resistor is the only noisy part of the stand-in, so its share at OUT is all of OUT's noise
     figures = run("noise", tmp_path, ["input_noise_nv", "input_noise_1k_nv"], rnoise=100e3)
     share = figures.every["onoise_r.xnz_dut.rhs_noise"]
-    assert len(share) == 4
+    assert len(share) == 2
     assert share == pytest.approx(figures.every["onoise_spectrum"], rel=1e-6)
-    assert [value * 1e6 for value in share[::2]] == pytest.approx(figures.every["output_noise_uv"], rel=1e-6)
-    assert figures.every["frequency"] == [10e3, 1e3] * 2
+    assert [share[0] * 1e6] == pytest.approx(figures.every["output_noise_uv"], rel=1e-6)
+    assert figures.every["frequency"] == [10e3, 1e3]
 
 
 @pytest.mark.parametrize("offset, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
@@ -259,7 +261,7 @@ def test_reset_noise_with_amplifier_off(tmp_path):
 # ramp
 
 
-RAMP_FIGURES = ["trim_cal_mv", "trim_exact", "trim_code",
+RAMP_FIGURES = ["trim_cal_mv", "trim_first", "trim_check_mv", "trim_exact", "trim_code",
                 "ramp_mv", "ramp_low_mv", "ramp_high_mv", "ramp_low_start_v", "ramp_high_start_v", "reset_kick_mv"]
 
 
@@ -274,15 +276,19 @@ def integrating(code, values=STAND_IN_VALUES):
 
 
 def exact_code(values=STAND_IN_VALUES):
-    """The trim code by the deck's own rule, from the capacitance the calibration ramp sees."""
+    """The code at which the ramp sees C_TARGET. The capacitance is linear in the code."""
+    slope = integrating(1, values) - integrating(0, values)
+    return (C_TARGET - integrating(0, values)) / slope
+
+
+def first_code(values=STAND_IN_VALUES):
+    """The deck's first estimate, by ratio with the nominal step."""
     return TRIM_CODE + (C_TARGET / integrating(TRIM_CODE, values) - 1) / TRIM_STEP
 
 
-def fixed_part_for(code):
+def fixed_part_for(code, unit=TRIM_UNIT):
     """The fixed part of C_F that puts the exact code at code."""
-    wanted = C_TARGET / (1 + (code - TRIM_CODE) * TRIM_STEP)
-    ground = grounded(TRIM_CODE)
-    return (wanted - ground / DC_GAIN) / (1 + 1 / DC_GAIN) - TRIM_CODE * TRIM_UNIT
+    return (C_TARGET - code * unit - (C_IN + TOP_CODE * unit) / DC_GAIN) / (1 + 1 / DC_GAIN)
 
 
 def test_ramp_at_three_positions(ramp):
@@ -327,16 +333,26 @@ def test_reset_kick_from_top_of_swing(ramp):
 
 # trim search
 
-@pytest.mark.parametrize("exact, code", [(4.47, 4), (4.53, 5), (-1.5, 0), (16.5, TOP_CODE)],
-                         ids=["under_half", "over_half", "below_range", "above_range"])
-def test_trim_search_picks_and_clamps_the_code(tmp_path, exact, code):
-    values = STAND_IN_VALUES | {"cf": fixed_part_for(exact)}
+@pytest.mark.parametrize("exact, unit, first, code", [
+    (4.47, TRIM_UNIT, 5, 4), (4.53, TRIM_UNIT, 5, 5), (-1.5, TRIM_UNIT, 0, 0), (16.5, TRIM_UNIT, TOP_CODE, TOP_CODE),
+    (3.6, 1.2 * TRIM_UNIT, 3, 4), (10.6, 0.8 * TRIM_UNIT, 10, 11),
+], ids=["under_half", "over_half", "below_range", "above_range", "wide_units", "narrow_units"])
+def test_trim_search_picks_and_clamps_the_code(tmp_path, exact, unit, first, code):
+    values = STAND_IN_VALUES | {"cf": fixed_part_for(exact, unit), "cunit": unit}
     assert exact_code(values) == pytest.approx(exact, abs=1e-9)
-    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"])
+    assert min(max(round(first_code(values)), 0), TOP_CODE) == first
+    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"], cunit=unit)
 
     calibration = CALIBRATION_CURRENT * RAMP_PERIOD / integrating(TRIM_CODE, values) * 1e3
     assert figures["trim_cal_mv"] == pytest.approx(calibration, rel=1e-3)
-    assert figures["trim_exact"] == pytest.approx(exact, abs=0.005)
+    assert figures["trim_first"] == pytest.approx(first_code(values), abs=0.005)
+    check = CALIBRATION_CURRENT * RAMP_PERIOD / integrating(first, values) * 1e3
+    assert figures["trim_check_mv"] == pytest.approx(check, rel=1e-3)
+
+    # With units of the nominal size the first code may already be right, and where the code
+    # moved the second run gives the exact code whatever the unit.
+    if first != TRIM_CODE:
+        assert figures["trim_exact"] == pytest.approx(exact, abs=0.005)
     assert figures["trim_code"] == code
 
     # the confirmation runs at the chosen code
@@ -374,7 +390,7 @@ def settle_by_hand(switch, start, values):
     """Time from RSTB's fall until OUT stays within 1 mV of its level at the end of the hold.
 
     RST starts to rise 1 us after RSTB falls (10 ns edge) and crosses the arms' 0.9 V threshold
-    0.5 us * ln 2 later. The arms then put R = 2 ron across C_F. With the OTA taken as an
+    2 us * ln 2 later. The arms then put R = 2 ron across C_F. With the OTA taken as an
     integrator of unity-gain frequency w, IN sits OUT'/w below VCM, and charge at IN gives
     (C_sum / w) y'' + (C_F + 1 / (R w)) y' + y / R = 0 for y = OUT - VCM, from rest at y0.
     Both roots are real, and the slow one is near -1 / (R C_F).
@@ -386,7 +402,7 @@ def settle_by_hand(switch, start, values):
     a, b, c = summing / unity, cf + 1 / (resistance * unity), 1 / resistance
     root = math.sqrt(b * b - 4 * a * c)
     slow, fast = (-b + root) / (2 * a), (-b - root) / (2 * a)
-    delay = 1e-6 + 5e-9 + 0.5e-6 * math.log(2)
+    delay = 1e-6 + 5e-9 + 2e-6 * math.log(2)
 
     def y(time):
         return start * (fast * math.exp(slow * time) - slow * math.exp(fast * time)) / (fast - slow)

@@ -15,9 +15,9 @@ Ccd_load cd_out 0 1p
 
 * reset opens as in the ramp bench, between two trnoise steps
 Vcd_rstd cd_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0)
-Rcd_rst cd_rstd cd_rst 50k
+Rcd_rst cd_rstd cd_rst 200k
 Ccd_rst cd_rst 0 10p
-Vcd_rstbd cd_rstbd 0 pwl(0 0 13.5u 0 13.51u {vdd})
+Vcd_rstbd cd_rstbd 0 pwl(0 0 16.5u 0 16.51u {vdd})
 Rcd_rstb cd_rstbd cd_rstb 2k
 Ccd_rstb cd_rstb 0 10p
 

@@ -27,8 +27,11 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 
-* .noise takes its gain with every AC source applied, so only the input of each run carries one
-foreach code 0 15
+* .noise takes its gain with every AC source applied, so only the input of each run carries one.
+* Voltage noise is referred to VCM at code 15. At lower codes the units whose plates are on VCM
+* carry VCM to IN too, so VCM's gain falls short of the noise gain and the figure reads high
+* (8 % at code 0) although the noise itself does not change, as the current noise shows.
+foreach code 15 0
   alterparam trim_code = $code
   alterparam nz_current = 0
   reset
@@ -40,19 +43,25 @@ foreach code 0 15
     echo "ERROR: v(out) is more than 50 mV from VCM at the operating point"
   end
 
-  * referred to VCM, with each device's share at OUT in V/rtHz
-  noise v(nz_out) vnz_cm lin 1 10k 10k 1
-  echo "noise contributions at 10 kHz"
-  print all
-  let input_noise_nv = inoise_spectrum * 1e9
-  let output_noise_uv = onoise_spectrum * 1e6
-  print input_noise_nv output_noise_uv
+  if $code = 15
+    * referred to VCM, with each device's share at OUT
+    noise v(nz_out) vnz_cm lin 1 10k 10k 1
+    echo "noise contributions at 10 kHz"
+    print all
+    let input_noise_nv = inoise_spectrum * 1e9
+    let output_noise_uv = onoise_spectrum * 1e6
+    print input_noise_nv output_noise_uv
 
-  noise v(nz_out) vnz_cm lin 1 1k 1k 1
-  echo "noise contributions at 1 kHz"
-  print all
-  let input_noise_1k_nv = inoise_spectrum * 1e9
-  print input_noise_1k_nv
+    noise v(nz_out) vnz_cm lin 1 1k 1k 1
+    echo "noise contributions at 1 kHz"
+    print all
+    let input_noise_1k_nv = inoise_spectrum * 1e9
+    print input_noise_1k_nv
+  else
+    noise v(nz_out) vnz_cm lin 1 10k 10k
+    let input_noise_code0_nv = inoise_spectrum * 1e9
+    print input_noise_code0_nv
+  end
 
   * referred to a current into IN, over the channel's band
   alterparam nz_current = 1

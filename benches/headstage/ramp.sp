@@ -1,4 +1,4 @@
-* headstage ramp bench: C_F trim from a 100 pA ramp, then 5 pA over one 62.5 us period near VCM and near each end of the swing
+* headstage ramp bench: C_F trim from two 100 pA ramps, then 5 pA over one 62.5 us period near VCM and near each end of the swing
 .param vdd=1.8
 .include operating.sp
 .include trim_code.sp
@@ -17,21 +17,21 @@ Irp_bias rp_ibias 0 {ibias}
 Crp_el rp_in 0 2p
 Crp_load rp_out 0 1p
 
-* reset: RST falls from 10.5 us with a 0.5 us time constant, RSTB rises once RST is low,
+* reset: RST falls from 10.5 us with a 2 us time constant, RSTB rises at 16.5 us once RST is low,
 * RSTB falls at 380.5 us and RST rises slowly from 381.5 us. Every corner of a source sits
 * between the 1 us steps of trnoise, because a corner on the same instant stalls the time step.
 Vrp_rstd rp_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0 381.5u 0 381.51u {vdd})
-Rrp_rst rp_rstd rp_rst 50k
+Rrp_rst rp_rstd rp_rst 200k
 Crp_rst rp_rst 0 10p
-Vrp_rstbd rp_rstbd 0 pwl(0 0 13.5u 0 13.51u {vdd} 380.5u {vdd} 380.51u 0)
+Vrp_rstbd rp_rstbd 0 pwl(0 0 16.5u 0 16.51u {vdd} 380.5u {vdd} 380.51u 0)
 Rrp_rstb rp_rstbd rp_rstb 2k
 Crp_rstb rp_rstb 0 10p
 
 * kT/C: noise in series with the reset path while it is closed, held once it opens
 Xrp_kt rp_rst rp_out rp_fb ktc_hold threshold={vdd / 2} amplitude={rp_ktc}
 
-* input: the current from 15.5 us, and a servo that parks OUT near each end of the swing
-Irp_sig 0 rp_in pwl(0 0 15.5u 0 15.51u {rp_current})
+* input: the current from 17.5 us, and a servo that parks OUT near each end of the swing
+Irp_sig 0 rp_in pwl(0 0 17.5u 0 17.51u {rp_current})
 Vrp_gate rp_gate 0 pwl(0 0 95.5u 0 95.6u 1 140.5u 1 140.6u 0 215.5u 0 215.6u 1 300.5u 1 300.6u 0)
 Vrp_target rp_target 0 pwl(0 {swing_low + 0.05} 200.5u {swing_low + 0.05} 201.5u {swing_high - 0.05})
 Brp_park 0 rp_in I = v(rp_gate) * 1e-7 * (v(rp_out) - v(rp_target))
@@ -44,15 +44,41 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 
-* calibration at the start code
-* Both runs end between two trnoise steps too.
+* first calibration, at the start code, and the code by ratio
+* Every run ends between two trnoise steps too. The start code is kept in a variable, because
+* alterparam and reset evaluate the .csparam again.
+set rp_start_code = "$&rp_start"
 tran 20n 90.5u
 meas tran rp_k0 find v(rp_out) at=25u
 meas tran rp_k1 find v(rp_out) at=87.5u
 let trim_cal_mv = (rp_k0 - rp_k1) * 1e3
-let rp_measured_f = rp_calibration * 62.5e-6 / (trim_cal_mv * 1e-3)
+let rp_first_f = rp_calibration * 62.5e-6 / (trim_cal_mv * 1e-3)
 * 0.6 pF is the C_F that the ramp row's I*T/C_F is written for
-let trim_exact = rp_start + (0.6e-12 / rp_measured_f - 1) / rp_step
+let trim_first = $rp_start_code + (0.6e-12 / rp_first_f - 1) / rp_step
+let rp_code = floor(trim_first + 0.5)
+if rp_code < 0
+  let rp_code = 0
+end
+if rp_code > 15
+  let rp_code = 15
+end
+print trim_cal_mv trim_first
+set rp_first_code = "$&rp_code"
+set rp_first_cap = "$&rp_first_f"
+
+* second calibration at that code. Where the code moved, the two runs give the step at this
+* corner, which differs from the nominal one because the trim units spread more than C_F.
+alterparam trim_code = $rp_first_code
+reset
+tran 20n 90.5u
+meas tran rp_k2 find v(rp_out) at=25u
+meas tran rp_k3 find v(rp_out) at=87.5u
+let trim_check_mv = (rp_k2 - rp_k3) * 1e3
+let rp_second_f = rp_calibration * 62.5e-6 / (trim_check_mv * 1e-3)
+let trim_exact = $rp_first_code + (0.6e-12 / rp_second_f - 1) / rp_step
+if abs($rp_first_code - $rp_start_code) > 0.5
+  let trim_exact = $rp_first_code + (0.6e-12 - rp_second_f) * ($rp_first_code - $rp_start_code) / (rp_second_f - $rp_first_cap)
+end
 let trim_code = floor(trim_exact + 0.5)
 if trim_code < 0
   let trim_code = 0
@@ -60,17 +86,16 @@ end
 if trim_code > 15
   let trim_code = 15
 end
-print trim_cal_mv trim_exact trim_code
-set rp_calplot = $curplot
+print trim_check_mv trim_exact trim_code
+set rp_chosen = "$&trim_code"
 
 * confirmation at the chosen code with the signal current
-alterparam trim_code = $&trim_code
+alterparam trim_code = $rp_chosen
 alterparam rp_current = 5p
 reset
 tran 20n 400.5u
 let rp_applied = (8 * v(rp_trim3)[0] + 4 * v(rp_trim2)[0] + 2 * v(rp_trim1)[0] + v(rp_trim0)[0]) / v(rp_vdd)[0]
-let rp_chosen = {$rp_calplot}.trim_code
-if abs(rp_applied - rp_chosen) > 0.01
+if abs(rp_applied - $rp_chosen) > 0.01
   echo "ERROR: the confirmation ran at a trim code other than the one chosen"
 end
 meas tran rp_a0 find v(rp_out) at=25u

@@ -17,17 +17,17 @@ Cst_load st_out 0 1p
 .nodeset v(st_out)={vcm} v(st_in)={vcm}
 
 * reset: opened at 10.5 us, closed from the bottom at 70.5 us, opened at 110.5 us, closed from
-* the top at 170.5 us. RSTB falls 1 us before RST starts to rise with a 0.5 us time constant, and
-* rises 3 us after RST starts to fall.
+* the top at 170.5 us. RSTB falls 1 us before RST starts to rise with a 2 us time constant, and
+* rises 6 us after RST starts to fall.
 Vst_rstd st_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0 71.5u 0 71.51u {vdd} 110.5u {vdd} 110.51u 0 171.5u 0 171.51u {vdd})
-Rst_rst st_rstd st_rst 50k
+Rst_rst st_rstd st_rst 200k
 Cst_rst st_rst 0 10p
-Vst_rstbd st_rstbd 0 pwl(0 0 13.5u 0 13.51u {vdd} 70.5u {vdd} 70.51u 0 113.5u 0 113.51u {vdd} 170.5u {vdd} 170.51u 0)
+Vst_rstbd st_rstbd 0 pwl(0 0 16.5u 0 16.51u {vdd} 70.5u {vdd} 70.51u 0 116.5u 0 116.51u {vdd} 170.5u {vdd} 170.51u 0)
 Rst_rstb st_rstbd st_rstb 2k
 Cst_rstb st_rstb 0 10p
 
 * servo that parks OUT, released 5 us before each reset
-Vst_gate st_gate 0 pwl(0 0 15.5u 0 15.6u 1 65.5u 1 65.6u 0 115.5u 0 115.6u 1 165.5u 1 165.6u 0)
+Vst_gate st_gate 0 pwl(0 0 17.5u 0 17.6u 1 65.5u 1 65.6u 0 117.5u 0 117.6u 1 165.5u 1 165.6u 0)
 Vst_target st_target 0 pwl(0 {st_low} 112.5u {st_low} 112.6u {st_high})
 Bst_park 0 st_in I = v(st_gate) * 1e-7 * (v(st_out) - v(st_target))
 
