@@ -360,6 +360,31 @@ def test_trim_search_picks_and_clamps_the_code(tmp_path, exact, unit, first, cod
     assert [figures["ramp_mv"], figures["ramp_low_mv"], figures["ramp_high_mv"]] == pytest.approx([step] * 3, rel=0.002)
 
 
+def test_unreadable_calibration_keeps_the_start_code(tmp_path):
+    # C_F near 10 pF gives a calibration ramp under 1 mV, and the ramp rows then see the cell as it is
+    values = STAND_IN_VALUES | {"cf": 10e-12}
+    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"])
+    assert figures["trim_cal_mv"] < 1
+    assert figures["trim_first"] == TRIM_CODE and figures["trim_code"] == TRIM_CODE
+    step = RAMP_CURRENT * RAMP_PERIOD / integrating(TRIM_CODE, values) * 1e3
+    assert figures["ramp_mv"] == pytest.approx(step, rel=0.01)
+
+
+def test_trim_that_does_not_move_falls_back_to_the_ratio(tmp_path):
+    # units of no capacitance: the second run reads what the first did, so no step is measured
+    # and the nominal step carries the code from the first estimate
+    values = STAND_IN_VALUES | {"cf": 1.1 * C_TARGET, "cunit": 0.0}
+    figures = run("ramp", tmp_path, RAMP_FIGURES, cf=values["cf"], cunit=0.0)
+    first = first_code(values)
+    assert round(first) == 3
+    assert figures["trim_first"] == pytest.approx(first, abs=0.005)
+    assert figures["trim_check_mv"] == pytest.approx(figures["trim_cal_mv"], rel=1e-3)
+    assert figures["trim_exact"] == pytest.approx(3 + (C_TARGET / integrating(3, values) - 1) / TRIM_STEP, abs=0.005)
+    assert figures["trim_code"] == 0
+    step = RAMP_CURRENT * RAMP_PERIOD / integrating(0, values) * 1e3
+    assert figures["ramp_mv"] == pytest.approx(step, rel=0.01)
+
+
 # trim drive
 
 def test_trim_drive_sets_the_bits_of_every_code(tmp_path):

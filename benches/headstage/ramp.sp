@@ -52,9 +52,17 @@ tran 20n 90.5u
 meas tran rp_k0 find v(rp_out) at=25u
 meas tran rp_k1 find v(rp_out) at=87.5u
 let trim_cal_mv = (rp_k0 - rp_k1) * 1e3
-let rp_first_f = rp_calibration * 62.5e-6 / (trim_cal_mv * 1e-3)
-* 0.6 pF is the C_F that the ramp row's I*T/C_F is written for
-let trim_first = $rp_start_code + (0.6e-12 / rp_first_f - 1) / rp_step
+* A calibration ramp under 1 mV (C_F ten times too large, or OUT stuck) cannot be read, so the
+* code stays where it is and the ramp rows judge the cell as it stands.
+let rp_first_f = 0
+let trim_first = $rp_start_code
+if trim_cal_mv > 1
+  let rp_first_f = rp_calibration * 62.5e-6 / (trim_cal_mv * 1e-3)
+  * 0.6 pF is the C_F that the ramp row's I*T/C_F is written for
+  let trim_first = $rp_start_code + (0.6e-12 / rp_first_f - 1) / rp_step
+else
+  echo "note: the calibration ramp is under 1 mV, so the start code is kept"
+end
 let rp_code = floor(trim_first + 0.5)
 if rp_code < 0
   let rp_code = 0
@@ -74,10 +82,18 @@ tran 20n 90.5u
 meas tran rp_k2 find v(rp_out) at=25u
 meas tran rp_k3 find v(rp_out) at=87.5u
 let trim_check_mv = (rp_k2 - rp_k3) * 1e3
-let rp_second_f = rp_calibration * 62.5e-6 / (trim_check_mv * 1e-3)
-let trim_exact = $rp_first_code + (0.6e-12 / rp_second_f - 1) / rp_step
-if abs($rp_first_code - $rp_start_code) > 0.5
-  let trim_exact = $rp_first_code + (0.6e-12 - rp_second_f) * ($rp_first_code - $rp_start_code) / (rp_second_f - $rp_first_cap)
+let trim_exact = $rp_first_code
+if trim_check_mv > 1
+  let rp_second_f = rp_calibration * 62.5e-6 / (trim_check_mv * 1e-3)
+  let trim_exact = $rp_first_code + (0.6e-12 / rp_second_f - 1) / rp_step
+  * the measured step is used only where it is at least a quarter of the nominal one
+  let rp_moved = $rp_first_code - $rp_start_code
+  if abs(rp_moved) > 0.5
+    let rp_slope = (rp_second_f - $rp_first_cap) / rp_moved
+    if rp_slope > 0.25 * rp_step * 0.6e-12
+      let trim_exact = $rp_first_code + (0.6e-12 - rp_second_f) / rp_slope
+    end
+  end
 end
 let trim_code = floor(trim_exact + 0.5)
 if trim_code < 0

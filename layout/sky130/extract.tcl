@@ -5,6 +5,12 @@ load headstage
 cd $out
 foreach stale [glob -nocomplain *.ext *.spice] { file delete $stale }
 
+# Flatten first, because a flattened extraction of the hierarchy leaves each device cell's own
+# substrate node floating, S1's isolated p-well among them.
+cellname rename headstage headstage_drawn
+flatten headstage
+load headstage
+
 extract do local
 extract all
 
