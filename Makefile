@@ -40,7 +40,7 @@ render: $(SKY_NETLIST)
 $(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/render.py
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A --out $@
 
-# The committed netlist is rendered by hand after a change of sizes, and by the planted
+# The committed netlist is rendered on request after a change of sizes, and by the planted
 # faults that patch them. check never renders it, so the rebuilt check still compares.
 netlist: $(VENV)/ready
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A

@@ -1,9 +1,10 @@
 Design review of the headstage
 ==============================
 
-The headstage plan has two sets of review findings. The first (fourteen findings, in the plan's
+The headstage plan has three sets of review findings. The first (fourteen findings, in the plan's
 own design review) changed the plan before design work. The second (three cases) came as an
-issue once the first design existed. The tables keep each finding with the test, bench or run
+issue once the first design existed, and the third (findings 15 to 20) came from a review of the
+first layout. The tables keep each finding with the test, bench or run
 that covers it in the project, or "open" with the part still to be built. Figures named here come from the
 signoff run recorded in doc/headstage.md.
 
@@ -24,7 +25,7 @@ First review
      - high
      - Budgets are made at ss 85 C (designs/headstage/hand.py), with a wide LVT pair and a
        2.75 uA tail.
-     - noise bench at ss_hot after extraction (57.2 nV/rtHz against 60).
+     - noise bench at ss_hot after extraction (56.96 nV/rtHz against 60).
    * - 2
      - The default gmin of 1e-12 S puts about 0.5 pA on IN.
      - high
@@ -63,7 +64,7 @@ First review
      - medium
      - Compensation is set for the reset load (about 3.5 pF); the project row
        reset_phase_margin asks for 45 deg.
-     - reset_phase_margin row (53 deg at ff_cold after extraction).
+     - reset_phase_margin row (52.8 deg at tt after extraction).
    * - 8
      - One merged deck per corner cannot hold each bench's temperature and options.
      - medium
@@ -82,7 +83,8 @@ First review
      - high
      - Trim switches are transmission gates; ramp_low and ramp_high rows near each end of the
        declared swing (0.2 to 1.6 V).
-     - ramp_low and ramp_high rows; the trim itself is open (saunter:trim:cf).
+     - ramp_low and ramp_high rows, met at every corner after the trim; the trim switches are
+       transmission gates (doc/headstage.md, C_F trim).
    * - 11
      - The locked SKY130 file names its kit sky130 while saunter takes sky130A.
      - medium
@@ -98,13 +100,14 @@ First review
    * - 13
      - Closing the reset with OUT near a rail kicks the electrode by about 0.3 V.
      - medium
-     - RST has a slow edge in the benches, and the ramp bench reports the kick.
-     - reset_kick row (31 to 51 mV after extraction, reset from 1.55 V).
+     - RST has a slow edge in the benches (2 us time constant), and the ramp bench reports the
+       kick.
+     - reset_kick row, at most 60 mV (38 to 40 mV after extraction, reset from 1.55 V).
    * - 14
      - A minimum SKY130 switch junction on IN leaks about 0.28 pA at 85 C.
      - high
      - S1 sits in an isolated p-well at VCM inside a deep n-well.
-     - leak bench at 27 C and at 85 C (at most 0.12 pA at 85 C after extraction).
+     - leak bench at 27 C and at 85 C (at most 0.115 pA at 85 C after extraction).
 
 Second review
 -------------
@@ -142,3 +145,59 @@ Second review
      - Fixed. The leak and cds benches print magnitudes. tests/test_benches.py reads the
        same leakage for a resistor from IN to either rail, and the same residual (101 uV, just
        past the row's 100 uV) for a leak that moves OUT either way.
+
+Review of the first layout
+--------------------------
+
+The landed SKY130 headstage was measured with independent decks on its extracted netlist and
+probed with the specification's design faults on copies. The findings are numbered as in the
+plan's design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 15
+     - S2, an nfet with its body at VSS, barely conducts with FB near the top of the swing, so
+       the reset did not close from there.
+     - S2 is a transmission gate; its pfet half (xms2p) is driven by RSTB. A project row,
+       reset_settle, asks that OUT settle within 1 mV of its reset level within 20 us from
+       either end of the swing.
+     - Fixed. reset_settle reads 6.4 to 9.6 us over the locked corners after extraction, and
+       8.6 to 11.2 us at 1.62 V at ss_hot and ff_cold (doc/headstage.md). With the strong S2
+       the reset kick rose, so the benches' RST now rises with a 2 us time constant.
+   * - 16
+     - The OTA holds IN 5 to 8 mV below VCM, and no row saw it.
+     - A signed stretch row, systematic_offset, at most 1 mV either way, on the offset bench
+       without mismatch.
+     - Open: the row reads -5.0 to -8.0 mV and is listed in signoff/pending for the sizing
+       tool.
+   * - 17
+     - The input pair with W halved reads 59 nV/rtHz against 60, so the fault survives.
+     - The noise contributions by device are recorded, rows at 1 kHz and for the in-band
+       current noise are added, and the fault runs in every signoff run.
+     - Listed miss: the fault reads 58.98 nV/rtHz at ss_hot (headstage_sky130:faults:
+       pair_width_halved). The mirror leads the noise at 10 kHz and 1 kHz.
+   * - 18
+     - The reset switch widened tenfold does not move the 27 C leakage row.
+     - None in the design, as finding 12 predicted.
+     - Listed miss: 2.1 to 2.9 fA against 0.5 pA, at the bench's resolution
+       (headstage_sky130:faults:reset_switch_wide).
+   * - 19
+     - C_F shorted in the layout fails LVS, and the ramp row then reports no value.
+     - signoff cannot extract a layout whose IN and FB ports are one net, so spec:ramp is a
+       'tool:' row. Our own check (make ramp-check: Magic's flat extraction with the short kept
+       as a 0 V source between the ports, and the ramp bench at tt) stands in.
+     - The fault cf_shorted is caught by lvs, and cf_shorted_own_ramp by the own check
+       (ramp_mv = 0). On the clean layout the own check reads 0.5177 mV at tt, against
+       0.5167 mV from signoff's extraction. The spec:ramp entry stays pending with its 'tool:'
+       reason. A variant that straps C_F's bottom plates to IN, leaving the ports apart, was
+       judged by signoff itself on the first layout (ramp -51 to -114 mV).
+   * - 20
+     - The 27 C leakage figure is the bench's resolution, not a measurement.
+     - The datasheet calls it a floor.
+     - Fixed in doc/headstage.md: about 4 fA after extraction, a hundredth of the limit.

@@ -4,8 +4,8 @@ saunter sizes microwatt CMOS readouts for single ion-channel currents (5 to 10 p
 transitions at 2 to 2.5 kHz) and carries them through layout, extraction and sign-off on the
 open PDKs SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). The first block is the
 capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated Transimpedance
-Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130. Its datasheet is
-doc/headstage.md.
+Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130 with a four-bit trim of
+its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md.
 
 ## Set-up
 
@@ -25,7 +25,8 @@ CI runs `.ci/run`, which installs the system packages it needs and calls `make c
 
 The project needs the sign-off command `signoff`, which the machine provides. It runs the kit's
 DRC decks, Magic and Netgen LVS, RC extraction and our benches on the extracted netlist at the
-locked corners. Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet,
+locked corners, and plants the design faults of tests/faults/ on copies of the project. Only a
+run whose last line is SIGNOFF PASS is signed off. What is not met yet,
 and every part of the plan not built yet, is listed in signoff/pending with its reason, and CI
 prints that list.
 
@@ -38,9 +39,9 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | saunter/ | the tool: kits, specification reader, renderer, ngspice runner, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes and the rendered netlist |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
-| layout/ | the Magic generator for SKY130, and the guard-ring check |
+| layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
-| tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere |
+| tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
 | doc/ | datasheet and the design review table |
 
 ## Packages

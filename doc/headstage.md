@@ -1,7 +1,8 @@
 # Integrating headstage, SKY130
 
 The headstage integrates the channel current on a 0.6 pF feedback capacitor C_F, so 5 pA over
-one 62.5 us period of the 16 kHz clock moves the output by I*T/C_F = 0.52083 mV. It follows
+one 62.5 us period of the 16 kHz clock moves the output by I*T/C_F = 0.52083 mV. C_F is a fixed
+MIM part and a four-bit binary trim, set once for each chip, that takes out the kit's MIM spread. It follows
 the capacitive-feedback headstage of the Lehigh readout ("An Integrated Transimpedance Ion
 Channel Current CMOS Amplifier", section 4.1.1), rebuilt on sky130A at 1.8 V. The amplifier is
 a two-stage Miller OTA, and a T-switch across C_F resets the integrator when the output nears a
@@ -24,8 +25,12 @@ layout is drawn from the same sizes by layout/sky130/headstage.tcl.
 | xmp7 | pfet_01v8 | 2/4, 3 | second-stage load, 0.75 uA |
 | xrz | res_xhigh_po | 0.35/30 | nulling resistor, about 172 kohm |
 | xcc | cap_mim_m3_1 | 10 units of 10x10 | Miller capacitor, 2.06 pF |
-| xcf | cap_mim_m3_1 | 4 units of 8.29x8.29 | C_F, top plate on IN |
+| xcf | cap_mim_m3_1 | 4 units of 7.6x7.6 | fixed part of C_F, 480.5 fF, top plate on IN |
+| xct0 to xct3 | cap_mim_m3_1 | 1, 2, 4 and 8 units of 2.4x2.4 | binary trim of C_F, 13.0 fF a unit, top plates on IN |
+| xmtf*, xmtc* | nfet_01v8 and pfet_01v8 | 0.42/0.15 | transmission gates, a unit's plate to FB or to VCM |
+| xmti* | nfet_01v8 and pfet_01v8 | 0.42/0.15 | inverters, TRIM[k] to its complement |
 | xms1, xms2, xms3 | nfet_01v8 | 0.42/0.15 | reset T-switch S1, S2, S3 |
+| xms2p | pfet_01v8 | 0.42/0.15 | pfet half of S2, gate on RSTB |
 
 We use the LVT PMOS for the pair because the regular pfet_01v8 needs about 1.2 V of
 source-gate voltage at this current, which leaves the tail no headroom. The pair runs near weak
@@ -36,10 +41,55 @@ in weak inversion holds x1 near 0.7 V instead. VCM is 0.9 V, which leaves the pa
 and the tail at least 0.55 V of drain-source voltage over the three corners, and the mirror
 0.25 V above its saturation voltage (noise bench operating points, schematic).
 
-C_F is drawn at 0.570 pF because the extracted layout adds 30 fF of wiring between IN and FB.
+S2 is a transmission gate. An nfet alone, with its body at VSS, barely conducts with FB near the
+top of the swing (its gate drive of about 0.9 V sits at its threshold at ss), so the reset did not
+close from there. The pfet half is driven by RSTB, which is low for the whole reset. Because of
+the port rules below, S3 is off (RSTB under about 1.5 V) before the pfet turns on (RSTB under FB
+less its threshold, at most about 0.95 V), so FB is never tied to VCM through S2 and S3.
 S1 sits in an isolated p-well tied to VCM inside a deep n-well, so its junctions on IN carry no
 bias with the reset open. Capacitors and the bias are ordinary kit devices; no ideal element is
 in the cell.
+
+## C_F trim
+
+The kit's MIM model moves C_F by +14 % at ss_hot (high capacitance) and by -13 % at ff_cold (low),
+which is more than the 5 % the ramp rows allow. C_F is therefore a fixed part and a four-bit
+binary trim. Every unit has its top plate on IN. While its bit is set, a unit's other plate goes
+to FB through a transmission gate and the unit is part of C_F. While the bit is clear, the plate
+goes to VCM through a second transmission gate, so it never floats and the unit only adds to the
+capacitance on IN. The trim switches touch only the plates, never IN, so they add no junction
+leakage to the summing node, and the gates conduct over the whole swing of FB.
+
+hand.py sizes the trim from the kit's corner values of cap_mim_m3_1 (2.00, 2.23 and 1.78 fF/um2,
+with 0.150, 0.245 and 0.055 um added to each side) and the wiring of the extracted layout (25 fF
+from IN to FB, and about 1 fF from IN to the plate of each unit). It takes the smallest unit that
+leaves 1.5 codes spare at both ends and a fixed part that centres the range. One step is 14.0 fF,
+2.32 % of C_F at code 7, so a trimmed ramp lies within 1.2 % of I*T/C_F by rounding.
+
+| Corner | Code by hand (hand.py --explain) | trim_exact of the ramp bench | Code chosen |
+|---|---|---|---|
+| tt | 6.75 | 6.73 | 7 |
+| ss_hot | 1.57 | 1.56 | 2 |
+| ff_cold | 13.45 | 13.39 | 13 |
+
+The bench's figures come from the sign-off run named under Results, on the extracted netlist.
+
+### Finding the code
+
+The code is set once for each chip, with the reset released and a known calibration current
+into IN, in the way the ramp bench does it:
+
+1. Set the code to 7 and measure OUT's fall over one 62.5 us period with 100 pA into IN (about
+   10.4 mV). The capacitance is C = 100 pA * 62.5 us / ramp.
+2. Take code = 7 + (0.6 pF / C - 1) / 0.0232, rounded to the nearest code between 0 and 15.
+3. Measure again at that code. Where the code moved, the two measurements give the real step at
+   this chip, and the code is taken again on the line through them: code = c1 + (0.6 pF - C1) /
+   ((C1 - C) / (c1 - 7)). This matters because the small trim units spread more than the fixed
+   part (+20 % against +14 % at ss_hot). At ss_hot, for example, step 2 gives 1.37 (code 1) and
+   step 3 gives 1.56 (code 2).
+
+After this trim the ramp rows hold at every locked corner (Results). A calibration ramp under
+1 mV cannot be read, and the code then stays at 7.
 
 ## Ports
 
@@ -59,8 +109,11 @@ Port rules:
 - RST and RSTB never overlap. RSTB falls before RST starts to rise, and rises only once RST is
   fully low. If S3 tied the middle node to VCM while S1 still conducted, the OTA offset would
   drive current through C_F and walk OUT away from VCM as the reset opens.
-- RST rises slowly (the benches use a 0.5 us time constant), so the OTA can absorb C_F's charge
-  when the reset closes near a rail. The electrode step is reported as reset_kick.
+- RST rises slowly (the benches use a 2 us time constant), so the OTA can absorb C_F's charge
+  when the reset closes near a rail. The electrode step is the reset_kick row. With the strong S2
+  a 0.5 us time constant gave 65 to 74 mV (make check of commit 957c251), and 2 us gives 38 to
+  40 mV (Results).
+- RSTB rises 6 us after RST starts to fall, when RST is under 0.1 V.
 - The reset starts and settles between two samples of the 16 kHz clock, and the differentiator
   must discard (hold its previous output for) the one difference that spans a reset. Otherwise a
   reset reads as a step hundreds of times the channel's signal. The tile will carry this rule.
@@ -73,79 +126,145 @@ the floor it used, because the default 1e-12 S would put about 0.5 pA on IN. Eve
 loads OUT with 1 pF and IN with the 2 pF electrode, and drives TRIM[3:0] at VDD and VSS levels
 through the trim_drive subcircuit of benches/headstage/trim_code.sp. The code is trim_code of
 operating.sp (7, the code that hand.py predicts at tt) unless the table says otherwise. The
-loop, noise and leak benches run at both end codes, 0 and 15, and print every figure once for
-each.
+loop and leak benches run at both end codes, 0 and 15, and print every figure once for each.
+The noise bench takes its voltage noise at code 15 and its current noise at both end codes
+(see Noise).
 
 | Bench | Set-up | Figures |
 |---|---|---|
 | op | integrator with the reset closed | supply_ua (VDD current, reference included) |
 | ac | OTA open loop, DC through 1 GH from OUT to IN, IN on AC ground through 1 F, gain at 0.1 Hz | dc_gain_db, ugbw_mhz |
-| loop | Middlebrook double injection between OUT and FB, reset open with 1 GH across C_F, then reset closed; fails when v(out) is more than 50 mV from VCM | phase_margin_deg, reset_phase_margin_deg |
-| noise | integrator, reset open, 1 GH across C_F; single-point .noise at 10 kHz and at 1 kHz referred to VCM, with each device's share at OUT; current noise into IN from 1 Hz to 2.5 kHz; same operating-point check | input_noise_nv, input_noise_1k_nv, inband_current_pa |
-| leak | reset open; IN first found by the loop, then held at that voltage by a source while the DC path is cut | leakage_pa, a magnitude |
+| loop | Middlebrook double injection between OUT and FB, reset open with 1 GH across C_F, then reset closed, at codes 0 and 15; fails when v(out) is more than 50 mV from VCM | phase_margin_deg, reset_phase_margin_deg |
+| noise | integrator, reset open, 1 GH across C_F; single-point .noise at 10 kHz and at 1 kHz referred to VCM at code 15, with each device's share at OUT; 10 kHz at code 0 for the record; current noise into IN from 1 Hz to 2.5 kHz at codes 0 and 15; same operating-point check | input_noise_nv, input_noise_1k_nv, input_noise_code0_nv, inband_current_pa |
+| leak | reset open, at codes 0 and 15; IN first found by the loop, then held at that voltage by a source while the DC path is cut | leakage_pa, a magnitude |
 | ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv |
-| ramp | trim code from a 100 pA calibration ramp (below); then reset released at 10.5 us, 5 pA from 15.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | trim_code, trim_exact, trim_cal_mv, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
+| ramp | the trim procedure above with two 100 pA runs; then reset released at 10.5 us, 5 pA from 17.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | trim_cal_mv, trim_first, trim_check_mv, trim_exact, trim_code, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
 | settle | OUT parked at swing_low + 0.05 V, reset closed by the port rules and held 40 us; OUT at the end of the hold is the reset level; then the same from min(swing_high, VDD - 0.2 V) - 0.05 V | reset_settle_us (bottom, then top), time from RSTB's fall until OUT stays within 1 mV of the level |
 | slew | unity gain through the closed reset, 0.6 V step on VCM | slew_v_per_us (the slower edge) |
-| offset | unity gain through the closed reset, 30 mismatch samples | offset_mv |
+| offset | unity gain through the closed reset; without mismatch at every corner, and 30 mismatch samples at tt | offset_mv, signed |
 | cds | reset released, no input, two samples 62.5 us apart | residual_uv, a magnitude |
 
 The kT/C noise enters the ramp and cds benches as a trnoise source that steps every 1 us,
 placed in series with the reset path between OUT and FB, and held once the reset opens. S1
 itself is inside the cell, so this is the nearest place a bench can reach. Every corner of the
 benches' sources sits between two trnoise steps, because ngspice stalls when a source corner
-falls on the same instant as a step. Its amplitude
-(104 uV) is the ktc bench's figure at tt on the schematic. By hand, the switches alone give
-sqrt(kT/C_F) = 83 uV at 27 C, and the OTA's own noise makes up the rest of the 114.5 uV that
-the extracted cell gives.
+falls on the same instant as a step. Its amplitude (104 uV) is the ktc bench's figure at tt on
+the schematic of the first layout. By hand, the switches alone give sqrt(kT/C_F) = 83 uV at
+27 C, and the OTA's own noise makes up the rest of the 106 uV that the extracted cell gives now.
 
-The ramp bench picks the trim code as a production test would. A first transient at trim_code
-integrates 100 pA over 62.5 us, which gives the capacitance C_measured = 100 pA * 62.5 us /
-trim_cal_mv. The code is then
+On the schematic the ramp bench picks a higher code than on the extracted cell, because the
+schematic lacks the 25 fF of IN to FB wiring.
 
-    trim_exact = trim_code + (0.6 pF / C_measured - 1) / trim_step
+## Noise
 
-rounded to the nearest code and clamped to 0 to 15. trim_step (0.02321) is one unit as a share
-of C_F at code 7. For example, a calibration ramp of 10.861 mV reads 0.5755 pF, so trim_exact
-is 7 + (0.6 / 0.5755 - 1) / 0.02321 = 8.84 and the bench takes code 9. The second transient
-runs at that code with 5 pA and gives the ramp figures. On the schematic the code comes out
-about two above the extracted cell's, because the schematic lacks the 30 fF of IN to FB wiring.
+The voltage noise rows are referred to VCM, the OTA's non-inverting input, at code 15. At a
+lower code the units whose plates are on VCM also carry VCM to IN, so VCM's gain to OUT falls
+short of the noise gain by C_off / C_sum (C_off on VCM, C_sum all the capacitance on IN). The
+same noise then reads high by C_sum / (C_sum - C_off), 8 to 9 % at code 0. At code 15 no unit is
+on VCM and the two gains agree. The noise itself does not depend on the code, as the current
+noise into IN shows (0.117444 and 0.117443 pA at ss_hot for codes 0 and 15). The bench prints
+the code-0 figure as input_noise_code0_nv (62.3 nV/rtHz at ss_hot against 56.96 at code 15, in the run under Results).
 
-The trim units that are switched out have their plates on VCM, so VCM also reaches IN through
-them. The noise referred to VCM therefore reads above the OTA's own input noise by the factor
-C_sum / (C_sum - C_off), where C_sum is all the capacitance on IN and C_off that of the units on
-VCM. That is about 8 % at code 0 and nothing at code 15. The in-band current noise is referred
-to a current source at IN and does not carry this factor.
+Contributions at ss_hot, input-referred, from the noise bench on the schematic at code 15
+(`signoff sim signoff/headstage_sky130.toml noise --corner ss_hot --schematic` at commit 3e07e04,
+56.5 and 106.4 nV/rtHz in all):
+
+| Device | 10 kHz (nV/rtHz) | 1 kHz (nV/rtHz) |
+|---|---|---|
+| xmn4, mirror | 27.1 | 53.2 |
+| xmn3, mirror diode | 25.3 | 50.0 |
+| xmp1, pair (IN) | 24.8 | 43.7 |
+| xmp2, pair (VCM) | 24.1 | 42.2 |
+| xmp0, bias diode | 18.5 | 36.6 |
+| xmp5, tail | 10.7 | 21.0 |
+| xmn6, second stage | 7.9 | 17.3 |
+
+The mirror leads at both frequencies, and its flicker noise is most of its share at 1 kHz. The
+bias diode and the tail come next after the pair. Their noise reaches IN through the pair's gate
+capacitance to the tail, which the integrator leaves unshorted. A one-off run of the same deck
+with IN on AC ground through 1 F gave 13 nV/rtHz for the bias diode at 10 kHz. A filtered tail bias and a longer mirror are the levers for
+the 1 kHz and in-band rows, which the sizing tool will work on.
+
+The in-band current noise is the input-referred noise of a current into IN, integrated from
+1 Hz to 2.5 kHz (0.117 pA rms at ss_hot after extraction). By hand, a spectrum of a + b/f through
+the two spot figures after extraction (56.96 and 107.35 nV/rtHz, so a = (48.2 nV)^2 and
+b = 9.2e-12 V^2) on C_sum = 3.2 pF gives 2 pi C_sum sqrt(a f^3/3 + b f^2/2) = 0.129 pA at
+2.5 kHz, 10 % above the bench, because the two-point fit overstates the flicker slope between
+1 and 10 kHz. C_sum is 2 pF of electrode, 0.55 pF of fixed C_F and 0.25 pF of trim units at
+ss_hot, 0.07 pF of wiring and about 0.3 pF of the pair's gate.
 
 ## Results
 
-Sign-off run of commit 0ccd783 on 2026-12-20, by .ci/run on a clean clone (`signoff run signoff/headstage_sky130.toml`,
-extracted netlist with RC parasitics). DRC, LVS and extraction pass. The area is 66.9 um by
-210.8 um (14079 um2). SIGNOFF OPEN: the ramp rows miss at ss_hot and ff_cold and stand in
-signoff/pending.
+Sign-off run of commit 8de4f9d on 2026-12-20, by .ci/run on a clean clone held to two cores
+(`signoff run signoff/headstage_sky130.toml`, extracted netlist with RC parasitics; 1033 s for
+all of make check). DRC, LVS, extraction, lock and rebuilt pass, and every binding row and
+project row is met at every corner. The area is 63.7 um by 264.1 um (16840 um2). The run ends in
+SIGNOFF OPEN, because two planted faults survive and one cannot be judged by signoff (Faults).
+Where a bench prints a figure for codes 0 and 15, the table gives the worse.
 
 | Row | Limit | tt | ss_hot | ff_cold | Hand estimate |
 |---|---|---|---|---|---|
 | supply_current (uA) | at most 4 | 3.733 | 3.737 | 3.733 | 3.75 (0.25 + 2.75 + 0.75) |
 | dc_gain (dB) | at least 70 | 78.50 | 78.26 | 78.17 | 78.5, 78.3, 78.2 |
-| phase_margin (deg) | at least 55 | 105.5 | 107.0 | 99.3 | 103 at tt |
-| input_noise (nV/rtHz) | at most 60 | 53.6 | 57.2 | 52.8 | 36 thermal at ss_hot |
-| leakage at 27 C (pA) | at most 0.5 | 0.0047 | 0.0047 | 0.0046 | |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5223 | 0.4662 | 0.5981 | 0.5209 at nominal C_F |
-| reset_phase_margin (deg) | at least 45 | 53.5 | 58.3 | 52.9 | |
-| ramp_low (mV) | as ramp | 0.5220 | 0.4660 | 0.5970 | |
-| ramp_high (mV) | as ramp | 0.5220 | 0.4660 | 0.5980 | |
-| unity_gain_bandwidth (MHz), stretch | at least 1 | 2.79 | 2.37 | 2.81 | |
-| slew_rate (V/us), stretch | at least 0.5 | 0.155 | 0.132 | 0.163 | 0.23 (0.75 uA into 3.3 pF) |
-| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.082 | 0.068 | 0.122 | |
-| offset_sigma (mV), stretch | at most 1 | 1.61 (30 samples) | | | |
-| cds_residual (uV), stretch | at most 100 | 1.3 | 6.2 | 2.6 | 7.0 at ss_hot from 0.068 pA over one period |
-| reset_kick (mV), reported | | 40.5 | 31.0 | 51.3 | |
-| reset_noise (uV), reported | | 114.5 | 133.8 | 93.2 | 83 from the switches at tt |
+| phase_margin (deg) | at least 55 | 103.4 | 103.1 | 98.3 | 103 at tt |
+| input_noise (nV/rtHz) | at most 60 | 53.4 | 56.96 | 52.7 | 36 thermal at ss_hot |
+| leakage at 27 C (pA) | at most 0.5 | 0.0037 | 0.0040 | 0.0038 | a floor, see below |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5166 | 0.5201 | 0.5243 | 0.52083 within 1.2 % |
+| reset_phase_margin (deg) | at least 45 | 52.8 | 54.8 | 53.2 | |
+| ramp_low (mV) | as ramp | 0.5165 | 0.5197 | 0.5241 | |
+| ramp_high (mV) | as ramp | 0.5160 | 0.5200 | 0.5250 | |
+| trim_code | 1 to 14 | 7 | 2 | 13 | 7, 2, 13 (C_F trim) |
+| reset_settle (us), bottom and top | at most 20 | 9.15, 7.08 | 9.61, 7.85 | 8.32, 6.44 | |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 2.71 | 2.29 | 2.73 | |
+| slew_rate (V/us), stretch | at least 0.5 | 0.140 | 0.120 | 0.149 | 0.23 (0.75 uA into 3.3 pF) |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.073 | 0.059 | 0.115 | |
+| offset_sigma (mV), stretch | at most 1 | 1.13 (30 samples) | | | |
+| cds_residual (uV), stretch | at most 100 | 0.5 | 5.5 | 0.3 | 6 at ss_hot from 0.06 pA over one period |
+| systematic_offset (mV), stretch | -1 to 1 | -5.65 | -7.98 | -5.01 | |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 106.3 | 107.4 | 107.6 | |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.110 | 0.117 | 0.107 | 0.129 at ss_hot (Noise) |
+| reset_kick (mV), stretch | at most 60 | 39.0 | 38.2 | 39.6 | |
+| reset_noise (uV), stretch | at most 300 | 106.3 | 121.2 | 87.9 | 83 from the switches at tt |
 
-The ramp and cds figures vary slightly from run to run because trnoise does not repeat. The
-schematic alone reads 0.548 mV at tt, because it lacks the 30 fF of IN to FB wiring that C_F is
-drawn to absorb, so `make size` lists the ramp rows as missed on the schematic.
+The stretch rows with misses are listed in signoff/pending, and the sizing tool will size for
+them. The ramp and cds figures vary slightly from run to run because trnoise does not repeat.
+The loop crosses over at 326 to 345 kHz at code 0 and at 495 to 574 kHz at code 15, and at 1.09
+to 1.51 MHz with the reset closed.
+
+The 27 C leakage figures are not measurements. The leak bench reads the current in the 1 Ohm
+resistor that holds IN, and the round-off of a node near 0.9 V is about 1e-16 V (2^-53 of it), so
+one step of the figure is about 0.1 fA. The figures above are 35 to 40 such steps, and the
+schematic reads 0.2 fA, itself two steps. What they show is that the leakage at 27 C lies below
+about 4 fA, a hundredth of the limit.
+
+### Reset at 10 % low supply
+
+The settle bench keeps 0.25 V between the top park level and VDD, so at 1.62 V it starts from
+0.25 V and from 1.37 V. These runs are the first part of the crossing study (`signoff sim
+signoff/headstage_sky130.toml settle --corner CORNER --at vdd=1.62`, on the extracted netlist of
+commit 3e07e04, whose layout and settle bench 8de4f9d keeps):
+
+| Corner | From the bottom (us) | From the top (us) |
+|---|---|---|
+| ss_hot at 1.62 V | 11.19 | 10.88 |
+| ff_cold at 1.62 V | 9.21 | 8.59 |
+
+### Faults
+
+signoff plants each fault on a copy of the project and rebuilds what it patches.
+
+| Fault | Must fail | Result |
+|---|---|---|
+| cf_shorted: a met4 bar joins IN to FB across C_F | lvs | caught: the ports IN and FB are shorted |
+| cf_shorted_ramp: the same layout | spec:ramp | not judged: signoff cannot extract a cell whose IN and FB ports are one net, so the row has no value ('tool:' row in signoff/pending) |
+| cf_shorted_own_ramp: the same layout | make ramp-check | caught: ramp_mv = 0 on Magic's own flat extraction, where the short is kept as a 0 V source between the two ports |
+| pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 58.98 nV/rtHz at ss_hot (53.75 at tt, 54.96 at ff_cold) |
+| reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.1 to 2.9 fA at 27 C, at the bench's resolution |
+
+The halved pair survives because the pair runs near weak inversion, where gm hardly depends on
+W, and the mirror leads the noise. The wide switch survives as the plan predicted (0.65 to 4.3
+fA for the switch alone), because S1 sits in its isolated p-well at VCM. On the clean layout the
+own ramp check reads 0.5177 mV at tt, against 0.5166 mV from signoff's extraction.
 
 Hand estimates, from the operating points of the schematic at each corner:
 
@@ -157,14 +276,11 @@ Hand estimates, from the operating points of the schematic at each corner:
   1/(2 pi Cc (Rz - 1/gm6)) = 0.77 MHz, so the margin is 90 - 16 + 29 = 103 deg.
 - The pair's thermal noise at ss and 85 C is sqrt(2 * 4kT * 0.65 / gm1) = 32 nV/rtHz with
   gm1 = 24.5 uS, and the mirror adds sqrt(2 * 4kT * (2/3) * gm3) / gm1 = 15 nV/rtHz, so 36 nV/rtHz
-  of thermal noise. The noise bench's breakdown at ss and 85 C (schematic) gives 31 nV/rtHz for
-  the pair and 28 nV/rtHz for the mirror, whose thermal noise in the kit's model is well above
-  the long-channel 2/3. The rest is flicker noise of the mirror (30 nV/rtHz) and the pair
-  (18 nV/rtHz), and the bias diode (15 nV/rtHz), which reaches the input through the tail.
+  of thermal noise. The mirror's thermal noise in the kit's model is well above the long-channel
+  2/3, and flicker noise of the mirror and the pair and the bias diode make up the rest (Noise).
 
 ## Open items
 
-The ramp rows miss at ss_hot and ff_cold by the MIM spread (+11.5 % gives 0.466 mV and -11.5 %
-gives 0.598 mV), which the C_F trim array will correct. The slew rate and the offset spread
-miss their stretch rows. These and every part of the plan not built yet are listed in
-signoff/pending.
+The slew rate, the offset spread, the systematic offset and the two in-band noise rows miss their
+stretch rows. Two planted faults survive and the ramp half of the C_F short is a 'tool:' row.
+These and every part of the plan not built yet are listed in signoff/pending.
