@@ -68,8 +68,9 @@ def main(argv=None):
         extracted, drawn = ports(args.netlist), ports(args.schematic)
         if extracted != drawn:
             raise CheckError(f"ports {' '.join(extracted)} differ from the schematic's {' '.join(drawn)}")
-        row = spec.load(args.limits).row("ramp")
-        corner = next(corner for corner in spec.load(args.limits).corners if corner.name == "tt")
+        limits = spec.load(args.limits)
+        row = limits.row("ramp")
+        corner = next(corner for corner in limits.corners if corner.name == "tt")
         models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
         if not models.is_file():
             raise CheckError(f"kit models not found at {models}")
