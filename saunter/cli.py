@@ -1,13 +1,14 @@
 """saunter's command line."""
 
 import argparse
+import dataclasses
 import pathlib
+import shutil
 import subprocess
 import sys
 import tomllib
 
-from saunter import kits, render
-
+from saunter import evaluate, kits, ngspice, render, report, spec, worst
 
 
 def _render(args):
@@ -63,6 +64,52 @@ def summary(text):
     return {"missed": missed, "broken": broken}
 
 
+def _measure(args):
+    kit = kits.kit(args.kit)
+    design = pathlib.Path(args.design)
+    config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
+    sizes = design / kit.name / "sizes.toml"
+    for needed in (config, sizes):
+        if not needed.is_file():
+            print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
+            return 2
+    table = spec.load(config)
+    corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
+    unknown = sorted(set(args.corner or ()) - {corner.name for corner in table.corners})
+    if unknown:
+        print(f"saunter: no corner {', '.join(unknown)} in {config}", file=sys.stderr)
+        return 2
+
+    out = pathlib.Path(args.out) / design.name / kit.name
+    if out.exists():
+        shutil.rmtree(out)
+    netlist = render.render_design(design, kit.name, out / f"{design.name}.spice")
+    print(f"wrote {netlist}")
+
+    ledger = []
+    try:
+        batch = evaluate.evaluate(table, kit, design, sizes, [{}], out / "runs", benches=args.bench,
+                                  corners=[corner.name for corner in corners], samples=not args.no_samples,
+                                  workers=args.workers, max_runs=args.max_runs, ledger=ledger,
+                                  progress=lambda line: print(line, flush=True))
+    finally:
+        report.write_ledger(out, ledger)
+        print(f"wrote {out / 'ledger.md'} and ledger.csv")
+    outcome = batch.outcomes[0]
+    rows = table.rows if not args.bench else tuple(row for row in table.rows if row.figure.split(".")[0] in args.bench)
+    verdicts = report.write_measure(out, f"{design.name} on {kit.name}, committed sizes", dataclasses.replace(table, rows=rows),
+                                    outcome.figures, corners, outcome.problems)
+    print(f"wrote {out / 'measure.md'} and measure.csv")
+
+    for verdict in verdicts:
+        if not verdict.met:
+            kind = "stretch" if verdict.stretch else "binding"
+            print(f"{verdict.status} ({kind}): {verdict.row} {verdict.worst:.5g} at {verdict.worst_at or '-'} {verdict.reason}")
+    for problem in outcome.problems:
+        print(f"saunter: {problem}", file=sys.stderr)
+    return 1 if worst.binding_failures(verdicts) or outcome.problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="saunter", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -80,9 +127,20 @@ def main(argv=None):
     draw.add_argument("--out")
     draw.set_defaults(run=_render)
 
+    measure = commands.add_parser("measure", help="measure a design's committed sizes at every locked corner")
+    measure.add_argument("design")
+    measure.add_argument("--kit", default="sky130A")
+    measure.add_argument("--corner", action="append", help="measure only at this corner (repeatable)")
+    measure.add_argument("--bench", action="append", help="run only this bench (repeatable)")
+    measure.add_argument("--no-samples", action="store_true", help="leave out the mismatch samples")
+    measure.add_argument("--workers", type=int, default=2)
+    measure.add_argument("--max-runs", type=int, default=200, help="refuse a batch that needs more ngspice runs")
+    measure.add_argument("--out", default="build/saunter")
+    measure.set_defaults(run=_measure)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except kits.UnknownKit as error:
+    except (kits.KitError, spec.SpecError, evaluate.BudgetError, render.VariableError, ngspice.MergeError) as error:
         print(f"saunter: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 """Runs one ngspice deck in batch in its own folder, and reads the figures it prints."""
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -7,6 +8,8 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
+import time
 
 # A guard against a hung ngspice only. Every bench finishes far sooner.
 TIMEOUT_SECONDS = 900
@@ -110,6 +113,68 @@ def write_deck(deck, prepend, folder):
     return path
 
 
+@dataclasses.dataclass
+class Completed:
+    text: str
+    status: int
+    seconds: float
+    log: pathlib.Path
+
+
+def execute(path, folder, seed=1, executable="ngspice", timeout=TIMEOUT_SECONDS, init=(), on_line=None):
+    """Run the deck at path (already in folder) with ngspice -b. A hang or a missing ngspice raises DeckError.
+
+    on_line sees every line of output as it comes, for progress.
+    """
+    path, folder = pathlib.Path(path), pathlib.Path(folder)
+    log = folder / f"{path.stem}.log"
+
+    # one thread and a fixed seed, and no user's .spiceinit
+    # The seed fixes sunif, sgauss and the like. trnoise in ngspice-45 draws anew on every run whatever the seed.
+    lines = ["set num_threads=1", f"set rndseed={int(seed)}", "set numdgt=10", *init]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+
+    program = shutil.which(executable)
+    if program is None:
+        raise DeckError(path, f"ngspice not found as {executable!r}")
+    command = [program, "-b", path.name]
+    # Line buffering keeps a message on stderr from landing inside a printed figure.
+    if shutil.which("stdbuf"):
+        command = [shutil.which("stdbuf"), "-oL", *command]
+
+    began = time.monotonic()
+    lines, timer = [], None
+    with subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            for raw in process.stdout:
+                line = raw.decode(errors="replace")
+                lines.append(line)
+                if on_line:
+                    on_line(line)
+            process.wait()
+        finally:
+            hung = not timer.is_alive()
+            timer.cancel()
+    text = "".join(lines)
+    log.write_text(text)
+    if hung:
+        raise DeckError(path, f"ngspice did not finish within {timeout} s", log)
+    return Completed(text, process.returncode, time.monotonic() - began, log)
+
+
+def exit_problem(completed):
+    """Why a finished run failed by its exit status, or None."""
+    if completed.status == 0:
+        return None
+    errors = [line.strip() for line in completed.text.split("\n") if ERROR_FORMS.search(line)]
+    detail = f": {errors[0][:160]}" if errors else ""
+    return f"ngspice exited with status {completed.status}{detail}"
+
+
 def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspice", timeout=TIMEOUT_SECONDS, init=()):
     """Run deck with ngspice -b and return its Figures. folder receives the deck, .spiceinit and the log.
 
@@ -120,33 +185,165 @@ def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspi
     folder = pathlib.Path(folder) if folder else pathlib.Path(tempfile.mkdtemp(prefix=f"{deck.stem}-"))
     folder.mkdir(parents=True, exist_ok=True)
     path = write_deck(deck, prepend, folder)
-    log = folder / f"{deck.stem}.log"
-
-    # one thread and a fixed seed, and no user's .spiceinit
-    # The seed fixes sunif, sgauss and the like. trnoise in ngspice-45 draws anew on every run whatever the seed.
-    lines = ["set num_threads=1", f"set rndseed={int(seed)}", "set numdgt=10", *init]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-
-    program = shutil.which(executable)
-    if program is None:
-        raise DeckError(deck, f"ngspice not found as {executable!r}")
-    command = [program, "-b", path.name]
-    # Line buffering keeps a message on stderr from landing inside a printed figure.
-    if shutil.which("stdbuf"):
-        command = [shutil.which("stdbuf"), "-oL", *command]
-
     try:
-        done = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        log.write_bytes(expired.output or b"")
-        raise DeckError(deck, f"ngspice did not finish within {timeout} s", log) from None
-    text = done.stdout.decode(errors="replace")
-    log.write_text(text)
+        completed = execute(path, folder, seed, executable, timeout, init)
+    except DeckError as error:
+        raise DeckError(deck, error.cause, error.log) from None
+    problem = exit_problem(completed)
+    if problem:
+        raise DeckError(deck, problem, completed.log)
+    return read_log(completed.text, deck, completed.log, expect)
 
-    if done.returncode != 0:
-        errors = [line.strip() for line in text.split("\n") if ERROR_FORMS.search(line)]
-        detail = f": {errors[0][:160]}" if errors else ""
-        raise DeckError(deck, f"ngspice exited with status {done.returncode}{detail}", log)
-    return read_log(text, deck, log, expect)
+
+# merging benches into one deck
+
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+ALTERPARAM = re.compile(r"^\s*alterparam\s+(\w+)\s*=", re.I)
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4, "m": 4, "q": 3, "s": 4, "w": 2}
+# cards that name only their own bench's nodes, parameters, models or files
+LOCAL_CARDS = (".param", ".csparam", ".include", ".inc", ".lib", ".nodeset", ".ic", ".model", ".subckt", ".ends", ".end")
+
+
+class MergeError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Bench:
+    name: str
+    path: pathlib.Path
+    title: str
+    netlist: list
+    control: list
+    params: dict
+    elements: dict
+    nodes: set
+    altered: list
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def _element_nodes(tokens):
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        # nodes run up to the subcircuit name, the last word before the first name=value
+        words = [token for token in tokens[1:] if "=" not in token]
+        return words[:-1]
+    count = NODE_COUNT.get(kind)
+    if count is None:
+        raise MergeError(f"element {tokens[0]}: saunter does not know where its nodes end")
+    return tokens[1:1 + count]
+
+
+def _included_params(path):
+    params = {}
+    for line in _logical_lines(pathlib.Path(path).read_text()):
+        words = line.split(None, 1)
+        if words and words[0].lower() in (".param", ".csparam") and len(words) > 1:
+            params.update({name.lower(): value for name, value in PARAMETER.findall(words[1])})
+    return params
+
+
+def read_bench(name, path):
+    """A bench deck split into its netlist and its control block, with the names it defines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DeckError(path, "deck not found")
+    title, _, body = path.read_text().partition("\n")
+    body = resolve_includes(body, path.parent, path)
+    netlist, control, params, elements, nodes, altered = [], [], {}, {}, set(), []
+    section, depth = "netlist", 0
+    for line in _logical_lines(body):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".control":
+            section = "control"
+            continue
+        if first == ".endc":
+            section = "netlist"
+            continue
+        if section == "control":
+            control.append(line)
+            match = ALTERPARAM.match(line)
+            if match and match[1].lower() not in altered:
+                altered.append(match[1].lower())
+            continue
+        if not words or first.startswith("*") or first == ".end":
+            continue
+        netlist.append(line)
+        if first == ".subckt":
+            depth += 1
+        elif first == ".ends":
+            depth -= 1
+        elif depth:
+            continue
+        elif first in (".include", ".inc", ".lib"):
+            included = INCLUDE.match(line)
+            params.update(_included_params(next(part for part in included.group(2, 3, 4) if part)))
+        elif first in (".param", ".csparam"):
+            params.update({key.lower(): value for key, value in PARAMETER.findall(line.split(None, 1)[1])})
+        elif not first.startswith("."):
+            elements[first] = line
+            nodes.update(node.lower() for node in _element_nodes(words))
+    if section != "netlist":
+        raise DeckError(path, ".control without .endc")
+    nodes -= {"0", "gnd"}
+    return Bench(name, path, title, netlist, control, params, elements, nodes, altered)
+
+
+def merge(benches, supplied=()):
+    """One netlist for several benches. Colliding names and differing global cards are refused.
+
+    supplied names parameters that the run sets itself (vdd), whose bench definitions are dropped.
+    """
+    supplied = {name.lower() for name in supplied}
+    lines, seen_includes, params, owners, node_owners, global_cards = [], set(), {}, {}, {}, None
+    for bench in benches:
+        for name, value in bench.params.items():
+            if name in supplied:
+                continue
+            if name in params and params[name][1] != value:
+                raise MergeError(f"parameter {name} is {params[name][1]} in {params[name][0]} and {value} in {bench.name}")
+            params.setdefault(name, (bench.name, value))
+        for element in bench.elements:
+            if element in owners:
+                raise MergeError(f"element {element} is in both {owners[element]} and {bench.name}")
+            owners[element] = bench.name
+        for node in bench.nodes:
+            if node in node_owners:
+                raise MergeError(f"node {node} is in both {node_owners[node]} and {bench.name}")
+            node_owners[node] = bench.name
+        cards = sorted(line for line in bench.netlist
+                       if line.startswith(".") and not line.split()[0].lower().startswith(LOCAL_CARDS))
+        if global_cards is not None and cards != global_cards[1]:
+            raise MergeError(f"the cards {cards} of {bench.name} differ from {global_cards[1]} of {global_cards[0]}")
+        global_cards = global_cards or (bench.name, cards)
+
+        lines.append(f"* bench {bench.name}: {bench.title.lstrip('* ')}")
+        depth = 0
+        for line in bench.netlist:
+            first = line.split()[0].lower()
+            if first == ".subckt":
+                depth += 1
+            elif first == ".ends":
+                depth -= 1
+            if depth == 0 and first in (".include", ".inc", ".lib"):
+                if line in seen_includes:
+                    continue
+                seen_includes.add(line)
+            if depth == 0 and first in (".param", ".csparam"):
+                kept = [f"{key}={value}" for key, value in PARAMETER.findall(line.split(None, 1)[1])
+                        if key.lower() not in supplied and params[key.lower()][0] == bench.name]
+                if not kept:
+                    continue
+                line = f"{first} " + " ".join(kept)
+            lines.append(line)
+    return lines

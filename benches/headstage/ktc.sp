@@ -20,7 +20,6 @@ option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 op
 noise v(kt_out, kt_in) vkt_cm dec 20 1 100g
-setplot noise2
 let reset_noise_uv = onoise_total * 1e6
 print reset_noise_uv
 .endc

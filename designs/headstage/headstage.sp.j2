@@ -1,7 +1,7 @@
 * {{ title }}
 * Integrating headstage: two-stage Miller OTA, C_F with a binary trim and a T-switch reset
 {%- macro fet(name, d, g, s, b, dev) -%}
-x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} m={{ dev.fingers }} ad={{ "%.4g" % (dev.w * 0.29) }} as={{ "%.4g" % (dev.w * 0.29) }} pd={{ "%.4g" % (2 * dev.w + 0.58) }} ps={{ "%.4g" % (2 * dev.w + 0.58) }}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} m={{ dev.fingers }} ad={{ (dev.w * 0.29) | number }} as={{ (dev.w * 0.29) | number }} pd={{ (2 * dev.w + 0.58) | number }} ps={{ (2 * dev.w + 0.58) | number }}
 {%- endmacro %}
 {%- set bits = range(trim.bits) | reverse | list %}
 .subckt headstage VDD VSS IN VCM OUT FB RST RSTB IBIAS{% for bit in bits %} TRIM[{{ bit }}]{% endfor %}

@@ -1,0 +1,271 @@
+"""Batch evaluation: the candidates of a batch stepped by alterparam in one ngspice run per corner."""
+
+import concurrent.futures
+import dataclasses
+import pathlib
+import re
+import threading
+
+from saunter import kits, ngspice, render, worst
+
+MARK = "saunter:"
+MARKER = re.compile(r"^saunter: (begin|end) candidate=(\d+) bench=(\S+) place=(.*)$")
+TEMPERATURE = "saunter_temp"
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Run:
+    """One ngspice process: a corner, the benches merged into its deck, and where each runs."""
+    label: str
+    corner: object
+    benches: list
+    places: dict
+    seed: int = 1
+    mismatch: bool = False
+
+
+@dataclasses.dataclass
+class Outcome:
+    """One candidate's figures by place, {place: {"bench.figure": [values]}}, and what went wrong."""
+    figures: dict = dataclasses.field(default_factory=dict)
+    problems: list = dataclasses.field(default_factory=list)
+
+    @property
+    def failed(self):
+        return bool(self.problems)
+
+
+@dataclasses.dataclass
+class Entry:
+    """A line of the run ledger."""
+    deck: str
+    corner: str
+    candidates: int
+    seed: int
+    status: str
+    figures: int
+    seconds: float
+    problem: str = ""
+
+
+@dataclasses.dataclass
+class Batch:
+    outcomes: list
+    ledger: list
+
+
+def place_name(corner, condition=None, sample=None):
+    return worst.where(corner, condition, sample)
+
+
+def bench_places(spec, bench):
+    """The conditions a bench runs under at each corner: one per `at` combination of its rows."""
+    conditions = []
+    rows = [row for row in spec.rows if row.figure.split(".")[0] == bench and not row.samples]
+    for row in rows or [None]:
+        for condition in (row.conditions() if row else [{}]):
+            if condition not in conditions:
+                conditions.append(condition)
+    return conditions
+
+
+def plan(spec, benches, corners, samples=True, merged=None):
+    """The runs of a batch. Benches named in merged share one deck per corner; the others get one each."""
+    merged = [name for name in benches if name in (merged if merged is not None else benches)]
+    groups = [merged] if merged else []
+    groups += [[name] for name in benches if name not in merged]
+    runs = []
+    for corner in corners:
+        for group in groups:
+            places = {name: [(place_name(corner, condition), condition) for condition in bench_places(spec, name)]
+                      for name in group}
+            label = corner.name if group is merged else f"{corner.name} {group[0]}"
+            runs.append(Run(label, corner, group, places))
+
+    # mismatch samples at the typical corner, one process each, since a run keeps its draw
+    if samples:
+        typical = [corner for corner in corners if corner.name == "tt"]
+        for row in spec.rows:
+            bench = row.figure.split(".")[0]
+            if not row.samples or bench not in benches or not typical:
+                continue
+            for sample in range(1, row.samples + 1):
+                label = f"{typical[0].name} sample {sample}"
+                if any(run.label == label and bench in run.benches for run in runs):
+                    continue
+                places = {bench: [(place_name(typical[0], sample=sample), {})]}
+                runs.append(Run(label, typical[0], [bench], places, seed=sample, mismatch=True))
+    return runs
+
+
+def _alter(values):
+    return [f"alterparam {name} = {value!r}" for name, value in values.items()]
+
+
+def deck_text(run, spec, kit, design, sizes, candidates):
+    """The whole deck of a run: models, design parameters, netlist, benches and the candidate loop."""
+    benches = [ngspice.read_bench(name, spec.benches[name]) for name in run.benches]
+    merged = ngspice.merge(benches, supplied=("vdd", *(name for name, _ in run.corner.params)))
+    design = pathlib.Path(design)
+    netlist = render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True)
+    committed = render.parameters(render.load_sizes(sizes))
+    sized = {name: value for name, value in committed.items() if name not in render.OPERATING_PARAMETERS}
+
+    options = f" {spec.options}" if spec.options else ""
+    lines = [f"* saunter batch: {design.name} on {kit.name}, {run.label}, {len(candidates)} candidates",
+             *kit.model_lines(run.corner, mismatch=run.mismatch),
+             f".option seed={run.seed}{options}",
+             f".param {TEMPERATURE}={run.corner.temp!r}",
+             f".temp {{{TEMPERATURE}}}",
+             f".param vdd={run.corner.vdd!r}",
+             *(f".param {name}={value}" for name, value in run.corner.params),
+             ".param " + " ".join(f"{name}={value!r}" for name, value in sized.items()),
+             netlist,
+             *merged,
+             ".control"]
+
+    # bench parameters that a bench changes are put back before the next one
+    restore = {}
+    for bench in benches:
+        for name in bench.altered:
+            if name in committed or name in restore:
+                continue
+            value = bench.params.get(name)
+            if value is None or value.startswith("{"):
+                raise ngspice.MergeError(f"{bench.name} changes {name}, whose value saunter cannot put back")
+            restore[name] = value
+
+    for index, candidate in enumerate(candidates):
+        values = render.parameters(render.load_sizes(sizes), candidate)
+        for bench in benches:
+            for place, condition in run.places[bench.name]:
+                settings = dict(values)
+                settings[TEMPERATURE] = run.corner.temp
+                settings.update({(TEMPERATURE if key == "temp" else key): value for key, value in condition.items()})
+                tag = f"candidate={index} bench={bench.name} place={place}"
+                lines += [f'echo "{MARK} begin {tag}"', *_alter(settings),
+                          *(f"alterparam {name} = {value}" for name, value in restore.items()),
+                          "reset", *bench.control, "destroy all", f'echo "{MARK} end {tag}"']
+    lines += ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_run(text, run, candidates):
+    """Each candidate's figures and problems from one run's output."""
+    outcomes = [Outcome() for _ in candidates]
+    expected = {(index, bench, place) for index in range(len(candidates))
+                for bench in run.benches for place, _ in run.places[bench]}
+    open_segment, segment, finished = None, [], set()
+
+    # problems before the first segment, such as a model that did not load, void the run
+    preamble = []
+    for line in text.split("\n"):
+        match = MARKER.match(line)
+        if not match:
+            (segment if open_segment else preamble).append(line)
+            continue
+        kind, key = match[1], (int(match[2]), match[3], match[4])
+        if kind == "begin":
+            open_segment, segment = key, []
+            continue
+        if key != open_segment:
+            continue
+        index, bench, place = key
+        try:
+            figures = ngspice.read_log("\n".join(segment), f"{run.label} {bench}")
+        except ngspice.DeckError as error:
+            outcomes[index].problems.append(f"{bench} at {place}: {error.cause}")
+        else:
+            store = outcomes[index].figures.setdefault(place, {})
+            for name, values in figures.every.items():
+                store.setdefault(f"{bench}.{name}", []).extend(values)
+        finished.add(key)
+        open_segment = None
+
+    early = [line.strip() for line in preamble if ngspice.ERROR_FORMS.search(line)]
+    for index, bench, place in sorted(expected - finished):
+        outcomes[index].problems.append(f"{bench} at {place}: no output (the run stopped before it)")
+    if early:
+        for outcome in outcomes:
+            outcome.problems.append(f"{run.label}: {early[0][:160]}")
+    return outcomes
+
+
+def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners=None, samples=True,
+             merged=None, workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None):
+    """Run a batch of candidates ({"section.key": value}) and return every candidate's figures and the ledger.
+
+    ledger, when given, is a list that receives each run's entry as soon as the run ends.
+    """
+    kit = kits.kit(kit) if isinstance(kit, str) else kit
+    benches = list(benches or spec.benches)
+    unknown = [name for name in benches if name not in spec.benches]
+    if unknown:
+        raise ValueError("no such bench: " + ", ".join(unknown))
+    corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    if not corners or not candidates:
+        raise ValueError("nothing to evaluate: no corner or no candidate")
+    for candidate in candidates:
+        render.parameters(render.load_sizes(sizes), candidate)
+
+    runs = plan(spec, benches, corners, samples, merged)
+    if max_runs is not None and len(runs) > max_runs:
+        raise BudgetError(f"the batch needs {len(runs)} ngspice runs, over the limit of {max_runs}")
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    outcomes = [Outcome() for _ in candidates]
+    ledger = [] if ledger is None else ledger
+    lock = threading.Lock()
+    done_runs = [0]
+
+    def one(number, run):
+        where = folder / f"{number:03d}_{run.label.replace(' ', '_')}"
+        where.mkdir(parents=True, exist_ok=True)
+        deck = where / ("_".join(run.benches) + ".sp")
+        last = (run.benches[-1], run.places[run.benches[-1]][-1][0])
+
+        def on_line(line):
+            match = MARKER.match(line.rstrip("\n"))
+            if match and match[1] == "end" and (match[3], match[4]) == last and len(candidates) > 1:
+                progress(f"{run.label}: {int(match[2]) + 1} of {len(candidates)} candidates done")
+
+        try:
+            deck.write_text(deck_text(run, spec, kit, design, sizes, candidates))
+            completed = ngspice.execute(deck, where, run.seed, executable, ngspice.TIMEOUT_SECONDS * len(candidates),
+                                        kit.spiceinit_lines(), on_line)
+        except (ngspice.DeckError, ngspice.MergeError, render.VariableError, OSError) as error:
+            results = [Outcome(problems=[f"{run.label}: {error}"]) for _ in candidates]
+            entry = Entry(str(deck), run.corner.name, len(candidates), run.seed, "not run", 0, 0.0, str(error))
+        else:
+            results = read_run(completed.text, run, candidates)
+            problem = ngspice.exit_problem(completed)
+            if problem:
+                for result in results:
+                    result.problems.append(f"{run.label}: {problem}")
+            count = sum(len(values) for result in results for place in result.figures.values() for values in place.values())
+            failed = sum(result.failed for result in results)
+            entry = Entry(str(deck), run.corner.name, len(candidates), run.seed, f"exit {completed.status}", count,
+                          completed.seconds, problem or (f"{failed} candidates with problems" if failed else ""))
+        with lock:
+            ledger.append(entry)
+            for outcome, result in zip(outcomes, results):
+                for place, figures in result.figures.items():
+                    outcome.figures.setdefault(place, {}).update(figures)
+                outcome.problems += result.problems
+            done_runs[0] += 1
+            progress(f"run {done_runs[0]} of {len(runs)} done: {run.label}, {entry.status}, {entry.seconds:.1f} s")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        list(pool.map(lambda item: one(*item), enumerate(runs)))
+    return Batch(outcomes, ledger)
+
+
+def verdicts(spec, outcome, corners=None):
+    """Row verdicts of one candidate over the corners it was run at."""
+    corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    return worst.reduce_all(spec.rows, outcome.figures, corners)
