@@ -69,8 +69,7 @@ class Kit:
         return (process, *parts)
 
 
-
-# Each family writes its own model lines, the ones signoff puts ahead of its .option line.
+# model lines per kit family
 
 @dataclasses.dataclass(frozen=True)
 class Sky130(Kit):
