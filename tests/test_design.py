@@ -85,7 +85,7 @@ def test_locked_limits_read_as_they_are(kit_name):
     assert limits.kit.name == kit_name
     assert [corner.name for corner in limits.corners] == ["tt", "ss_hot", "ff_cold"]
     assert limits.row("ramp").minimum == pytest.approx(0.49479)
-    assert limits.row("leakage").at == (("temp", 27),)
+    assert limits.row("leakage").at == (("temp", (27,)),)
     assert limits.row("leakage_hot").stretch
 
 

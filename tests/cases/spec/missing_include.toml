@@ -1,0 +1,2 @@
+# Includes a limits file that does not exist.
+include = "spec/absent.limits.toml"
