@@ -9,7 +9,7 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check size test render netlist layout layout-check ramp-check signoff clean
+.PHONY: check size test verdict-tests render netlist layout layout-check ramp-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -34,6 +34,11 @@ check:
 # the guard-ring test on the real layout must not skip here
 test: $(VENV)/ready $(SKY_GDS)
 	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests
+
+# The reducer's tests alone, for the planted reducer fault. python -m puts the working
+# folder first on the path, so a copy imports its own saunter ahead of the editable install.
+verdict-tests: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests/test_worst.py
 
 render: $(SKY_NETLIST)
 
