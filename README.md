@@ -36,7 +36,7 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 
 | Path | Contents |
 |---|---|
-| saunter/ | the tool: kits, specification reader, renderer, ngspice runner, command line |
+| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes and the rendered netlist |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
 | layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
