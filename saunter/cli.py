@@ -96,7 +96,8 @@ def _measure(args):
         report.write_ledger(out, ledger)
         print(f"wrote {out / 'ledger.md'} and ledger.csv")
     outcome = batch.outcomes[0]
-    rows = table.rows if not args.bench else tuple(row for row in table.rows if row.figure.split(".")[0] in args.bench)
+    rows = tuple(row for row in table.rows if (not args.bench or row.figure.split(".")[0] in args.bench)
+                 and not (row.samples and args.no_samples))
     verdicts = report.write_measure(out, f"{design.name} on {kit.name}, committed sizes", dataclasses.replace(table, rows=rows),
                                     outcome.figures, corners, outcome.problems)
     print(f"wrote {out / 'measure.md'} and measure.csv")

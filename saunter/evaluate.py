@@ -26,6 +26,7 @@ class Run:
     places: dict
     seed: int = 1
     mismatch: bool = False
+    candidates: tuple = (0,)
 
 
 @dataclasses.dataclass
@@ -73,32 +74,50 @@ def bench_places(spec, bench):
     return conditions
 
 
-def plan(spec, benches, corners, samples=True, merged=None):
-    """The runs of a batch. Benches named in merged share one deck per corner; the others get one each."""
-    merged = [name for name in benches if name in (merged if merged is not None else benches)]
-    groups = [merged] if merged else []
-    groups += [[name] for name in benches if name not in merged]
-    runs = []
-    for corner in corners:
-        for group in groups:
-            places = {name: [(place_name(corner, condition), condition) for condition in bench_places(spec, name)]
-                      for name in group}
-            label = corner.name if group is merged else f"{corner.name} {group[0]}"
-            runs.append(Run(label, corner, group, places))
+def geometry_groups(sizes, candidates):
+    """Candidates by their widths and lengths, which a deck holds as numbers, in order of first use."""
+    groups = {}
+    for index, candidate in enumerate(candidates):
+        values = render.variables(render.with_candidate(sizes, candidate))
+        key = tuple(sorted((name, value) for name, value in values.items() if render.geometry(name)))
+        groups.setdefault(key, []).append(index)
+    return [tuple(indices) for indices in groups.values()]
 
-    # mismatch samples at the typical corner, one process each, since a run keeps its draw
-    if samples:
+
+def plan(spec, benches, corners, samples=True, merged=(), groups=((0,),)):
+    """The runs of a batch. Benches named in merged share one deck per corner; the others get one each.
+
+    groups holds the candidates that can share a deck, those of one geometry.
+    """
+    merged = [name for name in benches if name in merged]
+    decks = [merged] if merged else []
+    decks += [[name] for name in benches if name not in merged]
+    many = len(groups) > 1
+
+    def label(base, number):
+        return f"{base} geometry {number + 1}" if many else base
+
+    runs = []
+    for number, group in enumerate(groups):
+        for corner in corners:
+            for deck in decks:
+                places = {name: [(place_name(corner, condition), condition) for condition in bench_places(spec, name)]
+                          for name in deck}
+                base = corner.name if deck is merged else f"{corner.name} {deck[0]}"
+                runs.append(Run(label(base, number), corner, deck, places, candidates=group))
+
+        # mismatch samples at the typical corner, one process each, since a run keeps its draw
         typical = [corner for corner in corners if corner.name == "tt"]
-        for row in spec.rows:
+        for row in spec.rows if samples and typical else ():
             bench = row.figure.split(".")[0]
-            if not row.samples or bench not in benches or not typical:
+            if not row.samples or bench not in benches:
                 continue
             for sample in range(1, row.samples + 1):
-                label = f"{typical[0].name} sample {sample}"
-                if any(run.label == label and bench in run.benches for run in runs):
+                base = f"{typical[0].name} sample {sample}"
+                if any(run.label == label(base, number) and bench in run.benches for run in runs):
                     continue
                 places = {bench: [(place_name(typical[0], sample=sample), {})]}
-                runs.append(Run(label, typical[0], [bench], places, seed=sample, mismatch=True))
+                runs.append(Run(label(base, number), typical[0], [bench], places, sample, True, group))
     return runs
 
 
@@ -111,12 +130,20 @@ def deck_text(run, spec, kit, design, sizes, candidates):
     benches = [ngspice.read_bench(name, spec.benches[name]) for name in run.benches]
     merged = ngspice.merge(benches, supplied=("vdd", *(name for name, _ in run.corner.params)))
     design = pathlib.Path(design)
-    netlist = render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True)
-    committed = render.parameters(render.load_sizes(sizes))
+    committed_sizes = render.load_sizes(sizes)
+    shape = {variable: value for variable, value in candidates[run.candidates[0]].items() if render.geometry(variable)}
+    netlist = render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True, candidate=shape)
+    committed = render.parameters(committed_sizes, stepped_only=True)
     sized = {name: value for name, value in committed.items() if name not in render.OPERATING_PARAMETERS}
 
+    # every parameter is defined once, so alterparam and reset find one value to change
+    for bench in benches:
+        twice = sorted(set(sized) & set(bench.params) | {TEMPERATURE} & set(bench.params))
+        if twice:
+            raise ngspice.MergeError(f"{bench.name} defines {', '.join(twice)}, which saunter sets itself")
+
     options = f" {spec.options}" if spec.options else ""
-    lines = [f"* saunter batch: {design.name} on {kit.name}, {run.label}, {len(candidates)} candidates",
+    lines = [f"* saunter batch: {design.name} on {kit.name}, {run.label}, {len(run.candidates)} candidates",
              *kit.model_lines(run.corner, mismatch=run.mismatch),
              f".option seed={run.seed}{options}",
              f".param {TEMPERATURE}={run.corner.temp!r}",
@@ -139,8 +166,8 @@ def deck_text(run, spec, kit, design, sizes, candidates):
                 raise ngspice.MergeError(f"{bench.name} changes {name}, whose value saunter cannot put back")
             restore[name] = value
 
-    for index, candidate in enumerate(candidates):
-        values = render.parameters(render.load_sizes(sizes), candidate)
+    for index in run.candidates:
+        values = render.parameters(committed_sizes, candidates[index], stepped_only=True)
         for bench in benches:
             for place, condition in run.places[bench.name]:
                 settings = dict(values)
@@ -156,8 +183,8 @@ def deck_text(run, spec, kit, design, sizes, candidates):
 
 def read_run(text, run, candidates):
     """Each candidate's figures and problems from one run's output."""
-    outcomes = [Outcome() for _ in candidates]
-    expected = {(index, bench, place) for index in range(len(candidates))
+    outcomes = {index: Outcome() for index in run.candidates}
+    expected = {(index, bench, place) for index in run.candidates
                 for bench in run.benches for place, _ in run.places[bench]}
     open_segment, segment, finished = None, [], set()
 
@@ -172,7 +199,7 @@ def read_run(text, run, candidates):
         if kind == "begin":
             open_segment, segment = key, []
             continue
-        if key != open_segment:
+        if key != open_segment or key[0] not in outcomes:
             continue
         index, bench, place = key
         try:
@@ -190,13 +217,13 @@ def read_run(text, run, candidates):
     for index, bench, place in sorted(expected - finished):
         outcomes[index].problems.append(f"{bench} at {place}: no output (the run stopped before it)")
     if early:
-        for outcome in outcomes:
+        for outcome in outcomes.values():
             outcome.problems.append(f"{run.label}: {early[0][:160]}")
     return outcomes
 
 
 def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners=None, samples=True,
-             merged=None, workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None):
+             merged=(), workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None):
     """Run a batch of candidates ({"section.key": value}) and return every candidate's figures and the ledger.
 
     ledger, when given, is a list that receives each run's entry as soon as the run ends.
@@ -209,10 +236,11 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
     corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
     if not corners or not candidates:
         raise ValueError("nothing to evaluate: no corner or no candidate")
+    committed = render.load_sizes(sizes)
     for candidate in candidates:
-        render.parameters(render.load_sizes(sizes), candidate)
+        render.parameters(committed, candidate)
 
-    runs = plan(spec, benches, corners, samples, merged)
+    runs = plan(spec, benches, corners, samples, merged, geometry_groups(committed, candidates))
     if max_runs is not None and len(runs) > max_runs:
         raise BudgetError(f"the batch needs {len(runs)} ngspice runs, over the limit of {max_runs}")
 
@@ -231,32 +259,35 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
 
         def on_line(line):
             match = MARKER.match(line.rstrip("\n"))
-            if match and match[1] == "end" and (match[3], match[4]) == last and len(candidates) > 1:
-                progress(f"{run.label}: {int(match[2]) + 1} of {len(candidates)} candidates done")
+            if match and match[1] == "end" and (match[3], match[4]) == last and len(run.candidates) > 1:
+                done = run.candidates.index(int(match[2])) + 1
+                progress(f"{run.label}: {done} of {len(run.candidates)} candidates done")
 
         try:
             deck.write_text(deck_text(run, spec, kit, design, sizes, candidates))
-            completed = ngspice.execute(deck, where, run.seed, executable, ngspice.TIMEOUT_SECONDS * len(candidates),
+            completed = ngspice.execute(deck, where, run.seed, executable, ngspice.TIMEOUT_SECONDS * len(run.candidates),
                                         kit.spiceinit_lines(), on_line)
         except (ngspice.DeckError, ngspice.MergeError, render.VariableError, OSError) as error:
-            results = [Outcome(problems=[f"{run.label}: {error}"]) for _ in candidates]
-            entry = Entry(str(deck), run.corner.name, len(candidates), run.seed, "not run", 0, 0.0, str(error))
+            results = {index: Outcome(problems=[f"{run.label}: {error}"]) for index in run.candidates}
+            entry = Entry(str(deck), run.corner.name, len(run.candidates), run.seed, "not run", 0, 0.0, str(error))
         else:
             results = read_run(completed.text, run, candidates)
             problem = ngspice.exit_problem(completed)
+            # a run that ended badly vouches for none of its figures
             if problem:
-                for result in results:
-                    result.problems.append(f"{run.label}: {problem}")
-            count = sum(len(values) for result in results for place in result.figures.values() for values in place.values())
-            failed = sum(result.failed for result in results)
-            entry = Entry(str(deck), run.corner.name, len(candidates), run.seed, f"exit {completed.status}", count,
+                results = {index: Outcome(problems=result.problems + [f"{run.label}: {problem}"])
+                           for index, result in results.items()}
+            count = sum(len(values) for result in results.values() for place in result.figures.values()
+                        for values in place.values())
+            failed = sum(result.failed for result in results.values())
+            entry = Entry(str(deck), run.corner.name, len(run.candidates), run.seed, f"exit {completed.status}", count,
                           completed.seconds, problem or (f"{failed} candidates with problems" if failed else ""))
         with lock:
             ledger.append(entry)
-            for outcome, result in zip(outcomes, results):
+            for index, result in results.items():
                 for place, figures in result.figures.items():
-                    outcome.figures.setdefault(place, {}).update(figures)
-                outcome.problems += result.problems
+                    outcomes[index].figures.setdefault(place, {}).update(figures)
+                outcomes[index].problems += result.problems
             done_runs[0] += 1
             progress(f"run {done_runs[0]} of {len(runs)} done: {run.label}, {entry.status}, {entry.seconds:.1f} s")
 

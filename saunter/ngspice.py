@@ -219,6 +219,7 @@ class Bench:
     elements: dict
     nodes: set
     altered: list
+    blocks: dict = dataclasses.field(default_factory=dict)
 
 
 def _logical_lines(text):
@@ -235,8 +236,8 @@ def _element_nodes(tokens):
     kind = tokens[0][0].lower()
     if kind == "x":
         # nodes run up to the subcircuit name, the last word before the first name=value
-        words = [token for token in tokens[1:] if "=" not in token]
-        return words[:-1]
+        end = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        return tokens[1:end - 1]
     count = NODE_COUNT.get(kind)
     if count is None:
         raise MergeError(f"element {tokens[0]}: saunter does not know where its nodes end")
@@ -259,8 +260,8 @@ def read_bench(name, path):
         raise DeckError(path, "deck not found")
     title, _, body = path.read_text().partition("\n")
     body = resolve_includes(body, path.parent, path)
-    netlist, control, params, elements, nodes, altered = [], [], {}, {}, set(), []
-    section, depth = "netlist", 0
+    netlist, control, params, elements, nodes, altered, blocks = [], [], {}, {}, set(), [], {}
+    section, depth, block = "netlist", 0, None
     for line in _logical_lines(body):
         words = line.split()
         first = words[0].lower() if words else ""
@@ -281,10 +282,18 @@ def read_bench(name, path):
         netlist.append(line)
         if first == ".subckt":
             depth += 1
-        elif first == ".ends":
-            depth -= 1
-        elif depth:
+            if depth == 1:
+                block = [line]
             continue
+        if depth:
+            block.append(line)
+            if first == ".ends":
+                depth -= 1
+                if depth == 0:
+                    blocks[f".subckt {block[0].split()[1].lower()}"] = tuple(block)
+            continue
+        if first == ".model":
+            blocks[f".model {words[1].lower()}"] = (line,)
         elif first in (".include", ".inc", ".lib"):
             included = INCLUDE.match(line)
             params.update(_included_params(next(part for part in included.group(2, 3, 4) if part)))
@@ -296,7 +305,7 @@ def read_bench(name, path):
     if section != "netlist":
         raise DeckError(path, ".control without .endc")
     nodes -= {"0", "gnd"}
-    return Bench(name, path, title, netlist, control, params, elements, nodes, altered)
+    return Bench(name, path, title, netlist, control, params, elements, nodes, altered, blocks)
 
 
 def merge(benches, supplied=()):
@@ -305,8 +314,12 @@ def merge(benches, supplied=()):
     supplied names parameters that the run sets itself (vdd), whose bench definitions are dropped.
     """
     supplied = {name.lower() for name in supplied}
-    lines, seen_includes, params, owners, node_owners, global_cards = [], set(), {}, {}, {}, None
+    lines, seen_includes, params, owners, node_owners, global_cards, blocks = [], set(), {}, {}, {}, None, {}
     for bench in benches:
+        for name, block in bench.blocks.items():
+            if name in blocks and blocks[name][1] != block:
+                raise MergeError(f"{name} differs between {blocks[name][0]} and {bench.name}")
+            blocks.setdefault(name, (bench.name, block))
         for name, value in bench.params.items():
             if name in supplied:
                 continue
@@ -328,13 +341,23 @@ def merge(benches, supplied=()):
         global_cards = global_cards or (bench.name, cards)
 
         lines.append(f"* bench {bench.name}: {bench.title.lstrip('* ')}")
-        depth = 0
+        depth, skipping = 0, False
         for line in bench.netlist:
-            first = line.split()[0].lower()
+            words = line.split()
+            first = words[0].lower()
             if first == ".subckt":
                 depth += 1
-            elif first == ".ends":
+                if depth == 1:
+                    skipping = blocks[f".subckt {words[1].lower()}"][0] != bench.name
+            if skipping:
+                if first == ".ends":
+                    depth -= 1
+                    skipping = depth > 0
+                continue
+            if first == ".ends":
                 depth -= 1
+            if depth == 0 and first == ".model" and blocks[f".model {words[1].lower()}"][0] != bench.name:
+                continue
             if depth == 0 and first in (".include", ".inc", ".lib"):
                 if line in seen_includes:
                     continue

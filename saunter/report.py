@@ -103,9 +103,8 @@ def write_measure(folder, title, spec, figures, corners, problems=()):
         row = "project " if entry["project"] else ""
         lines.append(f"| {row}{entry['row']} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells)
                      + f" | {_number(entry['worst'])} | {entry['where']} | {entry['verdict']} |")
-    conditions = sorted({" ".join(place.split()[1:]) for entry in by_corner for place in entry["places"]} - {""})
-    if conditions:
-        lines += ["", "Where a corner shows two values, they are at " + " and ".join(conditions) + ", in that order."]
+    if any(len(entry["places"]) > len(names) for entry in by_corner):
+        lines += ["", "A row that runs under several conditions shows one value for each, in the order of its places."]
 
     if by_sample:
         lines += ["", "## Monte Carlo rows", "",

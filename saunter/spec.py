@@ -203,6 +203,10 @@ def load(path, root=None):
             if entry["name"] in benches:
                 raise SpecError(f"{part}: two benches are named {entry['name']}")
             benches[entry["name"]] = root.resolve() / entry["deck"]
+        # a model file or start-up line that saunter left out would change every figure unseen
+        unread = sorted(set(data.get("spice", {})) - {"options"})
+        if unread:
+            raise SpecError(f"{part}: saunter does not read [spice] {', '.join(unread)}")
         if "options" in data.get("spice", {}):
             if not isinstance(data["spice"]["options"], str):
                 raise SpecError(f"{part}: [spice] options must be a string")

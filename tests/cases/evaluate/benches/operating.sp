@@ -1,0 +1,2 @@
+* operating point of the test divider
+.param vcm=0.9

@@ -1,0 +1,2 @@
+* values shared by the merge cases
+.param supply=1.8
