@@ -9,7 +9,7 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check size test verdict-tests render netlist layout layout-check ramp-check signoff clean
+.PHONY: check size measure test verdict-tests render netlist layout layout-check ramp-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -20,7 +20,11 @@ $(VENV)/ready: pyproject.toml
 size: $(VENV)/ready
 	$(VENV)/bin/saunter size $(DESIGN) --kit sky130A
 
-CHECK_STEPS := render layout test layout-check signoff
+# committed sizes at every locked corner and 30 mismatch samples, with saunter's own runs
+measure: $(VENV)/ready
+	$(VENV)/bin/saunter measure $(DESIGN) --kit sky130A
+
+CHECK_STEPS := render layout test measure layout-check signoff
 
 # Every step runs and is timed, and check fails at the end if any step failed.
 check:

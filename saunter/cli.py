@@ -8,7 +8,7 @@ import subprocess
 import sys
 import tomllib
 
-from saunter import evaluate, kits, ngspice, render, report, spec, worst
+from saunter import evaluate, kits, ngspice, render, report, spec
 
 
 def _render(args):
@@ -108,7 +108,8 @@ def _measure(args):
             print(f"{verdict.status} ({kind}): {verdict.row} {verdict.worst:.5g} at {verdict.worst_at or '-'} {verdict.reason}")
     for problem in outcome.problems:
         print(f"saunter: {problem}", file=sys.stderr)
-    return 1 if worst.binding_failures(verdicts) or outcome.problems else 0
+    # misses are the design's, reported above; a figure that could not be read is the run's
+    return 1 if outcome.problems or any(verdict.status == "failed" for verdict in verdicts) else 0
 
 
 def main(argv=None):

@@ -136,15 +136,19 @@ def deck_text(run, spec, kit, design, sizes, candidates):
     committed = render.parameters(committed_sizes, stepped_only=True)
     sized = {name: value for name, value in committed.items() if name not in render.OPERATING_PARAMETERS}
 
-    # every parameter is defined once, so alterparam and reset find one value to change
+    # Every parameter is defined once. signoff appends spare .params to get round an ngspice fault
+    # with parameters defined twice, so we refuse to define one twice instead.
+    models = kit.model_lines(run.corner, mismatch=run.mismatch)
+    own = set(sized) | {TEMPERATURE} | {name.lower() for line in models if line.lower().startswith(".param")
+                                        for name, _ in ngspice.PARAMETER.findall(line.split(None, 1)[1])}
     for bench in benches:
-        twice = sorted(set(sized) & set(bench.params) | {TEMPERATURE} & set(bench.params))
+        twice = sorted(own & set(bench.params))
         if twice:
             raise ngspice.MergeError(f"{bench.name} defines {', '.join(twice)}, which saunter sets itself")
 
     options = f" {spec.options}" if spec.options else ""
     lines = [f"* saunter batch: {design.name} on {kit.name}, {run.label}, {len(run.candidates)} candidates",
-             *kit.model_lines(run.corner, mismatch=run.mismatch),
+             *models,
              f".option seed={run.seed}{options}",
              f".param {TEMPERATURE}={run.corner.temp!r}",
              f".temp {{{TEMPERATURE}}}",

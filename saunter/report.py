@@ -128,7 +128,8 @@ def write_ledger(folder, ledger):
     """ledger.csv and ledger.md in folder, one line for every ngspice run, run or not."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    entries = [entry for entry in ledger if entry is not None]
+    # in the order of the plan, which the run folders' numbers keep
+    entries = sorted((entry for entry in ledger if entry is not None), key=lambda entry: entry.deck)
     with open(folder / "ledger.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(LEDGER_FIELDS)

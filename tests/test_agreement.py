@@ -84,3 +84,20 @@ def test_saunter_agrees_with_signoff_sim(tmp_path):
     corners = [corner for corner in table.corners if corner.name == CORNER]
     assert len(lines) == sum(len(worst.expected(row, corners)) for row in table.rows if not row.samples)
     assert [line for line in lines if not line[4]] == []
+
+
+def test_mismatch_samples_agree_with_signoff_sim(tmp_path):
+    table = spec.load(CONFIG)
+    row = table.row("offset_sigma")
+    done = subprocess.run(["signoff", "sim", str(CONFIG), "offset", "--corner", "tt", "--schematic", "--samples", str(row.samples),
+                           "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
+    theirs = signoff_values(tmp_path / "signoff")["offset_sigma"]
+    assert list(theirs) == ["tt, sigma of 30 samples"], done.stdout[-2000:]
+
+    corners = [corner for corner in table.corners if corner.name == "tt"]
+    batch = evaluate.evaluate(table, kits.kit("sky130A"), DESIGN, SIZES, [{}], tmp_path / "saunter", benches=["offset"],
+                              corners=["tt"], workers=4, progress=lambda line: None)
+    assert not batch.outcomes[0].problems
+    verdict = worst.reduce(row, batch.outcomes[0].figures, corners)
+    assert verdict.samples == row.samples
+    assert abs(verdict.worst - theirs["tt, sigma of 30 samples"][0]) <= RELATIVE * abs(verdict.worst)

@@ -208,3 +208,20 @@ def test_parametric_netlist_keeps_geometry_literal():
                          symbolic=True, candidate={"pair.l": 1.5})
     pair = next(line for line in text.split("\n") if line.startswith("xmp1 "))
     assert " w=8.0 l=1.5 m={pair_fingers} ad=2.32 " in pair
+
+
+def test_merged_deck_gives_what_separate_decks_give(table, tmp_path):
+    candidates = [{}, {"upper.r": 1500.0, "lower.r": 2500.0}]
+    apart = run(table, candidates, tmp_path / "apart", benches=["share", "supply"], corners=["ss_hot"], samples=False)
+    merged = run(table, candidates, tmp_path / "merged", benches=["share", "supply"], corners=["ss_hot"], samples=False,
+                 merged=["share", "supply"])
+    assert len(merged.ledger) == 1 and len(apart.ledger) == 2
+    assert [outcome.figures for outcome in merged.outcomes] == [outcome.figures for outcome in apart.outcomes]
+
+
+def test_deck_refuses_a_bench_that_sets_a_design_variable(table):
+    changed = spec.Spec(table.kit, table.corners, table.rows, {"share": CASES / "evaluate" / "benches" / "design_clash.sp"},
+                        table.options, table.path)
+    run_ = evaluate.Run("tt share", table.corners[0], ["share"], {"share": [("tt", {})]})
+    with pytest.raises(ngspice.MergeError, match="share defines upper_r, which saunter sets itself"):
+        evaluate.deck_text(run_, changed, KIT, DESIGN, SIZES, [{}])

@@ -21,6 +21,10 @@ tt on the schematic with `signoff sim`; the optimiser comes later. The command b
 `saunter size designs/headstage --kit sky130A`, and `--kit ihp-sg13g2` names the other kit.
 CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
 
+`saunter measure designs/headstage --kit sky130A` (or `make measure`) measures the committed
+sizes at every locked corner and over 30 mismatch samples with saunter's own batch runs, and
+writes the measure table and the run ledger under build/saunter/. doc/saunter.md describes it.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which the machine provides. It runs the kit's
@@ -36,13 +40,14 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 
 | Path | Contents |
 |---|---|
-| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, command line |
+| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes and the rendered netlist |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
 | layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| doc/ | datasheet and the design review table |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed) |
+| doc/ | the headstage's datasheet, saunter's description and the design review table |
 
 ## Packages
 
