@@ -1,4 +1,4 @@
-"""Batch evaluation: the candidates of a batch stepped by alterparam in one ngspice run per corner."""
+"""Batch evaluation: the candidates of a batch stepped by alterparam in one ngspice run per bench and corner."""
 
 import concurrent.futures
 import dataclasses
@@ -298,9 +298,3 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         list(pool.map(lambda item: one(*item), enumerate(runs)))
     return Batch(outcomes, ledger)
-
-
-def verdicts(spec, outcome, corners=None):
-    """Row verdicts of one candidate over the corners it was run at."""
-    corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
-    return worst.reduce_all(spec.rows, outcome.figures, corners)

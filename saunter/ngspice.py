@@ -294,11 +294,17 @@ def read_bench(name, path):
             continue
         if first == ".model":
             blocks[f".model {words[1].lower()}"] = (line,)
-        elif first in (".include", ".inc", ".lib"):
-            included = INCLUDE.match(line)
-            params.update(_included_params(next(part for part in included.group(2, 3, 4) if part)))
-        elif first in (".param", ".csparam"):
-            params.update({key.lower(): value for key, value in PARAMETER.findall(line.split(None, 1)[1])})
+        elif first in (".include", ".inc", ".lib", ".param", ".csparam"):
+            if first.startswith((".inc", ".lib")):
+                included = INCLUDE.match(line)
+                found = _included_params(next(part for part in included.group(2, 3, 4) if part))
+            else:
+                found = {key.lower(): value for key, value in PARAMETER.findall(line.split(None, 1)[1])}
+            # ngspice can lose a parameter that is defined twice
+            twice = sorted(set(found) & set(params))
+            if twice:
+                raise DeckError(path, f"parameter {', '.join(twice)} is defined twice")
+            params.update(found)
         elif not first.startswith("."):
             elements[first] = line
             nodes.update(node.lower() for node in _element_nodes(words))

@@ -225,3 +225,8 @@ def test_deck_refuses_a_bench_that_sets_a_design_variable(table):
     run_ = evaluate.Run("tt share", table.corners[0], ["share"], {"share": [("tt", {})]})
     with pytest.raises(ngspice.MergeError, match="share defines upper_r, which saunter sets itself"):
         evaluate.deck_text(run_, changed, KIT, DESIGN, SIZES, [{}])
+
+
+def test_bench_that_defines_a_parameter_twice_fails():
+    with pytest.raises(ngspice.DeckError, match="parameter supply is defined twice"):
+        ngspice.read_bench("twice", CASES / "merge" / "twice.sp")
