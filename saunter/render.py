@@ -86,7 +86,7 @@ def variables(sizes):
         if not isinstance(table, dict):
             continue
         for key, value in table.items():
-            if key in FIXED_KEYS or isinstance(value, (str, bool)) or not isinstance(value, (int, float)):
+            if key in FIXED_KEYS or isinstance(value, bool) or not isinstance(value, (int, float)):
                 continue
             if section == "operating" and key not in OPERATING:
                 continue
