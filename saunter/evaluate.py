@@ -59,10 +59,6 @@ class Batch:
     ledger: list
 
 
-def place_name(corner, condition=None, sample=None):
-    return worst.where(corner, condition, sample)
-
-
 def bench_places(spec, bench):
     """The conditions a bench runs under at each corner: one per `at` combination of its rows."""
     conditions = []
@@ -101,7 +97,7 @@ def plan(spec, benches, corners, samples=True, merged=(), groups=((0,),)):
     for number, group in enumerate(groups):
         for corner in corners:
             for deck in decks:
-                places = {name: [(place_name(corner, condition), condition) for condition in bench_places(spec, name)]
+                places = {name: [(worst.where(corner, condition), condition) for condition in bench_places(spec, name)]
                           for name in deck}
                 base = corner.name if deck is merged else f"{corner.name} {deck[0]}"
                 runs.append(Run(label(base, number), corner, deck, places, candidates=group))
@@ -116,7 +112,7 @@ def plan(spec, benches, corners, samples=True, merged=(), groups=((0,),)):
                 base = f"{typical[0].name} sample {sample}"
                 if any(run.label == label(base, number) and bench in run.benches for run in runs):
                     continue
-                places = {bench: [(place_name(typical[0], sample=sample), {})]}
+                places = {bench: [(worst.where(typical[0], sample=sample), {})]}
                 runs.append(Run(label(base, number), typical[0], [bench], places, sample, True, group))
     return runs
 
@@ -146,12 +142,10 @@ def deck_text(run, spec, kit, design, sizes, candidates):
         if twice:
             raise ngspice.MergeError(f"{bench.name} defines {', '.join(twice)}, which saunter sets itself")
 
-    options = f" {spec.options}" if spec.options else ""
     lines = [f"* saunter batch: {design.name} on {kit.name}, {run.label}, {len(run.candidates)} candidates",
-             *models,
-             f".option seed={run.seed}{options}",
              f".param {TEMPERATURE}={run.corner.temp!r}",
-             f".temp {{{TEMPERATURE}}}",
+             kits.header(kit, run.corner, spec.options, run.seed if run.mismatch else None,
+                         temperature=f"{{{TEMPERATURE}}}").rstrip("\n"),
              f".param vdd={run.corner.vdd!r}",
              *(f".param {name}={value}" for name, value in run.corner.params),
              ".param " + " ".join(f"{name}={value!r}" for name, value in sized.items()),

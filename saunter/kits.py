@@ -150,14 +150,15 @@ def _section(library, name):
             yield line
 
 
-def header(kit, corner, options="", seed=None, root=None):
+def header(kit, corner, options="", seed=None, root=None, temperature=None):
     """Models, seed, options and temperature as signoff begins a run.
 
     A seed draws one mismatch sample. Without one the models are nominal and the seed is 1.
+    temperature, when given, is written in place of the corner's, such as a parameter in braces.
     """
     lines = kit.model_lines(corner, mismatch=seed is not None, root=root)
     option = " ".join(part for part in (f"seed={seed or 1}", options.strip()) if part)
-    lines += [f".option {option}", f".temp {_number(corner.temp)}"]
+    lines += [f".option {option}", f".temp {temperature or _number(corner.temp)}"]
     return "\n".join(lines) + "\n"
 
 

@@ -29,22 +29,6 @@ def _values(row, figures, place):
     return [value for value in figures.get(place, {}).get(row.figure.lower(), [])]
 
 
-def _place_worst(row, values):
-    """The value of a place that sits nearest its limit, or beyond it."""
-    finite = [value for value in values if math.isfinite(value)]
-    if not values or len(finite) != len(values):
-        return math.nan
-    margins = []
-    for value in finite:
-        margin = math.inf
-        if math.isfinite(row.minimum):
-            margin = min(margin, value - row.minimum)
-        if math.isfinite(row.maximum):
-            margin = min(margin, row.maximum - value)
-        margins.append((margin, value))
-    return min(margins)[1]
-
-
 def _status(verdict):
     return f"{verdict.status} (stretch)" if verdict.stretch else verdict.status
 
@@ -69,7 +53,7 @@ def measure_rows(spec, figures, corners):
                  "worst": verdict.worst, "where": verdict.worst_at, "verdict": _status(verdict), "reason": verdict.reason,
                  "project": row.project, "places": {}}
         for place in worst.expected(row, corners):
-            entry["places"][place] = _place_worst(row, _values(row, figures, place))
+            entry["places"][place] = worst.nearest(row, _values(row, figures, place))
         by_corner.append(entry)
     return by_corner, by_sample
 

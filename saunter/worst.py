@@ -182,6 +182,18 @@ def reduce(row, figures, corners):
     return Verdict(**(judgement | dict(status="met")))
 
 
+def nearest(row, values):
+    """Of one place's values, the one nearest its limit or furthest beyond it. NaN when one is missing or not finite."""
+    if not values or not all(math.isfinite(value) for value in values):
+        return math.nan
+    ends = []
+    if math.isfinite(row.minimum):
+        ends.append((min(values) - row.minimum, min(values)))
+    if math.isfinite(row.maximum):
+        ends.append((row.maximum - max(values), max(values)))
+    return min(ends)[1] if ends else math.nan
+
+
 def reduce_all(rows, figures, corners):
     return [reduce(row, figures, corners) for row in rows]
 

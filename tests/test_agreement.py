@@ -8,7 +8,7 @@ import pathlib
 import shutil
 import subprocess
 
-from saunter import evaluate, kits, report, spec, worst
+from saunter import evaluate, kits, spec, worst
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "headstage_sky130.toml"
@@ -63,8 +63,8 @@ def compare(corner, folder):
         if row.samples:
             continue
         for place in worst.expected(row, corners):
-            mine = report._place_worst(row, ours.get(place, {}).get(row.figure.lower(), []))
-            other = report._place_worst(row, theirs.get(row.name, {}).get(place, []))
+            mine = worst.nearest(row, ours.get(place, {}).get(row.figure.lower(), []))
+            other = worst.nearest(row, theirs.get(row.name, {}).get(place, []))
             if not (math.isfinite(mine) and math.isfinite(other)):
                 within = False
             elif row.unit == "dB":

@@ -332,3 +332,25 @@ def test_configuration_rows_met_at_their_places():
     verdicts = worst.reduce_all(loaded.rows, found, loaded.corners)
     assert [verdict.row for verdict in verdicts] == [row.name for row in loaded.rows]
     assert [verdict.status for verdict in verdicts if verdict.status != "met"] == []
+
+
+# one place's value nearest its limit, for the measure table
+
+@pytest.mark.parametrize("values", [[78.0, 71.0], [71.0, 78.0]])
+def test_nearest_takes_the_least_for_a_lower_limit(values):
+    assert worst.nearest(GAIN, values) == 71.0
+
+
+@pytest.mark.parametrize("values", [[3.9, 3.2], [3.2, 3.9]])
+def test_nearest_takes_the_greatest_for_an_upper_limit(values):
+    assert worst.nearest(SUPPLY, values) == 3.9
+
+
+@pytest.mark.parametrize("values, expected", [([0.50, 0.53], 0.50), ([0.53, 0.50], 0.50), ([0.52, 0.545], 0.545), ([0.496, 0.53], 0.496), ([0.56, 0.51], 0.56)])
+def test_nearest_takes_the_end_nearer_its_limit_on_a_two_sided_row(values, expected):
+    assert worst.nearest(RAMP, values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [3.0, math.nan], [math.inf]])
+def test_nearest_of_a_missing_or_garbled_value_is_nan(values):
+    assert math.isnan(worst.nearest(SUPPLY, values))
