@@ -137,6 +137,8 @@ def deck_text(run, spec, kit, design, sizes, candidates):
     models = kit.model_lines(run.corner, mismatch=run.mismatch)
     own = set(sized) | {TEMPERATURE} | {name.lower() for line in models if line.lower().startswith(".param")
                                         for name, _ in ngspice.PARAMETER.findall(line.split(None, 1)[1])}
+    for include in spec.includes:
+        own |= set(ngspice.included_params(include))
     for bench in benches:
         twice = sorted(own & set(bench.params))
         if twice:
@@ -146,6 +148,7 @@ def deck_text(run, spec, kit, design, sizes, candidates):
              f".param {TEMPERATURE}={run.corner.temp!r}",
              kits.header(kit, run.corner, spec.options, run.seed if run.mismatch else None,
                          temperature=f"{{{TEMPERATURE}}}").rstrip("\n"),
+             *(f'.include "{include}"' for include in spec.includes),
              f".param vdd={run.corner.vdd!r}",
              *(f".param {name}={value}" for name, value in run.corner.params),
              ".param " + " ".join(f"{name}={value!r}" for name, value in sized.items()),

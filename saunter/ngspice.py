@@ -244,7 +244,7 @@ def _element_nodes(tokens):
     return tokens[1:1 + count]
 
 
-def _included_params(path):
+def included_params(path):
     params = {}
     for line in _logical_lines(pathlib.Path(path).read_text()):
         words = line.split(None, 1)
@@ -297,7 +297,7 @@ def read_bench(name, path):
         elif first in (".include", ".inc", ".lib", ".param", ".csparam"):
             if first.startswith((".inc", ".lib")):
                 included = INCLUDE.match(line)
-                found = _included_params(next(part for part in included.group(2, 3, 4) if part))
+                found = included_params(next(part for part in included.group(2, 3, 4) if part))
             else:
                 found = {key.lower(): value for key, value in PARAMETER.findall(line.split(None, 1)[1])}
             # ngspice can lose a parameter that is defined twice

@@ -61,6 +61,7 @@ class Spec:
     benches: dict = dataclasses.field(default_factory=dict)
     options: str = ""
     path: pathlib.Path = None
+    includes: tuple = ()
 
     def row(self, name):
         for row in self.rows:
@@ -191,7 +192,7 @@ def load(path, root=None):
     kit = by_signoff_name[named[0]]
 
     # corners, rows and benches of every file
-    corners, rows, benches, options = [], [], {}, []
+    corners, rows, benches, options, includes = [], [], {}, [], []
     configuration = bool(_includes(path, parts[-1][1]))
     for index, (part, data) in enumerate(parts):
         own = configuration and index == len(parts) - 1
@@ -204,9 +205,16 @@ def load(path, root=None):
                 raise SpecError(f"{part}: two benches are named {entry['name']}")
             benches[entry["name"]] = root.resolve() / entry["deck"]
         # a model file or start-up line that saunter left out would change every figure unseen
-        unread = sorted(set(data.get("spice", {})) - {"options"})
+        unread = sorted(set(data.get("spice", {})) - {"options", "include"})
         if unread:
             raise SpecError(f"{part}: saunter does not read [spice] {', '.join(unread)}")
+        named = data.get("spice", {}).get("include", [])
+        if not isinstance(named, list) or not all(isinstance(name, str) for name in named):
+            raise SpecError(f"{part}: [spice] include must be a list of paths")
+        for name in named:
+            if not (root / name).is_file():
+                raise SpecError(f"{part}: [spice] include {name} not found")
+            includes.append(root.resolve() / name)
         if "options" in data.get("spice", {}):
             if not isinstance(data["spice"]["options"], str):
                 raise SpecError(f"{part}: [spice] options must be a string")
@@ -231,4 +239,4 @@ def load(path, root=None):
         check_ramp_window(rows)
     except SpecError as error:
         raise SpecError(f"{path}: {error}") from None
-    return Spec(kit, tuple(corners), tuple(rows), benches, "".join(options), path)
+    return Spec(kit, tuple(corners), tuple(rows), benches, "".join(options), path, tuple(includes))

@@ -12,6 +12,7 @@ from saunter import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "headstage"
 STAND_IN = ROOT / "tests" / "cases" / "benches" / "headstage.sp"
+OPERATING_POINT = ROOT / "designs" / "headstage" / "sky130A" / "operating.sp"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15 + 27
@@ -30,7 +31,7 @@ def deck_params(path):
 
 
 # bench conditions
-OPERATING = deck_params(BENCHES / "operating.sp")
+OPERATING = deck_params(OPERATING_POINT)
 VDD = deck_params(BENCHES / "op.sp")["vdd"]
 VCM, IBIAS = OPERATING["vcm"], OPERATING["ibias"]
 SWING_LOW, SWING_HIGH = OPERATING["swing_low"], OPERATING["swing_high"]
@@ -65,10 +66,11 @@ def grounded(code, values=STAND_IN_VALUES):
     return C_IN + (TOP_CODE - code) * values["cunit"]
 
 
-def stand_in(**changes):
+def stand_in(operating=OPERATING_POINT, **changes):
+    """The stand-in headstage and the operating point, as signoff puts them ahead of a bench."""
     values = STAND_IN_VALUES | changes
     lines = [f".param hs_{name}={value!r}" for name, value in values.items()]
-    return "\n".join([*lines, f'.include "{STAND_IN}"'])
+    return "\n".join([f'.include "{operating}"', *lines, f'.include "{STAND_IN}"'])
 
 
 def run(bench, folder, expect, **changes):
@@ -472,13 +474,12 @@ def test_bench_without_the_trim_include_fails(tmp_path):
 
 @pytest.mark.parametrize("bench", ["op", "ramp"])
 def test_trim_code_that_is_not_a_number_fails(tmp_path, bench):
-    benches = copied_benches(tmp_path / "benches")
-    operating = benches / "operating.sp"
-    text, count = re.subn(r"\btrim_code=\S+", "trim_code=seven", operating.read_text())
+    operating = tmp_path / "operating.sp"
+    text, count = re.subn(r"\btrim_code=\S+", "trim_code=seven", OPERATING_POINT.read_text())
     assert count == 1
     operating.write_text(text)
     with pytest.raises(ngspice.DeckError, match="seven"):
-        ngspice.run_deck(benches / f"{bench}.sp", stand_in(), tmp_path / "run", expect=["gmin_floor"])
+        ngspice.run_deck(BENCHES / f"{bench}.sp", stand_in(operating), tmp_path / "run", expect=["gmin_floor"])
 
 
 # offset

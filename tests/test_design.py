@@ -35,17 +35,27 @@ def test_render_refuses_an_unknown_variable(tmp_path):
 
 def test_bench_operating_point_matches_sizes():
     sizes = tomllib.loads((DESIGN / "sky130A" / "sizes.toml").read_text())["operating"]
-    text = (BENCHES / "operating.sp").read_text()
+    text = (DESIGN / "sky130A" / "operating.sp").read_text()
+    assert text == render.operating(DESIGN / "sky130A" / "sizes.toml")
     values = dict(re.findall(r"(\w+)=(\S+)", text))
     assert float(values["vcm"]) == sizes["vcm"]
-    assert float(values["ibias"].rstrip("u")) == sizes["ibias_ua"]
+    assert float(values["ibias"]) == pytest.approx(sizes["ibias_ua"] * 1e-6, rel=1e-9)
     assert float(values["swing_low"]) == sizes["swing_low"]
     assert float(values["swing_high"]) == sizes["swing_high"]
     assert int(values["trim_code"]) == sizes["trim_code"]
     assert float(values["trim_step"]) == sizes["trim_step"]
 
 
-INCLUDES = {"operating.sp", "ktc_hold.sp", "trim_code.sp"}
+def test_operating_point_without_its_section_is_refused(tmp_path):
+    (tmp_path / "sizes.toml").write_text("[pair]\nw = 1.0\n")
+    with pytest.raises(render.VariableError, match="no \\[operating\\]"):
+        render.operating(tmp_path / "sizes.toml")
+    (tmp_path / "sizes.toml").write_text("[operating]\nvcm = 0.3\nspeed = 2\n")
+    with pytest.raises(render.VariableError, match="speed"):
+        render.operating(tmp_path / "sizes.toml")
+
+
+INCLUDES = {"ktc_hold.sp", "trim_code.sp"}
 BENCH_DECKS = sorted(path for path in BENCHES.glob("*.sp") if path.name not in INCLUDES)
 
 

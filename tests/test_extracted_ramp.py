@@ -63,3 +63,10 @@ def test_ports_out_of_order_fail(tmp_path, capsys):
     netlist.write_text(f"* cell\n.subckt headstage {' '.join(reversed(drawn))}\n.ends\n")
     assert extracted_ramp.main([str(netlist), "--out", str(tmp_path / "run")]) == 1
     assert "differ from the schematic's" in capsys.readouterr().out
+
+
+def test_missing_operating_point_fails(tmp_path, capsys):
+    # the schematic stands in for an extraction, which is enough to reach the operating point
+    assert extracted_ramp.main([str(extracted_ramp.SCHEMATIC), "--operating", str(tmp_path / "none.sp"),
+                                "--out", str(tmp_path / "run")]) == 1
+    assert "operating point" in capsys.readouterr().out

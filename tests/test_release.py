@@ -30,7 +30,8 @@ def shifted_netlist(folder, shift):
 @pytest.mark.parametrize("shift", [THREE_SIGMA, -THREE_SIGMA], ids=["plus", "minus"])
 def test_reset_opens_without_walking(tmp_path, shift):
     netlist = shifted_netlist(tmp_path, shift)
-    prepend = "\n".join([f".lib {KIT_MODELS} tt", ".temp 27", f'.include "{netlist}"'])
+    prepend = "\n".join([f".lib {KIT_MODELS} tt", ".temp 27", f'.include "{DESIGN / "sky130A" / "operating.sp"}"',
+                         f'.include "{netlist}"'])
     figures = ngspice.run_deck(ROOT / "benches" / "headstage" / "cds.sp", prepend, tmp_path / "run",
                                expect=["residual_uv", "cd_s0"], init=["set ngbehavior=hsa"])
     # OUT holds VCM plus the offset after the reset, and does not walk over the next period

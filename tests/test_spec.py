@@ -26,6 +26,7 @@ def test_sky130_configuration_reads_locked_and_project_rows():
     assert [row.name for row in loaded.rows if row.project][:3] == ["reset_phase_margin", "ramp_low", "ramp_high"]
     assert loaded.row("trim_code").reason.startswith("one code to spare")
     assert loaded.row("supply_current").about == "headstage supply current, bias reference included"
+    assert loaded.includes == (ROOT / "designs" / "headstage" / "sky130A" / "operating.sp",)
 
 
 def test_sky130_benches_in_file_order():
@@ -106,6 +107,29 @@ def test_bad_file_is_refused(name, words):
 def test_missing_file_is_refused():
     with pytest.raises(spec.SpecError, match="absent.toml"):
         spec.load(CASES / "absent.toml")
+
+
+@pytest.mark.parametrize("spice, words", [
+    ('include = ["spec/absent.sp"]', "include spec/absent.sp not found"),
+    ('include = "spec/base.sp"', "must be a list"),
+    ('osdi = ["a.osdi"]', "does not read \\[spice\\] osdi"),
+    ('init = ["set x"]', "does not read \\[spice\\] init"),
+])
+def test_spice_section_saunter_cannot_follow_is_refused(tmp_path, spice, words):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "base.limits.toml").write_text((CASES / "base.limits.toml").read_text())
+    (tmp_path / "spec" / "base.sp").write_text(".param vcm=0.3\n")
+    (tmp_path / "here.toml").write_text(f'include = "spec/base.limits.toml"\n[spice]\n{spice}\n')
+    with pytest.raises(spec.SpecError, match=words):
+        spec.load(tmp_path / "here.toml", root=tmp_path)
+
+
+def test_spice_include_is_read_from_the_root(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "base.limits.toml").write_text((CASES / "base.limits.toml").read_text())
+    (tmp_path / "spec" / "base.sp").write_text(".param vcm=0.3\n")
+    (tmp_path / "here.toml").write_text('include = "spec/base.limits.toml"\n[spice]\ninclude = ["spec/base.sp"]\n')
+    assert spec.load(tmp_path / "here.toml", root=tmp_path).includes == ((tmp_path / "spec" / "base.sp").resolve(),)
 
 
 def test_config_without_corners_is_refused(tmp_path):

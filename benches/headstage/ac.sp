@@ -1,6 +1,5 @@
 * headstage ac bench: OTA open-loop gain and unity-gain frequency
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 
 Vac_dd ac_vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * headstage cds bench: two samples one 62.5 us period apart with no input current
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 .include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench

@@ -1,6 +1,5 @@
 * headstage ktc bench: noise across C_F with the reset closed, sampled when it opens
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 
 Vkt_dd kt_vdd 0 {vdd}

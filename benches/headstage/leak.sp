@@ -1,6 +1,5 @@
 * headstage leak bench: summing-node leakage with the reset open
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 
 Vlk_dd lk_vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * headstage loop bench: loop gain by double injection between OUT and FB
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 .param lp_reset=0 lp_u=1
 

@@ -1,6 +1,5 @@
 * headstage noise bench: input-referred noise of the integrator at 10 kHz and 1 kHz, and in-band current noise
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 .param nz_current=0
 

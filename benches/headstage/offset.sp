@@ -1,6 +1,5 @@
 * headstage offset bench: input-referred offset of the OTA in unity gain through the closed reset
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 
 Vof_dd of_vdd 0 {vdd}

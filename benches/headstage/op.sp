@@ -1,6 +1,5 @@
 * headstage op bench: supply current, integrator with the reset closed
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 
 Vop_dd op_vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * headstage ramp bench: C_F trim from two 100 pA ramps, then 5 pA over one 62.5 us period near VCM and near each end of the swing
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 .include ktc_hold.sp
 * kT/C amplitude across C_F at tt, from the ktc bench

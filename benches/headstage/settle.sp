@@ -1,6 +1,5 @@
 * headstage settle bench: time for OUT to settle when the reset closes near each end of the swing
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 * park levels, the top one kept 0.25 V under the supply so that the deck also runs at 10 % low supply
 .param st_low={swing_low + 0.05} st_high={min(swing_high, vdd - 0.2) - 0.05}

@@ -1,6 +1,5 @@
 * headstage slew bench: unity-gain step through the closed reset, 0.6 V up and down
 .param vdd=1.8
-.include operating.sp
 .include trim_code.sp
 .param sl_low={vcm - 0.3} sl_high={vcm + 0.3}
 

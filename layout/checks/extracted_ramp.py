@@ -16,6 +16,7 @@ FIGURES = ("ramp_mv", "ramp_low_mv", "ramp_high_mv")
 DECK = ROOT / "benches" / "headstage" / "ramp.sp"
 LIMITS = ROOT / "signoff" / "headstage_sky130.limits.toml"
 SCHEMATIC = ROOT / "designs" / "headstage" / "sky130A" / "headstage.spice"
+OPERATING = ROOT / "designs" / "headstage" / "sky130A" / "operating.sp"
 SUBCKT = re.compile(r"(?im)^\.subckt\s+headstage\s+(.*)$")
 
 
@@ -62,6 +63,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/own_extraction/ramp", help="run folder")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--operating", default=str(OPERATING), help="the operating point that signoff includes")
     args = parser.parse_args(argv)
 
     try:
@@ -74,7 +76,10 @@ def main(argv=None):
         models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
         if not models.is_file():
             raise CheckError(f"kit models not found at {models}")
-        prepend = "\n".join([f'.lib "{models}" tt', f".temp {corner.temp:g}",
+        operating = pathlib.Path(args.operating)
+        if not operating.is_file():
+            raise CheckError(f"operating point {operating} not found")
+        prepend = "\n".join([f'.lib "{models}" tt', f".temp {corner.temp:g}", f'.include "{operating.resolve()}"',
                              f'.include "{pathlib.Path(args.netlist).resolve()}"'])
         figures = ngspice.run_deck(DECK, prepend, pathlib.Path(args.out), expect=FIGURES, init=["set ngbehavior=hsa"])
     except (CheckError, spec.SpecError, ngspice.DeckError, KeyError, StopIteration) as error:
