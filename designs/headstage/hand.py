@@ -1,166 +1,194 @@
-"""Hand sizing of the SKY130 headstage from the current and noise budget at ss and 85 C.
+"""Hand-equation seed of the headstage: budget and gm/ID tables in, sizes.toml out, for either kit.
 
-Run as `python3 designs/headstage/hand.py` to print sizes.toml, or with --write to replace
-designs/headstage/sky130A/sizes.toml. The device constants below are read off ngspice operating
-points of the kit devices at ss and 85 C (noise bench of this design, sky130A combined models).
+Run as `python3 designs/headstage/hand.py --kit KIT` to print the sizes, with --write to replace
+designs/headstage/KIT/sizes.toml, or with --explain for the figures behind them. The budget is
+designs/headstage/KIT/budget.toml; every device figure comes from the tables of `saunter gmid`.
 """
 
 import argparse
+import dataclasses
 import math
 import pathlib
+import tomllib
 
+from saunter import gmid, kits
+
+DESIGN = pathlib.Path(__file__).resolve().parent
 BOLTZMANN = 1.380649e-23
-KELVIN = 273.15 + 85
-THERMAL_VOLTAGE = BOLTZMANN * KELVIN / 1.602176634e-19
-
-# budget, uA
-REFERENCE = 0.25
-TAIL = 2.75
-STAGE2 = 0.75
-
-# noise budget at 10 kHz, nV/rtHz
-NOISE_LIMIT = 60.0
-PAIR_THERMAL = 32.0
-
-# device constants at ss 85 C
-SLOPE_FACTOR = 1.3
-GAMMA_WEAK = SLOPE_FACTOR / 2
-PAIR_SPECIFIC_CURRENT = 21e-9      # pfet_01v8_lvt, 2 n mu Cox UT^2 per square
-MIRROR_KPRIME = 140e-6             # nfet_01v8 at L = 20 um, A/V^2
-STAGE2_GM_OVER_ID = 15.7           # nfet_g5v0d10v5 16/1 um at 0.75 uA
-MIM_DENSITY = 2e-15                # F/um^2, cap_mim_m3_1
-MIM_GROWTH = 0.15                  # um added to w and l by the model
-XHIGH_SHEET = 2000.0               # ohm/square, res_xhigh_po
-
-# loads
-RESET_LOAD = 3.5e-12               # 1 pF + 2 pF + pair gate, reset closed
-GBW_TARGET = 2e6
-
-C_F = 0.6e-12
-CF_UNITS = 4
-# IN to FB wiring, and IN to plate wiring per trim unit, of the extracted layout with the trim
-CF_WIRING = 25e-15
-TRIM_WIRING = 1.0e-15
-
-# cap_mim_m3_1 of the kit's model at the sign-off corners: F/um^2, and um added to w and l
-MIM_CORNERS = {"tt": (2.00e-15, 0.150), "ss_hot": (2.23e-15, 0.245), "ff_cold": (1.78e-15, 0.055)}
-TRIM_BITS = 4
-TRIM_SPARE = 1.5                   # codes kept free at each end of the range, by hand
-CC_UNIT = 10.0
-RZ_WIDTH = 0.35
-MIRROR_L = 20.0                    # longest nfet_01v8 bin
-MIRROR_GM_SHARE = 0.22             # gm3 / gm1
-
-FINGER = {"bias": 2.0, "pair": 8.0, "stage2": 8.0, "switch": 0.42}
 GRID = 0.01
 
 
-def pair():
-    side = TAIL / 2 * 1e-6
-    gm = 8 * BOLTZMANN * KELVIN * GAMMA_WEAK / (PAIR_THERMAL * 1e-9) ** 2
-    gm_over_id = gm / side
-    # EKV: gm/ID = 2 / (n UT (1 + sqrt(1 + 4 IC)))
-    root = 2 / (SLOPE_FACTOR * THERMAL_VOLTAGE * gm_over_id) - 1
-    inversion = (root ** 2 - 1) / 4
-    length = 1.0
-    width = side / (inversion * PAIR_SPECIFIC_CURRENT) * length
-    # two rows of ABBA groups, so a multiple of four fingers a side
-    fingers = max(4, round(width / FINGER["pair"] / 4) * 4)
-    return {"gm": gm, "gm_over_id": gm_over_id, "inversion": inversion,
-            "sizes": {"model": "sky130_fd_pr__pfet_01v8_lvt", "w": FINGER["pair"], "l": length, "fingers": fingers}}
+class SeedError(ValueError):
+    pass
 
 
-def mirror(gm_pair):
-    current = TAIL / 2 * 1e-6
-    gm = MIRROR_GM_SHARE * gm_pair
-    overdrive = 2 * current / gm
-    width = 2 * current / (MIRROR_KPRIME * overdrive ** 2) * MIRROR_L
-    return {"gm": gm, "overdrive": overdrive,
-            "sizes": {"model": "sky130_fd_pr__nfet_01v8", "w": round(width * 2) / 2, "l": MIRROR_L, "fingers": 1}}
+@dataclasses.dataclass
+class Seed:
+    sizes: dict
+    predicted: dict
+    lines: list
 
 
-def compensation(gm_pair):
-    gm_stage2 = STAGE2_GM_OVER_ID * STAGE2 * 1e-6
-    unit = MIM_DENSITY * (CC_UNIT + MIM_GROWTH) ** 2
-    units = math.ceil(gm_pair / (2 * math.pi * GBW_TARGET) / unit)
+def load_budget(kit_name, design=DESIGN):
+    path = pathlib.Path(design) / kit_name / "budget.toml"
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SeedError(f"budget {path}: {error}") from None
+
+
+def _fingers_over(width, finger, multiple=1):
+    return max(multiple, math.ceil(width / finger / multiple - 1e-9) * multiple)
+
+
+def pair(budget, tables):
+    """Fewest pair fingers whose noise at 10 kHz, both devices, stays inside the pair's share."""
+    role, corner = budget["pair"], budget["corner"]
+    table = tables.device(role["model"])
+    side = budget["currents"]["tail"] * 1e-6 / 2
+    share = budget["noise"]["pair"] * 1e-9
+    for fingers in range(role["multiple"], role["most"] + 1, role["multiple"]):
+        point = table.at_current(corner, role["l"], side / (fingers * table.width))
+        # a row's noise is for the reference current; at fixed VGS it scales as 1/sqrt(W)
+        noise = math.sqrt(2) * point.noise_10k * math.sqrt(table.reference / side)
+        if noise <= share:
+            return {"point": point, "fingers": fingers, "gm": point.gm_id * side, "noise": noise,
+                    "sizes": {"model": role["model"], "w": table.width, "l": role["l"], "fingers": fingers}}
+    raise SeedError(f"no pair of at most {role['most']} fingers meets {budget['noise']['pair']} nV/rtHz at {corner}")
+
+
+def mirror(budget, tables, gm_pair):
+    """The mirror at the gm/ID that puts its gm at the budget's share of the pair's."""
+    role, corner = budget["mirror"], budget["corner"]
+    table = tables.device(role["model"])
+    side = budget["currents"]["tail"] * 1e-6 / 2
+    gm = role["gm_share"] * gm_pair
+    point = table.lookup(corner, role["l"], gm / side)
+    fingers = max(1, round(side / point.id_w / table.width))
+    # what the rounded width gives
+    actual = table.at_current(corner, role["l"], side / (fingers * table.width))
+    noise = math.sqrt(2) * actual.noise_10k * math.sqrt(table.reference / side) * actual.gm_id * side / gm_pair
+    return {"point": actual, "gm": actual.gm_id * side, "overdrive": 2 / actual.gm_id, "noise": noise,
+            "sizes": {"model": role["model"], "w": table.width, "l": role["l"], "fingers": fingers}}
+
+
+def stage2(budget, tables):
+    role, corner = budget["stage2"], budget["corner"]
+    table = tables.device(role["model"])
+    current = budget["currents"]["stage2"] * 1e-6
+    point = table.at_current(corner, role["l"], current / (role["fingers"] * table.width), vds=role.get("vds"))
+    return {"point": point, "gm": point.gm_id * current,
+            "sizes": {"model": role["model"], "w": table.width, "l": role["l"], "fingers": role["fingers"]}}
+
+
+def compensation(budget, tables, gm_pair, gm_stage2):
+    """Cc from the pair's gm and the bandwidth target; Rz puts the zero a third above the reset-mode second pole."""
+    loop, corner = budget["loop"], budget["corner"]
+    side = loop["cc_unit"]
+    unit = tables.mim_capacitance(corner, side, side)
+    units = math.ceil(gm_pair / (2 * math.pi * loop["gbw_hz"]) / unit)
     cc = units * unit
-    # zero a third above the second pole at ss, so it stays near it at ff where gm6 rises
-    resistance = 0.75 * (1 + RESET_LOAD / cc) / gm_stage2
-    length = round(resistance / XHIGH_SHEET * RZ_WIDTH)
-    return {"cc": cc, "rz": resistance, "gm_stage2": gm_stage2,
-            "cc_sizes": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": CC_UNIT, "l": CC_UNIT, "units": units},
-            "rz_sizes": {"model": "sky130_fd_pr__res_xhigh_po", "w": RZ_WIDTH, "l": float(length)}}
+    resistance = 0.75 * (1 + loop["reset_load_pf"] * 1e-12 / cc) / gm_stage2
+    sheet, fixed = tables.resistor(loop["rz_corner"])
+    width = loop["rz_width"]
+    length = float(round((resistance - fixed) / sheet * width))
+    return {"cc": cc, "rz": resistance, "rz_drawn": tables.resistance(corner, width, length),
+            "cc_sizes": {"model": budget["kits"]["mim_cap"], "w": side, "l": side, "units": units},
+            "rz_sizes": {"model": budget["kits"]["resistor"], "w": width, "l": length}}
 
 
-def mim(side, corner="tt", units=1):
-    density, growth = MIM_CORNERS[corner]
-    return units * density * (side + growth) ** 2
+def _trim_codes(budget, tables, fixed_side, unit_side):
+    """The exact trim code at each corner that brings the integrating capacitance to C_F."""
+    feedback = budget["feedback"]
+    wanted = feedback["c_f_ff"] * 1e-15 - feedback["cf_wiring_ff"] * 1e-15
+    codes = {}
+    for corner in tables.device(budget["pair"]["model"]).corners:
+        fixed = tables.mim_capacitance(corner, fixed_side, fixed_side, feedback["fixed_units"])
+        unit = tables.mim_capacitance(corner, unit_side, unit_side) + feedback["trim_wiring_ff"] * 1e-15
+        codes[corner] = (wanted - fixed) / unit
+    return codes
 
 
-def trim_codes(fixed_side, unit_side):
-    """Exact trim code at each corner that brings the integrating capacitance to C_F."""
-    wanted = C_F - CF_WIRING
-    return {corner: (wanted - mim(fixed_side, corner, CF_UNITS)) / (mim(unit_side, corner) + TRIM_WIRING)
-            for corner in MIM_CORNERS}
-
-
-def balanced_fixed_side(unit_side):
-    # the same number of spare codes below the ss_hot code and above the ff_cold one
-    top = 2 ** TRIM_BITS - 1
-    low, high = 1.0, 20.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        codes = trim_codes(middle, unit_side)
-        if codes["ss_hot"] > top - codes["ff_cold"]:
-            low = middle
-        else:
-            high = middle
-    return round(middle / GRID) * GRID
-
-
-def feedback_capacitor():
-    # the smallest trim unit that leaves TRIM_SPARE codes at both ends
-    top = 2 ** TRIM_BITS - 1
-    unit_side = 2.0
-    while True:
-        fixed_side = balanced_fixed_side(unit_side)
-        codes = trim_codes(fixed_side, unit_side)
-        if codes["ss_hot"] >= TRIM_SPARE and codes["ff_cold"] <= top - TRIM_SPARE:
+def feedback_capacitor(budget, tables):
+    """The smallest trim unit whose range keeps the budget's spare codes at both ends, over the corners."""
+    feedback = budget["feedback"]
+    top = 2 ** feedback["bits"] - 1
+    slow, fast = feedback["slow_corner"], feedback["fast_corner"]
+    unit_side = feedback["first_unit"]
+    for _ in range(400):
+        # the same number of spare codes below the slow corner's code and above the fast corner's
+        low, high = 1.0, 40.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            codes = _trim_codes(budget, tables, middle, unit_side)
+            low, high = (middle, high) if codes[slow] > top - codes[fast] else (low, middle)
+        fixed_side = round(middle / GRID) * GRID
+        codes = _trim_codes(budget, tables, fixed_side, unit_side)
+        if codes[slow] >= feedback["spare"] and codes[fast] <= top - feedback["spare"]:
             break
         unit_side = round(unit_side + 0.05, 2)
+    else:
+        raise SeedError("no trim unit keeps the spare codes")
     code = round(codes["tt"])
-    step = mim(unit_side) + TRIM_WIRING
-    nominal = mim(fixed_side, units=CF_UNITS) + code * step + CF_WIRING
-    return {"codes": codes, "code": code, "step": step / nominal,
-            "fixed": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": fixed_side, "l": fixed_side, "units": CF_UNITS},
-            "trim": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": unit_side, "l": unit_side, "bits": TRIM_BITS}}
+    step = tables.mim_capacitance("tt", unit_side, unit_side) + feedback["trim_wiring_ff"] * 1e-15
+    nominal = (tables.mim_capacitance("tt", fixed_side, fixed_side, feedback["fixed_units"]) + code * step
+               + feedback["cf_wiring_ff"] * 1e-15)
+    return {"codes": codes, "code": code, "step": step / nominal, "unit": step,
+            "fixed": {"model": budget["kits"]["mim_cap"], "w": fixed_side, "l": fixed_side, "units": feedback["fixed_units"]},
+            "trim": {"model": budget["kits"]["mim_cap"], "w": unit_side, "l": unit_side, "bits": feedback["bits"]}}
 
 
-def sizes():
-    first = pair()
-    load = mirror(first["gm"])
-    comp = compensation(first["gm"])
-    feedback = feedback_capacitor()
-    bias_unit = {"model": "sky130_fd_pr__pfet_01v8", "w": FINGER["bias"], "l": 4.0}
-    switch = {"w": FINGER["switch"], "l": 0.15, "fingers": 1}
-    return {
-        "operating": {"vcm": 0.9, "ibias_ua": REFERENCE, "swing_low": 0.2, "swing_high": 1.6,
-                      "trim_code": feedback["code"], "trim_step": round(feedback["step"], 5)},
+def seed(kit_name, design=DESIGN, tables=None):
+    """Sizes and the figures they were sized for, at the budget's corner."""
+    kit = kits.kit(kit_name)
+    budget = load_budget(kit.name, design)
+    budget["kits"] = {"mim_cap": kit.device("mim_cap"), "resistor": kit.device("resistor")}
+    tables = tables or gmid.load(design, kit.name)
+
+    first = pair(budget, tables)
+    load = mirror(budget, tables, first["gm"])
+    second = stage2(budget, tables)
+    comp = compensation(budget, tables, first["gm"], second["gm"])
+    feedback = feedback_capacitor(budget, tables)
+    currents, bias = budget["currents"], budget["bias"]
+    switches = budget["switches"]
+
+    operating = dict(budget["operating"])
+    operating.update({"ibias_ua": currents["reference"], "trim_code": feedback["code"],
+                      "trim_step": round(feedback["step"], 5)})
+    bias_unit = {"model": bias["model"], "w": tables.device(bias["model"]).width, "l": bias["l"]}
+    sizes = {
+        "operating": operating,
         "bias": bias_unit | {"fingers": 1},
-        "tail": bias_unit | {"fingers": round(TAIL / REFERENCE)},
+        "tail": bias_unit | {"fingers": round(currents["tail"] / currents["reference"])},
         "pair": first["sizes"],
         "mirror": load["sizes"],
-        "stage2": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w": FINGER["stage2"], "l": 1.0, "fingers": 2},
-        "load2": bias_unit | {"fingers": round(STAGE2 / REFERENCE)},
-        "switch": {"model": "sky130_fd_pr__nfet_01v8"} | switch,
-        "switch_p": {"model": "sky130_fd_pr__pfet_01v8"} | switch,
-        "trim_n": {"model": "sky130_fd_pr__nfet_01v8"} | switch,
-        "trim_p": {"model": "sky130_fd_pr__pfet_01v8"} | switch,
+        "stage2": second["sizes"],
+        "load2": bias_unit | {"fingers": round(currents["stage2"] / currents["reference"])},
+        **{name: dict(switches[name]) | {"fingers": 1} for name in ("switch", "switch_p", "trim_n", "trim_p")},
         "rz": comp["rz_sizes"],
         "cc": comp["cc_sizes"],
         "cf": feedback["fixed"],
         "trim": feedback["trim"],
     }
+    total = math.hypot(first["noise"], load["noise"])
+    predicted = {"corner": budget["corner"], "pair_gm": first["gm"], "pair_gm_id": first["point"].gm_id,
+                 "mirror_overdrive": load["overdrive"], "mirror_gm": load["gm"], "stage2_gm": second["gm"],
+                 "cc": comp["cc"], "rz": comp["rz"], "rz_drawn": comp["rz_drawn"], "noise_10k": total,
+                 "trim_codes": feedback["codes"], "trim_unit": feedback["unit"]}
+    lines = [
+        f"at {budget['corner']}: pair gm {first['gm'] * 1e6:.2f} uS at gm/ID {first['point'].gm_id:.1f}, "
+        f"{first['fingers']} fingers, {first['noise'] * 1e9:.1f} nV/rtHz at 10 kHz for the two",
+        f"mirror gm {load['gm'] * 1e6:.2f} uS at gm/ID {load['point'].gm_id:.2f} (overdrive 2 ID/gm {load['overdrive']:.2f} V), "
+        f"{load['noise'] * 1e9:.1f} nV/rtHz at the input",
+        f"pair and mirror {total * 1e9:.1f} nV/rtHz at 10 kHz against {budget['noise']['limit']} nV/rtHz",
+        f"second stage gm {second['gm'] * 1e6:.2f} uS at gm/ID {second['point'].gm_id:.1f}",
+        f"Cc {comp['cc'] * 1e12:.3f} pF, Rz {comp['rz'] / 1e3:.0f} kohm wanted, {comp['rz_drawn'] / 1e3:.0f} kohm drawn",
+        f"C_F trim step {feedback['step'] * 100:.2f} % at code {feedback['code']}",
+        *(f"trim code at {corner}: {code:.2f} exact" for corner, code in feedback["codes"].items()),
+    ]
+    return Seed(sizes, predicted, lines)
 
 
 def _value(value):
@@ -171,37 +199,34 @@ def _value(value):
     return str(value)
 
 
-def to_toml(tables):
-    lines = ["# Hand-sized headstage on sky130A. Generated by designs/headstage/hand.py; do not edit."]
+def to_toml(kit_name, tables):
+    lines = [f"# Hand-equation seed of the headstage on {kit_name}. Generated by designs/headstage/hand.py "
+             f"from {kit_name}/budget.toml and the gm/ID tables; do not edit."]
     for name, table in tables.items():
         lines += ["", f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in table.items()]
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description="hand sizing of the SKY130 headstage")
-    parser.add_argument("--write", action="store_true", help="replace sky130A/sizes.toml")
-    parser.add_argument("--explain", action="store_true", help="print the intermediate figures")
-    args = parser.parse_args()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hand-equation seed of the headstage")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--write", action="store_true", help="replace KIT/sizes.toml")
+    parser.add_argument("--explain", action="store_true", help="print the figures behind the sizes")
+    args = parser.parse_args(argv)
+    try:
+        result = seed(args.kit)
+    except (SeedError, gmid.TableError, kits.KitError, KeyError) as error:
+        print(f"hand.py: {error}")
+        return 1
     if args.explain:
-        first = pair()
-        load = mirror(first["gm"])
-        comp = compensation(first["gm"])
-        print(f"pair gm {first['gm'] * 1e6:.1f} uS, gm/ID {first['gm_over_id']:.1f}, IC {first['inversion']:.2f}")
-        print(f"mirror gm {load['gm'] * 1e6:.2f} uS, overdrive {load['overdrive']:.2f} V")
-        print(f"Cc {comp['cc'] * 1e12:.2f} pF, Rz {comp['rz'] / 1e3:.0f} kohm, gm6 {comp['gm_stage2'] * 1e6:.1f} uS")
-        feedback = feedback_capacitor()
-        unit = feedback["trim"]["w"]
-        print(f"C_F fixed {mim(feedback['fixed']['w'], units=CF_UNITS) * 1e15:.1f} fF, trim unit {mim(unit) * 1e15:.2f} fF, "
-              f"step {feedback['step'] * 100:.2f} % at code {feedback['code']}")
-        for corner, code in feedback["codes"].items():
-            print(f"trim code at {corner}: {code:.2f} exact, {round(code)} chosen, unit {mim(unit, corner) * 1e15:.2f} fF")
-    text = to_toml(sizes())
+        print("\n".join(result.lines))
+    text = to_toml(args.kit, result.sizes)
     if args.write:
-        (pathlib.Path(__file__).parent / "sky130A" / "sizes.toml").write_text(text)
-    else:
+        (DESIGN / args.kit / "sizes.toml").write_text(text)
+    elif not args.explain:
         print(text, end="")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())
