@@ -6,9 +6,10 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 
-from saunter import evaluate, kits, ngspice, render, report, spec
+from saunter import evaluate, gmid, kits, ngspice, render, report, spec
 
 
 def _render(args):
@@ -112,6 +113,38 @@ def _measure(args):
     return 1 if outcome.problems or any(verdict.status == "failed" for verdict in verdicts) else 0
 
 
+def _gmid(args):
+    kit = kits.kit(args.kit)
+    design = pathlib.Path(args.design)
+    folder = pathlib.Path(args.out) / "gmid" / design.name / kit.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    began = time.monotonic()
+    progress = lambda line: print(line, flush=True)
+
+    if not args.check:
+        try:
+            written = gmid.sweep(design, kit.name, folder, workers=args.workers, progress=progress)
+        except gmid.TableError as error:
+            print(f"saunter: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(f"wrote {path} ({path.stat().st_size} bytes)")
+        print(f"swept in {time.monotonic() - began:.1f} s")
+        return 0
+
+    try:
+        results = gmid.check(design, kit.name, folder, workers=args.workers, progress=progress)
+    except gmid.TableError as error:
+        print(f"saunter: a table can't be read: {error}", file=sys.stderr)
+        return 1
+    print(gmid.check_report(results))
+    failed = [row for row in results if not row.passed]
+    print(f"{len(results) - len(failed)} of {len(results)} points within {gmid.TOLERANCE:.0%} on {kit.name}, "
+          f"in {time.monotonic() - began:.1f} s")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="saunter", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -140,9 +173,18 @@ def main(argv=None):
     measure.add_argument("--out", default="build/saunter")
     measure.set_defaults(run=_measure)
 
+    tables = commands.add_parser("gmid", help="sweep a design's gm/ID tables from the kit, or check them")
+    tables.add_argument("design", nargs="?", default="designs/headstage")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--check", action="store_true", help="check the committed tables in fresh operating points")
+    tables.add_argument("--workers", type=int, default=2)
+    tables.add_argument("--out", default="build/saunter", help="where the runs go")
+    tables.set_defaults(run=_gmid)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.KitError, spec.SpecError, evaluate.BudgetError, render.VariableError, ngspice.MergeError) as error:
+    except (kits.KitError, spec.SpecError, evaluate.BudgetError, render.VariableError, ngspice.MergeError,
+            gmid.PlanError) as error:
         print(f"saunter: {error}", file=sys.stderr)
         return 2
