@@ -9,7 +9,7 @@ DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
 
-.PHONY: check size measure test verdict-tests render netlist layout layout-check ramp-check signoff clean
+.PHONY: check size measure test gmid gmid-check verdict-tests render netlist layout layout-check ramp-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -24,7 +24,7 @@ size: $(VENV)/ready
 measure: $(VENV)/ready
 	$(VENV)/bin/saunter measure $(DESIGN) --kit sky130A
 
-CHECK_STEPS := render layout test measure layout-check signoff
+CHECK_STEPS := render layout test gmid-check measure layout-check signoff
 
 # Every step runs and is timed, and check fails at the end if any step failed.
 check:
@@ -35,9 +35,20 @@ check:
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
-# the guard-ring test on the real layout must not skip here
+# The guard-ring test on the real layout must not skip here. The check of the committed gm/ID
+# tables is left to gmid-check, so it runs once.
 test: $(VENV)/ready $(SKY_GDS)
-	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests
+	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests --deselect tests/test_gmid.py::test_committed_tables_pass_the_check
+
+# gm/ID tables of both kits: sweep them anew, or check the committed ones
+gmid: $(VENV)/ready
+	$(PYTHON) -m saunter gmid $(DESIGN) --kit sky130A
+	$(PYTHON) -m saunter gmid $(DESIGN) --kit ihp-sg13g2
+
+gmid-check: $(VENV)/ready
+	@status=0; for kit in sky130A ihp-sg13g2; do \
+		$(PYTHON) -m saunter gmid $(DESIGN) --kit $$kit --check || status=1; \
+	done; exit $$status
 
 # The reducer's tests alone, for the planted reducer fault. python -m puts the working
 # folder first on the path, so a copy imports its own saunter ahead of the editable install.

@@ -187,16 +187,16 @@ def read_plan(design, kit_name, root="."):
         if not devices:
             raise PlanError("the plan has no device")
 
-        mim, resistor = data["mim"], data["resistor"]
-        if roles.get(mim["model"]) != "mim_cap" or roles.get(resistor["model"]) != "resistor":
-            raise PlanError(f"{mim['model']} and {resistor['model']} are not the capacitor and the resistor of {kit.name}")
+        mim, poly = data["mim"], data["resistor"]
+        if roles.get(mim["model"]) != "mim_cap" or roles.get(poly["model"]) != "resistor":
+            raise PlanError(f"{mim['model']} and {poly['model']} are not the capacitor and the resistor of {kit.name}")
         sides = _numbers("mim sides", mim["sides"])
         if len(sides) != 2:
             raise PlanError("mim sides must be the sides of two squares")
-        lengths = _numbers("resistor lengths", resistor["lengths"])
+        lengths = _numbers("resistor lengths", poly["lengths"])
         if len(lengths) != 2:
             raise PlanError("resistor lengths must be two lengths")
-        width = _numbers("resistor width", resistor["width"])[0]
+        width = _numbers("resistor width", poly["width"])[0]
     except KeyError as missing:
         raise PlanError(f"{path}: no {missing}") from None
     except (TypeError, AttributeError) as error:
@@ -205,7 +205,7 @@ def read_plan(design, kit_name, root="."):
         raise PlanError(f"{path}: {error}") from None
 
     return Plan(kit, path, f"{design.name}/{kit.name}/{PLAN}", limits.corners, vgs_grid(kit.supply, step), reference,
-                gmin, tuple(devices), mim["model"], sides, resistor["model"], width, lengths)
+                gmin, tuple(devices), mim["model"], sides, poly["model"], width, lengths)
 
 
 # device lines per kit
@@ -405,7 +405,7 @@ class Job:
     points: list = None
 
 
-def run_jobs(kit, jobs, folder, workers=2, progress=print, executable="ngspice"):
+def run_jobs(kit, jobs, folder, workers=2, progress=print, executable="ngspice", timeout=ngspice.TIMEOUT_SECONDS):
     """Every deck in a folder of its own, at most workers at once. {label: Figures or DeckError}."""
     folder = pathlib.Path(folder)
     results, lock, done = {}, threading.Lock(), [0]
@@ -416,7 +416,7 @@ def run_jobs(kit, jobs, folder, workers=2, progress=print, executable="ngspice")
         deck = where / "gmid.sp"
         deck.write_text(job.text)
         try:
-            completed = ngspice.execute(deck, where, 1, executable, init=kit.spiceinit_lines())
+            completed = ngspice.execute(deck, where, 1, executable, timeout, kit.spiceinit_lines())
             problem = ngspice.exit_problem(completed)
             if problem:
                 raise ngspice.DeckError(deck, problem, completed.log)
@@ -595,6 +595,10 @@ class Table:
     def _where(self, corner, length, vds, vsb):
         return (f"{self.model} at {corner}, L={_number(length)} um, VDS={_number(self.vds[0] if vds is None else vds)} V, "
                 f"VSB={_number(vsb)} V")
+
+    def points(self, corner, length, vds=None, vsb=0.0):
+        """Every swept point of one row, in VGS order."""
+        return list(self._curve(corner, length, vds, vsb))
 
     def lookup(self, corner, length, gm_id, vds=None, vsb=0.0):
         """The point at a gm/ID on the strong-inversion side of the row's peak. vds None is the first planned VDS."""
@@ -779,7 +783,8 @@ def check_deck(plan, corner, points):
     return "\n".join(lines)
 
 
-def check(design, kit_name, folder, root=".", workers=2, progress=print, executable="ngspice"):
+def check(design, kit_name, folder, root=".", workers=2, progress=print, executable="ngspice",
+          timeout=ngspice.TIMEOUT_SECONDS):
     """Every check point of the plan at every locked corner, measured in a fresh operating point.
 
     Raises TableError when a table cannot be read. A point that cannot be looked up or measured fails.
@@ -805,7 +810,7 @@ def check(design, kit_name, folder, root=".", workers=2, progress=print, executa
         if measured:
             jobs.append(Job(f"check {corner.name}", check_deck(plan, corner.name, measured), corner, points=measured))
 
-    outcomes = run_jobs(plan.kit, jobs, folder, workers, progress, executable)
+    outcomes = run_jobs(plan.kit, jobs, folder, workers, progress, executable, timeout)
     for job in jobs:
         figures = outcomes[job.label]
         for number, (row, _) in enumerate(job.points):
@@ -823,11 +828,15 @@ def check(design, kit_name, folder, root=".", workers=2, progress=print, executa
 
 def check_report(results):
     """The check as a Markdown table, a line per point."""
-    lines = ["| Device | Corner | L (um) | Fingers | VGS (V) | ID table | ID measured | Error | gm/ID table | gm/ID measured | Error | Result |",
+    def shown(value, form):
+        return "-" if math.isnan(value) else format(value, form)
+
+    lines = ["| Device | Corner | L (um) | Fingers | VGS (V) | ID table (A) | ID measured (A) | Error | "
+             "gm/ID table (1/V) | gm/ID measured (1/V) | Error | Result |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in results:
         verdict = "pass" if row.passed else f"FAIL {row.problem}".strip()
-        lines.append(f"| {row.model} | {row.corner} | {_number(row.length)} | {row.fingers} | {row.vgs:.4f} | "
-                     f"{row.id_expected:.4e} | {row.id_measured:.4e} | {row.id_error:+.2%} | {row.gm_id:.4g} | "
-                     f"{row.gm_id_measured:.4g} | {row.gm_id_error:+.2%} | {verdict} |")
+        lines.append(f"| {row.model} | {row.corner} | {_number(row.length)} | {row.fingers} | {shown(row.vgs, '.4f')} | "
+                     f"{shown(row.id_expected, '.4e')} | {shown(row.id_measured, '.4e')} | {shown(row.id_error, '+.2%')} | "
+                     f"{row.gm_id:.4g} | {shown(row.gm_id_measured, '.4g')} | {shown(row.gm_id_error, '+.2%')} | {verdict} |")
     return "\n".join(lines)
