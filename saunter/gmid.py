@@ -831,12 +831,13 @@ def check_report(results):
     def shown(value, form):
         return "-" if math.isnan(value) else format(value, form)
 
-    lines = ["| Device | Corner | L (um) | Fingers | VGS (V) | ID table (A) | ID measured (A) | Error | "
+    lines = ["| Device | Corner | L (um) | VDS (V) | Fingers | VGS (V) | ID table (A) | ID measured (A) | Error | "
              "gm/ID table (1/V) | gm/ID measured (1/V) | Error | Result |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in results:
         verdict = "pass" if row.passed else f"FAIL {row.problem}".strip()
-        lines.append(f"| {row.model} | {row.corner} | {_number(row.length)} | {row.fingers} | {shown(row.vgs, '.4f')} | "
+        lines.append(f"| {row.model} | {row.corner} | {_number(row.length)} | {_number(row.vds)} | {row.fingers} | "
+                     f"{shown(row.vgs, '.4f')} | "
                      f"{shown(row.id_expected, '.4e')} | {shown(row.id_measured, '.4e')} | {shown(row.id_error, '+.2%')} | "
                      f"{row.gm_id:.4g} | {shown(row.gm_id_measured, '.4g')} | {shown(row.gm_id_error, '+.2%')} | {verdict} |")
     return "\n".join(lines)
