@@ -164,6 +164,14 @@ def test_committed_tables_pass_the_check(tmp_path, committed):
         assert [gmid.check_report([row]) for row in results if not row.passed] == []
 
 
+@pytest.mark.parametrize("scale, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_five_percent_on_each_figure(scale, passed):
+    for id_scale, gm_id_scale in ((scale, 1.0), (1.0, scale)):
+        row = gmid.Checked("nokit_nfet", "tt", 1.0, 1, 12.0, 0.9, 0.0, vgs=0.5, id_expected=1e-6,
+                           id_measured=1e-6 * id_scale, gm_id_measured=12.0 * gm_id_scale)
+        assert row.passed is passed
+
+
 def bracket(table, corner, length, gm_id):
     """The VGS of the two rows on either side of gm_id on the lookup's branch."""
     points = table._branch(table.points(corner, length))
@@ -282,7 +290,7 @@ def test_gm_gds_against_finite_differences(committed, tmp_path, kit_name, model,
     figures = simulate(kit_name, tmp_path, [f"vg g 0 {point.vgs!r}", f"vd d 0 {vds!r}", device], control)
     currents = figures.every["abs(i(vd))"]
     gm, gds = (currents[0] - currents[1]) / 0.002, (currents[2] - currents[3]) / (2 * step)
-    assert gm / gds == pytest.approx(point.gm_gds, rel=0.03)
+    assert gm / gds == pytest.approx(point.gm_gds, rel=0.01)
     assert gm / (point.id_w * table.width) == pytest.approx(point.gm_id, rel=0.01)
 
 
@@ -291,7 +299,7 @@ def test_gm_gds_against_finite_differences(committed, tmp_path, kit_name, model,
 def test_noise_against_a_sized_device(committed, tmp_path, kit_name, model, length):
     table = committed[kit_name].device(model)
     point = min(table.points("tt", length), key=lambda item: abs(item.gm_id - 6))
-    fingers = max(1, round(table.reference / (point.id_w * table.width)))
+    fingers = 4
     current = fingers * point.id_w * table.width
     # The drain is held by an inductor and loaded by 1 Gohm through a capacitor, a read-out unlike the sweep's.
     device = gmid.instance(kits.kit(kit_name), 1, "d", "g", "0", "0", model, table.width, length, fingers)
@@ -300,7 +308,7 @@ def test_noise_against_a_sized_device(committed, tmp_path, kit_name, model, leng
     figures = simulate(kit_name, tmp_path, lines, ["noise v(d) vg dec 1 1k 10k", "setplot previous",
                                                    "print inoise_spectrum[1]"])
     expected = point.noise_10k * math.sqrt(table.reference / current)
-    assert figures["inoise_spectrum[1]"] == pytest.approx(expected, rel=0.1)
+    assert figures["inoise_spectrum[1]"] == pytest.approx(expected, rel=0.02)
     # and never below the channel's thermal floor at the reference current, gamma = 2/3
     floor = math.sqrt(4 * BOLTZMANN * 300.15 * (2 / 3) / (point.gm_id * table.reference))
     assert point.noise_10k > floor

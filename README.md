@@ -13,7 +13,7 @@ On a fresh machine of the project's kind (the `chip` machine, with ngspice, Magi
 KLayout, `signoff` and the kits under `$PDK_ROOT`), these two commands do all the set-up:
 
     make size     # the main job: size the headstage on SKY130 and run its benches at tt
-    make check    # the tests: unit tests, netlist, layout, guard-ring check and signoff run
+    make check    # the tests: unit tests, netlist, layout, gm/ID check, guard-ring check and signoff run
 
 Both make a venv in build/venv with the pinned packages of pyproject.toml. At this stage the
 main job renders the hand-sized headstage (designs/headstage/hand.py) and runs every bench at
@@ -40,8 +40,8 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 
 | Path | Contents |
 |---|---|
-| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, command line |
-| designs/headstage/ | template, hand equations, and per kit the sizes and the rendered netlist |
+| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, command line |
+| designs/headstage/ | template, hand equations, and per kit the sizes, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
 | layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
