@@ -293,8 +293,8 @@ the model narrows the body and adds a current-crowding term below 0.69 um.
 peak of gm/ID up to the supply, where gm/ID only falls. Some rows have a hump in weak inversion,
 and the highest gm/ID there is not a place to bias a device. For example pfet_01v8 at 1 um and tt
 reads 30.8 at 0.17 pA/um and VGS = 0.4 V, and its branch starts at 17.4 at 0.925 V. Other rows
-with a hump are pfet_01v8 at 0.15 um, and at 0.5 to 8 um at ff_cold, and nfet_g5v0d10v5 from 2 um
-up.
+with a hump are pfet_01v8 at 0.15 um, at 0.5 to 8 um at ff_cold and all but 2 um at tt, and
+nfet_g5v0d10v5 from 2 um up.
 
 A Point is interpolated between the two neighbouring swept points, linearly in the figure that is
 looked up. id_w and the noise are interpolated on a log scale and the rest linearly. A gm/ID, VGS
