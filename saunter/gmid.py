@@ -582,7 +582,7 @@ class Table:
                 values[name] = first + fraction * (second - first)
         return Point(**values)
 
-    def _find(self, points, key, target, what, where):
+    def _find(self, points, key, target, what, where, shown=lambda value: value):
         """The point at which key(point) reaches target between two neighbours, the first such pair in order."""
         for index in range(len(points) - 1):
             first, second = key(points[index]), key(points[index + 1])
@@ -590,7 +590,7 @@ class Table:
                 fraction = 0.0 if first == second else (target - first) / (second - first)
                 return self._between(points, index, fraction)
         values = [key(point) for point in points]
-        raise TableError(f"{what} is outside the table's {min(values):.5g} to {max(values):.5g} for {where}")
+        raise TableError(f"{what} is outside the table's {shown(min(values)):.5g} to {shown(max(values)):.5g} for {where}")
 
     def _where(self, corner, length, vds, vsb):
         return (f"{self.model} at {corner}, L={_number(length)} um, VDS={_number(self.vds[0] if vds is None else vds)} V, "
@@ -611,12 +611,12 @@ class Table:
         return self._find(points, lambda point: point.vgs, vgs, f"VGS {vgs:g} V", self._where(corner, length, vds, vsb))
 
     def at_current(self, corner, length, id_w, vds=None, vsb=0.0):
-        """The point at a current per um of width, on the same branch as lookup."""
+        """The point at a current per um of width. ID rises with VGS over the whole row, humps included."""
         if not id_w > 0:
             raise TableError(f"a current per width of {id_w} A/um can't be looked up")
-        points = self._branch(self._curve(corner, length, vds, vsb))
+        points = self._curve(corner, length, vds, vsb)
         return self._find(points, lambda point: math.log(point.id_w), math.log(id_w), f"ID/W {id_w:g} A/um",
-                          self._where(corner, length, vds, vsb))
+                          self._where(corner, length, vds, vsb), math.exp)
 
 
 def read_table(path, plan, device):

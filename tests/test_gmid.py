@@ -86,9 +86,11 @@ def test_at_vgs_and_at_current(case):
     for call, value in ((table.at_vgs, 1.8001), (table.at_vgs, -0.001), (table.at_current, 9.01e-6)):
         with pytest.raises(gmid.TableError, match="outside"):
             call("tt", 1, value)
-    # 1e-9 A/um is swept at L = 1 um, but below the branch
-    with pytest.raises(gmid.TableError, match="outside"):
-        table.at_current("tt", 1, 1e-9)
+    # a current below the branch is still found, since ID rises over the whole row
+    point = table.at_current("tt", 1, 1e-9)
+    assert (point.vgs, point.gm_id) == (pytest.approx(0.45), pytest.approx(21))
+    with pytest.raises(gmid.TableError, match="outside the table's 1e-12 to 9e-06 for"):
+        table.at_current("tt", 1, 0.99e-12)
 
 
 @pytest.mark.parametrize("corner, length, vds, match", [

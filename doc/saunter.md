@@ -289,8 +289,9 @@ the model narrows the body and adds a current-crowding term below 0.69 um.
 | `tables.mim(corner)`, `tables.mim_capacitance(corner, w, l, units=1)` | (F/um2, F/um), and farads |
 | `tables.resistor(corner)`, `tables.resistance(corner, w, l)` | (ohm per square, ohm), and ohms |
 
-`lookup` and `at_current` work on the strong-inversion branch of a row, which runs from its last
-peak of gm/ID up to the supply, where gm/ID only falls. Some rows have a hump in weak inversion,
+`lookup` works on the strong-inversion branch of a row, which runs from its last peak of gm/ID
+up to the supply, where gm/ID only falls. `at_current` uses the whole row, because ID rises with
+VGS everywhere (the SKY130 second stage sits at 47 nA/um, just below the start of its branch). Some rows have a hump in weak inversion,
 and the highest gm/ID there is not a place to bias a device. For example pfet_01v8 at 1 um and tt
 reads 30.8 at 0.17 pA/um and VGS = 0.4 V, and its branch starts at 17.4 at 0.925 V. Other rows
 with a hump are pfet_01v8 at 0.15 um, at 0.5 to 8 um at ff_cold and all but 2 um at tt, and
