@@ -69,7 +69,7 @@ def _measure(args):
     kit = kits.kit(args.kit)
     design = pathlib.Path(args.design)
     config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
-    sizes = design / kit.name / "sizes.toml"
+    sizes = design / kit.name / args.sizes
     for needed in (config, sizes):
         if not needed.is_file():
             print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
@@ -81,10 +81,11 @@ def _measure(args):
         print(f"saunter: no corner {', '.join(unknown)} in {config}", file=sys.stderr)
         return 2
 
-    out = pathlib.Path(args.out) / design.name / kit.name
+    folder = kit.name if args.sizes == "sizes.toml" else f"{kit.name}-{pathlib.Path(args.sizes).stem}"
+    out = pathlib.Path(args.out) / design.name / folder
     if out.exists():
         shutil.rmtree(out)
-    netlist = render.render_design(design, kit.name, out / f"{design.name}.spice")
+    netlist = render.render_design(design, kit.name, out / f"{design.name}.spice", args.sizes)
     print(f"wrote {netlist}")
 
     ledger = []
@@ -99,7 +100,7 @@ def _measure(args):
     outcome = batch.outcomes[0]
     rows = tuple(row for row in table.rows if (not args.bench or row.figure.split(".")[0] in args.bench)
                  and not (row.samples and args.no_samples))
-    verdicts = report.write_measure(out, f"{design.name} on {kit.name}, committed sizes", dataclasses.replace(table, rows=rows),
+    verdicts = report.write_measure(out, f"{design.name} on {kit.name}, {args.sizes}", dataclasses.replace(table, rows=rows),
                                     outcome.figures, corners, outcome.problems)
     print(f"wrote {out / 'measure.md'} and measure.csv")
 
@@ -170,6 +171,7 @@ def main(argv=None):
     measure.add_argument("--no-samples", action="store_true", help="leave out the mismatch samples")
     measure.add_argument("--workers", type=int, default=2)
     measure.add_argument("--max-runs", type=int, default=200, help="refuse a batch that needs more ngspice runs")
+    measure.add_argument("--sizes", default="sizes.toml", help="sizes file in the design's kit folder, such as seed.toml")
     measure.add_argument("--out", default="build/saunter")
     measure.set_defaults(run=_measure)
 

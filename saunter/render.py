@@ -184,10 +184,10 @@ def operating(sizes_path):
             f".param {values}\n")
 
 
-def render_design(design, kit_name, out=None):
+def render_design(design, kit_name, out=None, sizes="sizes.toml"):
     """The sized netlist, and beside it operating.sp, the include that gives the benches the operating point."""
     design = pathlib.Path(design)
-    sizes = design / kit_name / "sizes.toml"
+    sizes = design / kit_name / sizes
     text = render(design / f"{design.name}.sp.j2", sizes)
     out = pathlib.Path(out) if out else design / kit_name / f"{design.name}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -32,16 +32,30 @@ def seeded(request):
     return request.param, hand.seed(request.param)
 
 
-def test_committed_sizes_are_the_seed(seeded):
+def test_committed_seed_is_the_seed(seeded):
     kit_name, result = seeded
-    assert hand.to_toml(kit_name, result.sizes) == (DESIGN / kit_name / "sizes.toml").read_text()
+    assert hand.to_toml(kit_name, result.sizes) == (DESIGN / kit_name / "seed.toml").read_text()
 
 
-def test_command_prints_the_sizes():
+def test_sg13g2_sizes_are_the_seed():
+    assert (DESIGN / "ihp-sg13g2" / "sizes.toml").read_text() == (DESIGN / "ihp-sg13g2" / "seed.toml").read_text()
+
+
+def test_sky130_sizes_differ_from_the_seed_where_the_datasheet_says():
+    # the signed-off SKY130 sizes came from the first hand equations, whose 2000 ohm/sq for
+    # res_xhigh_po gave Rz 30 um (221 kohm at tt) where the seed's tables give 23 um
+    committed = render.variables(render.load_sizes(DESIGN / "sky130A" / "sizes.toml"))
+    seeded = render.variables(render.load_sizes(DESIGN / "sky130A" / "seed.toml"))
+    differ = {name: (committed[name], seeded[name]) for name in committed if committed[name] != seeded[name]}
+    assert set(committed) == set(seeded)
+    assert differ == {"rz.l": (30.0, 23.0), "cc.units": (10, 9), "operating.trim_step": (0.0232, 0.02317)}
+
+
+def test_command_prints_the_seed():
     done = subprocess.run([sys.executable, str(DESIGN / "hand.py"), "--kit", "sky130A"], capture_output=True, text=True,
                           cwd=ROOT)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout == (DESIGN / "sky130A" / "sizes.toml").read_text()
+    assert done.stdout == (DESIGN / "sky130A" / "seed.toml").read_text()
 
 
 def test_unknown_kit_is_refused():

@@ -1,8 +1,9 @@
-"""Hand-equation seed of the headstage: budget and gm/ID tables in, sizes.toml out, for either kit.
+"""Hand-equation seed of the headstage: budget and gm/ID tables in, sizes out, for either kit.
 
 Run as `python3 designs/headstage/hand.py --kit KIT` to print the sizes, with --write to replace
-designs/headstage/KIT/sizes.toml, or with --explain for the figures behind them. The budget is
-designs/headstage/KIT/budget.toml; every device figure comes from the tables of `saunter gmid`.
+designs/headstage/KIT/seed.toml (and --sizes to make them the design's sizes.toml too), or with
+--explain for the figures behind them. The budget is designs/headstage/KIT/budget.toml, and every
+device figure comes from the tables of `saunter gmid`.
 """
 
 import argparse
@@ -154,9 +155,9 @@ def seed(kit_name, design=DESIGN, tables=None):
     currents, bias = budget["currents"], budget["bias"]
     switches = budget["switches"]
 
-    operating = dict(budget["operating"])
-    operating.update({"ibias_ua": currents["reference"], "trim_code": feedback["code"],
-                      "trim_step": round(feedback["step"], 5)})
+    operating = {"vcm": budget["operating"]["vcm"], "ibias_ua": currents["reference"],
+                 "swing_low": budget["operating"]["swing_low"], "swing_high": budget["operating"]["swing_high"],
+                 "trim_code": feedback["code"], "trim_step": round(feedback["step"], 5)}
     bias_unit = {"model": bias["model"], "w": tables.device(bias["model"]).width, "l": bias["l"]}
     sizes = {
         "operating": operating,
@@ -184,7 +185,8 @@ def seed(kit_name, design=DESIGN, tables=None):
         f"{load['noise'] * 1e9:.1f} nV/rtHz at the input",
         f"pair and mirror {total * 1e9:.1f} nV/rtHz at 10 kHz against {budget['noise']['limit']} nV/rtHz",
         f"second stage gm {second['gm'] * 1e6:.2f} uS at gm/ID {second['point'].gm_id:.1f}",
-        f"Cc {comp['cc'] * 1e12:.3f} pF, Rz {comp['rz'] / 1e3:.0f} kohm wanted, {comp['rz_drawn'] / 1e3:.0f} kohm drawn",
+        f"Cc {comp['cc'] * 1e12:.3f} pF, Rz {comp['rz'] / 1e3:.0f} kohm wanted, {comp['rz_drawn'] / 1e3:.0f} kohm drawn "
+        f"at {budget['corner']}",
         f"C_F trim step {feedback['step'] * 100:.2f} % at code {feedback['code']}",
         *(f"trim code at {corner}: {code:.2f} exact" for corner, code in feedback["codes"].items()),
     ]
@@ -210,7 +212,8 @@ def to_toml(kit_name, tables):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="hand-equation seed of the headstage")
     parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--write", action="store_true", help="replace KIT/sizes.toml")
+    parser.add_argument("--write", action="store_true", help="replace KIT/seed.toml")
+    parser.add_argument("--sizes", action="store_true", help="replace KIT/sizes.toml as well")
     parser.add_argument("--explain", action="store_true", help="print the figures behind the sizes")
     args = parser.parse_args(argv)
     try:
@@ -221,9 +224,10 @@ def main(argv=None):
     if args.explain:
         print("\n".join(result.lines))
     text = to_toml(args.kit, result.sizes)
-    if args.write:
-        (DESIGN / args.kit / "sizes.toml").write_text(text)
-    elif not args.explain:
+    for wanted, name in ((args.write, "seed.toml"), (args.sizes, "sizes.toml")):
+        if wanted:
+            (DESIGN / args.kit / name).write_text(text)
+    if not (args.write or args.sizes or args.explain):
         print(text, end="")
     return 0
 
