@@ -9,9 +9,11 @@ a two-stage Miller OTA, and a T-switch across C_F resets the integrator when the
 rail. The differentiator downstream takes the difference of samples one period apart, so the
 reset pedestal and its kT/C noise cancel.
 
-The netlist is rendered from designs/headstage/headstage.sp.j2 with the sizes that
-designs/headstage/hand.py works out from the current and noise budget at ss and 85 C. The
-layout is drawn from the same sizes by layout/sky130/headstage.tcl.
+The netlist is rendered from designs/headstage/headstage.sp.j2 with the sizes in
+designs/headstage/sky130A/sizes.toml, which the first hand equations worked out from the current
+and noise budget at ss and 85 C with device constants read off by hand. The layout is drawn from
+the same sizes by layout/sky130/headstage.tcl. hand.py now writes the seed of these equations from
+the gm/ID tables (seed.toml, doc/saunter.md), which differs from the signed-off sizes in Rz and Cc.
 
 ## Circuit
 
@@ -23,7 +25,7 @@ layout is drawn from the same sizes by layout/sky130/headstage.tcl.
 | xmn3, xmn4 | nfet_01v8 | 1.5/20, 1 | mirror load |
 | xmn6 | nfet_g5v0d10v5 | 8/1, 2 | second stage |
 | xmp7 | pfet_01v8 | 2/4, 3 | second-stage load, 0.75 uA |
-| xrz | res_xhigh_po | 0.35/30 | nulling resistor, about 172 kohm |
+| xrz | res_xhigh_po | 0.35/30 | nulling resistor, 221 kohm at tt (254 at ss_hot, 188 at ff_cold) |
 | xcc | cap_mim_m3_1 | 10 units of 10x10 | Miller capacitor, 2.06 pF |
 | xcf | cap_mim_m3_1 | 4 units of 7.6x7.6 | fixed part of C_F, 480.5 fF, top plate on IN |
 | xct0 to xct3 | cap_mim_m3_1 | 1, 2, 4 and 8 units of 2.4x2.4 | binary trim of C_F, 13.0 fF a unit, top plates on IN |
@@ -60,13 +62,13 @@ goes to VCM through a second transmission gate, so it never floats and the unit 
 capacitance on IN. The trim switches touch only the plates, never IN, so they add no junction
 leakage to the summing node, and the gates conduct over the whole swing of FB.
 
-hand.py sizes the trim from the kit's corner values of cap_mim_m3_1 (2.00, 2.23 and 1.78 fF/um2,
+The first hand equations sized the trim from the kit's corner values of cap_mim_m3_1 (2.00, 2.23 and 1.78 fF/um2,
 with 0.150, 0.245 and 0.055 um added to each side) and the wiring of the extracted layout (25 fF
 from IN to FB, and about 1 fF from IN to the plate of each unit). It takes the smallest unit that
 leaves 1.5 codes spare at both ends and a fixed part that centres the range. One step is 14.0 fF,
 2.32 % of C_F at code 7, so a trimmed ramp lies within 1.2 % of I*T/C_F by rounding.
 
-| Corner | Code by hand (hand.py --explain) | trim_exact of the ramp bench | Code chosen |
+| Corner | Code by hand | trim_exact of the ramp bench | Code chosen |
 |---|---|---|---|
 | tt | 6.75 | 6.73 | 7 |
 | ss_hot | 1.57 | 1.56 | 2 |
@@ -120,12 +122,13 @@ Port rules:
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/headstage/ with the operating point of
-benches/headstage/operating.sp. Each sets gmin to 1e-15 S before its first analysis and prints
+Every bench is a plain ngspice deck in benches/headstage/. The operating point comes from
+designs/headstage/sky130A/operating.sp, which saunter renders from the [operating] section of the
+sizes and the configuration includes ahead of every bench. Each sets gmin to 1e-15 S before its first analysis and prints
 the floor it used, because the default 1e-12 S would put about 0.5 pA on IN. Every bench
 loads OUT with 1 pF and IN with the 2 pF electrode, and drives TRIM[3:0] at VDD and VSS levels
 through the trim_drive subcircuit of benches/headstage/trim_code.sp. The code is trim_code of
-operating.sp (7, the code that hand.py predicts at tt) unless the table says otherwise. The
+operating.sp (7, the code that the hand equations predict at tt) unless the table says otherwise. The
 loop and leak benches run at both end codes, 0 and 15, and print every figure once for each.
 The noise bench takes its voltage noise at code 15 and its current noise at both end codes
 (see Noise).
@@ -273,7 +276,9 @@ Hand estimates, from the operating points of the schematic at each corner:
 - In the integrator the feedback factor is C_F/(C_F + 2 pF + Cgg1) = 0.6/2.865 = 0.21, and
   gm1/(2 pi Cc) = 2.0 MHz, so the loop crosses near 0.42 MHz. The second pole is
   gm6/(2 pi 1.5 pF) = 1.5 MHz and the nulling resistor puts a left-half-plane zero at
-  1/(2 pi Cc (Rz - 1/gm6)) = 0.77 MHz, so the margin is 90 - 16 + 29 = 103 deg.
+  1/(2 pi Cc (Rz - 1/gm6)) = 0.51 MHz with Rz = 221 kohm, so the margin is 90 - 16 + 39 = 113 deg
+  against 103.4 deg measured. The first hand equations took 2000 ohm/sq for res_xhigh_po and
+  expected 171 kohm, but the kit's model gives 2582 ohm/sq at this width (the gm/ID passives table).
 - The pair's thermal noise at ss and 85 C is sqrt(2 * 4kT * 0.65 / gm1) = 32 nV/rtHz with
   gm1 = 24.5 uS, and the mirror adds sqrt(2 * 4kT * (2/3) * gm3) / gm1 = 15 nV/rtHz, so 36 nV/rtHz
   of thermal noise. The mirror's thermal noise in the kit's model is well above the long-channel

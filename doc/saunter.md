@@ -386,3 +386,80 @@ form a hump that starts the branch, so the point at 20 1/V is refused as well. A
 garbled table, a missing ngspice, a crash, a silent or short run and a hang must all fail.
 The check of the committed tables is in the file too, and `make test` leaves it to `make gmid-check`
 so it runs once in `make check`.
+
+## Seed
+
+The seed is the first sizing of a design on a kit, worked out by hand equations from a budget and
+the gm/ID tables. designs/headstage/hand.py holds the equations for the headstage, and
+designs/headstage/KIT/budget.toml the budget: the operating point, the branch currents at the
+slow hot corner (where noise is worst), the pair's share of the noise limit, the mirror's gm as a
+share of the pair's, the gain-bandwidth target, the load with the reset closed, the lengths and
+models by role, and the wiring of C_F that the extracted layout adds. Every device figure comes
+from the tables, so no constant of a device stays in the equations.
+
+| Step | Equation |
+|---|---|
+| input pair | the fewest fingers (a multiple of four) for which both devices together stay inside the pair's noise share at 10 kHz, with the table's thermal and flicker noise at the side current |
+| mirror | gm3 = share * gm1 gives gm/ID = gm3 / (tail/2), and the table's ID/W at that gm/ID gives the fingers |
+| second stage | gm6 from the table at the budget's fingers and current |
+| Miller capacitor | Cc = gm1 / (2 pi GBW), rounded up to whole MIM units at the budget corner |
+| nulling resistor | Rz = 0.75 (1 + C_reset / Cc) / gm6, a zero a third above the reset-mode second pole, drawn from the table's sheet resistance at the nominal corner |
+| C_F | the smallest trim unit that keeps 1.5 codes spare at both ends over the corners, with a fixed part that centres the range, from the table's MIM area and perimeter figures |
+
+`python3 designs/headstage/hand.py --kit sky130A` prints the sizes, `--write` replaces
+designs/headstage/KIT/seed.toml, `--sizes` replaces sizes.toml as well, and `--explain` prints
+the figures behind them:
+
+    $ python3 designs/headstage/hand.py --kit sky130A --explain
+    at ss_hot: pair gm 24.63 uS at gm/ID 17.9, 16 fingers, 34.5 nV/rtHz at 10 kHz for the two
+    mirror gm 5.38 uS at gm/ID 3.92 (overdrive 2 ID/gm 0.51 V), 39.6 nV/rtHz at the input
+    pair and mirror 52.5 nV/rtHz at 10 kHz against 60.0 nV/rtHz
+    second stage gm 11.77 uS at gm/ID 15.7
+    Cc 2.107 pF, Rz 170 kohm wanted, 195 kohm drawn at ss_hot
+    C_F trim step 2.32 % at code 7
+    trim code at tt: 6.75 exact
+    trim code at ss_hot: 1.56 exact
+    trim code at ff_cold: 13.46 exact
+
+tests/test_seed.py renders the seed, runs an operating point of the integrator with the reset
+closed at the budget corner, and holds the seed's figures to it within 10 %. At commit 4636edb
+(sky130A, ss_hot) they read:
+
+| Figure | Seed | Operating point | Difference |
+|---|---|---|---|
+| pair gm | 24.63 uS | 24.54 uS | -0.4 % |
+| mirror overdrive, 2 ID/gm | 0.511 V | 0.510 V | -0.2 % |
+| Cc | 2.1072 pF | 2.1065 pF | -0.03 % |
+
+### The SKY130 seed against the signed-off sizes
+
+The SKY130 headstage was sized by the first hand equations, with device constants read off by
+hand. The seed gives the same pair, mirror, second stage, bias and C_F, and differs in three
+figures, which tests/test_seed.py records:
+
+| Variable | Signed off (sizes.toml) | Seed (seed.toml) | Why |
+|---|---|---|---|
+| rz.l | 30 um | 23 um | the first equations took 2000 ohm/sq for res_xhigh_po, the kit's model gives 2582 ohm/sq at 0.35 um |
+| cc.units | 10 | 9 | the seed counts MIM units at ss_hot, where the kit's capacitance is high |
+| operating.trim_step | 0.0232 | 0.02317 | rounding of the MIM figures |
+
+The signed-off sizes stay in sizes.toml until the search replaces them. `saunter measure
+designs/headstage --kit sky130A --sizes seed.toml` (commit 4636edb, schematic, 63 runs) meets every
+binding row at every corner. The one project row it misses is trim_code, which reads 15 at
+ff_cold against 1 to 14, as the signed-off sizes do on the schematic, because the schematic has
+none of the 25 fF of wiring between IN and FB.
+
+| Row | Limit | Seed, worst | Where |
+|---|---|---|---|
+| supply_current | at most 4 uA | 3.7365 | ss_hot |
+| dc_gain | at least 70 dB | 78.18 | ff_cold |
+| phase_margin | at least 55 deg | 88.42 | ff_cold |
+| input_noise | at most 60 nV/rtHz | 56.46 | ss_hot |
+| ramp | 0.49479 to 0.54688 mV | 0.5400 | ff_cold |
+| reset_phase_margin | at least 45 deg | 49.78 | ff_cold |
+| reset_settle | at most 20 us | 8.55 | ss_hot |
+| trim_code | 1 to 14 | 15 (missed) | ff_cold |
+
+The stretch rows it misses are those of the signed-off sizes: slew_rate (0.136 V/us), the
+schematic's offset_sigma (5.0 mV, one draw a device), systematic_offset (-7.96 mV),
+input_noise_1k (106.7 nV/rtHz) and inband_current_noise (0.114 pA).
