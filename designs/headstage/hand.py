@@ -84,13 +84,13 @@ def stage2(budget, tables):
 
 
 def compensation(budget, tables, gm_pair, gm_stage2):
-    """Cc from the pair's gm and the bandwidth target; Rz puts the zero a third above the reset-mode second pole."""
+    """Cc from the pair's gm and the bandwidth target. Rz puts the zero at the reset-mode second pole over zero_factor."""
     loop, corner = budget["loop"], budget["corner"]
     side = loop["cc_unit"]
     unit = tables.mim_capacitance(corner, side, side)
     units = math.ceil(gm_pair / (2 * math.pi * loop["gbw_hz"]) / unit)
     cc = units * unit
-    resistance = 0.75 * (1 + loop["reset_load_pf"] * 1e-12 / cc) / gm_stage2
+    resistance = loop["zero_factor"] * (1 + loop["reset_load_pf"] * 1e-12 / cc) / gm_stage2
     sheet, fixed = tables.resistor(loop["rz_corner"])
     width = loop["rz_width"]
     length = float(round((resistance - fixed) / sheet * width))
@@ -167,7 +167,7 @@ def seed(kit_name, design=DESIGN, tables=None):
         "mirror": load["sizes"],
         "stage2": second["sizes"],
         "load2": bias_unit | {"fingers": round(currents["stage2"] / currents["reference"])},
-        **{name: dict(switches[name]) | {"fingers": 1} for name in ("switch", "switch_p", "trim_n", "trim_p")},
+        **{name: dict(entry) | {"fingers": 1} for name, entry in switches.items()},
         "rz": comp["rz_sizes"],
         "cc": comp["cc_sizes"],
         "cf": feedback["fixed"],
