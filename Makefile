@@ -8,6 +8,7 @@ export OMP_NUM_THREADS := 1
 DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
 SKY_GDS := build/layout/sky130A/headstage.gds
+SG_NETLIST := build/render/ihp-sg13g2/headstage.spice
 
 .PHONY: check size measure test verdict-tests render netlist layout layout-check ramp-check signoff clean
 
@@ -22,7 +23,10 @@ size: $(VENV)/ready
 
 # committed sizes at every locked corner and 30 mismatch samples, with saunter's own runs
 measure: $(VENV)/ready
-	$(VENV)/bin/saunter measure $(DESIGN) --kit sky130A
+	status=0; \
+	$(VENV)/bin/saunter measure $(DESIGN) --kit sky130A || status=1; \
+	$(VENV)/bin/saunter measure $(DESIGN) --kit ihp-sg13g2 || status=1; \
+	exit $$status
 
 CHECK_STEPS := render layout test measure layout-check signoff
 
@@ -44,15 +48,19 @@ test: $(VENV)/ready $(SKY_GDS)
 verdict-tests: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_worst.py
 
-render: $(SKY_NETLIST)
+render: $(SKY_NETLIST) $(SG_NETLIST)
 
-$(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml saunter/render.py
+$(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml $(DESIGN)/sky130A/devices.j2 saunter/render.py
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A --out $@
+
+$(SG_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/ihp-sg13g2/sizes.toml $(DESIGN)/ihp-sg13g2/devices.j2 saunter/render.py
+	$(PYTHON) -m saunter render $(DESIGN) --kit ihp-sg13g2 --out $@
 
 # The committed netlist is rendered on request after a change of sizes, and by the planted
 # faults that patch them. check never renders it, so the rebuilt check still compares.
 netlist: $(VENV)/ready
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A
+	$(PYTHON) -m saunter render $(DESIGN) --kit ihp-sg13g2
 
 layout: $(SKY_GDS)
 
@@ -80,8 +88,13 @@ ramp-check: $(VENV)/ready $(SKY_GDS)
 	test -s $(OWN_EXTRACTION)/headstage.spice || (tail -20 $(OWN_EXTRACTION)/magic.log; exit 1)
 	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION)/headstage.spice --out $(OWN_EXTRACTION)/ramp
 
+# SG13G2 has no layout yet, so its configuration holds the schematic to the rows. Both
+# configurations run, and the target fails if either fails.
 signoff: render layout
-	signoff run signoff/headstage_sky130.toml
+	status=0; \
+	signoff run signoff/headstage_sky130.toml || status=1; \
+	signoff run signoff/headstage_sg13g2.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

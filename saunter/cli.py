@@ -74,6 +74,10 @@ def _measure(args):
             print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
             return 2
     table = spec.load(config)
+    # the models come from the kit asked for, so a configuration of another kit would be measured unseen
+    if table.kit.name != kit.name:
+        print(f"saunter: {config} is written for {table.kit.name}, not {kit.name}", file=sys.stderr)
+        return 2
     corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
     unknown = sorted(set(args.corner or ()) - {corner.name for corner in table.corners})
     if unknown:

@@ -8,6 +8,8 @@ import pathlib
 import shutil
 import subprocess
 
+import pytest
+
 from saunter import evaluate, kits, spec, worst
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -15,6 +17,8 @@ CONFIG = ROOT / "signoff" / "headstage_sky130.toml"
 DESIGN = ROOT / "designs" / "headstage"
 SIZES = DESIGN / "sky130A" / "sizes.toml"
 CORNER = "ss_hot"
+# configuration of each kit
+CONFIGS = {"sky130A": CONFIG, "ihp-sg13g2": ROOT / "signoff" / "headstage_sg13g2.toml"}
 
 RELATIVE = 0.01
 DECIBELS = 0.1
@@ -35,26 +39,28 @@ def signoff_values(folder):
     return values
 
 
-def simulate(bench, corner, folder):
-    done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--schematic", "--out", str(folder)],
+def simulate(config, bench, corner, folder):
+    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--schematic", "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
     return bench, done
 
 
-def compare(corner, folder):
+def compare(corner, folder, kit_name="sky130A"):
     """Every row's value at every place of one corner, from signoff sim and from saunter, and whether they agree."""
-    table = spec.load(CONFIG)
+    config = CONFIGS[kit_name]
+    table = spec.load(config)
     corners = [entry for entry in table.corners if entry.name == corner]
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        done = list(pool.map(lambda bench: simulate(bench, corner, folder / "signoff" / bench), table.benches))
+    # three at a time, the most ngspice processes we run at once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        done = list(pool.map(lambda bench: simulate(config, bench, corner, folder / "signoff" / bench), table.benches))
     theirs = {}
     for bench, result in done:
         assert "Traceback" not in result.stderr, result.stderr[-2000:]
         theirs.update(signoff_values(folder / "signoff" / bench))
 
-    batch = evaluate.evaluate(table, kits.kit("sky130A"), DESIGN, SIZES, [{}], folder / "saunter", corners=[corner],
-                              samples=False, workers=4, progress=lambda line: None)
+    batch = evaluate.evaluate(table, kits.kit(kit_name), DESIGN, DESIGN / kit_name / "sizes.toml", [{}], folder / "saunter",
+                              corners=[corner], samples=False, workers=3, progress=lambda line: None)
     assert not batch.outcomes[0].problems
     ours = batch.outcomes[0].figures
 
@@ -77,10 +83,11 @@ def compare(corner, folder):
     return lines
 
 
-def test_saunter_agrees_with_signoff_sim(tmp_path):
+@pytest.mark.parametrize("kit_name", sorted(CONFIGS))
+def test_saunter_agrees_with_signoff_sim(tmp_path, kit_name):
     assert shutil.which("signoff"), "signoff is not on PATH"
-    lines = compare(CORNER, tmp_path)
-    table = spec.load(CONFIG)
+    lines = compare(CORNER, tmp_path, kit_name)
+    table = spec.load(CONFIGS[kit_name])
     corners = [corner for corner in table.corners if corner.name == CORNER]
     assert len(lines) == sum(len(worst.expected(row, corners)) for row in table.rows if not row.samples)
     assert [line for line in lines if not line[4]] == []
@@ -96,7 +103,7 @@ def test_mismatch_samples_agree_with_signoff_sim(tmp_path):
 
     corners = [corner for corner in table.corners if corner.name == "tt"]
     batch = evaluate.evaluate(table, kits.kit("sky130A"), DESIGN, SIZES, [{}], tmp_path / "saunter", benches=["offset"],
-                              corners=["tt"], workers=4, progress=lambda line: None)
+                              corners=["tt"], workers=3, progress=lambda line: None)
     assert not batch.outcomes[0].problems
     verdict = worst.reduce(row, batch.outcomes[0].figures, corners)
     assert verdict.samples == row.samples

@@ -500,3 +500,20 @@ def test_cds_residual_is_a_magnitude_from_either_rail(tmp_path, rail):
     resistance = across * RAMP_PERIOD / (feedback(TRIM_CODE) * 101e-6)
     figures = run("cds", tmp_path, ["residual_uv"], **{f"rleak_{rail}": resistance})
     assert figures["residual_uv"] == pytest.approx(101.0, rel=0.02)
+
+
+# slew
+
+@pytest.mark.parametrize("room, step", [(0.7, 0.6), (0.31, 0.6), (0.29, 0.58), (0.1, 0.2)])
+def test_slew_step_narrows_near_the_bottom_of_the_swing(tmp_path, room, step):
+    # The stand-in is linear, so its 10 to 90 % times do not depend on the step and the figure
+    # scales with the step itself. VCM sits at room above the bottom of the swing.
+    reference = run("slew", tmp_path / "reference", ["slew_v_per_us"])
+    operating = tmp_path / "operating.sp"
+    text, count = re.subn(r"\bswing_low=\S+", f"swing_low={VCM - room!r}", OPERATING_POINT.read_text())
+    assert count == 1
+    operating.write_text(text)
+    figures = ngspice.run_deck(BENCHES / "slew.sp", stand_in(operating), tmp_path / "slew", expect=["slew_v_per_us"])
+    assert VCM - SWING_LOW >= 0.3
+    assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.005)
+    assert figures["rise_v_per_us"] == pytest.approx(figures["fall_v_per_us"], rel=0.01)

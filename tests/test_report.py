@@ -104,3 +104,26 @@ def test_measure_refuses_a_batch_over_its_run_limit(tmp_path):
     done = saunter("measure", "designs/headstage", "--max-runs", "3", "--out", str(tmp_path / "out"))
     assert done.returncode == 2
     assert "over the limit of 3" in done.stderr
+
+
+def test_measure_refuses_a_configuration_of_another_kit(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "headstage_sky130.limits.toml").write_text((ROOT / "signoff" / "headstage_sky130.limits.toml").read_text())
+    (tmp_path / "signoff" / "headstage_sg13g2.toml").write_text('include = "signoff/headstage_sky130.limits.toml"\n')
+    (tmp_path / "designs" / "headstage" / "ihp-sg13g2").mkdir(parents=True)
+    (tmp_path / "designs" / "headstage" / "ihp-sg13g2" / "sizes.toml").write_text("[operating]\nvcm = 0.3\n")
+    done = saunter("measure", "designs/headstage", "--kit", "ihp-sg13g2", "--out", str(tmp_path / "out"), cwd=tmp_path)
+    assert done.returncode == 2
+    assert "written for sky130A, not ihp-sg13g2" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_measure_runs_on_sg13g2(tmp_path):
+    done = saunter("measure", "designs/headstage", "--kit", "ihp-sg13g2", "--corner", "tt", "--bench", "op", "--no-samples",
+                   "--out", str(tmp_path / "out"))
+    assert done.returncode == 0, done.stderr[-2000:]
+    folder = tmp_path / "out" / "headstage" / "ihp-sg13g2"
+    with open(folder / "measure.csv", newline="") as handle:
+        lines = {line["row"]: line for line in csv.DictReader(handle)}
+    assert lines["supply_current"]["place"] == "tt" and lines["supply_current"]["verdict"] == "met"
+    assert "sg13_hv_pmos" in (folder / "headstage.spice").read_text()

@@ -1,7 +1,8 @@
-* headstage slew bench: unity-gain step through the closed reset, 0.6 V up and down
+* headstage slew bench: unity-gain step through the closed reset, up and down
 .param vdd=1.8
 .include trim_code.sp
-.param sl_low={vcm - 0.3} sl_high={vcm + 0.3}
+* 0.6 V centred on VCM, narrowed where VCM sits less than 0.3 V above the bottom of the swing
+.param sl_half={min(0.3, vcm - swing_low)} sl_low={vcm - sl_half} sl_high={vcm + sl_half}
 
 Vsl_dd sl_vdd 0 {vdd}
 Vsl_ss sl_vss 0 0
@@ -19,14 +20,15 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 tran 5n 45u
-let sl_10 = v(sl_vcm)[0] + 0.06
-let sl_90 = v(sl_vcm)[0] + 0.54
+let sl_step = vecmax(v(sl_vcm)) - v(sl_vcm)[0]
+let sl_10 = v(sl_vcm)[0] + 0.1 * sl_step
+let sl_90 = v(sl_vcm)[0] + 0.9 * sl_step
 meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1
 meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1
 meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1
 meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1
-let rise_v_per_us = 0.48 / (sl_r9 - sl_r1) / 1e6
-let fall_v_per_us = 0.48 / (sl_f1 - sl_f9) / 1e6
+let rise_v_per_us = 0.8 * sl_step / (sl_r9 - sl_r1) / 1e6
+let fall_v_per_us = 0.8 * sl_step / (sl_f1 - sl_f9) / 1e6
 let slew_v_per_us = rise_v_per_us
 if fall_v_per_us < rise_v_per_us
   let slew_v_per_us = fall_v_per_us

@@ -41,7 +41,8 @@
 {%- endfor %}
 
 * reset T-switch with S2 a transmission gate, S1's body set per kit in devices.j2
-{{ device.fet("ms1", "IN", "RST", "mid", device.switch_body, switch) }}
+{#- S1 takes [switch_in] where a kit has one, because on SG13G2 only a thick-oxide device may sit on IN #}
+{{ device.fet("ms1", "IN", "RST", "mid", device.switch_body, switch_in if switch_in is defined else switch) }}
 {{ device.fet("ms2", "FB", "RST", "mid", "VSS", switch) }}
 {{ device.fet("ms2p", "FB", "RSTB", "mid", "VDD", switch_p) }}
 {{ device.fet("ms3", "mid", "RSTB", "VCM", "VSS", switch) }}
