@@ -5,7 +5,9 @@ transitions at 2 to 2.5 kHz) and carries them through layout, extraction and sig
 open PDKs SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). The first block is the
 capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated Transimpedance
 Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130 with a four-bit trim of
-its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md.
+its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md. The SG13G2
+headstage is sized and held to the rows on its schematic, and its datasheet is
+doc/headstage_sg13g2.md.
 
 ## Set-up
 
@@ -21,16 +23,19 @@ tt on the schematic with `signoff sim`; the optimiser comes later. The command b
 `saunter size designs/headstage --kit sky130A`, and `--kit ihp-sg13g2` names the other kit.
 CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
 
-`saunter measure designs/headstage --kit sky130A` (or `make measure`) measures the committed
-sizes at every locked corner and over 30 mismatch samples with saunter's own batch runs, and
-writes the measure table and the run ledger under build/saunter/. doc/saunter.md describes it.
+`saunter measure designs/headstage --kit sky130A` measures the committed sizes at every locked
+corner and over 30 mismatch samples with saunter's own batch runs, and writes the measure table
+and the run ledger under build/saunter/. `make measure` does it for both kits. doc/saunter.md
+describes it.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which the machine provides. It runs the kit's
 DRC decks, Magic and Netgen LVS, RC extraction and our benches on the extracted netlist at the
 locked corners, and plants the design faults of tests/faults/ on copies of the project. Only a
-run whose last line is SIGNOFF PASS is signed off. What is not met yet,
+run whose last line is SIGNOFF PASS is signed off. `make signoff` runs
+signoff/headstage_sky130.toml and signoff/headstage_sg13g2.toml, and fails if either fails. The
+SG13G2 cell has no layout yet, so its rows are held on the schematic. What is not met yet,
 and every part of the plan not built yet, is listed in signoff/pending with its reason, and CI
 prints that list.
 
@@ -46,7 +51,7 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| scripts/ | the batch benchmark (doc/saunter.md, Speed) |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed), and the noise contributions by device from a noise bench log |
 | doc/ | the headstage's datasheet, saunter's description and the design review table |
 
 ## Packages

@@ -14,8 +14,9 @@ search will call the same evaluation, and the commands below use it for the comm
 | `saunter size designs/headstage --kit sky130A` | the hand-sized design through `signoff sim` at tt, bench by bench (the main job until the search exists) |
 | `saunter measure designs/headstage --kit sky130A` | the committed sizes at every locked corner, and 30 mismatch samples at tt, with saunter's own runs |
 
-`make measure` runs the last one, and `make check` runs it after the tests. It writes these
-files under build/saunter/headstage/sky130A/:
+`--kit ihp-sg13g2` names the other kit in each of them. `make measure` runs the last one for
+both kits, and `make check` runs it after the tests. It writes these files under
+build/saunter/headstage/KIT/:
 
 | File | Contents |
 |---|---|
@@ -32,7 +33,8 @@ files under build/saunter/headstage/sky130A/:
 | `--workers N` | 2 | ngspice processes at once, each with one thread |
 | `--max-runs N` | 200 | refuse a batch that needs more ngspice runs than this |
 
-An unknown kit (such as nokit) is refused before anything is written. The ledger is written
+An unknown kit (such as nokit) is refused before anything is written, and so is a configuration
+written for another kit than the one asked for, because the models come from the kit asked for. The ledger is written
 even when runs fail. The command exits with 1 when a run failed or a row has no value, and with 2
 when the configuration, the kit or the budget refuses the batch. Rows that are measured and
 missed are printed and leave the exit status at 0, because they belong to the design.
@@ -45,8 +47,8 @@ samples) and 63 s on two workers (`saunter measure` on this machine, at commit b
 `saunter.spec` reads a signoff configuration (signoff/headstage_sky130.toml) with the locked
 limits file that it includes. Locked rows and the project's own rows are both read, with their
 `at` conditions, samples and statistic, and so are the corners, the benches and the `[spice]`
-options. A configuration with `[spice]` include, osdi or init lines is refused, because saunter
-does not pass them on yet.
+options and includes (the operating point of the sizes). A configuration with `[spice]` osdi or
+init lines is refused, because saunter does not pass them on yet.
 
 When it loads, it recomputes the ramp's nominal value, I*T/C_F = 5 pA * 62.5 us / 0.6 pF =
 0.520833 mV, and refuses a file whose ramp rows (ramp, ramp_low and ramp_high) are not 5 %
@@ -148,8 +150,9 @@ offset_sigma at tt over 30 samples reads 5.0016 mV from both. On the schematic, 
 fingers of a device one draw, so this figure is about four times the extracted one (1.13 mV).
 Leakage at 27 C reads the benches' numerical floor (0 to 0.22 fA) in both, not a current.
 
-tests/test_agreement.py holds ss_hot to this in CI: every row within 1 % (gain within 0.1 dB),
-leakage at 27 C within 0.01 pA and cds_residual within 10 uV. A second test holds offset_sigma
+tests/test_agreement.py holds ss_hot to this in CI on both kits: every row within 1 % (gain
+within 0.1 dB), leakage at 27 C within 0.01 pA and cds_residual within 10 uV. The SG13G2 run
+is in doc/headstage_sg13g2.md. A second test holds offset_sigma
 at tt within 1 %. On the schematic, the trim code reads 15 at ff_cold (and misses the project's
 1 to 14 row) because the schematic lacks the 25 fF of wiring from IN to FB. After extraction it
 reads 13.

@@ -1,0 +1,331 @@
+# Integrating headstage, SG13G2
+
+The headstage integrates the channel current on a 0.6 pF feedback capacitor C_F, so 5 pA over
+one 62.5 us period of the 16 kHz clock moves the output by I*T/C_F = 0.52083 mV. This is the
+SG13G2 version of the SKY130 headstage (doc/headstage.md), on ihp-sg13g2 at 1.2 V. It has the
+same topology, rendered from the same template, designs/headstage/headstage.sp.j2: a two-stage
+Miller OTA with a PMOS input pair, a four-bit binary trim of C_F and a T-switch reset across C_F.
+The differentiator downstream takes the difference of samples one period apart, so the reset
+pedestal and its kT/C noise cancel.
+
+The sizes in designs/headstage/ihp-sg13g2/sizes.toml were worked out by hand from single-device
+sweeps of the kit and from the benches at ss and 85 C, where the noise is worst. The design is
+held to the rows on its schematic until the KLayout layout exists.
+
+## Circuit
+
+| Instance | Device | Size (W/L in um, fingers) | Job |
+|---|---|---|---|
+| xmp0 | sg13_lv_pmos | 1/8, 1 | bias diode on IBIAS |
+| xmp5 | sg13_lv_pmos | 1/8, 9 | tail, 2.25 uA |
+| xmp1, xmp2 | sg13_hv_pmos | 5/1, 24 each | input pair (IN on the diode side), own n-well at `tail` |
+| xmn3, xmn4 | sg13_lv_nmos | 1/20, 1 | mirror load |
+| xmn6 | sg13_hv_nmos | 1/2, 20 | second stage |
+| xmp7 | sg13_lv_pmos | 1/8, 3 | second-stage load, 0.75 uA |
+| xrz | rhigh | 0.5/60 | nulling resistor, 195 kohm at tt (155 to 212 kohm over the corners) |
+| xcc | cap_cmim | 16 units of 10x10 | Miller capacitor, 2.43 pF at tt |
+| xcf | cap_cmim | 4 units of 9.25x9.25 | fixed part of C_F, 519 fF at tt, top plate on IN |
+| xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.75x2.75 | binary trim of C_F, 11.8 fF a unit at tt, top plates on IN |
+| xmtf*, xmtc* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | transmission gates, a unit's plate to FB or to VCM |
+| xmti* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | inverters, TRIM[k] to its complement |
+| xms1 | sg13_hv_nmos | 0.3/0.45 | reset switch S1 on IN, body at VSS |
+| xms2, xms3 | sg13_lv_nmos | 0.3/0.13 | reset switches S2 (FB side) and S3 (middle node to VCM) |
+| xms2p | sg13_lv_pmos | 0.3/0.13 | pfet half of S2, gate on RSTB |
+
+Finger widths are fixed per device class, as in the gm/ID tables: 5.0 um for sg13_hv_pmos and
+1.0 um for sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos. Only the switches are narrower. The pair
+has a multiple of four fingers for a common-centroid layout. Capacitors and the bias are kit
+devices, and no ideal element is in the cell.
+
+S1 is the only device that differs from S2 and S3, so the template takes S1 from the role
+`[switch_in]` where sizes.toml has one and from `[switch]` otherwise. The SKY130 netlist renders
+as before.
+
+## Design choices
+
+### Nothing thin on IN
+
+Every gate on the summing node must be thick oxide. The SG13G2 starting notes measured about
+3.8 pA of gate current for a 20/2 um sg13_lv_pmos at 1 uA and tt, and 105 pA for 100/10 um,
+against the 0.5 pA leakage row, while sg13_hv_pmos and sg13_hv_nmos show below 0.001 fA. The pair
+is therefore sg13_hv_pmos, and S1, whose drain is on IN, is sg13_hv_nmos. A test
+(tests/test_design.py) fails when any device with a drain, gate or source on IN is not a
+thick-oxide one.
+
+A PMOS pair keeps the topology of the SKY130 headstage and lets VCM sit low. An hv NMOS pair
+would need a common mode of 0.63 to 0.78 V (starting notes), which leaves the output little room
+above VCM on a 1.2 V supply.
+
+### Input pair
+
+The pair runs in weak inversion, at a gm/ID of 19.5 (gm = 21.7 uS a side) at ss and 85 C and
+23.7 at tt. We took L = 1 um with 24 fingers (120/1 um) over the 100/2 um of the starting notes.
+With the same tail current, the noise bench at ss_hot read 48.8 nV/rtHz for 120/1 against
+52.6 for 100/2 and 53.9 for 160/2. The longer and wider pairs add gate capacitance, through which
+the tail's noise and the model's induced gate noise reach IN. The short pair also needs 47 mV
+less source-gate voltage (0.532 against 0.579 V at 1.25 uA and ss_hot for 20 fingers), which
+goes to the tail's headroom.
+
+### VCM and the swing
+
+VCM is 0.3 V and the declared swing is 0.2 to 0.9 V. The pair's source sits one source-gate
+voltage above VCM (0.82 to 0.86 V over the corners), so the tail's drain-source margin falls one
+for one as VCM rises. At VCM = 0.3 V the tail keeps 137 to 164 mV above its saturation voltage
+(headroom bench). The gain with OUT at VCM hardly depends on VCM, because the thick-oxide second
+stage keeps its output resistance down to a low drain voltage. A saunter batch over VCM (noise, ac
+and loop benches, with operating.vcm as the candidates' variable) on an earlier step of the sizing,
+with the 100/2 um pair and a 2.5 uA tail, gave:
+
+| VCM (V) | dc_gain at ss_hot (dB) | input_noise at ss_hot (nV/rtHz) | reset_phase_margin at ff_cold (deg) |
+|---|---|---|---|
+| 0.20 | 82.8 | 53.7 | 52 |
+| 0.25 | 86.6 | 52.7 | 52 |
+| 0.30 | 88.4 | 52.6 | 53 |
+| 0.35 | 89.6 | 52.6 | 55 |
+| 0.40 | 90.4 | 52.6 | 58 |
+
+So VCM is set by headroom alone. OUT starts at VCM after every reset, and the bottom of the
+swing is set by the second stage, which keeps 71 mV of margin at 0.2 V at ss_hot. VCM = 0.3 V
+leaves 0.1 V below VCM, about 190 periods of a 5 pA ramp (12 ms) before a reset, and 0.6 V above.
+A higher VCM would trade tail headroom for that range, and the tail has none to spare outside the
+locked corners (see Misses).
+
+### Reset switches
+
+S1 is a thick-oxide sg13_hv_nmos of 0.3/0.45 um. With the reset open, S1 sees only the OTA offset
+across it, so its leakage onto IN is set by its junction and its gate. A device run with the
+source at VCM, the drain 1 mV above it, the gate at 0 V and the body at VSS gave, in fA:
+
+| Switch (W/L um) | VCM (V) | tt 27 C | tt 85 C | ff 27 C | ff 85 C |
+|---|---|---|---|---|---|
+| sg13_lv_nmos 0.3/0.13 | 0.3 | 4.8 | 17.0 | 21.8 | 47.4 |
+| sg13_lv_nmos 0.3/0.13 | 0.6 | 28.7 | 62.7 | 122.5 | 219.3 |
+| sg13_lv_nmos 3.0/0.13 | 0.6 | 270.6 | 559.7 | 1156 | 2034 |
+| sg13_hv_nmos 0.3/0.45 | 0.3 | 0.059 | 0.67 | 0.061 | 0.68 |
+| sg13_hv_nmos 3.0/0.45 | 0.3 | 0.56 | 4.5 | 0.59 | 4.7 |
+
+The thin-oxide switch leaks mostly through its gate, so its leakage grows with VCM, and a
+tenfold wider one at VCM 0.6 V exceeds the 0.5 pA row at ff (1.16 pA). The thick-oxide switch is 350 times
+lower at ff and 27 C. It needs about 0.6 V of gate drive, which it has with its gate at 1.2 V and
+its channel at VCM. It closes the reset within 7.9 us at ss_hot (settle bench).
+
+S1's body is VSS. The kit's isolated p-well would let the body sit at VCM as on SKY130, but the
+starting notes measured more leakage there (12.6 fA at 27 C and 441 fA at 85 C for an lv_nmos),
+and the thick-oxide switch already leaks below 1 fA from the substrate.
+
+S2 and S3 are thin-oxide. They do not touch IN, and S2 must conduct with FB anywhere in the
+swing. Thick-oxide devices need 0.6 to 0.7 V of gate drive, so a thick-oxide transmission gate
+would barely conduct with FB near the middle of a 1.2 V supply, where each half has about 0.6 V. The thin-oxide S2 conducts through its
+nfet near the bottom and through its pfet near the top.
+
+### Mirror and second stage
+
+The mirror is sg13_lv_nmos 1/20 um, one finger a side, at a gm/ID of 4.5 at ss_hot. Its flicker
+current noise falls with the square of the length at a given current, and a low gm/ID keeps its
+thermal share small. In a single-device run at 1.25 uA and ss_hot, one device gave about 550 fA/rtHz
+of drain noise at 10 kHz at L = 10 um and 360 fA/rtHz at L = 20 um, which the pair's 21.7 uS turns
+into 25 and 17 nV/rtHz. Its gate-source voltage (0.62 V at ss_hot) is the drain voltage of the
+pair's IN side, which then keeps 76 mV of margin at ss_hot, the least of the pair.
+
+The second stage is sg13_hv_nmos 1/2 um with 20 fingers at 0.75 uA. At a drain voltage of 0.3 V
+its intrinsic gain is about 150, against 22 to 40 for sg13_lv_nmos at L = 1 to 4 um. Its
+gate-source voltage (0.54 to 0.56 V) is close to the mirror's, so both mirror devices see nearly
+the same drain voltage and the systematic offset stays within 0.54 mV.
+
+### Bias and currents
+
+| Branch | Current | Reason |
+|---|---|---|
+| Reference | 0.25 uA | IBIAS itself, as on SKY130 |
+| Input pair tail | 2.25 uA | 1.12 uA a side gives 50.8 nV/rtHz at ss_hot, 15 % under the row |
+| Second stage | 0.75 uA | reset-mode margin of 52.8 deg at ff_cold with 2.43 pF of Miller capacitance |
+| Total | 3.24 uA | 0.76 uA under the 4 uA row |
+
+The bias devices are sg13_lv_pmos at L = 8 um. The bias diode's noise is mirrored nine times into
+the tail and reaches IN through the pair's gate capacitance. At L = 4 um it gave 19.3 nV/rtHz at
+10 kHz and at L = 8 um 13.2 (with a 2.5 uA tail and the 100/2 pair), and 9.1 in the final design.
+The longer tail needs about 0.2 V of drain-source voltage, which the headroom above leaves.
+
+With 2.5 uA in the tail and 1.0 uA in the second stage (3.74 uA), the noise read 48.8 nV/rtHz at
+ss_hot, and with the reference at 0.2 uA (3.0 uA) it read 53.5 with the in-band current noise at
+its 0.1 pA bound. We kept the middle point, which meets the noise row with 15 % to spare.
+
+Cc and Rz are set by the reset mode, where the feedback factor is near 1 and OUT carries about
+3.5 pF. The integrator's loop then crosses over at 291 to 651 kHz with 103 to 113 deg of margin,
+and the reset-closed loop at 1.06 to 1.80 MHz with 52.8 to 64.2 deg.
+
+## C_F trim
+
+The kit's cap_cmim has 1.5 fF/um2 at tt and 10 % more or less at the wcs and bcs passive corners,
+plus 0.04 fF/um of perimeter. The fixed part of C_F is 519 fF at tt and a trim unit 11.8 fF,
+a step of 1.96 % of C_F, so a trimmed ramp lies within 1 % of I*T/C_F by rounding. The fixed part
+centres the codes of the three locked corners on the schematic:
+
+| Corner | cap_cmim | Code by hand | trim_exact of the ramp bench | Code chosen |
+|---|---|---|---|---|
+| tt | typ | 6.85 | 6.83 | 7 |
+| ss_hot | wcs, +10 % | 2.28 | 2.25 | 2 |
+| ff_cold | bcs, -10 % | 12.4 | 12.40 | 12 |
+
+The hand code is (0.6 pF - C_fixed) / C_unit with the corner's capacitances. The ramp bench's
+figures come from the signoff run under Results. The trim procedure is the one of
+doc/headstage.md, with 1.96 % in place of 2.32 %. Note that the layout adds wiring from IN to FB
+(25 fF on SKY130), which moves every code down by about two. The fixed part must then give that
+wiring back, as hand.py does on SKY130, or ss_hot reaches code 0.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V |
+| IN | inout | summing node (electrode) |
+| VCM | input | command voltage, 0.3 V, the OTA's non-inverting input and the T-switch's reference |
+| OUT | output | OTA output, declared swing 0.2 to 0.9 V |
+| FB | inout | feedback side of C_F and S2; joined to OUT at the next level |
+| RST, RSTB | input | reset phase and its complement, full-swing levels |
+| IBIAS | input | reference current, 0.25 uA drawn out of the pin (the diode connects it to VDD, and the pin sits near 0.62 to 0.71 V) |
+| TRIM[3:0] | input | C_F trim code, static, full-swing levels |
+
+The port rules of the SKY130 headstage hold unchanged: RST and RSTB never overlap, RST rises
+slowly (2 us time constant in the benches), and the differentiator discards the one difference
+that spans a reset.
+
+## Benches
+
+The benches in benches/headstage/ are shared with SKY130, and every one takes vdd from the
+configuration (signoff and saunter put the corner's `.param vdd` after the deck's own). Reset
+edges, park levels and thresholds already followed vdd, VCM and the swing. One value assumed the
+SKY130 operating point: the slew bench stepped VCM by 0.3 V either way, which would put the pair's
+input at 0 V and at 0.6 V on SG13G2. The step is now 0.6 V centred on VCM, narrowed so that it
+stays above swing_low, which gives 0.2 to 0.4 V on SG13G2. The SKY130 figure is unchanged
+(`signoff sim signoff/headstage_sky130.toml slew --corner tt --schematic` read 0.14813 V/us before
+and after).
+
+The trnoise amplitude of the ramp and cds benches is 104 uV, the ktc bench's figure on SKY130. On
+SG13G2 the ktc bench reads 124 uV at tt (101 to 132 uV over the corners). It was left shared,
+because the sampled value cancels in both benches' differences, and because C_F, and with it the
+switches' sqrt(kT/C_F) of 83 uV at 27 C, is the same on both kits.
+
+Two benches run from tests/test_headroom.py and are not in the signoff configurations:
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| headroom | reset open, OUT held at swing_low and then swing_high by 100 Mohm across C_F and a forced input current; fails when a device leaves saturation | DEVICE_margin_v, drain-source voltage less the PSP model's vdss, for xmp0, xmp5, xmp1, xmp2, xmn3, xmn4, xmn6 and xmp7 |
+| startup | supplies, IBIAS and VCM ramped from 0 V over 20 us with `uic` (no operating point, every node at 0 V), reset closed with the supply and released at 60.5 us; fails when OUT ends more than 5 mV from VCM | startup_reset_v, startup_open_v, startup_error_mv, startup_settle_us |
+
+The headroom bench names the PSP devices of the SG13G2 netlist, such as
+`@n.xhr_dut.xmp1.nsg13_hv_pmos[vdss]`, so it runs on SG13G2 only.
+
+## Noise
+
+Contributions at ss_hot, input-referred, from the noise bench on the schematic at code 15
+(`signoff sim signoff/headstage_sg13g2.toml noise --corner ss_hot --schematic` at commit daaf970,
+read by scripts/noise_contributions.py; 50.82 and 92.98 nV/rtHz in all):
+
+| Device | 10 kHz (nV/rtHz) | 1 kHz (nV/rtHz) |
+|---|---|---|
+| xmp1, pair (IN) | 31.9 | 54.2 |
+| xmp2, pair (VCM) | 29.7 | 50.5 |
+| xmn4, mirror | 17.8 | 37.8 |
+| xmn3, mirror diode | 16.6 | 35.4 |
+| xmp0, bias diode | 9.1 | 20.6 |
+| xmp5, tail | 3.2 | 7.2 |
+| every other device | under 0.6 | under 0.9 |
+
+The pair leads at both frequencies. Of xmp1's 31.9 nV/rtHz at 10 kHz, 24.8 is channel thermal
+noise, 12.1 flicker noise and 16.0 the model's induced gate noise (igig). By hand, the pair's
+thermal noise is sqrt(2 * 4kT * (n/2) / gm1) = 39 nV/rtHz for both devices, with n = 1.66 from
+gm/ID = 19.5 at 85 C, against 33.8 from the bench.
+
+## Results
+
+### saunter measure
+
+`build/venv/bin/saunter measure designs/headstage --kit ihp-sg13g2 --workers 3` at commit daaf970,
+on the schematic, 63 runs and 187 s of ngspice time:
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| supply_current (uA) | at most 4 | 3.240 | 3.242 | 3.243 |
+| dc_gain (dB) | at least 70 | 89.60 | 87.65 | 89.94 |
+| phase_margin (deg) | at least 55 | 111.2 | 108.9 | 103.0 |
+| input_noise (nV/rtHz) | at most 60 | 42.05 | 50.82 | 37.93 |
+| leakage at 27 C (pA) | at most 0.5 | 0.0006 | 0.0007 | 0.0006 |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5166 | 0.5234 | 0.5242 |
+| reset_phase_margin (deg) | at least 45 | 54.7 | 61.8 | 52.8 |
+| ramp_low (mV) | as ramp | 0.5166 | 0.5233 | 0.5243 |
+| ramp_high (mV) | as ramp | 0.5165 | 0.5240 | 0.5240 |
+| trim_code | 1 to 14 | 7 | 2 | 12 |
+| reset_settle (us), worse end | at most 20 | 7.26 | 7.91 | 6.04 |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.73 | 2.74 | 3.76 |
+| slew_rate (V/us), stretch | at least 0.5 | 0.148 | 0.137 | 0.154 |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0002 | 0.0007 | 0.0028 |
+| offset_sigma (mV), stretch | at most 1 | 0.916 (30 samples) | | |
+| cds_residual (uV), stretch | at most 100 | 2.4 | 0 | 0.1 |
+| systematic_offset (mV), stretch | -1 to 1 | 0.04 | -0.54 | 0.17 |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.4 | 93.0 | 72.2 |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.080 | 0.097 | 0.071 |
+| reset_kick (mV), stretch | at most 60 | 35.6 | 36.4 | 39.4 |
+| reset_noise (uV), stretch | at most 300 | 124.3 | 131.9 | 101.0 |
+
+tests/test_agreement.py runs every bench at ss_hot with saunter and with `signoff sim --schematic`
+and holds every row within 1 %. A one-off run of the same comparison agreed to the printed digits
+except for ramp (-0.02 %) and reset_kick (-0.05 %), which ride on trnoise.
+
+By hand at ss_hot, from the operating points of the schematic: the first stage gives
+gm1 / (gds2 + gds4) = 21.7 uS / 137 nS = 158 and the second gm6 / (gds6 + gds7) = 14.7 uS / 96 nS
+= 154, so 87.7 dB against 87.65 from the bench.
+
+The leakage figures are not measurements. The leak bench reads the current in the 1 ohm
+resistor that holds IN near 0.3 V, whose round-off is 5.6e-17 V, so one step of the figure is
+0.056 fA, and the figures are 4 to 50 such steps. A one-off copy of the leak deck at tt with
+1 Mohm in place of the 1 ohm sense read 0.20 fA at 27 C and 0.58 fA at 85 C, and the model gives
+S1's drain junction 0.06 and 0.67 fA at the same temperatures. The leakage lies below 1 fA, under
+a five-hundredth of the limit.
+
+### Sign-off
+
+`signoff run signoff/headstage_sg13g2.toml -j 3` at commit daaf970 ends in SIGNOFF OPEN. The
+cell has no layout, so drc, lvs, pex and lef have nothing to judge, and every binding and project
+row fails as ROW ("headstage has no layout yet") while ROW/schematic passes with the figures of
+the table above. Each of the eleven rows is in signoff/pending with its schematic figure. lock and
+rebuilt pass. No fault is planted on this configuration yet.
+
+### Headroom and start-up
+
+Margins of drain-source voltage over the saturation voltage, in mV, with OUT at 0.2 and at 0.9 V
+(headroom bench, committed netlist, run by tests/test_headroom.py):
+
+| Device | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| xmp0, bias diode | 339, 339 | 348, 348 | 304, 304 |
+| xmp5, tail | 137, 137 | 152, 152 | 164, 164 |
+| xmp1, pair (IN) | 203, 203 | 76, 76 | 247, 247 |
+| xmp2, pair (VCM) | 193, 197 | 151, 156 | 209, 213 |
+| xmn3, mirror diode | 243, 243 | 245, 245 | 223, 223 |
+| xmn4, mirror | 252, 248 | 170, 166 | 261, 256 |
+| xmn6, second stage | 91, 791 | 71, 771 | 100, 801 |
+| xmp7, second-stage load | 797, 97 | 770, 70 | 811, 111 |
+
+The second stage and its load set the two ends of the swing. The test also moves each end 20 mV
+past the margin the bench printed and expects the bench to fail there, and 20 mV short of it and
+expects it to pass.
+
+From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, that is within
+2 us of the end of the supply ramp, and sits 0.29 to 0.41 mV from VCM after the reset opens
+(startup bench at tt, ss_hot and ff_cold).
+
+## Misses
+
+- The slew rate misses its stretch row (0.137 V/us at ss_hot against 0.5), because the 0.75 uA
+  second stage drives about 3.5 pF through the closed reset.
+- Outside the locked corners the tail leaves saturation at ss and -20 C at 1.08 V (-76 mV of
+  margin; +38 mV at 1.2 V), and at 1.08 V the second-stage load leaves it at the top of the swing
+  (-3 to -50 mV). These are headroom bench runs for the crossing study, which is otherwise not run.
+- offset_sigma is met on the schematic with little room (0.92 mV against 1 mV). On the schematic
+  `m=` gives all fingers of a device one draw, so the laid-out cell will read lower, as SKY130 did.
+- The trim codes are centred for the schematic. The layout's IN to FB wiring must be given back
+  from the fixed part of C_F.
+- No layout, so no DRC, LVS, extraction, LEF or planted fault on SG13G2 yet.
+
+These are listed in signoff/pending.
