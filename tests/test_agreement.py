@@ -40,7 +40,8 @@ def signoff_values(folder):
 
 
 def simulate(config, bench, corner, folder):
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--schematic", "--out", str(folder)],
+    # one core each, since the offset bench runs its mismatch samples at every corner
+    done = subprocess.run(["signoff", "sim", "-j", "1", str(config), bench, "--corner", corner, "--schematic", "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
     return bench, done
 
@@ -51,7 +52,7 @@ def compare(corner, folder, kit_name="sky130A"):
     table = spec.load(config)
     corners = [entry for entry in table.corners if entry.name == corner]
 
-    # three at a time, the most ngspice processes we run at once
+    # three ngspice processes at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         done = list(pool.map(lambda bench: simulate(config, bench, corner, folder / "signoff" / bench), table.benches))
     theirs = {}
@@ -96,7 +97,7 @@ def test_saunter_agrees_with_signoff_sim(tmp_path, kit_name):
 def test_mismatch_samples_agree_with_signoff_sim(tmp_path):
     table = spec.load(CONFIG)
     row = table.row("offset_sigma")
-    done = subprocess.run(["signoff", "sim", str(CONFIG), "offset", "--corner", "tt", "--schematic", "--samples", str(row.samples),
+    done = subprocess.run(["signoff", "sim", "-j", "3", str(CONFIG), "offset", "--corner", "tt", "--schematic", "--samples", str(row.samples),
                            "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
     theirs = signoff_values(tmp_path / "signoff")["offset_sigma"]
     assert list(theirs) == ["tt, sigma of 30 samples"], done.stdout[-2000:]

@@ -53,8 +53,8 @@ is therefore sg13_hv_pmos, and S1, whose drain is on IN, is sg13_hv_nmos. A test
 thick-oxide one.
 
 A PMOS pair keeps the topology of the SKY130 headstage and lets VCM sit low. An hv NMOS pair
-would need a common mode of 0.63 to 0.78 V (starting notes), which leaves the output little room
-above VCM on a 1.2 V supply.
+would need a common mode of 0.63 to 0.78 V, a PMOS mirror and a PMOS second stage, and the
+sketches of the starting notes gave it no better noise (51.5 against 53.6 nV/rtHz).
 
 ### Input pair
 
@@ -104,10 +104,11 @@ source at VCM, the drain 1 mV above it, the gate at 0 V and the body at VSS gave
 | sg13_hv_nmos 0.3/0.45 | 0.3 | 0.059 | 0.67 | 0.061 | 0.68 |
 | sg13_hv_nmos 3.0/0.45 | 0.3 | 0.56 | 4.5 | 0.59 | 4.7 |
 
-The thin-oxide switch leaks mostly through its gate, so its leakage grows with VCM, and a
-tenfold wider one at VCM 0.6 V exceeds the 0.5 pA row at ff (1.16 pA). The thick-oxide switch is 350 times
-lower at ff and 27 C. It needs about 0.6 V of gate drive, which it has with its gate at 1.2 V and
-its channel at VCM. It closes the reset within 7.9 us at ss_hot (settle bench).
+The thin-oxide switch leaks almost wholly by tunnelling from its drain to its gate (the model's
+igd is 21.6 of the 21.8 fA at ff and 27 C), so its leakage grows with VCM, and a tenfold wider
+one at VCM 0.6 V exceeds the 0.5 pA row at ff (1.16 pA). The thick-oxide switch is 350 times
+lower at ff and 27 C. It needs about 0.6 V of gate drive, which it has with its gate at 1.2 V
+and its channel at VCM. It closes the reset within 7.9 us at ss_hot (settle bench).
 
 S1's body is VSS. The kit's isolated p-well would let the body sit at VCM as on SKY130, but the
 starting notes measured more leakage there (12.6 fA at 27 C and 441 fA at 85 C for an lv_nmos),
@@ -115,8 +116,9 @@ and the thick-oxide switch already leaks below 1 fA from the substrate.
 
 S2 and S3 are thin-oxide. They do not touch IN, and S2 must conduct with FB anywhere in the
 swing. Thick-oxide devices need 0.6 to 0.7 V of gate drive, so a thick-oxide transmission gate
-would barely conduct with FB near the middle of a 1.2 V supply, where each half has about 0.6 V. The thin-oxide S2 conducts through its
-nfet near the bottom and through its pfet near the top.
+would barely conduct with FB near the middle of a 1.2 V supply, where each half has about
+0.6 V. The thin-oxide S2 conducts through its nfet near the bottom and through its pfet near
+the top.
 
 ### Mirror and second stage
 
@@ -269,8 +271,8 @@ on the schematic, 63 runs and 187 s of ngspice time:
 | reset_noise (uV), stretch | at most 300 | 124.3 | 131.9 | 101.0 |
 
 tests/test_agreement.py runs every bench at ss_hot with saunter and with `signoff sim --schematic`
-and holds every row within 1 %. A one-off run of the same comparison agreed to the printed digits
-except for ramp (-0.02 %) and reset_kick (-0.05 %), which ride on trnoise.
+and holds every row within 1 %. A one-off run of its comparison on these sizes agreed to the
+printed digits except for ramp_low (+0.02 %) and reset_kick (+0.015 %), which ride on trnoise.
 
 By hand at ss_hot, from the operating points of the schematic: the first stage gives
 gm1 / (gds2 + gds4) = 21.7 uS / 137 nS = 158 and the second gm6 / (gds6 + gds7) = 14.7 uS / 96 nS
@@ -289,7 +291,8 @@ a five-hundredth of the limit.
 cell has no layout, so drc, lvs, pex and lef have nothing to judge, and every binding and project
 row fails as ROW ("headstage has no layout yet") while ROW/schematic passes with the figures of
 the table above. Each of the eleven rows is in signoff/pending with its schematic figure. lock and
-rebuilt pass. No fault is planted on this configuration yet.
+rebuilt pass, and the stretch rows are printed as notes, with slew_rate the only one missed. No
+fault is planted on this configuration yet.
 
 ### Headroom and start-up
 
@@ -323,9 +326,10 @@ From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, th
   margin; +38 mV at 1.2 V), and at 1.08 V the second-stage load leaves it at the top of the swing
   (-3 to -50 mV). These are headroom bench runs for the crossing study, which is otherwise not run.
 - offset_sigma is met on the schematic with little room (0.92 mV against 1 mV). On the schematic
-  `m=` gives all fingers of a device one draw, so the laid-out cell will read lower, as SKY130 did.
+  `m=` gives all fingers of a device one draw, so we expect the laid-out cell to read lower, as
+  SKY130 did (5.0 mV on its schematic against 1.13 mV after extraction).
 - The trim codes are centred for the schematic. The layout's IN to FB wiring must be given back
   from the fixed part of C_F.
 - No layout, so no DRC, LVS, extraction, LEF or planted fault on SG13G2 yet.
 
-These are listed in signoff/pending.
+The slew rate, the crossing runs and the layout items are listed in signoff/pending.
