@@ -127,3 +127,19 @@ def test_measure_runs_on_sg13g2(tmp_path):
         lines = {line["row"]: line for line in csv.DictReader(handle)}
     assert lines["supply_current"]["place"] == "tt" and lines["supply_current"]["verdict"] == "met"
     assert "sg13_hv_pmos" in (folder / "headstage.spice").read_text()
+
+
+def test_measure_takes_another_sizes_file(tmp_path):
+    done = saunter("measure", "designs/headstage", "--sizes", "seed.toml", "--corner", "tt", "--bench", "op",
+                   "--no-samples", "--out", str(tmp_path / "out"))
+    assert done.returncode == 0, done.stderr[-2000:]
+    folder = tmp_path / "out" / "headstage" / "sky130A-seed"
+    assert (folder / "measure.md").read_text().startswith("# headstage on sky130A, seed.toml")
+    # the seed's Rz is 23 um where the committed sizes have 30 um
+    assert "l=23.0" in (folder / "headstage.spice").read_text()
+
+
+def test_measure_refuses_a_missing_sizes_file(tmp_path):
+    done = saunter("measure", "designs/headstage", "--sizes", "absent.toml", "--out", str(tmp_path / "out"))
+    assert done.returncode == 2
+    assert "absent.toml not found" in done.stderr

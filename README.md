@@ -7,7 +7,9 @@ capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated 
 Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130 with a four-bit trim of
 its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md. The SG13G2
 headstage is sized and held to the rows on its schematic, and its datasheet is
-doc/headstage_sg13g2.md.
+doc/headstage_sg13g2.md. Its sizes are the hand-equation seed of designs/headstage/hand.py,
+which works out sizes for either kit from a budget and the gm/ID tables that `saunter gmid`
+sweeps from the kit (doc/saunter.md).
 
 ## Set-up
 
@@ -18,8 +20,8 @@ KLayout, `signoff` and the kits under `$PDK_ROOT`), these two commands do all th
     make check    # the tests: unit tests, netlist, layout, gm/ID check, guard-ring check and signoff run
 
 Both make a venv in build/venv with the pinned packages of pyproject.toml. At this stage the
-main job renders the hand-sized headstage (designs/headstage/hand.py) and runs every bench at
-tt on the schematic with `signoff sim`; the optimiser comes later. The command behind it is
+main job renders the committed sizes of the headstage (on SKY130 the signed-off hand sizing)
+and runs every bench at tt on the schematic with `signoff sim`; the optimiser comes later. The command behind it is
 `saunter size designs/headstage --kit sky130A`, and `--kit ihp-sg13g2` names the other kit.
 CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
 

@@ -8,9 +8,13 @@ Miller OTA with a PMOS input pair, a four-bit binary trim of C_F and a T-switch 
 The differentiator downstream takes the difference of samples one period apart, so the reset
 pedestal and its kT/C noise cancel.
 
-The sizes in designs/headstage/ihp-sg13g2/sizes.toml were worked out by hand from single-device
-sweeps of the kit and from the benches at ss and 85 C, where the noise is worst. The design is
-held to the rows on its schematic until the KLayout layout exists.
+The sizes in designs/headstage/ihp-sg13g2/sizes.toml are the seed of designs/headstage/hand.py,
+worked out from the budget in designs/headstage/ihp-sg13g2/budget.toml and the gm/ID tables
+(doc/saunter.md). The budget's choices were made by hand first, from single-device sweeps of the
+kit and from the benches at ss and 85 C, where the noise is worst. That hand sizing (commit daaf970)
+had the same devices as the seed and another C_F: 9.25x9.25 um fixed units and a 2.75x2.75 um trim
+unit, where the seed's trim rule gives 9.34 and 2.55 um. The design is held to the rows on its
+schematic until the KLayout layout exists.
 
 ## Circuit
 
@@ -24,8 +28,8 @@ held to the rows on its schematic until the KLayout layout exists.
 | xmp7 | sg13_lv_pmos | 1/8, 3 | second-stage load, 0.75 uA |
 | xrz | rhigh | 0.5/60 | nulling resistor, 195 kohm at tt (155 to 212 kohm over the corners) |
 | xcc | cap_cmim | 16 units of 10x10 | Miller capacitor, 2.43 pF at tt |
-| xcf | cap_cmim | 4 units of 9.25x9.25 | fixed part of C_F, 519 fF at tt, top plate on IN |
-| xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.75x2.75 | binary trim of C_F, 11.8 fF a unit at tt, top plates on IN |
+| xcf | cap_cmim | 4 units of 9.34x9.34 | fixed part of C_F, 529 fF at tt, top plate on IN |
+| xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.55x2.55 | binary trim of C_F, 10.2 fF a unit at tt, top plates on IN |
 | xmtf*, xmtc* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | transmission gates, a unit's plate to FB or to VCM |
 | xmti* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | inverters, TRIM[k] to its complement |
 | xms1 | sg13_hv_nmos | 0.3/0.45 | reset switch S1 on IN, body at VSS |
@@ -159,21 +163,23 @@ and the reset-closed loop at 1.06 to 1.80 MHz with 52.8 to 64.2 deg.
 ## C_F trim
 
 The kit's cap_cmim has 1.5 fF/um2 at tt and 10 % more or less at the wcs and bcs passive corners,
-plus 0.04 fF/um of perimeter. The fixed part of C_F is 519 fF at tt and a trim unit 11.8 fF,
-a step of 1.96 % of C_F, so a trimmed ramp lies within 1 % of I*T/C_F by rounding. The fixed part
-centres the codes of the three locked corners on the schematic:
+plus 0.04 fF/um of perimeter. The seed takes the smallest trim unit that keeps 1.5 codes spare
+at both ends over the corners, with a fixed part that centres the range, as on SKY130. The fixed
+part of C_F is 529 fF at tt and a trim unit 10.2 fF, a step of 1.69 % of C_F, so a trimmed ramp
+lies within 0.9 % of I*T/C_F by rounding:
 
-| Corner | cap_cmim | Code by hand | trim_exact of the ramp bench | Code chosen |
+| Corner | cap_cmim | Code of the seed | trim_exact of the ramp bench | Code chosen |
 |---|---|---|---|---|
-| tt | typ | 6.85 | 6.83 | 7 |
-| ss_hot | wcs, +10 % | 2.28 | 2.25 | 2 |
-| ff_cold | bcs, -10 % | 12.4 | 12.40 | 12 |
+| tt | typ | 6.95 | 6.94 | 7 |
+| ss_hot | wcs, +10 % | 1.63 | 1.62 | 2 |
+| ff_cold | bcs, -10 % | 13.39 | 13.37 | 13 |
 
-The hand code is (0.6 pF - C_fixed) / C_unit with the corner's capacitances. The ramp bench's
-figures come from the signoff run under Results. The trim procedure is the one of
-doc/headstage.md, with 1.96 % in place of 2.32 %. Note that the layout adds wiring from IN to FB
-(25 fF on SKY130), which moves every code down by about two. The fixed part must then give that
-wiring back, as hand.py does on SKY130, or ss_hot reaches code 0.
+The seed's code is (0.6 pF - C_fixed) / C_unit with the corner's capacitances from the gm/ID
+passives table. The ramp bench's figures come from the saunter measure run under Results. The
+trim procedure is the one of doc/headstage.md, with 1.69 % in place of 2.32 %. The budget counts
+no wiring, because there is no layout yet. A layout adds wiring from IN to FB (25 fF on SKY130),
+which moves every code down by about two, so its figure must go into the budget (cf_wiring_ff and
+trim_wiring_ff, as on SKY130) before the layout's sizes are seeded, or ss_hot reaches code 0.
 
 ## Ports
 
@@ -222,7 +228,8 @@ The headroom bench names the PSP devices of the SG13G2 netlist, such as
 
 Contributions at ss_hot, input-referred, from the noise bench on the schematic at code 15
 (`signoff sim signoff/headstage_sg13g2.toml noise --corner ss_hot --schematic` at commit daaf970,
-read by scripts/noise_contributions.py; 50.82 and 92.98 nV/rtHz in all):
+the hand sizing, read by scripts/noise_contributions.py; 50.82 and 92.98 nV/rtHz in all, against
+50.84 and 93.03 for the seed's sizes, which differ only in C_F):
 
 | Device | 10 kHz (nV/rtHz) | 1 kHz (nV/rtHz) |
 |---|---|---|
@@ -243,35 +250,39 @@ gm/ID = 19.5 at 85 C, against 33.8 from the bench.
 
 ### saunter measure
 
-`build/venv/bin/saunter measure designs/headstage --kit ihp-sg13g2 --workers 3` at commit daaf970,
-on the schematic, 63 runs and 187 s of ngspice time:
+`build/venv/bin/saunter measure designs/headstage --kit ihp-sg13g2 --workers 3` on the seed's sizes
+(commit b4f7ff2), on the schematic, 63 runs and 171 s of ngspice time:
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | supply_current (uA) | at most 4 | 3.240 | 3.242 | 3.243 |
 | dc_gain (dB) | at least 70 | 89.60 | 87.65 | 89.94 |
-| phase_margin (deg) | at least 55 | 111.2 | 108.9 | 103.0 |
-| input_noise (nV/rtHz) | at most 60 | 42.05 | 50.82 | 37.93 |
+| phase_margin (deg) | at least 55 | 111.6 | 109.2 | 103.2 |
+| input_noise (nV/rtHz) | at most 60 | 42.07 | 50.84 | 37.94 |
 | leakage at 27 C (pA) | at most 0.5 | 0.0006 | 0.0007 | 0.0006 |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5166 | 0.5234 | 0.5242 |
-| reset_phase_margin (deg) | at least 45 | 54.7 | 61.8 | 52.8 |
-| ramp_low (mV) | as ramp | 0.5166 | 0.5233 | 0.5243 |
-| ramp_high (mV) | as ramp | 0.5165 | 0.5240 | 0.5240 |
-| trim_code | 1 to 14 | 7 | 2 | 12 |
-| reset_settle (us), worse end | at most 20 | 7.26 | 7.91 | 6.04 |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5202 | 0.5185 | 0.5212 |
+| reset_phase_margin (deg) | at least 45 | 54.8 | 61.9 | 52.9 |
+| ramp_low (mV) | as ramp | 0.5202 | 0.5186 | 0.5212 |
+| ramp_high (mV) | as ramp | 0.5201 | 0.5192 | 0.5210 |
+| trim_code | 1 to 14 | 7 | 2 | 13 |
+| reset_settle (us), worse end | at most 20 | 7.26 | 7.93 | 6.04 |
 | unity_gain_bandwidth (MHz), stretch | at least 1 | 3.73 | 2.74 | 3.76 |
-| slew_rate (V/us), stretch | at least 0.5 | 0.148 | 0.137 | 0.154 |
+| slew_rate (V/us), stretch | at least 0.5 | 0.148 | 0.138 | 0.154 |
 | leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0002 | 0.0007 | 0.0028 |
 | offset_sigma (mV), stretch | at most 1 | 0.916 (30 samples) | | |
-| cds_residual (uV), stretch | at most 100 | 2.4 | 0 | 0.1 |
+| cds_residual (uV), stretch | at most 100 | 0.2 | 1.5 | 2.7 |
 | systematic_offset (mV), stretch | -1 to 1 | 0.04 | -0.54 | 0.17 |
-| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.4 | 93.0 | 72.2 |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.5 | 93.0 | 72.3 |
 | inband_current_noise (pA), stretch | at most 0.1 | 0.080 | 0.097 | 0.071 |
-| reset_kick (mV), stretch | at most 60 | 35.6 | 36.4 | 39.4 |
-| reset_noise (uV), stretch | at most 300 | 124.3 | 131.9 | 101.0 |
+| reset_kick (mV), stretch | at most 60 | 35.6 | 36.3 | 39.4 |
+| reset_noise (uV), stretch | at most 300 | 124.2 | 131.7 | 100.9 |
+
+The hand sizing of commit daaf970, with its other C_F, read the same figures to within 0.4 % on every
+row but the ramp rows and the trim code (0.5166 to 0.5243 mV, codes 7, 2 and 12) and cds_residual
+(2.4, 0 and 0.1 uV, which rides on trnoise).
 
 tests/test_agreement.py runs every bench at ss_hot with saunter and with `signoff sim --schematic`
-and holds every row within 1 %. A one-off run of its comparison on these sizes agreed to the
+and holds every row within 1 %. A one-off run of its comparison on the hand sizing agreed to the
 printed digits except for ramp_low (+0.02 %) and reset_kick (+0.015 %), which ride on trnoise.
 
 By hand at ss_hot, from the operating points of the schematic: the first stage gives
@@ -297,7 +308,8 @@ fault is planted on this configuration yet.
 ### Headroom and start-up
 
 Margins of drain-source voltage over the saturation voltage, in mV, with OUT at 0.2 and at 0.9 V
-(headroom bench, committed netlist, run by tests/test_headroom.py):
+(headroom bench on the netlist of the hand sizing at commit daaf970, run by tests/test_headroom.py;
+the seed's sizes have the same devices, and C_F does not enter the operating point):
 
 | Device | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -316,7 +328,7 @@ expects it to pass.
 
 From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, that is within
 2 us of the end of the supply ramp, and sits 0.29 to 0.41 mV from VCM after the reset opens
-(startup bench at tt, ss_hot and ff_cold).
+(startup bench at tt, ss_hot and ff_cold, at commit daaf970).
 
 ## Misses
 
