@@ -298,12 +298,12 @@ a five-hundredth of the limit.
 
 ### Sign-off
 
-`signoff run signoff/headstage_sg13g2.toml -j 3` at commit daaf970 ends in SIGNOFF OPEN. The
-cell has no layout, so drc, lvs, pex and lef have nothing to judge, and every binding and project
-row fails as ROW ("headstage has no layout yet") while ROW/schematic passes with the figures of
-the table above. Each of the eleven rows is in signoff/pending with its schematic figure. lock and
-rebuilt pass, and the stretch rows are printed as notes, with slew_rate the only one missed. No
-fault is planted on this configuration yet.
+`signoff run signoff/headstage_sg13g2.toml -j 3` on the seed's sizes (commit b4f7ff2) ends in
+SIGNOFF OPEN, with 49 s for the spec group. The cell has no layout, so drc, lvs, pex and lef have
+nothing to judge, and every binding and project row fails as ROW ("headstage has no layout yet")
+while ROW/schematic passes with the figures of the table above. Each of the eleven rows is in
+signoff/pending with its schematic figure. lock and rebuilt pass, and the stretch rows are printed
+as notes, with slew_rate the only one missed. No fault is planted on this configuration yet.
 
 ### Headroom and start-up
 
