@@ -109,6 +109,15 @@ def test_missing_file_is_refused():
         spec.load(CASES / "absent.toml")
 
 
+def spice_case(folder, spice):
+    """A configuration of the base limits with the given [spice] section, and an include beside it."""
+    (folder / "spec").mkdir()
+    (folder / "spec" / "base.limits.toml").write_text((CASES / "base.limits.toml").read_text())
+    (folder / "spec" / "base.sp").write_text(".param vcm=0.3\n")
+    (folder / "here.toml").write_text(f'include = "spec/base.limits.toml"\n[spice]\n{spice}\n')
+    return folder / "here.toml"
+
+
 @pytest.mark.parametrize("spice, words", [
     ('include = ["spec/absent.sp"]', "include spec/absent.sp not found"),
     ('include = "spec/base.sp"', "must be a list"),
@@ -116,20 +125,13 @@ def test_missing_file_is_refused():
     ('init = ["set x"]', "does not read \\[spice\\] init"),
 ])
 def test_spice_section_saunter_cannot_follow_is_refused(tmp_path, spice, words):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "spec" / "base.limits.toml").write_text((CASES / "base.limits.toml").read_text())
-    (tmp_path / "spec" / "base.sp").write_text(".param vcm=0.3\n")
-    (tmp_path / "here.toml").write_text(f'include = "spec/base.limits.toml"\n[spice]\n{spice}\n')
     with pytest.raises(spec.SpecError, match=words):
-        spec.load(tmp_path / "here.toml", root=tmp_path)
+        spec.load(spice_case(tmp_path, spice), root=tmp_path)
 
 
 def test_spice_include_is_read_from_the_root(tmp_path):
-    (tmp_path / "spec").mkdir()
-    (tmp_path / "spec" / "base.limits.toml").write_text((CASES / "base.limits.toml").read_text())
-    (tmp_path / "spec" / "base.sp").write_text(".param vcm=0.3\n")
-    (tmp_path / "here.toml").write_text('include = "spec/base.limits.toml"\n[spice]\ninclude = ["spec/base.sp"]\n')
-    assert spec.load(tmp_path / "here.toml", root=tmp_path).includes == ((tmp_path / "spec" / "base.sp").resolve(),)
+    loaded = spec.load(spice_case(tmp_path, 'include = ["spec/base.sp"]'), root=tmp_path)
+    assert loaded.includes == ((tmp_path / "spec" / "base.sp").resolve(),)
 
 
 def test_config_without_corners_is_refused(tmp_path):
