@@ -51,9 +51,9 @@ def test_sky130_sizes_differ_from_the_seed_where_the_datasheet_says():
     assert differ == {"rz.l": (30.0, 23.0), "cc.units": (10, 9), "operating.trim_step": (0.0232, 0.02317)}
 
 
-def test_command_prints_the_seed():
+def test_command_prints_the_seed_from_any_folder(tmp_path):
     done = subprocess.run([sys.executable, str(DESIGN / "hand.py"), "--kit", "sky130A"], capture_output=True, text=True,
-                          cwd=ROOT)
+                          cwd=tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout == (DESIGN / "sky130A" / "seed.toml").read_text()
 
@@ -153,6 +153,16 @@ def test_missing_budget_is_refused(tmp_path):
     (tmp_path / "sky130A" / "budget.toml").write_text("corner = \n")
     with pytest.raises(hand.SeedError, match="budget"):
         hand.load_budget("sky130A", tmp_path)
+
+
+def test_budget_without_a_figure_is_refused(tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    text = (DESIGN / "sky130A" / "budget.toml").read_text()
+    assert text.count("zero_factor = 0.75\n") == 1
+    (tmp_path / "sky130A" / "budget.toml").write_text(text.replace("zero_factor = 0.75\n", ""))
+    tables = gmid.load(DESIGN, "sky130A", root=ROOT)
+    with pytest.raises(hand.SeedError, match="sky130A budget has no 'zero_factor'"):
+        hand.seed("sky130A", tmp_path, tables)
 
 
 def test_missing_tables_are_refused(tmp_path):

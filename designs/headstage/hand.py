@@ -15,7 +15,7 @@ import tomllib
 from saunter import gmid, kits
 
 DESIGN = pathlib.Path(__file__).resolve().parent
-BOLTZMANN = 1.380649e-23
+ROOT = DESIGN.parents[1]
 GRID = 0.01
 
 
@@ -37,10 +37,6 @@ def load_budget(kit_name, design=DESIGN):
             return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SeedError(f"budget {path}: {error}") from None
-
-
-def _fingers_over(width, finger, multiple=1):
-    return max(multiple, math.ceil(width / finger / multiple - 1e-9) * multiple)
 
 
 def pair(budget, tables):
@@ -144,8 +140,14 @@ def seed(kit_name, design=DESIGN, tables=None):
     """Sizes and the figures they were sized for, at the budget's corner."""
     kit = kits.kit(kit_name)
     budget = load_budget(kit.name, design)
+    try:
+        return _seed(kit, budget, tables or gmid.load(design, kit.name, root=ROOT))
+    except KeyError as missing:
+        raise SeedError(f"the {kit.name} budget has no {missing}") from None
+
+
+def _seed(kit, budget, tables):
     budget["kits"] = {"mim_cap": kit.device("mim_cap"), "resistor": kit.device("resistor")}
-    tables = tables or gmid.load(design, kit.name)
 
     first = pair(budget, tables)
     load = mirror(budget, tables, first["gm"])
@@ -218,7 +220,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = seed(args.kit)
-    except (SeedError, gmid.TableError, kits.KitError, KeyError) as error:
+    except (SeedError, gmid.TableError, kits.KitError) as error:
         print(f"hand.py: {error}")
         return 1
     if args.explain:
