@@ -1,5 +1,6 @@
 """saunter.evaluate and the bench merge: plans, batch runs on a test divider, and what a failed run gives."""
 
+import dataclasses
 import math
 import pathlib
 import stat
@@ -225,6 +226,21 @@ def test_deck_refuses_a_bench_that_sets_a_design_variable(table):
     run_ = evaluate.Run("tt share", table.corners[0], ["share"], {"share": [("tt", {})]})
     with pytest.raises(ngspice.MergeError, match="share defines upper_r, which saunter sets itself"):
         evaluate.deck_text(run_, changed, KIT, DESIGN, SIZES, [{}])
+
+
+def test_deck_includes_the_configuration_files_and_refuses_a_bench_that_repeats_them(table, tmp_path):
+    operating = tmp_path / "operating.sp"
+    operating.write_text("* operating point\n.param vcm=0.9\n")
+    run_ = evaluate.Run("tt share", table.corners[0], ["share"], {"share": [("tt", {})]})
+    # the share bench includes its own operating.sp, which defines vcm as well
+    given = dataclasses.replace(table, includes=(operating,))
+    with pytest.raises(ngspice.MergeError, match="share defines vcm, which saunter sets itself"):
+        evaluate.deck_text(run_, given, KIT, DESIGN, SIZES, [{}])
+    other = tmp_path / "other.sp"
+    other.write_text("* more\n.param spare_volts=0.1\n")
+    text = evaluate.deck_text(run_, dataclasses.replace(table, includes=(other,)), KIT, DESIGN, SIZES, [{}])
+    assert f'.include "{other}"' in text
+    assert text.index(f'.include "{other}"') < text.index(".param vdd=")
 
 
 def test_bench_that_defines_a_parameter_twice_fails():
