@@ -196,9 +196,9 @@ table fingers and its current and capacitance scale exactly with the count.
 | sky130A | sky130_fd_pr__pfet_01v8_lvt | 8.0 | 0.35 0.5 1 2 4 8 | 0.9 | input pair |
 | sky130A | sky130_fd_pr__nfet_g5v0d10v5 | 8.0 | 0.5 1 2 4 8 | 0.9 | second stage |
 | ihp-sg13g2 | sg13_hv_pmos | 5.0 | 0.45 1 2 4 8 | 0.6 | input pair |
-| ihp-sg13g2 | sg13_lv_nmos | 1.0 | 0.13 0.5 1 2 5 10 | 0.6 and 0.3 | mirror, second stage (at a low output) |
-| ihp-sg13g2 | sg13_lv_pmos | 1.0 | 0.13 0.5 1 2 5 10 | 0.6 | bias, tail, load |
-| ihp-sg13g2 | sg13_hv_nmos | 1.0 | 0.45 1 2 5 | 0.6 | reset switch |
+| ihp-sg13g2 | sg13_lv_nmos | 1.0 | 0.13 0.5 1 2 5 10 20 | 0.6 and 0.3 | mirror, whose drain sits near 0.3 V |
+| ihp-sg13g2 | sg13_lv_pmos | 1.0 | 0.13 0.5 1 2 5 8 10 | 0.6 | bias, tail, load |
+| ihp-sg13g2 | sg13_hv_nmos | 1.0 | 0.45 1 2 5 | 0.6 and 0.3 | second stage (at a low output), reset switch S1 |
 
 VGS runs from 0 to the supply in 25 mV steps. VSB is 0 because every table device of the design
 has its body at its source, but the plan takes a list. Each run uses the locked corners of the
@@ -231,14 +231,16 @@ above the terminal gm because of the source resistance, and `@m...[cgg]` reads 1
 1.91 fF at the gate pin because it has no overlap capacitance.
 
 A kit takes 15 decks (four devices at three corners, and the passives at each corner). Both sweeps
-were run on this machine with two workers at commit 7b334aa, and their tables are the committed ones:
+were run on this machine with two workers at commit 7b334aa. The SG13G2 plan then took the lengths
+and drain voltages of the SG13G2 design (sg13_lv_nmos at 20 um, sg13_lv_pmos at 8 um, sg13_hv_nmos
+at 0.3 V), and its sweep was run again at commit d5a1339 in 11.1 s. The committed tables are these:
 
 | Kit | Sweep time | Table sizes |
 |---|---|---|
 | sky130A | 9.0 s | nfet_01v8 127 kB, pfet_01v8 109 kB, pfet_01v8_lvt 109 kB, nfet_g5v0d10v5 90 kB, passives 0.4 kB |
-| ihp-sg13g2 | 7.7 s | sg13_hv_pmos 61 kB, sg13_lv_nmos 146 kB, sg13_lv_pmos 73 kB, sg13_hv_nmos 49 kB, passives 0.3 kB |
+| ihp-sg13g2 | 11.1 s | sg13_hv_pmos 61 kB, sg13_lv_nmos 171 kB, sg13_lv_pmos 85 kB, sg13_hv_nmos 97 kB, passives 0.3 kB |
 
-sg13_lv_nmos is the largest because it is swept at two values of VDS.
+sg13_lv_nmos is the largest because it is swept at two values of VDS and seven lengths.
 
 ### Columns
 
@@ -344,7 +346,9 @@ The command prints a line for every point and exits with 1 if any point fails or
 read. A point that cannot be looked up (a gm/ID off its row at that corner) fails, and so does every
 point of a deck that could not be run, crashed, hung or left a figure unprinted.
 
-`make gmid-check` at commit 4e05223 on this machine passed all 144 points (72 a kit):
+`make gmid-check` at commit 4e05223 on this machine passed all 144 points (72 a kit). The SG13G2
+rows below are from `saunter gmid --check --kit ihp-sg13g2` on the tables of commit d5a1339, which
+passed all 75 of its points:
 
 | Kit | Device | Points | Passed | Largest ID error | Largest gm/ID error |
 |---|---|---|---|---|---|
@@ -353,9 +357,9 @@ point of a deck that could not be run, crashed, hung or left a figure unprinted.
 | sky130A | sky130_fd_pr__pfet_01v8_lvt | 18 | 18 | 0.37 % | 0.08 % |
 | sky130A | sky130_fd_pr__nfet_g5v0d10v5 | 18 | 18 | 0.44 % | 0.24 % |
 | ihp-sg13g2 | sg13_hv_pmos | 18 | 18 | 0.72 % | 0.20 % |
-| ihp-sg13g2 | sg13_lv_nmos | 18 | 18 | 0.61 % | 0.27 % |
+| ihp-sg13g2 | sg13_lv_nmos | 18 | 18 | 0.91 % | 0.27 % |
 | ihp-sg13g2 | sg13_lv_pmos | 18 | 18 | 0.63 % | 0.28 % |
-| ihp-sg13g2 | sg13_hv_nmos | 18 | 18 | 0.91 % | 0.29 % |
+| ihp-sg13g2 | sg13_hv_nmos | 21 | 21 | 0.91 % | 0.29 % |
 
 These are its lines for the input pair of sky130A at tt:
 
