@@ -410,7 +410,7 @@ from the tables, so no constant of a device stays in the equations.
 | mirror | gm3 = share * gm1 gives gm/ID = gm3 / (tail/2), and the table's ID/W at that gm/ID gives the fingers |
 | second stage | gm6 from the table at the budget's fingers and current |
 | Miller capacitor | Cc = gm1 / (2 pi GBW), rounded up to whole MIM units at the budget corner |
-| nulling resistor | Rz = 0.75 (1 + C_reset / Cc) / gm6, a zero a third above the reset-mode second pole, drawn from the table's sheet resistance at the nominal corner |
+| nulling resistor | Rz = k (1 + C_reset / Cc) / gm6 with the budget's zero factor k (0.75 on SKY130, a zero a third above the reset-mode second pole, and 1.23 on SG13G2), drawn from the table's sheet resistance at the nominal corner |
 | C_F | the smallest trim unit that keeps 1.5 codes spare at both ends over the corners, with a fixed part that centres the range, from the table's MIM area and perimeter figures |
 
 `python3 designs/headstage/hand.py --kit sky130A` prints the sizes, `--write` replaces
