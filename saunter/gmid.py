@@ -416,11 +416,8 @@ def run_jobs(kit, jobs, folder, workers=2, progress=print, executable="ngspice",
         deck = where / "gmid.sp"
         deck.write_text(job.text)
         try:
-            completed = ngspice.execute(deck, where, 1, executable, timeout, kit.spiceinit_lines())
-            problem = ngspice.exit_problem(completed)
-            if problem:
-                raise ngspice.DeckError(deck, problem, completed.log)
-            result = ngspice.read_log(completed.text, deck, completed.log)
+            result, completed = ngspice.run_written(deck, where, executable=executable, timeout=timeout,
+                                                    init=kit.spiceinit_lines())
             seconds = f"{completed.seconds:.1f} s"
         except (ngspice.DeckError, OSError) as error:
             result, seconds = error, "failed"

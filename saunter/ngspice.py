@@ -185,14 +185,20 @@ def run_deck(deck, prepend="", folder=None, expect=(), seed=1, executable="ngspi
     folder = pathlib.Path(folder) if folder else pathlib.Path(tempfile.mkdtemp(prefix=f"{deck.stem}-"))
     folder.mkdir(parents=True, exist_ok=True)
     path = write_deck(deck, prepend, folder)
+    return run_written(path, folder, expect, seed, executable, timeout, init, named=deck)[0]
+
+
+def run_written(path, folder, expect=(), seed=1, executable="ngspice", timeout=TIMEOUT_SECONDS, init=(), named=None):
+    """Run a deck already written in folder. Returns (Figures, Completed); any failure raises DeckError under named."""
+    named = named or path
     try:
         completed = execute(path, folder, seed, executable, timeout, init)
     except DeckError as error:
-        raise DeckError(deck, error.cause, error.log) from None
+        raise DeckError(named, error.cause, error.log) from None
     problem = exit_problem(completed)
     if problem:
-        raise DeckError(deck, problem, completed.log)
-    return read_log(completed.text, deck, completed.log, expect)
+        raise DeckError(named, problem, completed.log)
+    return read_log(completed.text, named, completed.log, expect), completed
 
 
 # merging benches into one deck

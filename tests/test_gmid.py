@@ -248,9 +248,7 @@ def simulate(kit_name, tmp_path, lines, control):
     deck = tmp_path / "second.sp"
     deck.write_text("\n".join(["* second simulation", kits.header(kit, corner, "gmin=1e-15 reltol=1e-6"), *lines,
                                ".control", *control, "quit 0", ".endc", ".end", ""]))
-    completed = ngspice.execute(deck, tmp_path, init=kit.spiceinit_lines())
-    assert ngspice.exit_problem(completed) is None, completed.text[-2000:]
-    return ngspice.read_log(completed.text, deck)
+    return ngspice.run_written(deck, tmp_path, init=kit.spiceinit_lines())[0]
 
 
 def model_oxide(kit_name, model, width, length):
