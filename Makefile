@@ -7,7 +7,10 @@ export OMP_NUM_THREADS := 1
 
 DESIGN := designs/headstage
 SKY_NETLIST := build/render/sky130A/headstage.spice
-SKY_GDS := build/layout/sky130A/headstage.gds
+# another sizes file and folder build a layout beside the committed one (tests/test_layout_roles.py)
+SKY_SIZES ?= $(DESIGN)/sky130A/sizes.toml
+SKY_LAYOUT_DIR ?= build/layout/sky130A
+SKY_GDS := $(SKY_LAYOUT_DIR)/headstage.gds
 SG_NETLIST := build/render/ihp-sg13g2/headstage.spice
 
 .PHONY: check size measure test gmid gmid-check verdict-tests render netlist layout layout-check ramp-check signoff clean
@@ -76,11 +79,11 @@ netlist: $(VENV)/ready
 layout: $(SKY_GDS)
 
 PDK_ROOT ?= /opt/pdk
-$(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl $(DESIGN)/sky130A/sizes.toml
+$(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl layout/sky130/roles.json $(SKY_SIZES)
 	mkdir -p $(@D)
 	rm -f $@
 	$(PYTHON) -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"))' \
-		$(DESIGN)/sky130A/sizes.toml $(@D)/sizes.json
+		$(SKY_SIZES) $(@D)/sizes.json
 	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/sky130/headstage.tcl < /dev/null > $(@D)/magic.log 2>&1
 	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)

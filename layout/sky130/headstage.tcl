@@ -1,10 +1,20 @@
 # Headstage layout on sky130A, drawn by Magic from the sized values
 package require json
 
+proc read_json {path} {
+    if {[catch {
+        set handle [open $path]
+        set found [json::json2dict [read $handle]]
+        close $handle
+    } problem]} {
+        error "$path: $problem"
+    }
+    return $found
+}
+
 set out [file normalize $env(LAYOUT_DIR)]
-set handle [open [file join $out sizes.json]]
-set sizes [json::json2dict [read $handle]]
-close $handle
+set sizes [read_json [file join $out sizes.json]]
+set plan [read_json [file join [file dirname [file normalize [info script]]] roles.json]]
 
 cd $out
 foreach stale [glob -nocomplain *.mag *.ext] { file delete $stale }
@@ -29,6 +39,105 @@ proc um {n} { expr {$n / 200.0} }
 proc max {args} { tcl::mathfunc::max {*}$args }
 proc min {args} { tcl::mathfunc::min {*}$args }
 proc size {table key} { dict get $::sizes $table $key }
+
+# Sizes
+#
+# Every key of sizes.toml is drawn as given or refused here, before anything
+# is drawn. gencell_makecell skips the kit's own size check and draws a size
+# under the kit's minimum as it stands, so each device goes through that check here.
+
+proc refuse {key value reason} { error "sizes: $key = $value: $reason" }
+
+proc check_count {key value} {
+    if {![string is integer -strict $value] || $value < 1} { refuse $key $value "not a whole number of at least 1" }
+}
+
+proc check_length {key value} {
+    if {![string is double -strict $value] || $value <= 0} { refuse $key $value "not a length in um above 0" }
+    if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} { refuse $key $value "off the 5 nm grid" }
+}
+
+proc kit_check {table generator w l} {
+    set parameters [magic::gencell_defaults $generator sky130 [dict create w $w l $l]]
+    set checked [sky130::${generator}_check $parameters]
+    foreach key {w l} given [list $w $l] {
+        set drawn [magic::spice2float [dict get $checked $key]]
+        if {abs($drawn - $given) > 1e-6} { refuse $table.$key $given "the kit's $generator generator draws $drawn" }
+    }
+}
+
+# The xhigh_po and high_po resistors have one generator for each width the kit allows
+proc resistor_generator {model w} {
+    if {[info commands sky130::${model}_draw] ne ""} { return $model }
+    set generator ${model}_[string map {. p} [format %.2f $w]]
+    if {[info commands sky130::${generator}_draw] eq ""} {
+        set widths [lsort [lmap name [info commands sky130::${model}_*_draw] {
+            string map {p .} [lindex [split [namespace tail $name] _] end-1]
+        }]]
+        refuse rz.w $w "the kit draws $model only at [join $widths {, }] um"
+    }
+    return $generator
+}
+
+# Long resistors are drawn in an odd number of pieces of at most 40 um, each rounded to the grid
+proc resistor_pieces {l} {
+    set count [expr {int(ceil($l / 40.0))}]
+    expr {$count % 2 == 0 ? $count + 1 : $count}
+}
+
+proc check_sizes {} {
+    set roles [dict get $::plan roles]
+    foreach table [dict keys $::sizes] {
+        if {$table ni [dict get $::plan not_drawn] && ![dict exists $roles $table]} {
+            error "sizes: \[$table\] is no role that the layout draws"
+        }
+    }
+    dict for {table kind} $roles {
+        if {![dict exists $::sizes $table]} {
+            if {$table in [dict get $::plan optional]} { continue }
+            error "sizes: \[$table\] is missing"
+        }
+        set keys [dict get $::plan kinds $kind]
+        foreach key [dict keys [dict get $::sizes $table]] {
+            if {$key ni $keys} { error "sizes: $table.$key is no key that the layout draws" }
+        }
+        foreach key $keys {
+            if {![dict exists $::sizes $table $key]} { error "sizes: $table.$key is missing" }
+        }
+        set model [size $table model]
+        set w [size $table w]
+        set l [size $table l]
+        check_length $table.w $w
+        check_length $table.l $l
+        switch $kind {
+            pfet - nfet {
+                if {![regexp "^sky130_fd_pr__${kind}_" $model] || [info commands sky130::${model}_draw] eq ""} {
+                    refuse $table.model $model "not one of the kit's ${kind}s with a generator"
+                }
+                check_count $table.fingers [size $table fingers]
+                kit_check $table $model $w $l
+            }
+            resistor {
+                if {![regexp {^sky130_fd_pr__res_} $model]} { refuse $table.model $model "not a resistor of the kit" }
+                kit_check $table [resistor_generator $model $w] $w [g [expr {$l / [resistor_pieces $l]}]]
+            }
+            capacitor - trim {
+                # the arrays are strapped on met4, the top plate of cap_mim_m3_1
+                if {$model ne "sky130_fd_pr__cap_mim_m3_1"} {
+                    refuse $table.model $model "the MIM arrays are drawn for sky130_fd_pr__cap_mim_m3_1 alone"
+                }
+                set count [dict get {capacitor units trim bits} $kind]
+                check_count $table.$count [size $table $count]
+                kit_check $table $model $w $l
+            }
+        }
+    }
+    if {[size pair fingers] % 4} {
+        refuse pair.fingers [size pair fingers] "the pair is drawn as two mirrored ABBA rows, so it takes a multiple of four"
+    }
+}
+
+check_sizes
 
 # Thick-oxide devices need their own taps and keep apart from thin ones
 proc thick {table} { regexp {g5v0|05v0|03v3} [size $table model] }
@@ -406,16 +515,10 @@ proc mos_block {ytop rows frame {taps {}} {ring_net {}}} {
 
 # Nulling resistor, split into an odd number of equal pieces in series when long
 proc resistor_block {ytop low_net high_net} {
-    set model [size rz model]
     set w [size rz w]
     set l [size rz l]
-    set generator $model
-    if {[info commands sky130::${model}_draw] eq ""} {
-        set generator ${model}_[string map {. p} [format %.2f $w]]
-    }
-    set count [expr {int(ceil($l / 40.0))}]
-    if {$count % 2 == 0} { incr count }
-    set name [magic::gencell_makecell sky130::$generator w $w l [g [expr {$l / $count}]] guard 0]
+    set count [resistor_pieces $l]
+    set name [magic::gencell_makecell sky130::[resistor_generator [size rz model] $w] w $w l [g [expr {$l / $count}]] guard 0]
     load $name
     lassign [cell_box] x1 y1 x2 y2
     set box [lmap n [list $x1 $y1 $x2 $y2] {um $n}]
@@ -579,15 +682,6 @@ proc pair_rows {} {
     set in {pair IN x0 tail}
     set vcm {pair VCM x1 tail}
     set dummy {pair tail tail tail dummy}
-    if {$count % 2} {
-        # no common centroid in two rows for an odd count, so one long row
-        puts stderr "warning: the pair has an odd finger count; its halves do not share a centroid"
-        set row [list $dummy]
-        for {set k 0} {$k < 2 * $count} {incr k} {
-            lappend row [expr {$k % 4 == 0 || $k % 4 == 3 ? $in : $vcm}]
-        }
-        return [list [lappend row $dummy]]
-    }
     set upper [list $dummy]
     set lower [list $dummy]
     for {set k 0} {$k < $count} {incr k} {
@@ -630,24 +724,32 @@ set trim_p {}
 set trim_n {}
 foreach bit $bits {
     set code "TRIM\[$bit\]"
-    lappend trim_p [list trim_p $code trimb$bit VDD] [list trim_p trimb$bit FB plate$bit] \
-        [list trim_p $code plate$bit VCM]
-    lappend trim_n [list trim_n $code trimb$bit VSS] [list trim_n $code FB plate$bit] \
-        [list trim_n trimb$bit plate$bit VCM]
+    foreach spec [list [list trim_p $code trimb$bit VDD] [list trim_p trimb$bit FB plate$bit] \
+            [list trim_p $code plate$bit VCM]] {
+        lappend trim_p {*}[repeated [size trim_p fingers] $spec]
+    }
+    foreach spec [list [list trim_n $code trimb$bit VSS] [list trim_n $code FB plate$bit] \
+            [list trim_n trimb$bit plate$bit VCM]] {
+        lappend trim_n {*}[repeated [size trim_n fingers] $spec]
+    }
 }
 set y 0.0
-set y [expr {[mos_block $y [list $trim_p] nwell [list [tap_kind trim_p n] VDD]] - $block_gap}]
-set y [expr {[mos_block $y [list $trim_n] plain [list [tap_kind trim_n p] VSS]] - $block_gap}]
+set y [expr {[mos_block $y [folded $trim_p] nwell [list [tap_kind trim_p n] VDD]] - $block_gap}]
+set y [expr {[mos_block $y [folded $trim_n] plain [list [tap_kind trim_n p] VSS]] - $block_gap}]
 
 # C_F and its trim units share the IN strap along the bottom
 set feedback [list [list cf [size cf units] FB]]
 foreach bit $bits { lappend feedback [list trim [expr {2 ** $bit}] plate$bit] }
 set y [expr {[cap_block $y IN down $feedback] - $block_gap}]
 
-# reset T-switch
-set y [expr {[mos_block $y [list [list {switch RST IN mid}]] dnwell [list [tap_kind switch p] VCM] VDD] - $block_gap}]
-set y [expr {[mos_block $y [list [list {switch RST FB mid} {switch RSTB mid VCM}]] plain [list [tap_kind switch p] VSS]] - $block_gap}]
-set y [expr {[mos_block $y [list [list {switch_p RSTB FB mid}]] nwell [list [tap_kind switch_p n] VDD]] - $block_gap}]
+# reset T-switch, with S1 from [switch_in] where the sizes give one
+set s1 [expr {[dict exists $sizes switch_in] ? "switch_in" : "switch"}]
+set s1_fingers [repeated [size $s1 fingers] [list $s1 RST IN mid]]
+set s2_s3 [concat [repeated [size switch fingers] {switch RST FB mid}] [repeated [size switch fingers] {switch RSTB mid VCM}]]
+set s2_p [repeated [size switch_p fingers] {switch_p RSTB FB mid}]
+set y [expr {[mos_block $y [folded $s1_fingers] dnwell [list [tap_kind $s1 p] VCM] VDD] - $block_gap}]
+set y [expr {[mos_block $y [folded $s2_s3] plain [list [tap_kind switch p] VSS]] - $block_gap}]
+set y [expr {[mos_block $y [folded $s2_p] nwell [list [tap_kind switch_p n] VDD]] - $block_gap}]
 
 set y [expr {[mos_block $y [pair_rows] ring [tap_kind pair n] tail] - $block_gap}]
 set pmos [concat [repeated [size tail fingers] {tail IBIAS tail VDD}] \

@@ -1,0 +1,147 @@
+"""The SKY130 generator draws every size key it is given, or refuses it: one change a role held to signoff's lvs."""
+
+import concurrent.futures
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from saunter import render
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "headstage"
+CASES = ROOT / "tests" / "cases" / "layout_roles"
+CONFIG = CASES / "headstage.toml"
+GENERATOR = ROOT / "layout" / "sky130" / "headstage.tcl"
+PLAN = json.loads((ROOT / "layout" / "sky130" / "roles.json").read_text())
+BASE = tomllib.loads((DESIGN / "sky130A" / "sizes.toml").read_text())
+CHANGES = tomllib.loads((CASES / "changes.toml").read_text())
+REFUSED = tomllib.loads((CASES / "refused.toml").read_text())["case"]
+WORK = ROOT / "build" / "layout_roles"
+WORKERS = 2
+MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def toml_text(tables):
+    lines = []
+    for name, table in tables.items():
+        lines += [f"[{name}]"] + [f"{key} = {json.dumps(value)}" for key, value in table.items()] + [""]
+    return "\n".join(lines)
+
+
+def sizes_with(change=None, drop=()):
+    sizes = {name: dict(table) for name, table in BASE.items()}
+    for name, values in (change or {}).items():
+        sizes.setdefault(name, {}).update(values)
+    for item in drop:
+        name, _, key = item.partition(".")
+        if key:
+            del sizes[name][key]
+        else:
+            del sizes[name]
+    return sizes
+
+
+def build(name, sizes_text):
+    """Writes sizes.toml under build/layout_roles/NAME/sky130A and builds its layout with the project's make."""
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "sky130A").mkdir(parents=True)
+    sizes = folder / "sky130A" / "sizes.toml"
+    sizes.write_text(sizes_text)
+    done = subprocess.run(["make", "--no-print-directory", "layout", f"SKY_SIZES={sizes.relative_to(ROOT)}",
+                           f"SKY_LAYOUT_DIR={folder.relative_to(ROOT)}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return folder, done
+
+
+def role_run(role):
+    folder, built = build(role, toml_text(sizes_with({role: CHANGES[role]})))
+    if built.returncode:
+        return built, None
+    (folder / "headstage.spice").write_text(render.render(DESIGN / "headstage.sp.j2", folder / "sky130A" / "sizes.toml"))
+    lvs = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "lvs", "-D", f"role={role}"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return built, lvs
+
+
+def on_two_workers(job, names):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(names, pool.map(job, names)))
+
+
+@pytest.fixture(scope="module")
+def role_runs():
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    return on_two_workers(role_run, sorted(CHANGES))
+
+
+@pytest.fixture(scope="module")
+def refusals():
+    cases = {case["name"]: case for case in REFUSED}
+    return on_two_workers(lambda name: build(name, toml_text(sizes_with(cases[name].get("change"),
+                                                                        cases[name].get("drop", ())))), sorted(cases))
+
+
+# every role, every number
+
+def test_changes_cover_every_role_and_number():
+    assert sorted(CHANGES) == sorted(PLAN["roles"])
+    for role, change in CHANGES.items():
+        keys = PLAN["kinds"][PLAN["roles"][role]]
+        assert set(change) <= set(keys), role
+        assert set(keys) <= set(sizes_with({role: change})[role]), role
+        for key in keys:
+            if key != "model" and role in BASE:
+                assert change[key] != BASE[role][key], f"{role}.{key} is not changed"
+
+
+@pytest.mark.parametrize("role", sorted(CHANGES))
+def test_role_change_passes_lvs(role_runs, role):
+    built, lvs = role_runs[role]
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    assert lvs.returncode == 0 and re.search(r"(?m)^PASS\s+lvs\b", lvs.stdout), lvs.stdout + lvs.stderr
+
+
+# refusals, before any GDS
+
+@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case["name"])
+def test_undrawable_size_is_refused(refusals, case):
+    folder, done = refusals[case["name"]]
+    assert done.returncode != 0
+    assert f"sizes: {case['says']}" in done.stdout + done.stderr, done.stdout[-2000:]
+    assert not (folder / "headstage.gds").exists()
+
+
+def test_missing_sizes_file_fails():
+    done = subprocess.run(["make", "--no-print-directory", "layout", "SKY_SIZES=build/layout_roles/none/sizes.toml",
+                           "SKY_LAYOUT_DIR=build/layout_roles/none"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert not (WORK / "none" / "headstage.gds").exists()
+
+
+def test_garbled_sizes_file_fails():
+    folder, done = build("garbled", "[pair\nw = 8.0\n")
+    assert done.returncode != 0
+    assert not (folder / "headstage.gds").exists()
+
+
+@pytest.mark.parametrize("roles", [None, "{\"kinds\": {"], ids=["missing", "garbled"])
+def test_generator_without_its_roles_fails(roles):
+    folder = WORK / f"roles_{'missing' if roles is None else 'garbled'}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(GENERATOR, folder / "headstage.tcl")
+    if roles is not None:
+        (folder / "roles.json").write_text(roles)
+    (folder / "sizes.json").write_text(json.dumps(BASE))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "headstage.tcl"], cwd=folder,
+                          env={**os.environ, "LAYOUT_DIR": str(folder)}, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=120)
+    assert f"{folder / 'roles.json'}: " in done.stderr
+    assert not (folder / "headstage.gds").exists()

@@ -50,7 +50,7 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
-| layout/ | the Magic generator for SKY130, Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
+| layout/ | the Magic generator for SKY130 with the roles and keys it draws (roles.json), Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
 | scripts/ | the batch benchmark (doc/saunter.md, Speed), and the noise contributions by device from a noise bench log |

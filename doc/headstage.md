@@ -120,6 +120,40 @@ Port rules:
   must discard (hold its previous output for) the one difference that spans a reset. Otherwise a
   reset reads as a step hundreds of times the channel's signal. The tile will carry this rule.
 
+## Layout
+
+layout/sky130/headstage.tcl draws the cell in Magic from sizes.toml with the kit's device
+generators, one block of single-finger devices a role, stacked from the trim switches at the top
+to Cc at the bottom, with the wiring on trunks west and east of the blocks. The pair sits in its
+own n-well inside a tap ring, S1 in an isolated p-well, and the reset and trim clocks run on the
+east side so they never cross IN. Each role is drawn with the model, W, L and finger count (or
+unit count, or trim bits) that the file gives. layout/sky130/roles.json lists the roles and the
+keys each one takes, and [operating] is left to the benches.
+
+The generator checks the sizes before it draws anything, and stops with a message that names the
+key (for example `sizes: pair.fingers = 18: the pair is drawn as two mirrored ABBA rows, so it
+takes a multiple of four`). It refuses:
+
+| Size | Refused when |
+|---|---|
+| a table or key | it is not in roles.json, or a role other than switch_in is missing |
+| fingers, units, bits | not a whole number of at least 1 (2.0 too) |
+| pair fingers | not a multiple of four |
+| any W or L | off the 5 nm grid, or changed by the kit's own check of that device (under 0.42 um for a 1.8 V fet, under 2 um for a MIM side) |
+| rz W | not one of the widths the kit draws its resistor at (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
+| model | a fet of the wrong polarity for its role, no resistor for rz, or a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
+
+A [switch_in] table, where a sizes file gives one, sizes S1 apart from S2 and S3, as the
+template does. A long Rz is drawn in an odd number of equal pieces of at most 40 um, each rounded
+to the grid, so a Rz longer than 40 um may be drawn up to a few nanometres off its length.
+
+tests/test_layout_roles.py builds the layout once for each role with every number of that role
+changed (tests/cases/layout_roles/changes.toml) and runs `signoff run --only lvs` on it, on two
+workers. The change steps are chosen so that a dropped key still moves the role's total W or area.
+Every role passes. The generator of commit f96b194 failed five of them (switch,
+switch_in, switch_p, trim_n and trim_p, each drawn with one finger). The same file holds the
+refused cases of the table above, each just past its limit.
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/headstage/. The operating point comes from
