@@ -94,3 +94,8 @@ says = "mirror.l is missing"
 name = "no_switch_p"
 drop = ["switch_p"]
 says = "[switch_p] is missing"
+
+[[case]]
+name = "cc_above_kit_width"
+change = {cc = {w = 30.005}}
+says = "cc.w = 30.005: the kit's sky130_fd_pr__cap_mim_m3_1 generator draws 30.0"

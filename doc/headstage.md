@@ -139,7 +139,7 @@ takes a multiple of four`). It refuses:
 | a table or key | it is not in roles.json, or a role other than switch_in is missing |
 | fingers, units, bits | not a whole number of at least 1 (2.0 too) |
 | pair fingers | not a multiple of four |
-| any W or L | off the 5 nm grid, or changed by the kit's own check of that device (under 0.42 um for a 1.8 V fet, under 2 um for a MIM side) |
+| any W or L | off the 5 nm grid, or changed by the kit's own check of that device (a fet narrower than 0.42 um or shorter than its model allows, a MIM side under 2 um or over 30 um) |
 | rz W | not one of the widths the kit draws its resistor at (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
 | model | a fet of the wrong polarity for its role, no resistor for rz, or a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
 
