@@ -150,9 +150,9 @@ to the grid, so a Rz longer than 40 um may be drawn up to a few nanometres off i
 tests/test_layout_roles.py builds the layout once for each role with every number of that role
 changed (tests/cases/layout_roles/changes.toml) and runs `signoff run --only lvs` on it, on two
 workers. The change steps are chosen so that a dropped key still moves the role's total W or area.
-Every role passes. The generator of commit f96b194 failed five of them (switch,
-switch_in, switch_p, trim_n and trim_p, each drawn with one finger). The same file holds the
-refused cases of the table above, each just past its limit.
+Every role passes in the .ci/run of commit 134991e. The generator of commit f96b194 failed five
+of them (switch, switch_in, switch_p, trim_n and trim_p, each drawn with one finger). The same
+file holds the refused cases of the table above, each just past its limit.
 
 ## Benches
 
