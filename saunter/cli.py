@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from saunter import evaluate, gmid, kits, ngspice, render, report, spec
+from saunter import evaluate, gmid, kits, ngspice, render, report, search, spec
 
 
 def _render(args):
@@ -118,6 +118,56 @@ def _measure(args):
     return 1 if outcome.problems or any(verdict.status == "failed" for verdict in verdicts) else 0
 
 
+def _search(args):
+    kit = kits.kit(args.kit)
+    design = pathlib.Path(args.design)
+    config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
+    seed_path = design / kit.name / "seed.toml"
+    variables = pathlib.Path(args.variables) if args.variables else design / kit.name / "variables.toml"
+    for needed in (config, seed_path, variables):
+        if not needed.is_file():
+            print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
+            return 2
+    table = spec.load(config)
+    if table.kit.name != kit.name:
+        print(f"saunter: {config} is written for {table.kit.name}, not {kit.name}", file=sys.stderr)
+        return 2
+    unknown = sorted(set(args.corner or ()) - {corner.name for corner in table.corners})
+    if unknown:
+        print(f"saunter: no corner {', '.join(unknown)} in {config}", file=sys.stderr)
+        return 2
+    space = search.load_space(variables, render.load_sizes(seed_path))
+    search.check_widths(space, design / kit.name / "gmid.toml")
+    if args.seed is not None:
+        space.settings["seed"] = args.seed
+
+    out = pathlib.Path(args.out) / design.name / kit.name
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    commit = search.commit_name()
+    result = search.run(table, kit, design, space, seed_path, out, corners=args.corner, budget=args.budget,
+                        population=args.population, progress=lambda line: print(line, flush=True))
+    space = dataclasses.replace(space, settings=dict(space.settings, budget=args.budget or space.settings["budget"],
+                                                     population=args.population or space.settings["population"]))
+    corners = [corner.name for corner in table.corners if not args.corner or corner.name in args.corner]
+    verdicts = search.write_outputs(out, result, space, table, kit, design, render.load_sizes(seed_path), corners, commit)
+    print(f"wrote {out}: report.md, front.csv, front.png, points.csv, ledger.md"
+          + (", sizes.toml, headstage.spice, measure.md" if result.winner else ""))
+    print(f"{len(result.points)} evaluations in {result.seconds:.0f} s, {sum(point.failed for point in result.points)} failed; "
+          f"{result.stop}")
+    if result.winner is None:
+        print("saunter: no candidate met every binding row at every corner", file=sys.stderr)
+        return 1
+    winner = result.winner
+    print(f"winner: point {winner.number}, {winner.objectives[0]:.4g} uA and {winner.objectives[1]:.4g} nV/rtHz at the worst corner")
+    for verdict in verdicts:
+        if not verdict.met:
+            kind = "stretch" if verdict.stretch else "binding"
+            print(f"{verdict.status} ({kind}): {verdict.row} {verdict.worst:.5g} at {verdict.worst_at or '-'} {verdict.reason}")
+    return 1 if any(verdict.status == "failed" or (not verdict.stretch and not verdict.met) for verdict in verdicts) else 0
+
+
 def _gmid(args):
     kit = kits.kit(args.kit)
     design = pathlib.Path(args.design)
@@ -179,6 +229,17 @@ def main(argv=None):
     measure.add_argument("--out", default="build/saunter")
     measure.set_defaults(run=_measure)
 
+    find = commands.add_parser("search", help="size a design by NSGA-II over its variables file")
+    find.add_argument("design")
+    find.add_argument("--kit", default="sky130A")
+    find.add_argument("--variables", help="variables file (default: the design's KIT/variables.toml)")
+    find.add_argument("--budget", type=int, help="evaluations, in place of the variables file's budget")
+    find.add_argument("--population", type=int, help="population, in place of the variables file's")
+    find.add_argument("--seed", type=int, help="the search's seed, in place of the variables file's")
+    find.add_argument("--corner", action="append", help="search at this corner only (repeatable)")
+    find.add_argument("--out", default="build/saunter/search")
+    find.set_defaults(run=_search)
+
     tables = commands.add_parser("gmid", help="sweep a design's gm/ID tables from the kit, or check them")
     tables.add_argument("design", nargs="?", default="designs/headstage")
     tables.add_argument("--kit", required=True)
@@ -191,6 +252,6 @@ def main(argv=None):
     try:
         return args.run(args)
     except (kits.KitError, spec.SpecError, evaluate.BudgetError, render.VariableError, ngspice.MergeError,
-            gmid.PlanError) as error:
+            gmid.PlanError, search.SearchError) as error:
         print(f"saunter: {error}", file=sys.stderr)
         return 2

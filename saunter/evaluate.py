@@ -121,14 +121,28 @@ def _alter(values):
     return [f"alterparam {name} = {value!r}" for name, value in values.items()]
 
 
-def deck_text(run, spec, kit, design, sizes, candidates):
-    """The whole deck of a run: models, design parameters, netlist, benches and the candidate loop."""
+def with_cell_lines(netlist, lines):
+    """The netlist with lines put into its first subcircuit, just before its .ends."""
+    if not lines:
+        return netlist
+    head, found, tail = netlist.partition("\n.ends")
+    if not found:
+        raise render.VariableError("the netlist has no .ends to put the cell's own lines before")
+    return head + "\n" + "\n".join(lines) + found + tail
+
+
+def deck_text(run, spec, kit, design, sizes, candidates, cell_lines=()):
+    """The whole deck of a run: models, design parameters, netlist, benches and the candidate loop.
+
+    cell_lines go into the cell itself, such as the search's estimate of the layout's wiring.
+    """
     benches = [ngspice.read_bench(name, spec.benches[name]) for name in run.benches]
     merged = ngspice.merge(benches, supplied=("vdd", *(name for name, _ in run.corner.params)))
     design = pathlib.Path(design)
     committed_sizes = render.load_sizes(sizes)
     shape = {variable: value for variable, value in candidates[run.candidates[0]].items() if render.geometry(variable)}
-    netlist = render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True, candidate=shape)
+    netlist = with_cell_lines(render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True, candidate=shape),
+                              cell_lines)
     committed = render.parameters(committed_sizes, stepped_only=True)
     sized = {name: value for name, value in committed.items() if name not in render.OPERATING_PARAMETERS}
 
@@ -224,7 +238,8 @@ def read_run(text, run, candidates):
 
 
 def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners=None, samples=True,
-             merged=(), workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None):
+             merged=(), workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None,
+             cell_lines=()):
     """Run a batch of candidates ({"section.key": value}) and return every candidate's figures and the ledger.
 
     ledger, when given, is a list that receives each run's entry as soon as the run ends.
@@ -265,7 +280,7 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
                 progress(f"{run.label}: {done} of {len(run.candidates)} candidates done")
 
         try:
-            deck.write_text(deck_text(run, spec, kit, design, sizes, candidates))
+            deck.write_text(deck_text(run, spec, kit, design, sizes, candidates, cell_lines))
             completed = ngspice.execute(deck, where, run.seed, executable, ngspice.TIMEOUT_SECONDS * len(run.candidates),
                                         kit.spiceinit_lines(), on_line)
         except (ngspice.DeckError, ngspice.MergeError, render.VariableError, OSError) as error:

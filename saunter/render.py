@@ -184,6 +184,22 @@ def operating(sizes_path):
             f".param {values}\n")
 
 
+def _toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    return str(value)
+
+
+def sizes_text(header, tables):
+    """A sizes table as TOML, under a comment line that says where it came from."""
+    lines = [f"# {header}"]
+    for name, table in tables.items():
+        lines += ["", f"[{name}]"] + [f"{key} = {_toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
 def render_design(design, kit_name, out=None, sizes="sizes.toml"):
     """The sized netlist, and beside it operating.sp, the include that gives the benches the operating point."""
     design = pathlib.Path(design)
