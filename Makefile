@@ -13,7 +13,7 @@ SKY_LAYOUT_DIR ?= build/layout/sky130A
 SKY_GDS := $(SKY_LAYOUT_DIR)/headstage.gds
 SG_NETLIST := build/render/ihp-sg13g2/headstage.spice
 
-.PHONY: check size measure test gmid gmid-check verdict-tests render netlist layout layout-check ramp-check signoff clean
+.PHONY: check size search-short measure test gmid gmid-check verdict-tests render netlist layout layout-check ramp-check signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -21,8 +21,13 @@ $(VENV)/ready: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+# the search on SKY130 with the budget of its variables file; outputs in build/saunter/search/headstage/sky130A
 size: $(VENV)/ready
-	$(VENV)/bin/saunter size $(DESIGN) --kit sky130A
+	$(VENV)/bin/saunter search $(DESIGN) --kit sky130A
+
+# a short search in CI: the same variables at every locked corner, with a small budget
+search-short: $(VENV)/ready
+	$(VENV)/bin/saunter search $(DESIGN) --kit sky130A --budget 8 --population 4 --out build/saunter/search-short
 
 # committed sizes at every locked corner and 30 mismatch samples, with saunter's own runs
 measure: $(VENV)/ready
@@ -31,7 +36,7 @@ measure: $(VENV)/ready
 	$(VENV)/bin/saunter measure $(DESIGN) --kit ihp-sg13g2 || status=1; \
 	exit $$status
 
-CHECK_STEPS := render layout test gmid-check measure layout-check signoff
+CHECK_STEPS := render layout test gmid-check measure search-short layout-check signoff
 
 # Every step runs and is timed, and check fails at the end if any step failed.
 check:

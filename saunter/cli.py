@@ -19,8 +19,8 @@ def _render(args):
     return 0
 
 
-def _size(args):
-    # At this stage sizing is the hand sizing of hand.py: render it, then run every bench at tt.
+def _sim(args):
+    # the committed sizes through signoff sim on the schematic, bench by bench
     kit = kits.kit(args.kit)
     design = pathlib.Path(args.design)
     out = render.render_design(design, kit.name)
@@ -204,12 +204,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="saunter", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="size a design on a kit and run its benches")
-    size.add_argument("design")
-    size.add_argument("--kit", default="sky130A")
-    size.add_argument("--corner", default="tt")
-    size.add_argument("--bench", action="append", help="run only this bench (repeatable)")
-    size.set_defaults(run=_size)
+    sim = commands.add_parser("sim", help="render a design's committed sizes and run its benches through signoff sim")
+    sim.add_argument("design")
+    sim.add_argument("--kit", default="sky130A")
+    sim.add_argument("--corner", default="tt")
+    sim.add_argument("--bench", action="append", help="run only this bench (repeatable)")
+    sim.set_defaults(run=_sim)
 
     draw = commands.add_parser("render", help="render a design's netlist from its template and sizes")
     draw.add_argument("design")

@@ -10,7 +10,9 @@ import csv
 import dataclasses
 import json
 import math
+import os
 import pathlib
+import re
 import subprocess
 import time
 import tomllib
@@ -167,7 +169,7 @@ def load_space(path, seed_sizes, root="."):
         plan = json.loads(roles_path.read_text())
         roles, kinds, not_drawn = plan["roles"], plan["kinds"], plan["not_drawn"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SearchError(f"{path}: the layout's roles {roles_path} can't be read: {error}") from None
+        raise SearchError(f"{path}: the layout's roles {layout.get('roles')} can't be read: {error}") from None
 
     seed_values = render.variables(seed_sizes)
     variables = []
@@ -347,6 +349,32 @@ def load_seconds(kit, corners, folder, executable="ngspice"):
     return found
 
 
+def wiring_lines(design, kit_name, seed_path):
+    """The layout's wiring on IN that the schematic lacks, from the budget, as capacitors in the cell.
+
+    C_F's wiring goes from IN to FB, and each trim unit adds its share from IN to its plate, so the
+    schematic's trim code comes out as the extracted layout's.
+    """
+    budget_file = pathlib.Path(design) / kit_name / "budget.toml"
+    feedback = _read_toml(budget_file, "budget").get("feedback", {})
+    figures = {}
+    for key in ("cf_wiring_ff", "trim_wiring_ff"):
+        value = feedback.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+            raise SearchError(f"{budget_file} gives no [feedback] {key} in fF")
+        figures[key] = value
+    bits = render.load_sizes(seed_path).get("trim", {}).get("bits", 0)
+    lines = [f"Csaunter_wiring IN FB {figures['cf_wiring_ff']:g}f"] if figures["cf_wiring_ff"] else []
+    if figures["trim_wiring_ff"]:
+        lines += [f"Csaunter_plate{bit} IN plate{bit} {figures['trim_wiring_ff'] * 2 ** bit:g}f" for bit in range(bits)]
+    netlist = render.render(pathlib.Path(design) / f"{pathlib.Path(design).name}.sp.j2", seed_path)
+    for line in lines:
+        for node in line.split()[1:3]:
+            if not re.search(rf"(?<![\w\[\]]){re.escape(node)}(?![\w\[\]])", netlist):
+                raise SearchError(f"the wiring estimate names {node}, which is no node of the cell")
+    return [f"* the layout's wiring on IN, which the schematic lacks ({budget_file.name})"] + lines if lines else []
+
+
 def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, population=None,
         progress=print, executable="ngspice"):
     """The whole search: loop, contenders' transients and the winner's mismatch samples.
@@ -375,12 +403,7 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
     noise_row = spec.row(NOISE_ROW)
     binding = [row for row in loop_rows(spec) if not row.stretch]
 
-    budget_file = pathlib.Path(design) / kit.name / "budget.toml"
-    wiring = _read_toml(budget_file, "budget").get("feedback", {}).get("cf_wiring_ff")
-    if not isinstance(wiring, (int, float)) or isinstance(wiring, bool) or wiring < 0:
-        raise SearchError(f"{budget_file} gives no [feedback] cf_wiring_ff")
-    cell_lines = [f"* the layout's IN to FB wiring, which the schematic lacks ({budget_file.name})",
-                  f"Csaunter_wiring IN FB {wiring:g}f"] if wiring else []
+    cell_lines = wiring_lines(design, kit.name, seed_path)
 
     folder = pathlib.Path(folder)
     ledger = []
@@ -539,7 +562,7 @@ def plot(path, result, noise_limit, margin, title):
     pyplot.close(figure)
 
 
-def write_report(folder, result, space, title, commit, noise_limit):
+def write_report(folder, result, space, title, commit, noise_limit, corners):
     """report.md: what was run, how many evaluations, which failed and why, and the choice of winner."""
     points = result.points
     failed = [point for point in points if point.failed]
@@ -552,8 +575,8 @@ def write_report(folder, result, space, title, commit, noise_limit):
     settings = space.settings
     lines = [f"# {title}", "",
              f"Made by `{GENERATOR}` at commit {commit}, seed {settings['seed']}, population {settings['population']}, "
-             f"budget {settings['budget']} evaluations, {settings['workers']} workers, on the variables of "
-             f"{space.path.as_posix()}.", "",
+             f"budget {settings['budget']} evaluations, {settings['workers']} workers, at {', '.join(corners)}, on the "
+             f"variables of {os.path.relpath(space.path)}.", "",
              "| Figure | Value |", "|---|---|",
              f"| generations | {result.generations} |",
              f"| evaluations | {len(points)} |",
@@ -579,7 +602,7 @@ def write_report(folder, result, space, title, commit, noise_limit):
         lines.append("")
     lines += ["## Contenders", "",
               f"Feasible points with input noise at most {noise_limit * (1 - settings['noise_margin']):g} nV/rtHz "
-              f"({settings['noise_margin']:.0%} under the limit), cheapest first, ran the remaining benches at every corner.", ""]
+              f"({settings['noise_margin']:.0%} under the limit), cheapest first, ran the remaining benches at the same corners.", ""]
     if result.tried:
         lines += ["| Point | Supply (uA) | Noise (nV/rtHz) | Stretch score | Binding rows missed |", "|---|---|---|---|---|"]
         for point, missed_rows, problems in result.tried:
@@ -619,7 +642,7 @@ def write_outputs(folder, result, space, spec, kit, design, seed_sizes, corners,
     write_points(folder / "front.csv", space, result.front, result.front, result.winner)
     plot(folder / "front.png", result, noise_limit, space.settings["noise_margin"],
          f"{design.name} on {kit.name}, seed {space.settings['seed']}, {len(result.points)} evaluations, {commit}")
-    write_report(folder, result, space, title, commit, noise_limit)
+    write_report(folder, result, space, title, commit, noise_limit, corners)
     if result.winner is None:
         return []
     sizes = winner_sizes(seed_sizes, result.winner)
