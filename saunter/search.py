@@ -71,7 +71,7 @@ class Point:
         return not self.failed and all(value <= 0 for value in self.violations)
 
 
-SETTINGS = {"seed": int, "population": int, "budget": int, "workers": int, "noise_margin": float,
+SETTINGS = {"seed": int, "population": int, "neighbours": int, "budget": int, "workers": int, "noise_margin": float,
             "contenders": int, "rounds": int, "tie": float}
 
 
@@ -158,6 +158,8 @@ def load_space(path, seed_sizes, root="."):
         raise SearchError(f"{path}: the budget ({settings['budget']}) must hold one population ({settings['population']}) of at least 2")
     if not 0 <= settings["noise_margin"] < 1 or not 0 <= settings["tie"] < 1:
         raise SearchError(f"{path}: noise_margin and tie are fractions from 0 to 1")
+    if settings["neighbours"] < 0:
+        raise SearchError(f"{path}: search.neighbours must be 0 or more")
     if settings["contenders"] < 1 or settings["rounds"] < 1 or settings["workers"] < 1:
         raise SearchError(f"{path}: contenders, rounds and workers must be at least 1")
 
@@ -306,11 +308,23 @@ def _algorithm(space):
     from pymoo.operators.mutation.pm import PM
     from pymoo.operators.repair.rounding import RoundingRepair
 
-    # the seed first, the rest drawn from the search's own seed
+    # The seed first, then its neighbours (one to three variables moved by one or two steps), and
+    # the rest drawn over the whole space, all from the search's own seed. A population drawn
+    # at random alone held one feasible point, the seed, for four generations.
     random = numpy.random.default_rng(space.settings["seed"])
     highest = numpy.array([len(variable.values) - 1 for variable in space.variables])
     first = random.integers(0, highest + 1, size=(space.settings["population"], len(space.variables)))
     first[0] = space.seed_index
+    taken = {tuple(space.seed_index)}
+    for row in range(1, 1 + min(space.settings["neighbours"], space.settings["population"] - 1)):
+        for _ in range(100):
+            near = numpy.array(space.seed_index)
+            for position in random.choice(len(near), size=min(len(near), int(random.integers(1, 4))), replace=False):
+                near[position] = min(max(near[position] + random.choice([-2, -1, 1, 2]), 0), highest[position])
+            if tuple(near) not in taken:
+                break
+        taken.add(tuple(near))
+        first[row] = near
     return NSGA2(pop_size=space.settings["population"], sampling=first.astype(float),
                  crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                  mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
@@ -562,16 +576,26 @@ def plot(path, result, noise_limit, margin, title):
     pyplot.close(figure)
 
 
+def benchmark(result):
+    """Evaluations, wall time, evaluations per minute and the share of ngspice time spent loading models.
+
+    The load of a run is the time of a deck that only loads its corner's models.
+    """
+    ngspice_seconds = sum(entry.seconds for entry in result.ledger)
+    loading = sum(result.load_seconds[entry.corner] for entry in result.ledger)
+    return {"evaluations": len(result.points), "seconds": result.seconds,
+            "per_minute": len(result.points) * 60 / result.seconds if result.seconds else math.nan,
+            "runs": len(result.ledger), "ngspice_seconds": ngspice_seconds,
+            "load_share": loading / ngspice_seconds if ngspice_seconds else math.nan}
+
+
 def write_report(folder, result, space, title, commit, noise_limit, corners):
     """report.md: what was run, how many evaluations, which failed and why, and the choice of winner."""
     points = result.points
     failed = [point for point in points if point.failed]
     reasons = collections.Counter(problem.split(": ", 1)[-1][:120] for point in failed for problem in point.problems[:1])
     missed = collections.Counter(name for point in points if not point.failed for name in point.missed)
-    runs = len(result.ledger)
-    ngspice_seconds = sum(entry.seconds for entry in result.ledger)
-    loading = sum(result.load_seconds.get(entry.corner, 0.0) for entry in result.ledger)
-    minutes = result.seconds / 60
+    speed = benchmark(result)
     settings = space.settings
     lines = [f"# {title}", "",
              f"Made by `{GENERATOR}` at commit {commit}, seed {settings['seed']}, population {settings['population']}, "
@@ -584,12 +608,11 @@ def write_report(folder, result, space, title, commit, noise_limit, corners):
              f"| feasible on the loop's binding rows | {sum(point.feasible for point in points)} |",
              f"| points on the front | {len(result.front)} |",
              f"| why the loop stopped | {result.stop} |",
-             f"| ngspice runs | {runs} |",
-             f"| wall time | {result.seconds:.0f} s |",
-             f"| evaluations per minute | {len(points) / minutes:.1f} |" if minutes else "| evaluations per minute | - |",
-             f"| ngspice time in all runs | {ngspice_seconds:.0f} s |",
-             f"| share of ngspice time loading models | {loading / ngspice_seconds:.0%} |" if ngspice_seconds else
-             "| share of ngspice time loading models | - |",
+             f"| ngspice runs | {speed['runs']} |",
+             f"| wall time | {speed['seconds']:.0f} s |",
+             f"| evaluations per minute | {speed['per_minute']:.1f} |",
+             f"| ngspice time in all runs | {speed['ngspice_seconds']:.0f} s |",
+             f"| share of ngspice time loading models | {speed['load_share']:.0%} |",
              f"| model load alone | {', '.join(f'{name} {seconds:.2f} s' for name, seconds in result.load_seconds.items())} |",
              ""]
     if failed:

@@ -1,5 +1,6 @@
 """The search: its variables file and refusals, its picks, and the same seed giving the same front and winner."""
 
+import dataclasses
 import json
 import math
 import os
@@ -11,7 +12,7 @@ import tomllib
 
 import pytest
 
-from saunter import render, search, spec, worst
+from saunter import evaluate, render, search, spec, worst
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "headstage"
@@ -224,6 +225,20 @@ def test_first_population_starts_with_the_seed_and_follows_the_seed():
     assert other[0] == space.seed_index and other[1:] != first[1:]
 
 
+def test_first_population_holds_the_seeds_neighbours():
+    space = search.load_space(VARIABLES, SEED, ROOT)
+    first = search.first_population(space)
+    neighbours = space.settings["neighbours"]
+    assert len(set(first)) == len(first)
+    for row in first[1:1 + neighbours]:
+        moved = [abs(a - b) for a, b in zip(row, space.seed_index) if a != b]
+        assert 1 <= len(moved) <= 3 and max(moved) <= 2, row
+    far = [sum(a != b for a, b in zip(row, space.seed_index)) for row in first[1 + neighbours:]]
+    assert max(far) > 3
+    none = search.first_population(dataclasses_replace(space, neighbours=0))
+    assert max(sum(a != b for a, b in zip(row, space.seed_index)) for row in none[1:4]) > 3
+
+
 def dataclasses_replace(space, **settings):
     return search.Space(space.path, space.variables, dict(space.settings, **settings), space.seed_index)
 
@@ -281,3 +296,50 @@ def test_search_refuses_nokit(tmp_path):
     done = subprocess.run([sys.executable, "-m", "saunter", "search", "designs/headstage", "--kit", "nokit",
                            "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 2 and "nokit" in done.stderr
+
+
+# the layout's wiring in the searched cell
+
+def test_wiring_lines_from_the_budget():
+    lines = search.wiring_lines(DESIGN, "sky130A", DESIGN / "sky130A" / "seed.toml")
+    assert lines[1:] == ["Csaunter_wiring IN FB 25f", "Csaunter_plate0 IN plate0 1f", "Csaunter_plate1 IN plate1 2f",
+                         "Csaunter_plate2 IN plate2 4f", "Csaunter_plate3 IN plate3 8f"]
+    assert search.wiring_lines(DESIGN, "ihp-sg13g2", DESIGN / "ihp-sg13g2" / "seed.toml") == []
+
+
+def design_copy(tmp_path, budget_text):
+    design = tmp_path / "headstage"
+    shutil.copytree(DESIGN, design, ignore=shutil.ignore_patterns("gmid", "*.spice"))
+    (design / "sky130A" / "budget.toml").write_text(budget_text)
+    return design
+
+
+def test_wiring_lines_refuse_a_missing_or_garbled_figure(tmp_path):
+    budget = (DESIGN / "sky130A" / "budget.toml").read_text()
+    for text, says in ((budget.replace("cf_wiring_ff = 25.0", ""), "no \\[feedback\\] cf_wiring_ff"),
+                       (budget.replace("trim_wiring_ff = 1.0", 'trim_wiring_ff = "one"'), "no \\[feedback\\] trim_wiring_ff"),
+                       (budget.replace("cf_wiring_ff = 25.0", "cf_wiring_ff = -0.5"), "no \\[feedback\\] cf_wiring_ff"),
+                       (budget.replace("[feedback]", "[feedback"), "is not TOML")):
+        design = design_copy(tmp_path / str(len(list(tmp_path.iterdir()))), text)
+        with pytest.raises(search.SearchError, match=says):
+            search.wiring_lines(design, "sky130A", design / "sky130A" / "seed.toml")
+
+
+def test_wiring_lines_refuse_a_node_the_cell_lacks(tmp_path):
+    design = design_copy(tmp_path, (DESIGN / "sky130A" / "budget.toml").read_text())
+    template = design / "headstage.sp.j2"
+    template.write_text(template.read_text().replace('"plate%d"', '"bottom%d"'))
+    with pytest.raises(search.SearchError, match="names plate0, which is no node of the cell"):
+        search.wiring_lines(design, "sky130A", design / "sky130A" / "seed.toml")
+
+
+def test_benchmark_by_hand():
+    ledger = [evaluate.Entry("a.sp", "tt", 4, 1, "exit 0", 10, 2.0), evaluate.Entry("b.sp", "ss_hot", 4, 1, "exit 0", 10, 6.0)]
+    result = search.Result([point(number, 3.0, 50.0) for number in range(12)], [], [], None, {}, 3, "", 180.0, ledger,
+                           {"tt": 0.5, "ss_hot": 1.5}, {})
+    figures = search.benchmark(result)
+    # 12 evaluations in 3 minutes, and (0.5 + 1.5) s of loads in 8 s of runs
+    assert figures["per_minute"] == pytest.approx(4.0) and figures["load_share"] == pytest.approx(0.25)
+    assert figures["runs"] == 2 and figures["ngspice_seconds"] == pytest.approx(8.0)
+    with pytest.raises(KeyError):
+        search.benchmark(dataclasses.replace(result, load_seconds={"tt": 0.5}))

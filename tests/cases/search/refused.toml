@@ -110,3 +110,8 @@ says = "unknown setting search.generations"
 name = "no_roles_file"
 layout = {roles = "layout/sky130/nothing.json"}
 says = "the layout's roles layout/sky130/nothing.json can't be read"
+
+[[case]]
+name = "neighbours_below_zero"
+search = {neighbours = -1}
+says = "search.neighbours must be 0 or more"

@@ -3,6 +3,7 @@
 [search]
 seed = 7
 population = 3
+neighbours = 1
 budget = 6
 workers = 2
 noise_margin = 0.05
