@@ -44,6 +44,7 @@ class Space:
     variables: list
     settings: dict
     seed_index: tuple
+    margins: dict = dataclasses.field(default_factory=dict)
 
     def decode(self, index):
         return {variable.name: variable.values[int(position)] for variable, position in zip(self.variables, index)}
@@ -141,7 +142,7 @@ def load_space(path, seed_sizes, root="."):
     for table in ("search", "widths", "layout", "variables"):
         if not isinstance(data.get(table), dict):
             raise SearchError(f"{path} has no [{table}] table")
-    unknown = sorted(set(data) - {"search", "widths", "layout", "variables"})
+    unknown = sorted(set(data) - {"search", "widths", "layout", "variables", "margins"})
     if unknown:
         raise SearchError(f"{path}: unknown table {', '.join(unknown)}")
 
@@ -202,9 +203,31 @@ def load_space(path, seed_sizes, root="."):
             width = data["widths"][table["model"]]
             if abs(table["w"] - width) > 1e-9:
                 raise SearchError(f"{path}: the seed's {section}.w = {table['w']} is not the finger width {width} of {table['model']}")
+    margins = data.get("margins", {})
+    if not isinstance(margins, dict):
+        raise SearchError(f"{path}: [margins] must be a table of rows")
+    for name, margin in margins.items():
+        if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not margin >= 0:
+            raise SearchError(f"{path}: margins.{name} = {margin!r} is not a margin of 0 or more in the row's unit")
+
     seed_index = tuple(next(position for position, value in enumerate(variable.values)
                             if abs(value - seed_values[variable.name]) < 1e-9) for variable in variables)
-    return Space(path, variables, settings, seed_index)
+    return Space(path, variables, settings, seed_index, dict(margins))
+
+
+def with_margins(spec, margins):
+    """The specification with each named binding row's limits drawn in by its margin, for the search's verdicts."""
+    names = {row.name: row for row in spec.rows}
+    for name in margins:
+        if name not in names or names[name].stretch:
+            raise SearchError(f"margins.{name} is no binding row of the specification")
+    rows = []
+    for row in spec.rows:
+        margin = margins.get(row.name, 0.0)
+        if margin:
+            row = dataclasses.replace(row, minimum=row.minimum + margin, maximum=row.maximum - margin)
+        rows.append(row)
+    return dataclasses.replace(spec, rows=tuple(rows))
 
 
 def check_widths(space, tables_plan):
@@ -309,8 +332,8 @@ def _algorithm(space):
     from pymoo.operators.repair.rounding import RoundingRepair
 
     # The seed first, then its neighbours (one to three variables moved by one or two steps), and
-    # the rest drawn over the whole space, all from the search's own seed. A population drawn
-    # at random alone held one feasible point, the seed, for four generations.
+    # the rest drawn over the whole space, all from the search's own seed. With random draws
+    # alone, the seed stayed the one feasible point for two generations.
     random = numpy.random.default_rng(space.settings["seed"])
     highest = numpy.array([len(variable.values) - 1 for variable in space.variables])
     first = random.integers(0, highest + 1, size=(space.settings["population"], len(space.variables)))
@@ -415,6 +438,8 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
         raise SearchError(f"the configuration has no bench {', '.join(missing)}")
     final_benches = [name for name in spec.benches if name not in LOOP_BENCHES]
     noise_row = spec.row(NOISE_ROW)
+    measured = spec
+    spec = with_margins(spec, space.margins)
     binding = [row for row in loop_rows(spec) if not row.stretch]
 
     cell_lines = wiring_lines(design, kit.name, seed_path)
@@ -425,7 +450,7 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
     progress("model load alone: " + ", ".join(f"{name} {seconds:.2f} s" for name, seconds in loads.items()))
 
     def batch(candidates, label, benches, samples=False, where=names):
-        return evaluate.evaluate(spec, kit, design, seed_path, candidates, folder / "runs" / label, benches=benches,
+        return evaluate.evaluate(measured, kit, design, seed_path, candidates, folder / "runs" / label, benches=benches,
                                  corners=where, samples=samples, workers=settings["workers"], ledger=ledger,
                                  progress=lambda line: None, executable=executable, cell_lines=cell_lines)
 
@@ -600,7 +625,9 @@ def write_report(folder, result, space, title, commit, noise_limit, corners):
     lines = [f"# {title}", "",
              f"Made by `{GENERATOR}` at commit {commit}, seed {settings['seed']}, population {settings['population']}, "
              f"budget {settings['budget']} evaluations, {settings['workers']} workers, at {', '.join(corners)}, on the "
-             f"variables of {os.path.relpath(space.path)}.", "",
+             f"variables of {os.path.relpath(space.path)}."
+             + "".join(f" The schematic must clear {name} by {margin:g} beyond its limit." for name, margin in space.margins.items()),
+             "",
              "| Figure | Value |", "|---|---|",
              f"| generations | {result.generations} |",
              f"| evaluations | {len(points)} |",

@@ -246,3 +246,12 @@ def test_deck_includes_the_configuration_files_and_refuses_a_bench_that_repeats_
 def test_bench_that_defines_a_parameter_twice_fails():
     with pytest.raises(ngspice.DeckError, match="parameter supply is defined twice"):
         ngspice.read_bench("twice", CASES / "merge" / "twice.sp")
+
+
+def test_cell_lines_go_inside_the_cell():
+    netlist = ".subckt cell A B\nr1 A B 1k\n.ends cell\n.subckt other C\n.ends other\n"
+    text = evaluate.with_cell_lines(netlist, ["C1 A B 25f"])
+    assert text == ".subckt cell A B\nr1 A B 1k\nC1 A B 25f\n.ends cell\n.subckt other C\n.ends other\n"
+    assert evaluate.with_cell_lines(netlist, []) == netlist
+    with pytest.raises(render.VariableError, match="no .ends"):
+        evaluate.with_cell_lines(".subckt cell A B\nr1 A B 1k\n", ["C1 A B 25f"])

@@ -34,7 +34,7 @@ def _inline(value):
 def variables_with(tmp_path, **changes):
     data = tomllib.loads(VARIABLES.read_text())
     for table, values in changes.items():
-        data[table].update(values)
+        data.setdefault(table, {}).update(values)
     lines = []
     for table, values in data.items():
         lines += [f"[{table}]"] + [f"{json.dumps(key)} = {_inline(item)}" for key, item in values.items()] + [""]
@@ -69,7 +69,7 @@ def test_stepped_values():
 
 @pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])
 def test_refused(tmp_path, case):
-    changes = {table: case[table] for table in ("variables", "search", "layout") if table in case}
+    changes = {table: case[table] for table in ("variables", "search", "layout", "margins") if table in case}
     with pytest.raises(search.SearchError) as refused:
         search.load_space(variables_with(tmp_path, **changes), SEED, ROOT)
     assert case["says"] in str(refused.value)
@@ -343,3 +343,25 @@ def test_benchmark_by_hand():
     assert figures["runs"] == 2 and figures["ngspice_seconds"] == pytest.approx(8.0)
     with pytest.raises(KeyError):
         search.benchmark(dataclasses.replace(result, load_seconds={"tt": 0.5}))
+
+
+def test_margins_draw_in_the_binding_rows():
+    table = loop_spec()
+    drawn = search.with_margins(table, {"reset_phase_margin": 10.0, "input_noise": 3.0})
+    assert drawn.row("reset_phase_margin").minimum == 55.0 and drawn.row("input_noise").maximum == 57.0
+    assert drawn.row("dc_gain") == table.row("dc_gain")
+    for name in ("slew_rate", "no_such_row"):
+        with pytest.raises(search.SearchError, match=f"margins.{name} is no binding row"):
+            search.with_margins(table, {name: 1.0})
+    figures = figures_at({("tt", "loop.reset_phase_margin_deg"): 54.9})
+    assert search.judge(search.Point(1, 1, {}, figures, []), table, table.corners).feasible
+    judged = search.judge(search.Point(1, 1, {}, figures, []), drawn, table.corners)
+    assert not judged.feasible and judged.missed == ("reset_phase_margin",)
+    figures = figures_at({("tt", "loop.reset_phase_margin_deg"): 55.0})
+    assert search.judge(search.Point(1, 1, {}, figures, []), drawn, table.corners).feasible
+
+
+def test_committed_margins():
+    space = search.load_space(VARIABLES, SEED, ROOT)
+    assert space.margins == {"reset_phase_margin": 10.0}
+    search.with_margins(loop_spec(), space.margins)

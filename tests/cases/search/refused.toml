@@ -115,3 +115,8 @@ says = "the layout's roles layout/sky130/nothing.json can't be read"
 name = "neighbours_below_zero"
 search = {neighbours = -1}
 says = "search.neighbours must be 0 or more"
+
+[[case]]
+name = "margin_below_zero"
+margins = {reset_phase_margin = -1.0}
+says = "margins.reset_phase_margin = -1.0 is not a margin of 0 or more"

@@ -16,14 +16,19 @@ sweeps from the kit (doc/saunter.md).
 On a fresh machine of the project's kind (the `chip` machine, with ngspice, Magic, Netgen,
 KLayout, `signoff` and the kits under `$PDK_ROOT`), these two commands do all the set-up:
 
-    make size     # the main job: size the headstage on SKY130 and run its benches at tt
-    make check    # the tests: unit tests, netlist, layout, gm/ID check, guard-ring check and signoff run
+    make size     # the main job: search the sizes of the headstage on SKY130
+    make check    # the tests: unit tests, netlist, layout, gm/ID check, a short search, guard-ring check and signoff run
 
-Both make a venv in build/venv with the pinned packages of pyproject.toml. At this stage the
-main job renders the committed sizes of the headstage (on SKY130 the signed-off hand sizing)
-and runs every bench at tt on the schematic with `signoff sim`; the optimiser comes later. The command behind it is
-`saunter size designs/headstage --kit sky130A`, and `--kit ihp-sg13g2` names the other kit.
-CI runs `.ci/run`, which installs the system packages it needs and calls `make check`.
+Both make a venv in build/venv with the pinned packages of pyproject.toml. The main job runs
+`saunter search designs/headstage --kit sky130A`, an NSGA-II search over the variables of
+designs/headstage/sky130A/variables.toml with two ngspice workers and a fixed seed. Its budget is
+288 evaluations (twelve generations of 24 candidates), each a candidate judged at the three locked
+corners, and it writes the Pareto front of supply current against input noise, the winner's sizes,
+netlist and measure table and a run report under build/saunter/search/headstage/sky130A/.
+doc/saunter.md describes it and gives its time on this machine. The winner is carried into
+designs/headstage/sky130A/sizes.toml by hand, after review. `--kit ihp-sg13g2` names the other
+kit once it has a variables file. CI runs `.ci/run`, which installs the system packages it needs
+and calls `make check`.
 
 `saunter measure designs/headstage --kit sky130A` measures the committed sizes at every locked
 corner and over 30 mismatch samples with saunter's own batch runs, and writes the measure table
@@ -47,8 +52,8 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 
 | Path | Contents |
 |---|---|
-| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, command line |
-| designs/headstage/ | template, hand equations, and per kit the sizes, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
+| saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, the search, command line |
+| designs/headstage/ | template, hand equations, and per kit the sizes, the search's variables, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
 | layout/ | the Magic generator for SKY130 with the roles and keys it draws (roles.json), Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
@@ -58,5 +63,6 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 
 ## Packages
 
-The Python packages are Jinja2 and pytest, pinned in pyproject.toml. The EDA tools and the
+The Python packages are Jinja2, pymoo (NSGA-II), NumPy, Matplotlib (the front's plot) and
+pytest, pinned in pyproject.toml. The EDA tools and the
 kits are the machine's own and are not installed by the project.

@@ -4,14 +4,15 @@ saunter measures a sized design at every locked corner with its own batch ngspic
 judges every row of the specification the way signoff does. A batch holds any number of
 candidate sizings. Each bench runs once per corner for the whole batch, in a deck that loads
 the kit's models once and steps through the candidates with `alterparam` and `reset`. The
-search will call the same evaluation, and the commands below use it for the committed sizes.
+search and the measurement of the committed sizes both use it.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `saunter render designs/headstage --kit sky130A` | writes the sized netlist from the template and sizes.toml |
-| `saunter size designs/headstage --kit sky130A` | the hand-sized design through `signoff sim` at tt, bench by bench (the main job until the search exists) |
+| `saunter search designs/headstage --kit sky130A` | the NSGA-II search over the design's variables file (the main job, `make size`; see Search) |
+| `saunter sim designs/headstage --kit sky130A` | the committed sizes through `signoff sim` on the schematic at tt, bench by bench |
 | `saunter measure designs/headstage --kit sky130A` | the committed sizes at every locked corner, and 30 mismatch samples at tt, with saunter's own runs |
 
 `--kit ihp-sg13g2` names the other kit in each of them. `make measure` runs the last one for
@@ -176,6 +177,102 @@ the load that batching saves is about 0.4 s a process, and most of each single r
 analyses themselves. The batch spends about 66 s of one worker on a corner, and the merged deck
 took 544 s for the same corner, eight times as long, because each of its analyses solves the
 circuits of all six benches.
+
+## Search
+
+`saunter search` sizes a design by NSGA-II (pymoo 0.6.2) over the variables that
+designs/headstage/KIT/variables.toml lists. Every figure that a verdict uses comes from saunter's
+batch ngspice runs, never from a model of the optimiser. The two objectives are the supply current
+and the input noise at 10 kHz, each at its worst locked corner. The constraints are the binding
+rows of the benches that the loop runs, at every locked corner.
+
+### The variables file
+
+| Table | Contents |
+|---|---|
+| [search] | seed, population, seed neighbours in the first population, budget in evaluations, workers, noise margin of the winner, contenders a round and rounds, and the tie in current that the stretch rows break |
+| [widths] | the finger width of each device class, which must agree with the gm/ID plan and with the seed |
+| [layout] | the generator's roles file, the grid, the finger multiples and the values the layout allows (Rz widths the kit draws) |
+| [variables] | each variable, with its values as a list or as least, most and step |
+
+Every other size is the seed's (seed.toml). A candidate is an index into each variable's values,
+so finger counts stay whole and every width and length stays on the list. The file is refused
+before anything runs where a variable is not a role and key that layout/sky130/roles.json lists,
+is not a design variable of the seed, is a fixed finger width, or has a value that breaks the
+layout's rules (a count under 1 or not whole, a length off the 5 nm grid, pair fingers that are
+not a multiple of four, an Rz width the kit does not draw). It is refused too where the seed's
+value is not one of the variable's values. tests/cases/search/refused.toml holds those cases.
+
+The bias, the tail and the second-stage load keep one length (4 um) because they mirror the
+reference. The switches, C_F and its trim are not variables, since the leakage and the ramp rows
+set them.
+
+### The loop
+
+The first population holds the seed, then twelve of its neighbours (one to three variables moved
+by one or two steps), and the rest drawn over the whole space. With random draws alone, the seed
+stayed the one feasible point for two generations, and four generations (96 evaluations) gave
+three (a run at commit cdaed19, stopped there). Every
+candidate runs the benches op, ac, loop, noise, leak and offset at the three locked corners. A
+candidate's constraint for each binding row is how far its worst value lies beyond the limit, as
+a fraction of the limit (0.05 for 63 nV/rtHz against 60). A candidate with a run problem or a
+missing figure gets every constraint at 1000. The stretch rows of those benches
+(unity_gain_bandwidth, leakage_hot, systematic_offset, input_noise_1k and inband_current_noise)
+add up to a stretch score in the same units.
+
+A candidate that has run once is not run again. The budget counts the candidates that ngspice
+runs, and a generation whose new candidates would pass it is not run. Candidates are drawn by the
+seeded optimiser and told back in their own order, whatever run finishes first.
+
+The schematic has none of the layout's wiring on IN, so the search puts the budget's figures
+into the cell as capacitors: 25 fF from IN to FB and 1 fF a trim unit from IN to its plate. With
+them the seed's trim code on the schematic comes out as the extracted layout's:
+
+| Corner | trim_exact, schematic with the wiring | trim_exact, extracted layout | Code |
+|---|---|---|---|
+| tt | 6.72 | 6.73 | 7 |
+| ss_hot | 1.57 | 1.56 | 2 |
+| ff_cold | 13.42 | 13.39 | 13 |
+
+The schematic column is one ramp run of the seed at commit cdaed19; the extracted column is the
+sign-off run of doc/headstage.md. Without the wiring the seed reads code 15 at ff_cold and misses
+the trim_code row.
+
+### The winner
+
+Once the loop ends, the feasible points whose noise is at least 5 % under the limit (57
+nV/rtHz) are ordered by current, cheapest first. Points within 1 % of the same current are
+ordered by their stretch score. Four at a time, for at most three rounds, they run the rest of the
+configuration's benches (ktc, ramp, settle, slew and cds) at the three corners. The winner is the
+first that meets every binding row of the configuration at every corner. It then runs the 30
+mismatch samples of the offset bench at tt, and its measure table holds every row.
+
+### Outputs
+
+A search writes these under build/saunter/search/DESIGN/KIT/:
+
+| File | Contents |
+|---|---|
+| report.md | settings, evaluations, failed evaluations and why, the binding rows missed in the loop, the contenders and the winner against the seed, with the time and the share of ngspice time spent loading models |
+| front.csv, front.png | the Pareto front of current against noise among feasible points, and its plot beside every point |
+| points.csv | every evaluated point with its objectives, stretch score, the rows it missed and its variables |
+| sizes.toml, headstage.spice, operating.sp | the winner's sizes, its netlist and operating point |
+| measure.md, measure.csv | the winner's rows at every corner and over the samples, on the schematic with the wiring |
+| ledger.md, ledger.csv, runs/ | one line and one folder for every ngspice run |
+
+The command exits with 1 when there is no winner or the winner's table misses a binding row or
+lacks a figure, and with 2 when the variables file, the configuration or the kit is refused.
+The winner goes into the design's sizes.toml by hand, with a review of its report.
+
+### Determinism
+
+The same seed and budget give the same points, front and winner. tests/test_search.py runs the
+small search of tests/cases/search/small.toml (three variables, six evaluations, tt) twice and
+compares points.csv, front.csv and the winner's sizes. A second seed gives another first
+population. The ramp bench's kT/C source is trnoise, which draws anew on every run, so the
+winner's ramp figures move in their last digit from run to run; the front does not depend on
+them. `make check` also runs a short search of the committed variables (eight evaluations, all
+corners) as a step of its own.
 
 ## gm/ID tables
 
