@@ -65,25 +65,28 @@ def summary(text):
     return {"missed": missed, "broken": broken}
 
 
-def _measure(args):
-    kit = kits.kit(args.kit)
-    design = pathlib.Path(args.design)
+def configuration(design, kit, needed, corners):
+    """The design's sign-off configuration for a kit, once the files a command needs and its corners are found."""
     config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
-    sizes = design / kit.name / args.sizes
-    for needed in (config, sizes):
-        if not needed.is_file():
-            print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
-            return 2
+    for path in (config, *needed):
+        if not path.is_file():
+            raise spec.SpecError(f"{path} not found for kit {kit.name}")
     table = spec.load(config)
     # the models come from the kit asked for, so a configuration of another kit would be measured unseen
     if table.kit.name != kit.name:
-        print(f"saunter: {config} is written for {table.kit.name}, not {kit.name}", file=sys.stderr)
-        return 2
-    corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
-    unknown = sorted(set(args.corner or ()) - {corner.name for corner in table.corners})
+        raise spec.SpecError(f"{config} is written for {table.kit.name}, not {kit.name}")
+    unknown = sorted(set(corners or ()) - {corner.name for corner in table.corners})
     if unknown:
-        print(f"saunter: no corner {', '.join(unknown)} in {config}", file=sys.stderr)
-        return 2
+        raise spec.SpecError(f"no corner {', '.join(unknown)} in {config}")
+    return table
+
+
+def _measure(args):
+    kit = kits.kit(args.kit)
+    design = pathlib.Path(args.design)
+    sizes = design / kit.name / args.sizes
+    table = configuration(design, kit, (sizes,), args.corner)
+    corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
 
     folder = kit.name if args.sizes == "sizes.toml" else f"{kit.name}-{pathlib.Path(args.sizes).stem}"
     out = pathlib.Path(args.out) / design.name / folder
@@ -121,21 +124,9 @@ def _measure(args):
 def _search(args):
     kit = kits.kit(args.kit)
     design = pathlib.Path(args.design)
-    config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
     seed_path = design / kit.name / "seed.toml"
     variables = pathlib.Path(args.variables) if args.variables else design / kit.name / "variables.toml"
-    for needed in (config, seed_path, variables):
-        if not needed.is_file():
-            print(f"saunter: {needed} not found for kit {kit.name}", file=sys.stderr)
-            return 2
-    table = spec.load(config)
-    if table.kit.name != kit.name:
-        print(f"saunter: {config} is written for {table.kit.name}, not {kit.name}", file=sys.stderr)
-        return 2
-    unknown = sorted(set(args.corner or ()) - {corner.name for corner in table.corners})
-    if unknown:
-        print(f"saunter: no corner {', '.join(unknown)} in {config}", file=sys.stderr)
-        return 2
+    table = configuration(design, kit, (seed_path, variables), args.corner)
     space = search.load_space(variables, render.load_sizes(seed_path))
     search.check_widths(space, design / kit.name / "gmid.toml")
     if args.seed is not None:

@@ -27,13 +27,17 @@ def contributions(text):
         except (KeyError, ValueError, ZeroDivisionError) as error:
             raise LogError(f"a noise block without a readable frequency, input and output total ({error})") from None
         devices = collections.defaultdict(float)
-        for name, value in values.items():
-            # A device's total ends in its model's name and its parts add a suffix to that. The
-            # device is the instance inside the cell, such as xmp1 of n.xnz_dut.xmp1.nsg13_hv_pmos.
+        names = [name for name in values if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"]
+        for name in names:
+            # A device's total ends in its model's name, and its parts add to that name: a suffix
+            # on SG13G2 (nsg13_hv_pmos_flicker) and a field on SKY130 (msky130_fd_pr__nfet_01v8.1overf).
+            # The device is the instance inside the cell, such as xmp1 of n.xnz_dut.xmp1.nsg13_hv_pmos.
             parts = name.split(".")
-            if not name.startswith("onoise_") or len(parts) < 3 or PART.search(parts[-1]):
+            if len(parts) < 3 or PART.search(parts[-1]) or any(name.startswith(other + ".") for other in names):
                 continue
-            devices[parts[-2]] += float(value) ** 2
+            devices[parts[-2]] += float(values[name]) ** 2
+        if not devices:
+            raise LogError(f"a noise block at {frequency:g} Hz without any device's contribution")
         found[frequency] = (total, {device: math.sqrt(power) / gain for device, power in devices.items()})
     if not found:
         raise LogError("no noise contributions in the log")

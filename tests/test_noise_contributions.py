@@ -26,6 +26,25 @@ onoise_spectrum = 2.0000000000e-07
 """
 
 
+# the same in SKY130's form, where a BSIM4 device's parts are fields after its total
+SKY130_LOG = """noise contributions at 10 kHz
+frequency = 1.0000000000e+04
+inoise_spectrum = 5.0000000000e-08
+onoise.m.xnz_dut.xmn3.msky130_fd_pr__nfet_01v8 = 1.2000000000e-07
+onoise.m.xnz_dut.xmn3.msky130_fd_pr__nfet_01v8.1overf = 9.0000000000e-08
+onoise.m.xnz_dut.xmn3.msky130_fd_pr__nfet_01v8.id = 8.0000000000e-08
+onoise.m.xnz_dut.xmn3.msky130_fd_pr__nfet_01v8.rbdb = 1.0000000000e-09
+onoise.r.xnz_dut.xrz.r0 = 8.0000000000e-08
+onoise_spectrum = 2.0000000000e-07
+"""
+
+
+def test_sky130_fields_are_parts_of_their_device():
+    total, devices = noise_contributions.contributions(SKY130_LOG)[1e4]
+    assert total == pytest.approx(50e-9)
+    assert devices == pytest.approx({"xmn3": 30e-9, "xrz": 20e-9})
+
+
 def test_each_device_is_its_total_over_the_gain():
     found = noise_contributions.contributions(LOG)
     total, devices = found[1e4]
@@ -49,8 +68,9 @@ def test_command_prints_the_devices_largest_first(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text", ["", "noise contributions at 10 kHz\nfrequency = 1e4\n",
-                                  LOG.replace("inoise_spectrum = 5.0000000000e-08", "inoise_spectrum = 0")],
-                         ids=["no_block", "no_totals", "zero_input"])
+                                  LOG.replace("inoise_spectrum = 5.0000000000e-08", "inoise_spectrum = 0"),
+                                  LOG.replace("onoise_n.", "noise_n.")],
+                         ids=["no_block", "no_totals", "zero_input", "no_device"])
 def test_missing_or_garbled_log_fails(tmp_path, text):
     with pytest.raises(noise_contributions.LogError):
         noise_contributions.contributions(text)

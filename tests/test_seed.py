@@ -5,6 +5,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tomllib
 import types
 
 import pytest
@@ -41,14 +42,18 @@ def test_sg13g2_sizes_are_the_seed():
     assert (DESIGN / "ihp-sg13g2" / "sizes.toml").read_text() == (DESIGN / "ihp-sg13g2" / "seed.toml").read_text()
 
 
-def test_sky130_sizes_differ_from_the_seed_where_the_datasheet_says():
-    # the signed-off SKY130 sizes came from the first hand equations, whose 2000 ohm/sq for
-    # res_xhigh_po gave Rz 30 um (221 kohm at tt) where the seed's tables give 23 um
-    committed = render.variables(render.load_sizes(DESIGN / "sky130A" / "sizes.toml"))
-    seeded = render.variables(render.load_sizes(DESIGN / "sky130A" / "seed.toml"))
-    differ = {name: (committed[name], seeded[name]) for name in committed if committed[name] != seeded[name]}
-    assert set(committed) == set(seeded)
-    assert differ == {"rz.l": (30.0, 23.0), "cc.units": (10, 9), "operating.trim_step": (0.0232, 0.02317)}
+def test_sky130_sizes_are_the_seed_but_for_the_searched_variables():
+    # the committed SKY130 sizes are the search's winner, which keeps every other size of the seed
+    committed = render.load_sizes(DESIGN / "sky130A" / "sizes.toml")
+    seeded = render.load_sizes(DESIGN / "sky130A" / "seed.toml")
+    searched = set(tomllib.loads((DESIGN / "sky130A" / "variables.toml").read_text())["variables"])
+    assert set(render.variables(committed)) == set(render.variables(seeded))
+    assert {section: set(table) for section, table in committed.items()} == {section: set(table) for section, table in seeded.items()}
+    differ = {name for name, value in render.variables(committed).items() if value != render.variables(seeded)[name]}
+    assert differ <= searched
+    assert {section: table.get("model") for section, table in committed.items()} == \
+        {section: table.get("model") for section, table in seeded.items()}
+    assert committed["trim"] == seeded["trim"] and committed["cf"] == seeded["cf"]
 
 
 def test_command_prints_the_seed_from_any_folder(tmp_path):

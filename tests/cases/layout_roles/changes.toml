@@ -9,7 +9,7 @@ fingers = 2
 [tail]
 w = 2.5
 l = 3.0
-fingers = 12
+fingers = 13
 
 [pair]
 w = 6.0
