@@ -89,6 +89,8 @@ def _measure(args):
     corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
 
     folder = kit.name if args.sizes == "sizes.toml" else f"{kit.name}-{pathlib.Path(args.sizes).stem}"
+    folder += "-wiring" if args.wiring else ""
+    cell_lines = search.wiring_lines(design, kit.name, sizes) if args.wiring else ()
     out = pathlib.Path(args.out) / design.name / folder
     if out.exists():
         shutil.rmtree(out)
@@ -99,7 +101,7 @@ def _measure(args):
     try:
         batch = evaluate.evaluate(table, kit, design, sizes, [{}], out / "runs", benches=args.bench,
                                   corners=[corner.name for corner in corners], samples=not args.no_samples,
-                                  workers=args.workers, max_runs=args.max_runs, ledger=ledger,
+                                  workers=args.workers, max_runs=args.max_runs, ledger=ledger, cell_lines=cell_lines,
                                   progress=lambda line: print(line, flush=True))
     finally:
         report.write_ledger(out, ledger)
@@ -107,7 +109,8 @@ def _measure(args):
     outcome = batch.outcomes[0]
     rows = tuple(row for row in table.rows if (not args.bench or row.figure.split(".")[0] in args.bench)
                  and not (row.samples and args.no_samples))
-    verdicts = report.write_measure(out, f"{design.name} on {kit.name}, {args.sizes}", dataclasses.replace(table, rows=rows),
+    title = f"{design.name} on {kit.name}, {args.sizes}" + (", with the layout's wiring on IN" if args.wiring else "")
+    verdicts = report.write_measure(out, title, dataclasses.replace(table, rows=rows),
                                     outcome.figures, corners, outcome.problems)
     print(f"wrote {out / 'measure.md'} and measure.csv")
 
@@ -217,6 +220,7 @@ def main(argv=None):
     measure.add_argument("--workers", type=int, default=2)
     measure.add_argument("--max-runs", type=int, default=200, help="refuse a batch that needs more ngspice runs")
     measure.add_argument("--sizes", default="sizes.toml", help="sizes file in the design's kit folder, such as seed.toml")
+    measure.add_argument("--wiring", action="store_true", help="add the budget's wiring on IN to the cell, as the search does")
     measure.add_argument("--out", default="build/saunter")
     measure.set_defaults(run=_measure)
 

@@ -365,3 +365,21 @@ def test_committed_margins():
     space = search.load_space(VARIABLES, SEED, ROOT)
     assert space.margins == {"reset_phase_margin": 10.0}
     search.with_margins(loop_spec(), space.margins)
+
+
+def measured_code(tmp_path, *options):
+    done = subprocess.run([sys.executable, "-m", "saunter", "measure", "designs/headstage", "--kit", "sky130A", "--bench",
+                           "ramp", "--corner", "ff_cold", "--no-samples", "--out", str(tmp_path), *options], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    folder = tmp_path / "headstage" / ("sky130A-wiring" if options else "sky130A")
+    rows = [line.split(",") for line in (folder / "measure.csv").read_text().splitlines()]
+    return done, {row[0]: row[3] for row in rows if row[2] == "ff_cold"}
+
+
+def test_wiring_gives_the_extracted_code_on_the_schematic(tmp_path):
+    # the extracted layout reads code 13 at ff_cold (doc/headstage.md, C_F trim)
+    done, bare = measured_code(tmp_path)
+    assert bare["trim_code"] == "15", done.stdout + done.stderr
+    done, wired = measured_code(tmp_path, "--wiring")
+    assert wired["trim_code"] == "13", done.stdout + done.stderr
+    assert "Csaunter_wiring IN FB 25f" in next((tmp_path / "headstage" / "sky130A-wiring" / "runs").glob("*/ramp.sp")).read_text()
