@@ -201,3 +201,34 @@ plan's design review.
      - The 27 C leakage figure is the bench's resolution, not a measurement.
      - The datasheet calls it a floor.
      - Fixed in doc/headstage.md: about 4 fA after extraction, a hundredth of the limit.
+
+Found by the search
+-------------------
+
+The first runs of the search on SKY130 showed two ways in which the schematic misjudges the
+laid-out cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 21
+     - On the schematic every candidate reads trim code 15 at ff_cold and misses the trim_code
+       row, because the schematic has none of the layout's wiring on IN. A search judged there
+       finds no winner.
+     - The search puts the budget's wiring into the cell as capacitors: 25 fF from IN to FB and
+       1 fF a trim unit from IN to its plate.
+     - Fixed. The seed's trim_exact reads 6.72, 1.57 and 13.42 on the schematic with the wiring,
+       against 6.73, 1.56 and 13.39 on the extracted layout (doc/saunter.md, Search).
+   * - 22
+     - The first winner (point 261 of the run at commit a47cabf) met reset_phase_margin on the
+       schematic at 52.7 deg, and extraction took 6.9 deg from it: 45.8 deg at tt against 45.
+       Extraction took 5.7 deg from the hand sizes too.
+     - The variables file asks the schematic to clear that row by 10 deg ([margins]), so the
+       search keeps room for the layout.
+     - Fixed. The present winner (point 265 of the run at commit c769a9b) reads 56.0 deg on the
+       schematic and 48.2 deg at tt after extraction (doc/headstage.md, Sizing).

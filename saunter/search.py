@@ -618,7 +618,7 @@ def write_report(folder, result, space, title, commit, noise_limit, corners):
     """report.md: what was run, how many evaluations, which failed and why, and the choice of winner."""
     points = result.points
     failed = [point for point in points if point.failed]
-    reasons = collections.Counter(problem.split(": ", 1)[-1][:120] for point in failed for problem in point.problems[:1])
+    reasons = collections.Counter(problem[:160] for point in failed for problem in point.problems[:1])
     missed = collections.Counter(name for point in points if not point.failed for name in point.missed)
     speed = benchmark(result)
     settings = space.settings

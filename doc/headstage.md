@@ -10,10 +10,11 @@ rail. The differentiator downstream takes the difference of samples one period a
 reset pedestal and its kT/C noise cancel.
 
 The netlist is rendered from designs/headstage/headstage.sp.j2 with the sizes in
-designs/headstage/sky130A/sizes.toml, which the first hand equations worked out from the current
-and noise budget at ss and 85 C with device constants read off by hand. The layout is drawn from
-the same sizes by layout/sky130/headstage.tcl. hand.py now writes the seed of these equations from
-the gm/ID tables (seed.toml, doc/saunter.md), which differs from the signed-off sizes in Rz and Cc.
+designs/headstage/sky130A/sizes.toml, which saunter's search chose (doc/saunter.md, Search). The
+search starts from the hand-equation seed that hand.py works out from the current and noise
+budget at ss and 85 C and the gm/ID tables (seed.toml), and keeps every size that it does not
+vary. The layout is drawn from the same sizes by layout/sky130/headstage.tcl. Sizing, below, gives
+the seed, the winner and the extracted winner side by side.
 
 ## Circuit
 
@@ -23,10 +24,10 @@ the gm/ID tables (seed.toml, doc/saunter.md), which differs from the signed-off 
 | xmp5 | pfet_01v8 | 2/4, 11 | tail, 2.75 uA |
 | xmp1, xmp2 | pfet_01v8_lvt | 8/1, 16 each | input pair (IN on the diode side), own n-well at `tail` |
 | xmn3, xmn4 | nfet_01v8 | 1.5/20, 1 | mirror load |
-| xmn6 | nfet_g5v0d10v5 | 8/1, 2 | second stage |
+| xmn6 | nfet_g5v0d10v5 | 8/1, 1 | second stage |
 | xmp7 | pfet_01v8 | 2/4, 3 | second-stage load, 0.75 uA |
-| xrz | res_xhigh_po | 0.35/30 | nulling resistor, 221 kohm at tt (254 at ss_hot, 188 at ff_cold) |
-| xcc | cap_mim_m3_1 | 10 units of 10x10 | Miller capacitor, 2.06 pF |
+| xrz | res_xhigh_po | 0.35/38 | nulling resistor, 280 kohm at tt (322 at ss_hot, 238 at ff_cold) |
+| xcc | cap_mim_m3_1 | 9 units of 10x10 | Miller capacitor, 1.85 pF |
 | xcf | cap_mim_m3_1 | 4 units of 7.6x7.6 | fixed part of C_F, 480.5 fF, top plate on IN |
 | xct0 to xct3 | cap_mim_m3_1 | 1, 2, 4 and 8 units of 2.4x2.4 | binary trim of C_F, 13.0 fF a unit, top plates on IN |
 | xmtf*, xmtc* | nfet_01v8 and pfet_01v8 | 0.42/0.15 | transmission gates, a unit's plate to FB or to VCM |
@@ -51,6 +52,40 @@ less its threshold, at most about 0.95 V), so FB is never tied to VCM through S2
 S1 sits in an isolated p-well tied to VCM inside a deep n-well, so its junctions on IN carry no
 bias with the reset open. Capacitors and the bias are ordinary kit devices; no ideal element is
 in the cell.
+
+## Sizing
+
+saunter's search sized the cell over thirteen variables (bias current, finger counts, the pair's,
+mirror's and second stage's lengths, Cc and Rz), two objectives (supply current and input noise
+at 10 kHz, each at its worst corner) and every binding row at the three locked corners
+(doc/saunter.md, Search). Its winner draws the seed's current. Against the seed it has one finger
+of the second stage instead of two and Rz of 38 um instead of 23 um, so the reset-mode margin
+has room for the layout. The run and its front are in doc/search/sky130A/.
+
+| Row | Limit | Seed, schematic | Winner, schematic | Winner, extracted |
+|---|---|---|---|---|
+| supply_current (uA) | at most 4 | 3.737 | 3.736 | 3.737 |
+| dc_gain (dB) | at least 70 | 78.18 | 78.41 | 78.40 |
+| phase_margin (deg) | at least 55 | 87.99 | 101.3 | 96.33 |
+| input_noise (nV/rtHz) | at most 60 | 56.40 | 56.56 | 57.12 |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5173 to 0.5250 | 0.5173 to 0.5249 | 0.5167 to 0.5244 |
+| reset_phase_margin (deg) | at least 45 | 49.76 | 55.99 | 48.21 |
+| trim_code | 1 to 14 | 7, 2, 13 | 7, 2, 13 | 7, 2, 13 |
+| reset_settle (us) | at most 20 | 8.58 | 9.33 | 9.71 |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 1.95 | 3.40 | 2.85 |
+| slew_rate (V/us), stretch | at least 0.5 | 0.136 | 0.128 | 0.122 |
+| systematic_offset (mV), stretch | -1 to 1 | -7.96 | -6.96 | -6.98 |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 106.6 | 107.0 | 108.0 |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.116 | 0.116 | 0.118 |
+| reset_noise (uV), stretch | at most 300 | 93.3 | 136.3 | 144.4 |
+
+Each figure is the worst over tt, ss_hot and ff_cold (the trim codes are given at each). The
+schematic columns come from `saunter measure designs/headstage --kit sky130A --wiring` (with
+`--sizes seed.toml` for the seed) at commit 238557e, on the schematic with the layout's wiring on
+IN that the search adds (25 fF from IN to FB and 1 fF a trim unit). The extracted column is the
+sign-off run under Results. The search asks the schematic for 10 deg beyond the reset-mode
+limit, because extraction takes 6 to 8 deg from it. The winner's noise is 5.7 % under the limit on the
+schematic and 4.8 % after extraction, short of our goal of 10 %.
 
 ## C_F trim
 
@@ -83,7 +118,7 @@ into IN, in the way the ramp bench does it:
 
 1. Set the code to 7 and measure OUT's fall over one 62.5 us period with 100 pA into IN (about
    10.4 mV). The capacitance is C = 100 pA * 62.5 us / ramp.
-2. Take code = 7 + (0.6 pF / C - 1) / 0.0232, rounded to the nearest code between 0 and 15.
+2. Take code = 7 + (0.6 pF / C - 1) / 0.02317, rounded to the nearest code between 0 and 15.
 3. Measure again at that code. Where the code moved, the two measurements give the real step at
    this chip, and the code is taken again on the line through them: code = c1 + (0.6 pF - C1) /
    ((C1 - C) / (c1 - 7)). This matters because the small trim units spread more than the fixed
@@ -203,88 +238,94 @@ noise into IN shows (0.117444 and 0.117443 pA at ss_hot for codes 0 and 15). The
 the code-0 figure as input_noise_code0_nv (62.3 nV/rtHz at ss_hot against 56.96 at code 15, in the run under Results).
 
 Contributions at ss_hot, input-referred, from the noise bench on the schematic at code 15
-(`signoff sim signoff/headstage_sky130.toml noise --corner ss_hot --schematic` at commit 3e07e04,
-56.5 and 106.4 nV/rtHz in all):
+(`signoff sim signoff/headstage_sky130.toml noise --corner ss_hot --schematic` on the sizes of
+commit a9f6635, read by scripts/noise_contributions.py, 56.62 and 106.98 nV/rtHz in all):
 
 | Device | 10 kHz (nV/rtHz) | 1 kHz (nV/rtHz) |
 |---|---|---|
-| xmn4, mirror | 27.1 | 53.2 |
-| xmn3, mirror diode | 25.3 | 50.0 |
-| xmp1, pair (IN) | 24.8 | 43.7 |
-| xmp2, pair (VCM) | 24.1 | 42.2 |
-| xmp0, bias diode | 18.5 | 36.6 |
-| xmp5, tail | 10.7 | 21.0 |
-| xmn6, second stage | 7.9 | 17.3 |
+| xmn4, mirror | 31.2 | 63.3 |
+| xmn3, mirror diode | 26.9 | 55.3 |
+| xmp1, pair (IN) | 25.9 | 42.2 |
+| xmp2, pair (VCM) | 24.4 | 39.4 |
+| xmp0, bias diode | 14.3 | 29.5 |
+| xmp5, tail | 4.8 | 9.8 |
+| xmn6, second stage | 3.5 | 8.9 |
+
+The trim switches add under 1 nV/rtHz each.
 
 The mirror leads at both frequencies, and its flicker noise is most of its share at 1 kHz. The
 bias diode and the tail come next after the pair. Their noise reaches IN through the pair's gate
-capacitance to the tail, which the integrator leaves unshorted. A one-off run of the same deck
-with IN on AC ground through 1 F gave 13 nV/rtHz for the bias diode at 10 kHz. A filtered tail bias and a longer mirror are the levers for
-the 1 kHz and in-band rows, which the sizing tool will work on.
+capacitance to the tail, which the integrator leaves unshorted. With the first hand sizes, a
+one-off run of the same deck with IN on AC ground through 1 F gave 13 nV/rtHz for the bias diode
+at 10 kHz. The search kept the mirror at the longest length it may take (20 um), and the in-band
+rows were not its objectives, so they stay as they were. A filtered tail bias and a mirror longer
+than the gm/ID tables reach are the levers left for them.
 
 The in-band current noise is the input-referred noise of a current into IN, integrated from
-1 Hz to 2.5 kHz (0.117 pA rms at ss_hot after extraction). By hand, a spectrum of a + b/f through
-the two spot figures after extraction (56.96 and 107.35 nV/rtHz, so a = (48.2 nV)^2 and
-b = 9.2e-12 V^2) on C_sum = 3.2 pF gives 2 pi C_sum sqrt(a f^3/3 + b f^2/2) = 0.129 pA at
-2.5 kHz, 10 % above the bench, because the two-point fit overstates the flicker slope between
+1 Hz to 2.5 kHz (0.118 pA rms at ss_hot after extraction). By hand, a spectrum of a + b/f through
+the two spot figures after extraction (57.12 and 107.93 nV/rtHz, so a = (48.3 nV)^2 and
+b = 9.3e-12 V^2) on C_sum = 3.2 pF gives 2 pi C_sum sqrt(a f^3/3 + b f^2/2) = 0.129 pA at
+2.5 kHz, 9 % above the bench, because the two-point fit overstates the flicker slope between
 1 and 10 kHz. C_sum is 2 pF of electrode, 0.55 pF of fixed C_F and 0.25 pF of trim units at
 ss_hot, 0.07 pF of wiring and about 0.3 pF of the pair's gate.
 
 ## Results
 
-Sign-off run of commit 8de4f9d on 2026-12-20, by .ci/run on a clean clone held to two cores
-(`signoff run signoff/headstage_sky130.toml`, extracted netlist with RC parasitics; 1033 s for
-all of make check). DRC, LVS, extraction, lock and rebuilt pass, and every binding row and
-project row is met at every corner. The area is 63.7 um by 264.1 um (16840 um2). The run ends in
-SIGNOFF OPEN, because two planted faults survive and one cannot be judged by signoff (Faults).
-Where a bench prints a figure for codes 0 and 15, the table gives the worse.
+Sign-off run of the sizes of commit a9f6635 (`signoff run signoff/headstage_sky130.toml`,
+extracted netlist with RC parasitics). DRC, LVS, extraction, lock and rebuilt pass, and every
+binding row and project row is met at every corner. The area is 62.5 um by 272.2 um (17018 um2).
+The run ends in SIGNOFF OPEN, because two planted faults survive and one cannot be judged by
+signoff (Faults). Where a bench prints a figure for codes 0 and 15, the table gives the worse.
 
 | Row | Limit | tt | ss_hot | ff_cold | Hand estimate |
 |---|---|---|---|---|---|
 | supply_current (uA) | at most 4 | 3.733 | 3.737 | 3.733 | 3.75 (0.25 + 2.75 + 0.75) |
-| dc_gain (dB) | at least 70 | 78.50 | 78.26 | 78.17 | 78.5, 78.3, 78.2 |
-| phase_margin (deg) | at least 55 | 103.4 | 103.1 | 98.3 | 103 at tt |
-| input_noise (nV/rtHz) | at most 60 | 53.4 | 56.96 | 52.7 | 36 thermal at ss_hot |
-| leakage at 27 C (pA) | at most 0.5 | 0.0037 | 0.0040 | 0.0038 | a floor, see below |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5166 | 0.5201 | 0.5243 | 0.52083 within 1.2 % |
-| reset_phase_margin (deg) | at least 45 | 52.8 | 54.8 | 53.2 | |
-| ramp_low (mV) | as ramp | 0.5165 | 0.5197 | 0.5241 | |
-| ramp_high (mV) | as ramp | 0.5160 | 0.5200 | 0.5250 | |
+| dc_gain (dB) | at least 70 | 78.71 | 78.45 | 78.40 | 78.5 at tt |
+| phase_margin (deg) | at least 55 | 101.9 | 96.3 | 104.2 | 121 at tt |
+| input_noise (nV/rtHz) | at most 60 | 53.57 | 57.12 | 52.79 | 36 thermal at ss_hot |
+| leakage at 27 C (pA) | at most 0.5 | 0.0040 | 0.0044 | 0.0038 | a floor, see below |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5167 | 0.5191 | 0.5244 | 0.52083 within 1.2 % |
+| reset_phase_margin (deg) | at least 45 | 48.2 | 50.5 | 50.2 | |
+| ramp_low (mV) | as ramp | 0.5164 | 0.5187 | 0.5241 | |
+| ramp_high (mV) | as ramp | 0.5170 | 0.5190 | 0.5240 | |
 | trim_code | 1 to 14 | 7 | 2 | 13 | 7, 2, 13 (C_F trim) |
-| reset_settle (us), bottom and top | at most 20 | 9.15, 7.08 | 9.61, 7.85 | 8.32, 6.44 | |
-| unity_gain_bandwidth (MHz), stretch | at least 1 | 2.71 | 2.29 | 2.73 | |
-| slew_rate (V/us), stretch | at least 0.5 | 0.140 | 0.120 | 0.149 | 0.23 (0.75 uA into 3.3 pF) |
-| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.073 | 0.059 | 0.115 | |
-| offset_sigma (mV), stretch | at most 1 | 1.13 (30 samples) | | | |
-| cds_residual (uV), stretch | at most 100 | 0.5 | 5.5 | 0.3 | 6 at ss_hot from 0.06 pA over one period |
-| systematic_offset (mV), stretch | -1 to 1 | -5.65 | -7.98 | -5.01 | |
-| input_noise_1k (nV/rtHz), stretch | at most 100 | 106.3 | 107.4 | 107.6 | |
-| inband_current_noise (pA), stretch | at most 0.1 | 0.110 | 0.117 | 0.107 | 0.129 at ss_hot (Noise) |
-| reset_kick (mV), stretch | at most 60 | 39.0 | 38.2 | 39.6 | |
-| reset_noise (uV), stretch | at most 300 | 106.3 | 121.2 | 87.9 | 83 from the switches at tt |
+| reset_settle (us), bottom and top | at most 20 | 9.15, 7.45 | 9.71, 8.25 | 8.27, 6.70 | |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.36 | 2.85 | 3.44 | |
+| slew_rate (V/us), stretch | at least 0.5 | 0.145 | 0.122 | 0.154 | 0.23 (0.75 uA into 3.3 pF) |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.063 | 0.050 | 0.101 | |
+| offset_sigma (mV), stretch | at most 1 | 1.42 (30 samples) | | | |
+| cds_residual (uV), stretch | at most 100 | 0.5 | 4.7 | 0.2 | 6 at ss_hot from 0.06 pA over one period |
+| systematic_offset (mV), stretch | -1 to 1 | -4.76 | -6.98 | -4.13 | |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 106.7 | 107.9 | 108.0 | |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.110 | 0.118 | 0.107 | 0.129 at ss_hot (Noise) |
+| reset_kick (mV), stretch | at most 60 | 34.7 | 33.7 | 35.5 | |
+| reset_noise (uV), stretch | at most 300 | 126.2 | 144.4 | 100.2 | 83 from the switches at tt |
 
 The stretch rows with misses are listed in signoff/pending, and the sizing tool will size for
 them. The ramp and cds figures vary slightly from run to run because trnoise does not repeat.
-The loop crosses over at 326 to 345 kHz at code 0 and at 495 to 574 kHz at code 15, and at 1.09
-to 1.51 MHz with the reset closed.
+The loop crosses over at 412 to 506 kHz at code 0 and at 683 to 939 kHz at code 15, and at 1.38
+to 1.91 MHz with the reset closed. The offset spread rose from 1.13 mV with the first hand sizes
+to 1.42 mV, with the same pair and mirror. Thirty samples give a sigma to about 13 %, and the
+extracted netlist draws each finger anew, so the two runs differ in their draws as well as in the
+second stage.
 
 The 27 C leakage figures are not measurements. The leak bench reads the current in the 1 Ohm
 resistor that holds IN, and the round-off of a node near 0.9 V is about 1e-16 V (2^-53 of it), so
-one step of the figure is about 0.1 fA. The figures above are 35 to 40 such steps, and the
+one step of the figure is about 0.1 fA. The figures above are 38 to 44 such steps, and the
 schematic reads 0.2 fA, itself two steps. What they show is that the leakage at 27 C lies below
-about 4 fA, a hundredth of the limit.
+about 5 fA, a hundredth of the limit.
 
 ### Reset at 10 % low supply
 
 The settle bench keeps 0.25 V between the top park level and VDD, so at 1.62 V it starts from
 0.25 V and from 1.37 V. These runs are the first part of the crossing study (`signoff sim
 signoff/headstage_sky130.toml settle --corner CORNER --at vdd=1.62`, on the extracted netlist of
-commit 3e07e04, whose layout and settle bench 8de4f9d keeps):
+the sizes of commit a9f6635):
 
 | Corner | From the bottom (us) | From the top (us) |
 |---|---|---|
-| ss_hot at 1.62 V | 11.19 | 10.88 |
-| ff_cold at 1.62 V | 9.21 | 8.59 |
+| ss_hot at 1.62 V | 10.82 | 10.65 |
+| ff_cold at 1.62 V | 8.93 | 8.48 |
 
 ### Faults
 
@@ -295,8 +336,8 @@ signoff plants each fault on a copy of the project and rebuilds what it patches.
 | cf_shorted: a met4 bar joins IN to FB across C_F | lvs | caught: the ports IN and FB are shorted |
 | cf_shorted_ramp: the same layout | spec:ramp | not judged: signoff cannot extract a cell whose IN and FB ports are one net, so the row has no value ('tool:' row in signoff/pending) |
 | cf_shorted_own_ramp: the same layout | make ramp-check | caught: ramp_mv = 0 on Magic's own flat extraction, where the short is kept as a 0 V source between the two ports |
-| pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 58.98 nV/rtHz at ss_hot (53.75 at tt, 54.96 at ff_cold) |
-| reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.1 to 2.9 fA at 27 C, at the bench's resolution |
+| pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 59.14 nV/rtHz at ss_hot (55.07 at tt, 53.86 at ff_cold), against 57.12 without the fault |
+| reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.0 to 2.9 fA at 27 C, at the bench's resolution |
 
 The halved pair survives because the pair runs near weak inversion, where gm hardly depends on
 W, and the mirror leads the noise. The wide switch survives as the plan predicted (0.65 to 4.3
@@ -306,13 +347,15 @@ own ramp check reads 0.5177 mV at tt, against 0.5166 mV from signoff's extractio
 Hand estimates, from the operating points of the schematic at each corner:
 
 - Gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7). At tt that is 26.1 uS / 0.616 uS = 42.3
-  and 14.0 uS / 70 nS = 200, so 78.5 dB.
+  and 14.0 uS / 70 nS = 200, so 78.5 dB. These operating points are those of the first hand
+  sizes, whose second stage had two fingers at the same 0.75 uA; in weak inversion its gm
+  hardly moves with the finger count, and the search's winner reads 78.7 dB.
 - In the integrator the feedback factor is C_F/(C_F + 2 pF + Cgg1) = 0.6/2.865 = 0.21, and
-  gm1/(2 pi Cc) = 2.0 MHz, so the loop crosses near 0.42 MHz. The second pole is
-  gm6/(2 pi 1.5 pF) = 1.5 MHz and the nulling resistor puts a left-half-plane zero at
-  1/(2 pi Cc (Rz - 1/gm6)) = 0.51 MHz with Rz = 221 kohm, so the margin is 90 - 16 + 39 = 113 deg
-  against 103.4 deg measured. The first hand equations took 2000 ohm/sq for res_xhigh_po and
-  expected 171 kohm, but the kit's model gives 2582 ohm/sq at this width (the gm/ID passives table).
+  gm1/(2 pi Cc) = 2.25 MHz with Cc = 1.85 pF, so the loop crosses near 0.47 MHz. The second pole
+  is gm6/(2 pi 1.5 pF) = 1.5 MHz and the nulling resistor puts a left-half-plane zero at
+  1/(2 pi Cc (Rz - 1/gm6)) = 0.41 MHz with Rz = 280 kohm (2582 ohm/sq from the gm/ID passives
+  table), so the margin is 90 - 18 + 49 = 121 deg against 112.5 deg measured at code 0 (crossing
+  at 483 kHz) and 101.9 deg at code 15, where the feedback factor is larger.
 - The pair's thermal noise at ss and 85 C is sqrt(2 * 4kT * 0.65 / gm1) = 32 nV/rtHz with
   gm1 = 24.5 uS, and the mirror adds sqrt(2 * 4kT * (2/3) * gm3) / gm1 = 15 nV/rtHz, so 36 nV/rtHz
   of thermal noise. The mirror's thermal noise in the kit's model is well above the long-channel

@@ -247,6 +247,35 @@ configuration's benches (ktc, ramp, settle, slew and cds) at the three corners. 
 first that meets every binding row of the configuration at every corner. It then runs the 30
 mismatch samples of the offset bench at tt, and its measure table holds every row.
 
+### The SKY130 run
+
+The committed variables ran once at commit c769a9b with `make size` (two workers, on this
+machine with little other work). Its report, front and plot are doc/search/sky130A/report.md,
+front.csv and front.png, and its winner is the committed designs/headstage/sky130A/sizes.toml.
+
+| Figure | Value |
+|---|---|
+| evaluations | 277 of the budget of 288, in 13 generations (the 14th would have passed it) |
+| failed evaluations | 1 (the loop bench did not converge at ss_hot) |
+| feasible on the loop's binding rows | 119 |
+| points on the front | 14, from 3.363 uA at 59.85 nV/rtHz to 3.985 uA at 54.71 nV/rtHz |
+| winner | point 265: 3.736 uA and 56.56 nV/rtHz at ss_hot, 5.7 % under the noise limit |
+
+The winner draws the seed's current. Every cheaper point of the front has less than 5 % of
+noise margin: the nearest, point 264, draws 3.7358 uA at 57.15 nV/rtHz, and the cheapest 3.363 uA
+at 59.85 nV/rtHz. No point of the front reaches our goal of 10 %; the quietest, 3.985 uA at 54.71
+nV/rtHz, has 8.8 %. Against the seed the winner has one finger of the second stage instead of
+two, Rz of 38 um instead of 23 and the same Cc. On the schematic its systematic offset reads
+-6.96 mV at ss_hot against the seed's -7.96 mV, and its reset-mode margin 56.0 deg against the
+seed's 49.8 deg (at ff_cold). A first run at commit a47cabf, before the margin on the reset-mode
+phase margin, chose 3.587 uA (point 261), whose reset-mode margin came out at 45.8 deg after
+extraction.
+
+Benchmark of that run: 277 evaluations in 1633 s of wall time, 10.2 evaluations a minute. Its
+1984 ngspice runs took 3151 s of worker time, and 13 % of it went on loading models (each run
+charged with the time that a deck loading only its corner's models took at the start of the
+search, 0.18 to 0.25 s).
+
 ### Outputs
 
 A search writes these under build/saunter/search/DESIGN/KIT/:
@@ -564,23 +593,24 @@ counts for the pair and the mirror. In the bench the pair and the mirror give 49
 because the table's figure, taken with the gate on a source, leaves out the pair's induced gate
 noise, and the bias diode (9.1) and the tail (3.2) add the rest (doc/headstage_sg13g2.md, Noise).
 
-### The SKY130 seed against the signed-off sizes
+### The SKY130 seed against the first hand sizes
 
-The SKY130 headstage was sized by the first hand equations, with device constants read off by
-hand. The seed gives the same pair, mirror, second stage, bias and C_F, and differs in three
-figures, which tests/test_seed.py records:
+The SKY130 headstage was first sized by hand equations, with device constants read off by
+hand, and those sizes went through layout and sign-off until the search's winner replaced them (commit a9f6635).
+The seed gives the same pair, mirror, second stage, bias and C_F, and differs in three
+figures:
 
-| Variable | Signed off (sizes.toml) | Seed (seed.toml) | Why |
+| Variable | First hand sizes | Seed (seed.toml) | Why |
 |---|---|---|---|
 | rz.l | 30 um | 23 um | the first equations took 2000 ohm/sq for res_xhigh_po, the kit's model gives 2582 ohm/sq at 0.35 um |
 | cc.units | 10 | 9 | the seed counts MIM units at ss_hot, where the kit's capacitance is high |
 | operating.trim_step | 0.0232 | 0.02317 | rounding of the MIM figures |
 
-The signed-off sizes stay in sizes.toml until the search replaces them. `saunter measure
+`saunter measure
 designs/headstage --kit sky130A --sizes seed.toml` (commit 4636edb, schematic, 63 runs) meets every
 binding row at every corner. The one project row it misses is trim_code, which reads 15 at
-ff_cold against 1 to 14, as the signed-off sizes do on the schematic, because the schematic has
-none of the 25 fF of wiring between IN and FB.
+ff_cold against 1 to 14, as the first hand sizes did on the schematic, because the schematic has
+none of the layout's wiring on IN. With the wiring that the search adds, it reads 13 (Search).
 
 | Row | Limit | Seed, worst | Where |
 |---|---|---|---|
@@ -593,6 +623,6 @@ none of the 25 fF of wiring between IN and FB.
 | reset_settle | at most 20 us | 8.55 | ss_hot |
 | trim_code | 1 to 14 | 15 (missed) | ff_cold |
 
-The stretch rows it misses are those of the signed-off sizes: slew_rate (0.136 V/us), the
+The stretch rows it misses are those of the first hand sizes: slew_rate (0.136 V/us), the
 schematic's offset_sigma (5.0 mV, one draw a device), systematic_offset (-7.96 mV),
 input_noise_1k (106.7 nV/rtHz) and inband_current_noise (0.114 pA).
