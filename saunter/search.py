@@ -316,7 +316,7 @@ class Result:
     front: list
     tried: list
     winner: object
-    verdicts: list
+    figures: dict
     generations: int
     stop: str
     seconds: float
@@ -495,7 +495,7 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
 
     # contenders' transients, a few at a time, cheapest first
     order = contenders(points, noise_row.maximum, settings["noise_margin"], settings["tie"])
-    tried, winner, verdicts = [], None, []
+    tried, winner, winning = [], None, {}
     for round_number in range(settings["rounds"]):
         chunk = order[round_number * settings["contenders"]:(round_number + 1) * settings["contenders"]]
         if not chunk or not final_benches:
@@ -508,7 +508,7 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
             missed = [verdict.row for verdict in judged if not verdict.stretch and not verdict.met]
             tried.append((point, missed, list(outcome.problems)))
             if winner is None and not missed and not outcome.problems:
-                winner, verdicts = point, figures
+                winner, winning = point, figures
         if winner is not None:
             break
 
@@ -518,10 +518,10 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
         sample_benches = sorted({row.figure.split(".")[0] for row in spec.rows if row.samples})
         outcome = batch([winner.candidate], "samples", sample_benches, samples=True, where=["tt"]).outcomes[0]
         samples = {place: figures for place, figures in outcome.figures.items() if "sample" in place}
-        verdicts = _joined(verdicts, samples)
+        winning = _joined(winning, samples)
         if outcome.problems:
             progress("samples: " + "; ".join(outcome.problems[:3]))
-    return Result(points, front(points), tried, winner, verdicts, generation, stop, time.monotonic() - began, ledger,
+    return Result(points, front(points), tried, winner, winning, generation, stop, time.monotonic() - began, ledger,
                   loads, samples)
 
 
@@ -704,4 +704,4 @@ def write_outputs(folder, result, space, spec, kit, design, seed_sizes, corners,
     rows = tuple(row for row in spec.rows if not row.samples or result.samples)
     return report.write_measure(folder, f"{design.name} on {kit.name}, search winner (point {result.winner.number}), "
                                 f"schematic with the layout's IN to FB wiring", dataclasses.replace(spec, rows=rows),
-                                result.verdicts, corner_list)
+                                result.figures, corner_list)

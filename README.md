@@ -59,7 +59,7 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
 | scripts/ | the batch benchmark (doc/saunter.md, Speed), and the noise contributions by device from a noise bench log |
-| doc/ | the headstage's datasheet, saunter's description and the design review table |
+| doc/ | the headstage's datasheet, saunter's description, the design review table and the SKY130 search run (doc/search/sky130A/: report, front and plot) |
 
 ## Packages
 
