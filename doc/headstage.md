@@ -276,6 +276,9 @@ extracted netlist with RC parasitics). DRC, LVS, extraction, lock and rebuilt pa
 binding row and project row is met at every corner. The area is 62.5 um by 272.2 um (17018 um2).
 The run ends in SIGNOFF OPEN, because two planted faults survive and one cannot be judged by
 signoff (Faults). Where a bench prints a figure for codes 0 and 15, the table gives the worse.
+The .ci/run of commit 3329b18 on a clean clone held to two cores (1141 s in all) gave the same
+figures, but for those that ride on trnoise (ramp and ramp_low within 0.0001 mV, reset_kick
+within 0.03 mV, cds_residual within 1e-9 uV).
 
 | Row | Limit | tt | ss_hot | ff_cold | Hand estimate |
 |---|---|---|---|---|---|
