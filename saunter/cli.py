@@ -130,20 +130,17 @@ def _search(args):
     seed_path = design / kit.name / "seed.toml"
     variables = pathlib.Path(args.variables) if args.variables else design / kit.name / "variables.toml"
     table = configuration(design, kit, (seed_path, variables), args.corner)
-    space = search.load_space(variables, render.load_sizes(seed_path))
+    space = search.load_space(variables, render.load_sizes(seed_path),
+                              overrides={"budget": args.budget, "population": args.population, "seed": args.seed})
     search.check_widths(space, design / kit.name / "gmid.toml")
-    if args.seed is not None:
-        space.settings["seed"] = args.seed
 
     out = pathlib.Path(args.out) / design.name / kit.name
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
     commit = search.commit_name()
-    result = search.run(table, kit, design, space, seed_path, out, corners=args.corner, budget=args.budget,
-                        population=args.population, progress=lambda line: print(line, flush=True))
-    space = dataclasses.replace(space, settings=dict(space.settings, budget=args.budget or space.settings["budget"],
-                                                     population=args.population or space.settings["population"]))
+    result = search.run(table, kit, design, space, seed_path, out, corners=args.corner,
+                        progress=lambda line: print(line, flush=True))
     corners = [corner.name for corner in table.corners if not args.corner or corner.name in args.corner]
     verdicts = search.write_outputs(out, result, space, table, kit, design, render.load_sizes(seed_path), corners, commit)
     print(f"wrote {out}: report.md, front.csv, front.png, points.csv, ledger.md"

@@ -45,6 +45,7 @@ class Space:
     settings: dict
     seed_index: tuple
     margins: dict = dataclasses.field(default_factory=dict)
+    widths: dict = dataclasses.field(default_factory=dict)
 
     def decode(self, index):
         return {variable.name: variable.values[int(position)] for variable, position in zip(self.variables, index)}
@@ -135,8 +136,11 @@ def _check_value(path, name, value, layout):
         raise SearchError(f"{path}: {name} = {value}: the layout draws only {', '.join(f'{choice:g}' for choice in allowed)}")
 
 
-def load_space(path, seed_sizes, root="."):
-    """The variables of a search, checked against the seed's sizes and the layout's roles and rules."""
+def load_space(path, seed_sizes, root=".", overrides=None):
+    """The variables of a search, checked against the seed's sizes and the layout's roles and rules.
+
+    overrides replace settings of [search] (budget, population, seed) before they are checked.
+    """
     path = pathlib.Path(path)
     data = _read_toml(path, "variables")
     for table in ("search", "widths", "layout", "variables"):
@@ -155,6 +159,7 @@ def load_space(path, seed_sizes, root="."):
     extra = sorted(set(data["search"]) - set(SETTINGS))
     if extra:
         raise SearchError(f"{path}: unknown setting search.{', search.'.join(extra)}")
+    settings.update({key: value for key, value in (overrides or {}).items() if value is not None})
     if settings["population"] < 2 or settings["budget"] < settings["population"]:
         raise SearchError(f"{path}: the budget ({settings['budget']}) must hold one population ({settings['population']}) of at least 2")
     if not 0 <= settings["noise_margin"] < 1 or not 0 <= settings["tie"] < 1:
@@ -212,7 +217,7 @@ def load_space(path, seed_sizes, root="."):
 
     seed_index = tuple(next(position for position, value in enumerate(variable.values)
                             if abs(value - seed_values[variable.name]) < 1e-9) for variable in variables)
-    return Space(path, variables, settings, seed_index, dict(margins))
+    return Space(path, variables, settings, seed_index, dict(margins), dict(data["widths"]))
 
 
 def with_margins(spec, margins):
@@ -234,8 +239,7 @@ def check_widths(space, tables_plan):
     """The [widths] of the variables file against the gm/ID plan's finger widths."""
     plan = _read_toml(tables_plan, "gm/ID plan")
     widths = {device["model"]: device["width"] for device in plan.get("device", [])}
-    data = _read_toml(space.path, "variables")
-    for model, width in data["widths"].items():
+    for model, width in space.widths.items():
         if model not in widths:
             raise SearchError(f"{space.path}: {model} has no gm/ID table ({tables_plan})")
         if abs(widths[model] - width) > 1e-9:
@@ -412,8 +416,7 @@ def wiring_lines(design, kit_name, seed_path):
     return [f"* the layout's wiring on IN, which the schematic lacks ({budget_file.name})"] + lines if lines else []
 
 
-def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, population=None,
-        progress=print, executable="ngspice"):
+def run(spec, kit, design, space, seed_path, folder, corners=None, progress=print, executable="ngspice"):
     """The whole search: loop, contenders' transients and the winner's mismatch samples.
 
     Every other size comes from seed_path, the sizes file of the seed.
@@ -423,12 +426,7 @@ def run(spec, kit, design, space, seed_path, folder, corners=None, budget=None, 
 
     began = time.monotonic()
     kit = kits.kit(kit) if isinstance(kit, str) else kit
-    if budget is not None or population is not None:
-        space = dataclasses.replace(space, settings=dict(space.settings, **{key: value for key, value in
-                                    (("budget", budget), ("population", population)) if value is not None}))
     settings = space.settings
-    if settings["population"] < 2 or settings["budget"] < settings["population"]:
-        raise SearchError(f"the budget ({settings['budget']}) must hold one population ({settings['population']}) of at least 2")
     corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
     if not corners:
         raise SearchError("no corner to search at")

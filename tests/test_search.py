@@ -109,10 +109,11 @@ def test_width_against_the_gmid_plan(tmp_path):
     with pytest.raises(search.SearchError, match="the seed's pair.w = 8.0 is not the finger width 7.0"):
         search.load_space(path, SEED, ROOT)
     with pytest.raises(search.SearchError, match="is 7.0 um wide here and 8.0 um"):
-        search.check_widths(search.Space(path, [], {}, ()), DESIGN / "sky130A" / "gmid.toml")
-    path = variables_with(tmp_path, widths={"sky130_fd_pr__pfet_01v8_hvt": 8.0})
+        search.check_widths(search.Space(path, [], {}, (), widths={"sky130_fd_pr__pfet_01v8_lvt": 7.0}),
+                            DESIGN / "sky130A" / "gmid.toml")
     with pytest.raises(search.SearchError, match="has no gm/ID table"):
-        search.check_widths(search.Space(path, [], {}, ()), DESIGN / "sky130A" / "gmid.toml")
+        search.check_widths(search.Space(path, [], {}, (), widths={"sky130_fd_pr__pfet_01v8_hvt": 8.0}),
+                            DESIGN / "sky130A" / "gmid.toml")
     seed = render.with_candidate(SEED, {})
     seed["pair"] = dict(seed["pair"], w=7.0)
     with pytest.raises(search.SearchError, match="the seed's pair.w = 7.0 is not the finger width 8.0"):
@@ -383,3 +384,11 @@ def test_wiring_gives_the_extracted_code_on_the_schematic(tmp_path):
     done, wired = measured_code(tmp_path, "--wiring")
     assert wired["trim_code"] == "13", done.stdout + done.stderr
     assert "Csaunter_wiring IN FB 25f" in next((tmp_path / "headstage" / "sky130A-wiring" / "runs").glob("*/ramp.sp")).read_text()
+
+
+def test_overrides_are_checked_as_the_file_is():
+    space = search.load_space(VARIABLES, SEED, ROOT, overrides={"budget": 8, "population": 4, "seed": None})
+    assert (space.settings["budget"], space.settings["population"]) == (8, 4)
+    assert space.settings["seed"] == tomllib.loads(VARIABLES.read_text())["search"]["seed"]
+    with pytest.raises(search.SearchError, match=r"the budget \(3\) must hold one population \(4\)"):
+        search.load_space(VARIABLES, SEED, ROOT, overrides={"budget": 3, "population": 4})
