@@ -1,11 +1,13 @@
-"""Guard ring and common-centroid check for the SKY130 input pair, run with KLayout's Python.
+"""Guard ring and common-centroid check for the input pair, run with KLayout's Python.
 
-The pair's gates are the poly-over-diff areas on the nets labelled IN and VCM in the flattened top
-cell, traced from the labels down through the metals, li1 and poly. On each of tap, li1 and met1 we
-look for a merged polygon whose outer contour holds every gate, with each gate in one of its holes.
-Licon is then walked along the centre line of the tap ring and mcon along the met1 ring, and the
-area-weighted centroids of the IN and VCM gates are compared. Exit status is 0 for a pass, 1 for a
-failure and 2 when the layout cannot be judged.
+The pair's gates are the poly-over-diffusion areas on the nets labelled IN and VCM in the flattened
+top cell, traced from the labels down through the metal stack to the gate poly. On each ring layer
+of the kit (tap, li1 and met1 on sky130A, Activ and Metal1 on ihp-sg13g2) we look for a merged
+polygon whose outer contour holds every gate, with each gate in one of its holes. The contacts are
+then walked along the centre line of each ring, and the area-weighted centroids of the IN and VCM
+gates are compared. On ihp-sg13g2 the gates and the tap are both Activ, and the Activ ring must
+also sit in NWell without pSD. Exit status is 0 for a pass, 1 for a failure and 2 when the layout
+cannot be judged.
 """
 
 import argparse
@@ -19,36 +21,100 @@ MAX_CONTACT_GAP = 2.0
 CENTROID_TOLERANCE = 0.1
 PAIR_NETS = ("IN", "VCM")
 
+
+class Kit:
+    """Layers, conductor stack, labels, ring layers and contact walks of one PDK."""
+
+    def __init__(self, drawn, required, stack, labels, gate, rings, walks, tap=None):
+        self.drawn = drawn
+        self.required = required
+        self.stack = stack
+        self.labels = labels
+        self.gate = gate
+        self.rings = rings
+        self.walks = walks
+        self.tap = tap
+
+    def layer_name(self, name):
+        return f"{name} {self.drawn[name][0]}/{self.drawn[name][1]}"
+
+
 # sky130A GDS layers, as in the kit's KLayout LVS deck and Magic's GDS output
-DRAWN = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met5": (72, 20),
-}
-REQUIRED = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1")
-STACK = ("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
-         "via4", "met5")
-LABELS = {
-    "poly": ((66, 5), (66, 16)),
-    "li1": ((67, 5), (67, 16)),
-    "met1": ((68, 5), (68, 16)),
-    "met2": ((69, 5), (69, 16)),
-    "met3": ((70, 5), (70, 16)),
-    "met4": ((71, 5), (71, 16)),
-    "met5": ((72, 5), (72, 16)),
-}
+SKY130 = Kit(
+    drawn={
+        "diff": (65, 20),
+        "tap": (65, 44),
+        "poly": (66, 20),
+        "licon": (66, 44),
+        "li1": (67, 20),
+        "mcon": (67, 44),
+        "met1": (68, 20),
+        "via": (68, 44),
+        "met2": (69, 20),
+        "via2": (69, 44),
+        "met3": (70, 20),
+        "via3": (70, 44),
+        "met4": (71, 20),
+        "via4": (71, 44),
+        "met5": (72, 20),
+    },
+    required=("diff", "tap", "poly", "licon", "li1", "mcon", "met1"),
+    stack=("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+           "via4", "met5"),
+    labels={
+        "poly": ((66, 5), (66, 16)),
+        "li1": ((67, 5), (67, 16)),
+        "met1": ((68, 5), (68, 16)),
+        "met2": ((69, 5), (69, 16)),
+        "met3": ((70, 5), (70, 16)),
+        "met4": ((71, 5), (71, 16)),
+        "met5": ((72, 5), (72, 16)),
+    },
+    gate=("poly", "diff"),
+    rings=("tap", "li1", "met1"),
+    walks=(("licon", "tap", "licon", "li1"), ("mcon", "met1", "mcon", "li1")),
+)
+
+# ihp-sg13g2 GDS layers, as in the kit's KLayout LVS deck
+SG13G2 = Kit(
+    drawn={
+        "Activ": (1, 0),
+        "GatPoly": (5, 0),
+        "Cont": (6, 0),
+        "Metal1": (8, 0),
+        "Via1": (19, 0),
+        "Metal2": (10, 0),
+        "Via2": (29, 0),
+        "Metal3": (30, 0),
+        "Via3": (49, 0),
+        "Metal4": (50, 0),
+        "Via4": (66, 0),
+        "Metal5": (67, 0),
+        "TopVia1": (125, 0),
+        "TopMetal1": (126, 0),
+        "NWell": (31, 0),
+        "pSD": (14, 0),
+    },
+    required=("Activ", "GatPoly", "Cont", "Metal1"),
+    stack=("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+           "Via4", "Metal5", "TopVia1", "TopMetal1"),
+    # The LVS deck takes net names only from the texts on datatype 25. The pin datatype 2 is
+    # read as polygons there, so its texts are not labels.
+    labels={
+        "Metal1": ((8, 25),),
+        "Metal2": ((10, 25),),
+        "Metal3": ((30, 25),),
+        "Metal4": ((50, 25),),
+        "Metal5": ((67, 25),),
+        "TopMetal1": ((126, 25),),
+    },
+    gate=("GatPoly", "Activ"),
+    rings=("Activ", "Metal1"),
+    walks=(("Activ Cont", "Activ", "Cont", "Metal1"), ("Metal1 Cont", "Metal1", "Cont", "Activ")),
+    tap=("Activ", "NWell", "pSD"),
+)
+
+KITS = {"sky130A": SKY130, "ihp-sg13g2": SG13G2}
 
 # closing steps (um) tried when straps split a ring's hole, or to locate a gap
 CLOSING_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
@@ -68,10 +134,6 @@ def box_text(box, dbu):
 
 def point_text(x, y, dbu):
     return f"({um(x, dbu)}, {um(y, dbu)})"
-
-
-def layer_name(name):
-    return f"{name} {DRAWN[name][0]}/{DRAWN[name][1]}"
 
 
 # reading
@@ -106,10 +168,10 @@ def flat_region(layout, cell, layer):
     return kdb.Region(cell.begin_shapes_rec(index))
 
 
-def top_labels(layout, cell):
+def top_labels(layout, cell, kit):
     """Texts placed in the top cell itself, as (string, conductor, layer, point)."""
     labels = []
-    for conductor, layers in LABELS.items():
+    for conductor, layers in kit.labels.items():
         for layer in layers:
             index = layout.find_layer(*layer)
             if index is None:
@@ -122,14 +184,14 @@ def top_labels(layout, cell):
 
 # connectivity
 
-def extract(cell, dbu, regions):
-    # Diff and tap stay out of the stack because diffusion runs under the gates and would join
-    # every source and drain along a row into one net.
+def extract(cell, dbu, regions, kit):
+    # Diffusion and taps stay out of the stack because diffusion runs under the gates and would
+    # join every source and drain along a row into one net.
     l2n = kdb.LayoutToNetlist(cell.name, dbu)
-    for name in STACK:
+    for name in kit.stack:
         l2n.register(regions[name], name)
         l2n.connect(regions[name])
-    for lower, cut, upper in zip(STACK[0::2], STACK[1::2], STACK[2::2]):
+    for lower, cut, upper in zip(kit.stack[0::2], kit.stack[1::2], kit.stack[2::2]):
         l2n.connect(regions[lower], regions[cut])
         l2n.connect(regions[cut], regions[upper])
     l2n.extract_netlist()
@@ -152,11 +214,12 @@ def labelled_nets(l2n, regions, labels, name, dbu):
     return list(nets.values())
 
 
-def gates_of(l2n, nets, regions):
+def gates_of(l2n, nets, regions, kit):
+    poly_name, diffusion_name = kit.gate
     poly = kdb.Region()
     for net in nets:
-        poly += l2n.shapes_of_net(net, regions["poly"], True)
-    return (poly & regions["diff"]).merged()
+        poly += l2n.shapes_of_net(net, regions[poly_name], True)
+    return (poly & regions[diffusion_name]).merged()
 
 
 def centroid(region):
@@ -204,10 +267,14 @@ def closing(region, step):
     return region.sized(step).sized(-step)
 
 
-def locate_gap(layer, pair, dbu):
+def locate_gap(layer, pair, dbu, holds_gates=False):
     """Name where the shape that comes nearest to a ring around the pair is open."""
     frame = pair.bbox()
     candidates = [p for p in layer.each_merged() if frame.inside(p.bbox())]
+    if holds_gates:
+        # The gates' own diffusion would otherwise be the nearest candidate, so we drop every
+        # shape that runs under a gate when the ring is drawn on that layer.
+        candidates = [p for p in candidates if kdb.Region(p).overlapping(pair).is_empty()]
     if not candidates:
         return f"no shape surrounds the pair {box_text(frame, dbu)}"
     candidate = min(candidates, key=lambda polygon: polygon.bbox().area())
@@ -313,6 +380,22 @@ class Loop:
         return stretches
 
 
+def tap_problems(ring, regions, kit, dbu):
+    """The ring must be an n-type tap: inside the well and clear of the p+ implant."""
+    name, well, implant = kit.tap
+    ring = kdb.Region(ring)
+    problems = []
+    outside = (ring - regions[well]).merged()
+    if not outside.is_empty():
+        where = ", ".join(box_text(p.bbox(), dbu) for p in list(outside.each())[:3])
+        problems.append(f"{name}: the ring is not inside {kit.layer_name(well)} at {where}")
+    implanted = (ring & regions[implant]).merged()
+    if not implanted.is_empty():
+        where = ", ".join(box_text(p.bbox(), dbu) for p in list(implanted.each())[:3])
+        problems.append(f"{name}: the ring is under {kit.layer_name(implant)} at {where}")
+    return problems
+
+
 def contact_walk(name, contacts, loop, dbu):
     problems = []
     if contacts.is_empty():
@@ -331,57 +414,62 @@ def contact_walk(name, contacts, loop, dbu):
 
 # verdict
 
-def check(path, cell_name):
+def check(path, cell_name, kit):
     layout, cell = read_top(path, cell_name)
     dbu = layout.dbu
 
-    regions = {name: flat_region(layout, cell, layer) for name, layer in DRAWN.items()}
-    missing = [layer_name(name) for name in REQUIRED if regions[name].is_empty()]
+    regions = {name: flat_region(layout, cell, layer) for name, layer in kit.drawn.items()}
+    missing = [kit.layer_name(name) for name in kit.required if regions[name].is_empty()]
     if missing:
         raise CannotRun(f"no shapes on {', '.join(missing)} in {cell.name}")
 
-    labels = top_labels(layout, cell)
-    l2n = extract(cell, dbu, regions)
+    labels = top_labels(layout, cell, kit)
+    l2n = extract(cell, dbu, regions, kit)
     nets = {name: labelled_nets(l2n, regions, labels, name, dbu) for name in PAIR_NETS}
     shared = {net.cluster_id for net in nets["IN"]} & {net.cluster_id for net in nets["VCM"]}
 
-    gates = {name: gates_of(l2n, nets[name], regions) for name in PAIR_NETS}
+    poly_name, diffusion_name = kit.gate
+    gates = {name: gates_of(l2n, nets[name], regions, kit) for name in PAIR_NETS}
     for name in PAIR_NETS:
         if gates[name].is_empty():
-            raise CannotRun(f"no gate (poly over diff) on the net labelled {name}")
+            raise CannotRun(f"no gate ({poly_name} over {diffusion_name}) on the net labelled {name}")
     pair = (gates["IN"] + gates["VCM"]).merged()
 
     problems = []
     if shared:
         problems.append("IN and VCM are one net")
 
-    # rings on tap, li1 and met1
+    # rings
     rings = {}
-    for name in ("tap", "li1", "met1"):
-        ring = find_ring(regions[name].merged(), pair)
+    for name in kit.rings:
+        merged = regions[name].merged()
+        ring = find_ring(merged, pair)
         if ring is None:
-            problems.append(f"{name}: no closed ring around the pair, "
-                            f"{locate_gap(regions[name].merged(), pair, dbu)}")
+            gap = locate_gap(merged, pair, dbu, holds_gates=name == diffusion_name)
+            problems.append(f"{name}: no closed ring around the pair, {gap}")
         else:
             rings[name] = ring
+    if kit.tap and kit.tap[0] in rings:
+        problems += tap_problems(rings[kit.tap[0]], regions, kit, dbu)
 
-    # contacts along the tap and met1 rings
+    # contacts along the rings
     walks = {}
     interiors = {}
     widths = {}
-    seed = regions["diff"].merged().overlapping(pair)
-    for name, contact in (("tap", "licon"), ("met1", "mcon")):
+    seed = regions[diffusion_name].merged().overlapping(pair)
+    first = kit.walks[0][1]
+    for title, name, contact, landing in kit.walks:
         if name not in rings:
             continue
         ring = kdb.Region(rings[name])
-        interior = ring_interior(rings[name], interiors.get("tap", seed), dbu)
+        interior = ring_interior(rings[name], interiors.get(first, seed), dbu)
         width = ring_width(interior, ring)
         interiors[name], widths[name] = interior, width
         band = interior.sized(width) - interior
-        on_ring = regions[contact].merged().inside(ring).inside(regions["li1"]).overlapping(band)
-        found, count = contact_walk(contact, on_ring, Loop(interior, width), dbu)
+        on_ring = regions[contact].merged().inside(ring).inside(regions[landing]).overlapping(band)
+        found, count = contact_walk(title, on_ring, Loop(interior, width), dbu)
         problems += found
-        walks[contact] = count
+        walks[title] = count
 
     # common centroid
     centres = {name: centroid(gates[name]) for name in PAIR_NETS}
@@ -396,10 +484,11 @@ def check(path, cell_name):
             print(f"guard_ring: FAIL {cell.name}: {problem}")
         return 1
 
-    outline = interiors["tap"].sized(widths["tap"]).bbox()
+    outline = interiors[first].sized(widths[first]).bbox()
+    contacts = " and ".join(f"{walks[title]} {title}" for title, *_ in kit.walks)
     count = {name: gates[name].count() for name in PAIR_NETS}
     print(f"guard_ring: PASS {cell.name}: ring {box_text(outline, dbu)}, "
-          f"{walks['licon']} licon and {walks['mcon']} mcon on the ring, "
+          f"{contacts} on the ring, "
           f"IN {count['IN']} gates at {point_text(x_in, y_in, dbu)} um, "
           f"VCM {count['VCM']} gates at {point_text(x_vcm, y_vcm, dbu)} um")
     return 0
@@ -409,9 +498,10 @@ def main():
     parser = argparse.ArgumentParser(description="Check the input pair's guard ring and centroid.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--cell", help="top cell, when the file has several")
+    parser.add_argument("--kit", choices=sorted(KITS), default="sky130A", help="PDK of the layout")
     arguments = parser.parse_args()
     try:
-        return check(arguments.layout, arguments.cell)
+        return check(arguments.layout, arguments.cell, KITS[arguments.kit])
     except CannotRun as error:
         print(f"guard_ring: ERROR {error}", file=sys.stderr)
         return 2

@@ -56,16 +56,16 @@ def ring_point(position):
     return left, top - (position - width)
 
 
-def ring_contacts(gap):
+def ring_contacts(gap, size=CONTACT):
     """Contact centres along the ring, with one stretch of exactly `gap` um on the right side."""
     left, bottom, right, top = RING
     length = 2 * (right - left + top - bottom)
     positions = [step * PITCH for step in range(round(length / PITCH))]
     if gap:
         start = (right - left) + (2.0 - bottom)
-        clear = CONTACT / 2 + 0.3
+        clear = size / 2 + 0.3
         positions = [p for p in positions if not start - clear < p < start + gap + clear]
-        positions += [start - CONTACT / 2, start + gap + CONTACT / 2]
+        positions += [start - size / 2, start + gap + size / 2]
     return [ring_point(position) for position in positions]
 
 
