@@ -12,8 +12,11 @@ SKY_SIZES ?= $(DESIGN)/sky130A/sizes.toml
 SKY_LAYOUT_DIR ?= build/layout/sky130A
 SKY_GDS := $(SKY_LAYOUT_DIR)/headstage.gds
 SG_NETLIST := build/render/ihp-sg13g2/headstage.spice
+SG_SIZES ?= $(DESIGN)/ihp-sg13g2/sizes.toml
+SG_LAYOUT_DIR ?= build/layout/ihp-sg13g2
+SG_GDS := $(SG_LAYOUT_DIR)/headstage.gds
 
-.PHONY: check size search-short measure test gmid gmid-check verdict-tests render netlist layout layout-check ramp-check signoff clean
+.PHONY: check size search-short measure test gmid gmid-check verdict-tests render render-sg13g2 netlist layout layout-sky130 layout-sg13g2 floorplan layout-check ramp-check ramp-check-sg13g2 signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -47,9 +50,9 @@ check:
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
-# The guard-ring test on the real layout must not skip here. The check of the committed gm/ID
+# The guard-ring tests on the real layouts must not skip here. The check of the committed gm/ID
 # tables is left to gmid-check, so it runs once.
-test: $(VENV)/ready $(SKY_GDS)
+test: $(VENV)/ready $(SKY_GDS) $(SG_GDS)
 	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests --deselect tests/test_gmid.py::test_committed_tables_pass_the_check
 
 # gm/ID tables of both kits: sweep them anew, or check the committed ones
@@ -69,6 +72,8 @@ verdict-tests: $(VENV)/ready
 
 render: $(SKY_NETLIST) $(SG_NETLIST)
 
+render-sg13g2: $(SG_NETLIST)
+
 $(SKY_NETLIST): $(VENV)/ready $(DESIGN)/headstage.sp.j2 $(DESIGN)/sky130A/sizes.toml $(DESIGN)/sky130A/devices.j2 saunter/render.py
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A --out $@
 
@@ -81,7 +86,11 @@ netlist: $(VENV)/ready
 	$(PYTHON) -m saunter render $(DESIGN) --kit sky130A
 	$(PYTHON) -m saunter render $(DESIGN) --kit ihp-sg13g2
 
-layout: $(SKY_GDS)
+layout: $(SKY_GDS) $(SG_GDS)
+
+layout-sky130: $(SKY_GDS)
+
+layout-sg13g2: $(SG_GDS)
 
 PDK_ROOT ?= /opt/pdk
 $(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl layout/sky130/roles.json $(SKY_SIZES)
@@ -93,11 +102,24 @@ $(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl layout/sky130/roles.json $
 		layout/sky130/headstage.tcl < /dev/null > $(@D)/magic.log 2>&1
 	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)
 
-layout-check: $(SKY_GDS)
-	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SKY_GDS)
+$(SG_GDS): layout/sg13g2/headstage.py layout/sg13g2/roles.json $(SG_SIZES)
+	mkdir -p $(@D)
+	rm -f $@
+	$(KLAYOUT_PYTHON) layout/sg13g2/headstage.py $(SG_SIZES) $(@D) > $(@D)/klayout.log 2>&1 || (tail -20 $(@D)/klayout.log; exit 1)
+	test -s $@
 
-# Ramp rows at tt on Magic's own flat extraction. It stands in where signoff cannot extract
-# a layout, as with the planted C_F short, whose IN and FB ports are one net.
+# the datasheet's picture of the SG13G2 layout, committed and rebuilt on request
+floorplan: $(SG_GDS)
+	$(KLAYOUT_PYTHON) scripts/floorplan.py $(SG_GDS) doc/headstage_sg13g2_floorplan.png --kit ihp-sg13g2 --width 1400
+
+layout-check: $(SKY_GDS) $(SG_GDS)
+	status=0; \
+	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SKY_GDS) --kit sky130A || status=1; \
+	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SG_GDS) --kit ihp-sg13g2 || status=1; \
+	exit $$status
+
+# Ramp rows at tt on Magic's own flat extraction, one target a kit. They stand in where signoff
+# cannot extract a layout, as with the planted C_F short, whose IN and FB ports are one net.
 OWN_EXTRACTION := build/own_extraction
 ramp-check: $(VENV)/ready $(SKY_GDS)
 	rm -rf $(OWN_EXTRACTION)
@@ -107,8 +129,17 @@ ramp-check: $(VENV)/ready $(SKY_GDS)
 	test -s $(OWN_EXTRACTION)/headstage.spice || (tail -20 $(OWN_EXTRACTION)/magic.log; exit 1)
 	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION)/headstage.spice --out $(OWN_EXTRACTION)/ramp
 
-# SG13G2 has no layout yet, so its configuration holds the schematic to the rows. Both
-# configurations run, and the target fails if either fails.
+OWN_EXTRACTION_SG := build/own_extraction_sg13g2
+ramp-check-sg13g2: $(VENV)/ready $(SG_GDS)
+	rm -rf $(OWN_EXTRACTION_SG)
+	mkdir -p $(OWN_EXTRACTION_SG)
+	GDS=$(SG_GDS) EXTRACT_DIR=$(OWN_EXTRACTION_SG) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/sg13g2/extract.tcl < /dev/null > $(OWN_EXTRACTION_SG)/magic.log 2>&1
+	test -s $(OWN_EXTRACTION_SG)/headstage.spice || (tail -20 $(OWN_EXTRACTION_SG)/magic.log; exit 1)
+	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION_SG)/headstage.spice --kit ihp-sg13g2 \
+		--out $(OWN_EXTRACTION_SG)/ramp
+
+# Both configurations run, and the target fails if either fails.
 signoff: render layout
 	status=0; \
 	signoff run signoff/headstage_sky130.toml || status=1; \

@@ -1,4 +1,4 @@
-"""The SKY130 generator draws every size key it is given, or refuses it: one change a role held to signoff's lvs."""
+"""Both generators draw every size key they are given, or refuse it: one change a role held to signoff's lvs."""
 
 import concurrent.futures
 import json
@@ -26,6 +26,16 @@ WORK = ROOT / "build" / "layout_roles"
 WORKERS = 2
 MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
+SG_CONFIG = CASES / "headstage_sg13g2.toml"
+SG_GENERATOR = ROOT / "layout" / "sg13g2" / "headstage.py"
+SG_PLAN = json.loads((ROOT / "layout" / "sg13g2" / "roles.json").read_text())
+SG_BASE = tomllib.loads((DESIGN / "ihp-sg13g2" / "sizes.toml").read_text())
+SG_CHANGES = tomllib.loads((CASES / "changes_sg13g2.toml").read_text())
+SG_REFUSED = tomllib.loads((CASES / "refused_sg13g2.toml").read_text())["case"]
+SG_WORK = ROOT / "build" / "layout_roles_sg13g2"
+# the interpreter that the Makefile runs the KLayout generator with
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+
 
 def toml_text(tables):
     lines = []
@@ -34,8 +44,8 @@ def toml_text(tables):
     return "\n".join(lines)
 
 
-def sizes_with(change=None, drop=()):
-    sizes = {name: dict(table) for name, table in BASE.items()}
+def sizes_with(change=None, drop=(), base=BASE):
+    sizes = {name: dict(table) for name, table in base.items()}
     for name, values in (change or {}).items():
         sizes.setdefault(name, {}).update(values)
     for item in drop:
@@ -54,7 +64,7 @@ def build(name, sizes_text):
     (folder / "sky130A").mkdir(parents=True)
     sizes = folder / "sky130A" / "sizes.toml"
     sizes.write_text(sizes_text)
-    done = subprocess.run(["make", "--no-print-directory", "layout", f"SKY_SIZES={sizes.relative_to(ROOT)}",
+    done = subprocess.run(["make", "--no-print-directory", "layout-sky130", f"SKY_SIZES={sizes.relative_to(ROOT)}",
                            f"SKY_LAYOUT_DIR={folder.relative_to(ROOT)}"],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     return folder, done
@@ -119,7 +129,7 @@ def test_undrawable_size_is_refused(refusals, case):
 
 
 def test_missing_sizes_file_fails():
-    done = subprocess.run(["make", "--no-print-directory", "layout", "SKY_SIZES=build/layout_roles/none/sizes.toml",
+    done = subprocess.run(["make", "--no-print-directory", "layout-sky130", "SKY_SIZES=build/layout_roles/none/sizes.toml",
                            "SKY_LAYOUT_DIR=build/layout_roles/none"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert not (WORK / "none" / "headstage.gds").exists()
@@ -144,4 +154,108 @@ def test_generator_without_its_roles_fails(roles):
                           env={**os.environ, "LAYOUT_DIR": str(folder)}, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=120)
     assert f"{folder / 'roles.json'}: " in done.stderr
+    assert not (folder / "headstage.gds").exists()
+
+
+# SG13G2, in build folders of its own
+
+def build_sg13g2(name, sizes_text):
+    """Writes sizes.toml under build/layout_roles_sg13g2/NAME/ihp-sg13g2 and builds its layout with the project's make."""
+    folder = SG_WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "ihp-sg13g2").mkdir(parents=True)
+    sizes = folder / "ihp-sg13g2" / "sizes.toml"
+    sizes.write_text(sizes_text)
+    done = subprocess.run(["make", "--no-print-directory", "layout-sg13g2", f"SG_SIZES={sizes.relative_to(ROOT)}",
+                           f"SG_LAYOUT_DIR={folder.relative_to(ROOT)}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return folder, done
+
+
+def sg13g2_role_run(role):
+    folder, built = build_sg13g2(role, toml_text(sizes_with({role: SG_CHANGES[role]}, base=SG_BASE)))
+    if built.returncode:
+        return built, None
+    # render picks the kit's devices.j2 by the name of the folder that holds sizes.toml
+    sizes = folder / "ihp-sg13g2" / "sizes.toml"
+    (folder / "headstage.spice").write_text(render.render(DESIGN / "headstage.sp.j2", sizes))
+    lvs = subprocess.run(["signoff", "run", str(SG_CONFIG.relative_to(ROOT)), "--only", "lvs", "-D", f"role={role}"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return built, lvs
+
+
+@pytest.fixture(scope="module")
+def sg13g2_role_runs():
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    return on_two_workers(sg13g2_role_run, sorted(SG_CHANGES))
+
+
+@pytest.fixture(scope="module")
+def sg13g2_refusals():
+    cases = {case["name"]: case for case in SG_REFUSED}
+    return on_two_workers(lambda name: build_sg13g2(name, toml_text(sizes_with(cases[name].get("change"),
+                                                                               cases[name].get("drop", ()),
+                                                                               base=SG_BASE))), sorted(cases))
+
+
+def test_sg13g2_changes_cover_every_role_and_number():
+    assert sorted(SG_CHANGES) == sorted(SG_PLAN["roles"])
+    for role, change in SG_CHANGES.items():
+        keys = SG_PLAN["kinds"][SG_PLAN["roles"][role]]
+        assert set(change) <= set(keys), role
+        assert set(keys) <= set(sizes_with({role: change}, base=SG_BASE)[role]), role
+        for key in keys:
+            if key != "model" and role in SG_BASE:
+                assert change[key] != SG_BASE[role][key], f"{role}.{key} is not changed"
+
+
+@pytest.mark.parametrize("role", sorted(SG_CHANGES))
+def test_sg13g2_role_change_passes_lvs(sg13g2_role_runs, role):
+    built, lvs = sg13g2_role_runs[role]
+    assert built.returncode == 0, built.stdout[-2000:] + built.stderr[-2000:]
+    assert (SG_WORK / role / "headstage.gds").stat().st_size > 0
+    assert lvs.returncode == 0 and re.search(r"(?m)^PASS\s+lvs\b", lvs.stdout), lvs.stdout + lvs.stderr
+
+
+@pytest.mark.parametrize("case", SG_REFUSED, ids=lambda case: case["name"])
+def test_sg13g2_undrawable_size_is_refused(sg13g2_refusals, case):
+    folder, done = sg13g2_refusals[case["name"]]
+    assert done.returncode != 0
+    assert f"sizes: {case['says']}" in done.stdout + done.stderr, done.stdout[-2000:] + done.stderr[-2000:]
+    assert not (folder / "headstage.gds").exists()
+
+
+def test_sg13g2_missing_sizes_file_fails():
+    folder = SG_WORK / "none"
+    shutil.rmtree(folder, ignore_errors=True)
+    done = subprocess.run(["make", "--no-print-directory", "layout-sg13g2",
+                           f"SG_SIZES={(folder / 'sizes.toml').relative_to(ROOT)}",
+                           f"SG_LAYOUT_DIR={folder.relative_to(ROOT)}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert str((folder / "sizes.toml").relative_to(ROOT)) in done.stderr, done.stderr
+    assert not (folder / "headstage.gds").exists()
+
+
+def test_sg13g2_garbled_sizes_file_fails():
+    folder, done = build_sg13g2("garbled", "[pair\nw = 8.0\n")
+    assert done.returncode != 0
+    assert f"{(folder / 'ihp-sg13g2' / 'sizes.toml').relative_to(ROOT)}: " in done.stdout + done.stderr, done.stdout
+    assert not (folder / "headstage.gds").exists()
+
+
+@pytest.mark.parametrize("roles", [None, "{\"kinds\": {"], ids=["missing", "garbled"])
+def test_sg13g2_generator_without_its_roles_fails(roles):
+    assert shutil.which(KLAYOUT_PYTHON), f"{KLAYOUT_PYTHON} is not there"
+    folder = SG_WORK / f"roles_{'missing' if roles is None else 'garbled'}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    if roles is not None:
+        (folder / "roles.json").write_text(roles)
+    (folder / "sizes.toml").write_text(toml_text(SG_BASE))
+    done = subprocess.run([KLAYOUT_PYTHON, str(SG_GENERATOR), str(folder / "sizes.toml"), str(folder),
+                           "--roles", str(folder / "roles.json")],
+                          cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert f"{folder / 'roles.json'}: " in done.stderr, done.stderr
     assert not (folder / "headstage.gds").exists()
