@@ -70,3 +70,15 @@ def test_missing_operating_point_fails(tmp_path, capsys):
     assert extracted_ramp.main([str(extracted_ramp.SCHEMATIC), "--operating", str(tmp_path / "none.sp"),
                                 "--out", str(tmp_path / "run")]) == 1
     assert "operating point" in capsys.readouterr().out
+
+
+def test_unknown_kit_fails(capsys):
+    assert extracted_ramp.main([str(extracted_ramp.SCHEMATIC), "--kit", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().out
+
+
+def test_sg13g2_reads_its_own_operating_point(tmp_path, capsys):
+    schematic = ROOT / "designs" / "headstage" / "ihp-sg13g2" / "headstage.spice"
+    assert extracted_ramp.main([str(schematic), "--kit", "ihp-sg13g2", "--operating", str(tmp_path / "none.sp"),
+                                "--out", str(tmp_path / "run")]) == 1
+    assert f"operating point {tmp_path / 'none.sp'} not found" in capsys.readouterr().out

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import sys
@@ -10,13 +9,16 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from saunter import ngspice, spec  # noqa: E402
+from saunter import kits, ngspice, spec  # noqa: E402
 
 FIGURES = ("ramp_mv", "ramp_low_mv", "ramp_high_mv")
 DECK = ROOT / "benches" / "headstage" / "ramp.sp"
-LIMITS = ROOT / "signoff" / "headstage_sky130.limits.toml"
-SCHEMATIC = ROOT / "designs" / "headstage" / "sky130A" / "headstage.spice"
-OPERATING = ROOT / "designs" / "headstage" / "sky130A" / "operating.sp"
+DESIGN = ROOT / "designs" / "headstage"
+# the locked limits of each kit's configuration
+LIMITS = {"sky130A": ROOT / "signoff" / "headstage_sky130.limits.toml",
+          "ihp-sg13g2": ROOT / "signoff" / "headstage_sg13g2.limits.toml"}
+SCHEMATIC = DESIGN / "sky130A" / "headstage.spice"
+OPTIONS = "gmin=1e-15"
 SUBCKT = re.compile(r"(?im)^\.subckt\s+headstage\s+(.*)$")
 
 
@@ -59,35 +61,38 @@ def verdicts(figures, row):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="flat extraction of the headstage (layout/sky130/extract.tcl)")
+    parser.add_argument("netlist", help="flat extraction of the headstage (layout/KIT/extract.tcl)")
+    parser.add_argument("--kit", default="sky130A", help="sky130A or ihp-sg13g2")
     parser.add_argument("--out", default="build/own_extraction/ramp", help="run folder")
-    parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--schematic", default=str(SCHEMATIC))
-    parser.add_argument("--operating", default=str(OPERATING), help="the operating point that signoff includes")
+    parser.add_argument("--limits", help="limits file, by default the kit's locked one")
+    parser.add_argument("--schematic", help="by default the kit's committed netlist")
+    parser.add_argument("--operating", help="the operating point that signoff includes, by default the kit's")
     args = parser.parse_args(argv)
 
     try:
-        extracted, drawn = ports(args.netlist), ports(args.schematic)
+        if args.kit not in LIMITS:
+            raise CheckError(f"unknown kit {args.kit!r}, only {', '.join(LIMITS)}")
+        kit = kits.kit(args.kit)
+        schematic = args.schematic or DESIGN / args.kit / "headstage.spice"
+        extracted, drawn = ports(args.netlist), ports(schematic)
         if extracted != drawn:
             raise CheckError(f"ports {' '.join(extracted)} differ from the schematic's {' '.join(drawn)}")
-        limits = spec.load(args.limits)
+        limits = spec.load(args.limits or LIMITS[args.kit])
         row = limits.row("ramp")
         corner = next(corner for corner in limits.corners if corner.name == "tt")
-        models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-        if not models.is_file():
-            raise CheckError(f"kit models not found at {models}")
-        operating = pathlib.Path(args.operating)
+        operating = pathlib.Path(args.operating or DESIGN / args.kit / "operating.sp")
         if not operating.is_file():
             raise CheckError(f"operating point {operating} not found")
-        prepend = "\n".join([f'.lib "{models}" tt', f".temp {corner.temp:g}", f'.include "{operating.resolve()}"',
-                             f'.include "{pathlib.Path(args.netlist).resolve()}"'])
-        figures = ngspice.run_deck(DECK, prepend, pathlib.Path(args.out), expect=FIGURES, init=["set ngbehavior=hsa"])
-    except (CheckError, spec.SpecError, ngspice.DeckError, KeyError, StopIteration) as error:
+        prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
+            [f'.include "{operating.resolve()}"', f'.include "{pathlib.Path(args.netlist).resolve()}"'])
+        figures = ngspice.run_deck(DECK, prepend, pathlib.Path(args.out), expect=FIGURES,
+                                   init=kit.spiceinit_lines())
+    except (CheckError, spec.SpecError, kits.KitError, ngspice.DeckError, KeyError, StopIteration) as error:
         print(f"extracted_ramp: FAIL {error}")
         return 1
 
     lines, passed = verdicts(figures, row)
-    print(f"extracted_ramp: {'PASS' if passed else 'FAIL'} at tt on {args.netlist}, trim code {figures.get('trim_code', math.nan):g}")
+    print(f"extracted_ramp: {'PASS' if passed else 'FAIL'} at tt on {args.kit} {args.netlist}, trim code {figures.get('trim_code', math.nan):g}")
     for line in lines:
         print(f"  {line}")
     return 0 if passed else 1
