@@ -1,7 +1,8 @@
 Design review of the headstage
 ==============================
 
-The headstage plan has three sets of review findings. The first (fourteen findings, in the plan's
+The headstage plan has three sets of review findings, and the search and the SG13G2 layout
+added their own. The first (fourteen findings, in the plan's
 own design review) changed the plan before design work. The second (three cases) came as an
 issue once the first design existed, and the third (findings 15 to 20) came from a review of the
 first layout. The tables keep each finding with the test, bench or run
@@ -232,3 +233,69 @@ laid-out cell.
        search keeps room for the layout.
      - Fixed. The present winner (point 265 of the run at commit c769a9b) reads 56.0 deg on the
        schematic and 48.2 deg at tt after extraction (doc/headstage.md, Sizing).
+
+Found by the SG13G2 layout
+--------------------------
+
+Drawing, extracting and signing off the SG13G2 cell in KLayout turned up these cases. Figures come
+from the sign-off runs recorded in doc/headstage_sg13g2.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 23
+     - The first layout, drawn from sizes that counted no wiring, chose trim codes 6, 1 and 12
+       after extraction (trim_exact 1.13 at ss_hot), one code from the end of the range. The
+       extraction gave 5.0 fF from IN to FB and about 0.4 fF from IN to each trim unit's plate.
+     - Both go into the SG13G2 budget, and the seed's C_F follows (fixed units 9.34 to 9.29 um,
+       trim unit 2.55 to 2.50 um).
+     - Fixed. Codes 7, 2 and 13 after extraction, trim_exact 6.91, 1.70 and 13.30 against 7.00,
+       1.74 and 13.32 by hand.
+   * - 24
+     - The first build failed drc on pSD.b (the pfet PCells' own pSD edges 0.24 um apart between
+       fingers) and M4.d (via landings under 0.144 um2), and lvs, because the guard ring's own
+       `tail` rail ran over a rail of x1 and the resistor's free ends were taken at the joined
+       ends of its pieces.
+     - One pSD over each row of pfets, 0.4 um Metal4 landings, the ring joined through a via on
+       the pair's own `tail` rail, and the free ends taken at the first piece's bottom and the
+       last piece's top.
+     - Fixed. drc and lvs pass in every sign-off run since.
+   * - 25
+     - PCell variants made while measuring rows stayed in the GDS as extra top cells (12 in all),
+       which the guard-ring check refuses.
+     - The generator prunes every top cell but `headstage` before writing.
+     - Fixed. tests/test_guard_ring_sg13g2.py runs the check on the built GDS without naming a
+       cell.
+   * - 26
+     - The generator read a finger's W across its whole Activ, so it refused every finger under
+       0.3 um, which the kit's PCells draw as a dogbone with 0.3 um contact ends. Found by the
+       per-role lvs test (trim_n at 0.25 um, trim_p at 0.2 um). A size of nan or inf, or a
+       roles.json without its keys, stopped with a traceback in place of a message.
+     - W and L are read where the gate crosses Activ; lengths must be finite, and roles.json is
+       checked before use.
+     - Fixed. tests/test_layout_roles.py passes every SG13G2 role and refusal.
+   * - 27
+     - After extraction the leak bench reads 0.008 to 0.025 pA from run to run, the same at 27
+       and 85 C, against 0.0006 pA on the schematic. The extracted netlist has wiring resistors of
+       a few milliohms on IN, whose conductance turns the round-off of a 0.3 V node into about
+       10 fA. A one-off with a 1 Mohm sense read 9.6 fA at 27 C and 9.9 fA at 85 C, unchanged by
+       gmin over two decades.
+     - None in the bench. The figure is reported as a floor, not a measurement.
+     - Open as a limit of the bench: the leakage row cannot see below about 20 fA after
+       extraction, which is why the wide-S1 fault cannot be caught (pending).
+   * - 28
+     - Two planted faults survive on SG13G2: the halved pair (54.08 nV/rtHz at ss_hot against 60)
+       and S1 ten times wider (0.0209 pA, the bench's floor).
+     - None: the design is not made weaker to catch them.
+     - Open, listed in signoff/pending with the hand reasoning (doc/headstage_sg13g2.md,
+       Faults).
+   * - 29
+     - scripts/floorplan.py removed its output path when a render failed, so a test that wrote
+       to /dev/full deleted that device file (it was made again at once with mknod).
+     - The script removes a truncated picture only where the path is a regular file.
+     - Fixed, before the script was committed.

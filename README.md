@@ -6,8 +6,8 @@ open PDKs SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). The first bloc
 capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated Transimpedance
 Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130 with a four-bit trim of
 its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md. The SG13G2
-headstage is sized and held to the rows on its schematic, and its datasheet is
-doc/headstage_sg13g2.md. Its sizes are the hand-equation seed of designs/headstage/hand.py,
+headstage is sized, laid out in KLayout and signed off after extraction on every binding row,
+and its datasheet is doc/headstage_sg13g2.md. Its sizes are the hand-equation seed of designs/headstage/hand.py,
 which works out sizes for either kit from a budget and the gm/ID tables that `saunter gmid`
 sweeps from the kit (doc/saunter.md).
 
@@ -41,8 +41,8 @@ The project needs the sign-off command `signoff`, which the machine provides. It
 DRC decks, Magic and Netgen LVS, RC extraction and our benches on the extracted netlist at the
 locked corners, and plants the design faults of tests/faults/ on copies of the project. Only a
 run whose last line is SIGNOFF PASS is signed off. `make signoff` runs
-signoff/headstage_sky130.toml and signoff/headstage_sg13g2.toml, and fails if either fails. The
-SG13G2 cell has no layout yet, so its rows are held on the schematic. What is not met yet,
+signoff/headstage_sky130.toml and signoff/headstage_sg13g2.toml, and fails if either fails. What
+is not met yet,
 and every part of the plan not built yet, is listed in signoff/pending with its reason, and CI
 prints that list.
 
@@ -55,11 +55,11 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, the search, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes, the search's variables, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
-| layout/ | the Magic generator for SKY130 with the roles and keys it draws (roles.json), Magic's own flat extraction, the guard-ring check, and the ramp check on our own extraction (`make ramp-check`), which stands in where signoff cannot extract a faulted layout |
+| layout/ | the Magic generator for SKY130 (layout/sky130/) and the KLayout generator for SG13G2 (layout/sg13g2/), each with the roles and keys it draws (roles.json) and Magic's own flat extraction, the guard-ring check of both kits, and the ramp check on our own extraction (`make ramp-check`, `make ramp-check-sg13g2`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| scripts/ | the batch benchmark (doc/saunter.md, Speed), and the noise contributions by device from a noise bench log |
-| doc/ | the headstage's datasheet, saunter's description, the design review table and the SKY130 search run (doc/search/sky130A/: report, front and plot) |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, and the floorplan picture of a built GDS (`make floorplan`) |
+| doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table and the SKY130 search run (doc/search/sky130A/: report, front and plot) |
 
 ## Packages
 

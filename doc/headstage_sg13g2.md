@@ -13,8 +13,9 @@ worked out from the budget in designs/headstage/ihp-sg13g2/budget.toml and the g
 (doc/saunter.md). The budget's choices were made by hand first, from single-device sweeps of the
 kit and from the benches at ss and 85 C, where the noise is worst. That hand sizing (commit daaf970)
 had the same devices as the seed and another C_F: 9.25x9.25 um fixed units and a 2.75x2.75 um trim
-unit, where the seed's trim rule gives 9.34 and 2.55 um. The design is held to the rows on its
-schematic until the KLayout layout exists.
+unit. The seed's trim rule, with the wiring of the extracted layout in the budget, now gives 9.29
+and 2.50 um. The cell is laid out in KLayout from the same sizes (Layout), and every binding row
+is met after extraction at the three locked corners (Results).
 
 ## Circuit
 
@@ -28,8 +29,8 @@ schematic until the KLayout layout exists.
 | xmp7 | sg13_lv_pmos | 1/8, 3 | second-stage load, 0.75 uA |
 | xrz | rhigh | 0.5/60 | nulling resistor, 195 kohm at tt (155 to 212 kohm over the corners) |
 | xcc | cap_cmim | 16 units of 10x10 | Miller capacitor, 2.43 pF at tt |
-| xcf | cap_cmim | 4 units of 9.34x9.34 | fixed part of C_F, 529 fF at tt, top plate on IN |
-| xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.55x2.55 | binary trim of C_F, 10.2 fF a unit at tt, top plates on IN |
+| xcf | cap_cmim | 4 units of 9.29x9.29 | fixed part of C_F, 524 fF at tt, top plate on IN |
+| xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.50x2.50 | binary trim of C_F, 9.8 fF a unit at tt, top plates on IN |
 | xmtf*, xmtc* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | transmission gates, a unit's plate to FB or to VCM |
 | xmti* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | inverters, TRIM[k] to its complement |
 | xms1 | sg13_hv_nmos | 0.3/0.45 | reset switch S1 on IN, body at VSS |
@@ -164,22 +165,25 @@ and the reset-closed loop at 1.06 to 1.80 MHz with 52.8 to 64.2 deg.
 
 The kit's cap_cmim has 1.5 fF/um2 at tt and 10 % more or less at the wcs and bcs passive corners,
 plus 0.04 fF/um of perimeter. The seed takes the smallest trim unit that keeps 1.5 codes spare
-at both ends over the corners, with a fixed part that centres the range, as on SKY130. The fixed
-part of C_F is 529 fF at tt and a trim unit 10.2 fF, a step of 1.69 % of C_F, so a trimmed ramp
-lies within 0.9 % of I*T/C_F by rounding:
+at both ends over the corners, with a fixed part that centres the range, as on SKY130. The budget
+counts the layout's wiring as well: 5 fF from IN to FB, and 0.4 fF from IN to the plate of each
+trim unit. These are the coupling capacitances of signoff's extraction of the first layout (4.99 fF,
+and 3.25 fF for the eight units of bit 3). The fixed part of C_F is then four 9.29x9.29 um units,
+524 fF at tt, and a trim unit is 2.50x2.50 um, 10.2 fF with its wiring. One step is 1.70 % of C_F
+at code 7, so a trimmed ramp lies within 0.85 % of I*T/C_F by rounding.
 
-| Corner | cap_cmim | Code of the seed | trim_exact of the ramp bench | Code chosen |
+| Corner | cap_cmim | Code by hand | trim_exact of the ramp bench, extracted | Code chosen |
 |---|---|---|---|---|
-| tt | typ | 6.95 | 6.94 | 7 |
-| ss_hot | wcs, +10 % | 1.63 | 1.62 | 2 |
-| ff_cold | bcs, -10 % | 13.39 | 13.37 | 13 |
+| tt | typ | 7.00 | 6.91 | 7 |
+| ss_hot | wcs, +10 % | 1.74 | 1.70 | 2 |
+| ff_cold | bcs, -10 % | 13.32 | 13.30 | 13 |
 
-The seed's code is (0.6 pF - C_fixed) / C_unit with the corner's capacitances from the gm/ID
-passives table. The ramp bench's figures come from the saunter measure run under Results. The
-trim procedure is the one of doc/headstage.md, with 1.69 % in place of 2.32 %. The budget counts
-no wiring, because there is no layout yet. A layout adds wiring from IN to FB (25 fF on SKY130),
-which moves every code down by about two, so its figure must go into the budget (cf_wiring_ff and
-trim_wiring_ff, as on SKY130) before the layout's sizes are seeded, or ss_hot reaches code 0.
+The code by hand is (0.6 pF - wiring - C_fixed) / C_unit with the corner's capacitances from the
+gm/ID passives table (`python3 designs/headstage/hand.py --kit ihp-sg13g2 --explain`). The bench's
+figures come from the sign-off run under Results. The first layout, drawn from sizes that counted
+no wiring, chose codes 6, 1 and 12 after extraction (trim_exact 1.13 at ss_hot), one code from the
+end of the range. The trim procedure is the one of doc/headstage.md, with 1.70 % in place of
+2.32 %.
 
 ## Ports
 
@@ -197,6 +201,99 @@ trim_wiring_ff, as on SKY130) before the layout's sizes are seeded, or ss_hot re
 The port rules of the SKY130 headstage hold unchanged: RST and RSTB never overlap, RST rises
 slowly (2 us time constant in the benches), and the differentiator discards the one difference
 that spans a reset.
+
+## Layout
+
+![SG13G2 headstage floorplan, turned 90 deg with the top of the cell on the left](headstage_sg13g2_floorplan.png)
+
+layout/sg13g2/headstage.py draws the cell in KLayout's Python from sizes.toml, with the kit's own
+PCells (nmos, pmos, nmosHV, pmosHV, rhigh and cmim of sg13g2_pycell_lib) for every device. The
+wiring is our own: Metal1 stubs from each finger to Metal2 rails along its block, and a vertical
+Metal3 trunk for every net that reaches more than one rail. The blocks are stacked as on SKY130,
+from the trim switches at the top to Cc at the bottom. Most trunks run west of the blocks, with IN
+on the track next to them. RST, RSTB and the trim controls run east, so they never cross IN.
+`make layout-sg13g2` builds build/layout/ihp-sg13g2/headstage.gds in about a second.
+
+| Block, top to bottom | Devices | Frame |
+|---|---|---|
+| trim pfets | 12 sg13_lv_pmos, an inverter and two gates a bit | n-well with VDD taps |
+| trim nfets | 12 sg13_lv_nmos | VSS taps |
+| C_F | 4 fixed units in a 2x2 array, then 8, 4, 2 and 1 trim units in columns | one TopMetal1 sheet over every top plate (IN), a Metal5 strap a bottom net |
+| S1 | sg13_hv_nmos | its own block of thick oxide, VSS taps |
+| S2 and S3 | sg13_lv_nmos | VSS taps |
+| S2's pfet | sg13_lv_pmos | n-well with VDD taps |
+| input pair | 2 rows of 26 sg13_hv_pmos, ABBA with a dummy at each end | n-well at `tail` inside an n-tap guard ring |
+| tail, bias, second-stage load | sg13_lv_pmos | n-well with VDD taps |
+| mirror | 2 sg13_lv_nmos of L = 20 um | VSS taps |
+| second stage | 20 sg13_hv_nmos | thick oxide, VSS taps |
+| Rz | 3 rhigh pieces of 20 um in series | VSS taps |
+| Cc | 16 units of 10x10 um in a 4x4 array | TopMetal1 sheet (z), Metal5 strap (OUT) |
+
+The cell is 75.26 um by 246.90 um (18582 um2, signoff's figure). The picture above is rendered
+from the built GDS by scripts/floorplan.py (`make floorplan`), which is how the committed PNG was
+made. Ports are labelled on Metal3 trunks or Metal2 rails in the top cell, with the names and order
+of the SKY130 cell (Ports).
+
+Every finger is its own PCell with ng = 1, so the pair's fingers of either side can sit anywhere
+in a row. A row's pfets share one pSD implant, because the PCells' own pSD edges are 0.24 um apart
+between fingers 0.6 um apart (pSD.b asks 0.31 um). The gate of each finger is brought out above or
+below its Activ to a contact of our own, 0.2 um clear of the Activ. Thick-oxide blocks get a
+ThickGateOx rectangle over all their fingers, so no marker edge crosses a device. The taps are
+plain Activ strips with Cont and Metal1 (pSD over the substrate taps); we do not use the kit's
+ptap1 and ntap1 PCells.
+
+The pair's guard ring is a closed 0.5 um ring of Activ and Metal1 with a Cont every 0.36 um, in a
+cell of its own (pair_ring). The pair's `tail` rail joins it through a Via1 where it crosses the
+ring. layout/checks/guard_ring.py judges the ring on the built GDS (`make layout-check`):
+
+    guard_ring: PASS headstage: ring (1.250, -126.980; 64.430, -104.780) um, 468 Activ Cont and
+    468 Metal1 Cont on the ring, IN 24 gates at (32.840, -116.030) um, VCM 24 gates at
+    (32.840, -116.030) um
+
+tests/test_guard_ring_sg13g2.py holds it to synthetic cases and to copies of the built GDS with
+the ring removed and with a 1 um gap cut through one side, which both fail.
+
+### The kit's traps
+
+`signoff help drawn` lists the traps of the IHP PCells and of Magic's reading of them. The layout
+meets them as follows:
+
+| Trap | Here |
+|---|---|
+| a finger under 0.3 um that is no multiple of 10 nm gets no contacts | the generator refuses such a W; every finger of these sizes is at least 0.3 um |
+| an even b with ps of 0.4 um or more, and overlapping segments, draw broken resistors | Rz is drawn with b = 0 and one segment a PCell, in three straight pieces joined in Metal1 |
+| a bent resistor must be given its PCell's l | no resistor is bent |
+| an ntap1 must be 1 um wide (NBL.a) | no ntap1 or ptap1 PCell is used, and the drawn taps pass the deck |
+| dantenna, dpantenna and SVaricap need extra Metal1 or NWell | none is used |
+| Magic writes rppd and rhigh without EXTBlock and nSD | the GDS comes from KLayout's PCells, which draw both, and signoff reads it as written |
+| 'guard 1' turns a cap_cmim into a cap_rfcmim | cmim PCells only, and lvs matches cap_cmim |
+| the npn generators and RF transistors | not used |
+| two grounds that both tap the substrate are shorted | VSS is the only substrate net, as S1's body and Rz's body |
+| a thick-oxide marker edge across a device fails drc | one ThickGateOx rectangle covers each thick block |
+
+### Sizes the generator refuses
+
+The generator checks every key of sizes.toml against layout/sg13g2/roles.json before it draws,
+and stops with a message that names the key (for example `sizes: pair.fingers = 18: the pair is
+drawn as two mirrored ABBA rows, so it takes a multiple of four`). It refuses:
+
+| Size | Refused when |
+|---|---|
+| a table or key | it is not in roles.json, or a role other than switch_in is missing |
+| fingers, units, bits | not a whole number of at least 1 |
+| pair fingers | not a multiple of four |
+| any W or L | not a finite length above 0, off the 5 nm grid, under the PCell's least (0.15/0.13 um for sg13_lv, 0.30/0.45 for sg13_hv_nmos, 0.30/0.40 for sg13_hv_pmos, 0.5/0.96 for an rhigh piece, 1.14 um for a cmim side), or drawn otherwise by the PCell |
+| a finger under 0.3 um | not a multiple of 10 nm |
+| a cmim side | over 30 um |
+| rz L | not divisible into its pieces of at most 40 um on the grid |
+| model | a fet of the wrong polarity for its role, no resistor of the kit for rz, or a MIM other than cap_cmim |
+
+tests/test_layout_roles.py builds the SG13G2 layout once for each role with every number of that
+role changed (tests/cases/layout_roles/changes_sg13g2.toml) and runs `signoff run --only lvs` on
+it. Every role passes, including trim_n and trim_p at 0.25 and 0.2 um, which the PCells draw as
+dogbones. The first generator measured W across the whole Activ and so refused those two; it now
+reads W where the gate crosses Activ. refused_sg13g2.toml holds the refused cases of the table
+above, each just past its limit.
 
 ## Benches
 
@@ -246,64 +343,98 @@ noise, 12.1 flicker noise and 16.0 the model's induced gate noise (igig). By han
 thermal noise is sqrt(2 * 4kT * (n/2) / gm1) = 39 nV/rtHz for both devices, with n = 1.66 from
 gm/ID = 19.5 at 85 C, against 33.8 from the bench.
 
+After extraction (noise bench at ss_hot in the sign-off run under Results, 50.93 nV/rtHz in all)
+each pair finger reads 6.54 nV/rtHz on the IN side and 6.11 on the VCM side, 43.9 for the whole
+pair, the two mirror devices 17.8 and 16.9, and the bias diode 7.9. The order is that of the
+schematic.
+
 ## Results
 
-### saunter measure
-
-`build/venv/bin/saunter measure designs/headstage --kit ihp-sg13g2 --workers 3` on the seed's sizes
-(commit b4f7ff2), on the schematic, 63 runs and 171 s of ngspice time:
+Sign-off run of commit 21a520e (`signoff run signoff/headstage_sg13g2.toml -j 5`, on the
+extracted netlist with RC parasitics). DRC, LVS, extraction, lock and rebuilt pass, and every
+binding and project row is met at every corner. Beside each extracted figure is the schematic's,
+from `saunter measure designs/headstage --kit ihp-sg13g2 --wiring` at the same commit, which adds
+the budget's wiring on IN to the schematic (63 runs). Where a bench prints a figure for codes 0
+and 15, the table gives the worse.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| supply_current (uA) | at most 4 | 3.240 | 3.242 | 3.243 |
-| dc_gain (dB) | at least 70 | 89.60 | 87.65 | 89.94 |
-| phase_margin (deg) | at least 55 | 111.6 | 109.2 | 103.2 |
-| input_noise (nV/rtHz) | at most 60 | 42.07 | 50.84 | 37.94 |
-| leakage at 27 C (pA) | at most 0.5 | 0.0006 | 0.0007 | 0.0006 |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5202 | 0.5185 | 0.5212 |
-| reset_phase_margin (deg) | at least 45 | 54.8 | 61.9 | 52.9 |
-| ramp_low (mV) | as ramp | 0.5202 | 0.5186 | 0.5212 |
-| ramp_high (mV) | as ramp | 0.5201 | 0.5192 | 0.5210 |
-| trim_code | 1 to 14 | 7 | 2 | 13 |
-| reset_settle (us), worse end | at most 20 | 7.26 | 7.93 | 6.04 |
-| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.73 | 2.74 | 3.76 |
-| slew_rate (V/us), stretch | at least 0.5 | 0.148 | 0.138 | 0.154 |
-| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0002 | 0.0007 | 0.0028 |
-| offset_sigma (mV), stretch | at most 1 | 0.916 (30 samples) | | |
-| cds_residual (uV), stretch | at most 100 | 0.2 | 1.5 | 2.7 |
-| systematic_offset (mV), stretch | -1 to 1 | 0.04 | -0.54 | 0.17 |
-| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.5 | 93.0 | 72.3 |
-| inband_current_noise (pA), stretch | at most 0.1 | 0.080 | 0.097 | 0.071 |
-| reset_kick (mV), stretch | at most 60 | 35.6 | 36.3 | 39.4 |
-| reset_noise (uV), stretch | at most 300 | 124.2 | 131.7 | 100.9 |
+| supply_current (uA) | at most 4 | 3.240 (3.240) | 3.242 (3.242) | 3.243 (3.243) |
+| dc_gain (dB) | at least 70 | 89.60 (89.60) | 87.64 (87.65) | 89.94 (89.94) |
+| phase_margin (deg) | at least 55 | 108.1 (111.6) | 107.4 (109.2) | 101.0 (103.2) |
+| input_noise (nV/rtHz) | at most 60 | 42.15 (42.07) | 50.93 (50.84) | 37.99 (37.94) |
+| leakage at 27 C (pA) | at most 0.5 | 0.0183 (0.0006) | 0.0183 (0.0007) | 0.0183 (0.0006) |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5160 (0.5184) | 0.5144 (0.5171) | 0.5255 (0.5212) |
+| reset_phase_margin (deg) | at least 45 | 48.0 (54.8) | 56.4 (61.9) | 46.6 (52.9) |
+| ramp_low (mV) | as ramp | 0.5170 (0.5184) | 0.5146 (0.5171) | 0.5260 (0.5211) |
+| ramp_high (mV) | as ramp | 0.5166 (0.5183) | 0.5155 (0.5177) | 0.5254 (0.5209) |
+| trim_code | 1 to 14 | 7 (7) | 2 (2) | 13 (13) |
+| reset_settle (us), worse end | at most 20 | 7.28 (7.26) | 7.96 (7.93) | 6.04 (6.04) |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.07 (3.73) | 2.29 (2.74) | 3.13 (3.76) |
+| slew_rate (V/us), stretch | at least 0.5 | 0.142 (0.148) | 0.131 (0.138) | 0.148 (0.154) |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0177 (0.0002) | 0.0177 (0.0007) | 0.0177 (0.0028) |
+| offset_sigma (mV), stretch | at most 1 | 0.631 (0.916), 30 samples | | |
+| cds_residual (uV), stretch | at most 100 | 5.9 (2.1) | 3.4 (0.7) | 5.1 (2.2) |
+| systematic_offset (mV), stretch | -1 to 1 | 0.04 (0.04) | -0.54 (-0.54) | 0.17 (0.17) |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.4 (79.5) | 92.9 (93.0) | 72.2 (72.3) |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.080 (0.080) | 0.096 (0.097) | 0.071 (0.071) |
+| reset_kick (mV), stretch | at most 60 | 35.6 (35.6) | 36.4 (36.3) | 39.4 (39.4) |
+| reset_noise (uV), stretch | at most 300 | 129.7 (124.2) | 139.8 (131.8) | 107.6 (100.9) |
 
-The hand sizing of commit daaf970, with its other C_F, read the same figures to within 0.4 % on every
-row but the ramp rows and the trim code (0.5166 to 0.5243 mV, codes 7, 2 and 12) and cds_residual
-(2.4, 0 and 0.1 uV, which rides on trnoise).
-
-tests/test_agreement.py runs every bench at ss_hot with saunter and with `signoff sim --schematic`
-and holds every row within 1 %. A one-off run of its comparison on the hand sizing agreed to the
-printed digits except for ramp_low (+0.02 %) and reset_kick (+0.015 %), which ride on trnoise.
+Extraction costs the loop 2 to 3 deg of phase margin, and the reset-mode loop 5 to 7 deg at tt and
+ff_cold. The narrowest row after extraction is reset_phase_margin at ff_cold, with 1.6 deg to
+spare. The ramp rows and the cds residual ride on trnoise and differ slightly from run to run.
+The offset spread falls from 0.92 to 0.63 mV, because the extracted netlist draws each of the 24
+fingers of a side anew where the schematic's `m=` draws one.
 
 By hand at ss_hot, from the operating points of the schematic: the first stage gives
 gm1 / (gds2 + gds4) = 21.7 uS / 137 nS = 158 and the second gm6 / (gds6 + gds7) = 14.7 uS / 96 nS
-= 154, so 87.7 dB against 87.65 from the bench.
+= 154, so 87.7 dB against 87.64 after extraction.
 
-The leakage figures are not measurements. The leak bench reads the current in the 1 ohm
-resistor that holds IN near 0.3 V, whose round-off is 5.6e-17 V, so one step of the figure is
-0.056 fA, and the figures are 4 to 50 such steps. A one-off copy of the leak deck at tt with
-1 Mohm in place of the 1 ohm sense read 0.20 fA at 27 C and 0.58 fA at 85 C, and the model gives
-S1's drain junction 0.06 and 0.67 fA at the same temperatures. The leakage lies below 1 fA, under
-a five-hundredth of the limit.
+The leakage figures are not measurements, on the schematic or after extraction. The leak bench
+reads the current in the 1 ohm resistor that holds IN near 0.3 V. On the schematic the round-off
+of that node, 5.6e-17 V, makes one step of the figure 0.056 fA, and the figures are a few such
+steps. A one-off copy of the leak deck with 1 Mohm in place of the 1 ohm sense read 0.20 fA at
+27 C and 0.58 fA at 85 C on the schematic. The extracted netlist adds wiring resistors down to a
+few milliohms on IN (4.7 mohm between two of C_F's plates), and a conductance of 200 S times the
+same round-off is already 10 fA. The extracted figure (0.008 to 0.025 pA in the runs of this
+issue, the same at 27 and 85 C) is that floor. The same one-off with 1 Mohm on the extracted
+netlist read 9.6 fA at 27 C and 9.9 fA at 85 C, unchanged for gmin from 1e-16 to 1e-14 and for
+tighter vntol and reltol, and the currents it reads in IN's wiring circulate through those
+milliohm resistors. S1's junctions, by the model, leak 0.06 fA at 27 C and 0.67 fA at 85 C. So
+the leakage lies below about 20 fA, under a twentieth of the limit.
 
-### Sign-off
+### Faults
 
-`signoff run signoff/headstage_sg13g2.toml -j 3` on the seed's sizes (commit b4f7ff2) ends in
-SIGNOFF OPEN, with 49 s for the spec group. The cell has no layout, so drc, lvs, pex and lef have
-nothing to judge, and every binding and project row fails as ROW ("headstage has no layout yet")
-while ROW/schematic passes with the figures of the table above. Each of the eleven rows is in
-signoff/pending with its schematic figure. lock and rebuilt pass, and the stretch rows are printed
-as notes, with slew_rate the only one missed. No fault is planted on this configuration yet.
+signoff plants each fault on a copy of the project and rebuilds what it patches. The figures are
+from the sign-off run named above.
+
+| Fault | Must fail | Result |
+|---|---|---|
+| cf_shorted: a TopMetal1 bar and a TopVia1 join the IN sheet to the FB strap | lvs | caught: the ports IN and FB are shorted |
+| cf_shorted_ramp: the same layout | spec:ramp | not judged: signoff cannot extract a cell whose IN and FB ports are one net, so the row has no value ('tool:' row in signoff/pending) |
+| cf_shorted_own_ramp: the same layout | make ramp-check-sg13g2 | caught: ramp_mv = 0 on Magic's own extraction, where the short is kept as a 0 V source between the two ports |
+| pair_width_halved: pair W from 5 to 2.5 um | spec:input_noise | survives: 54.08 nV/rtHz at ss_hot, against 50.93 without the fault |
+| reset_switch_wide: S1 W from 0.3 to 3.0 um | spec:leakage | survives: 0.0209 pA at 27 C (0.0185 to 0.0209 over the corners) against 0.0183 without the fault, at the extracted bench's floor |
+
+The halved pair survives because the pair runs in weak inversion (gm/ID 19.4 at ss_hot), where gm
+hardly depends on W, and the row keeps 15 % of margin. By the device contributions of the two runs
+(scripts/noise_contributions.py on their noise logs at ss_hot), the pair's share rises from 43.9 to
+47.4 nV/rtHz and the mirror's input-referred share by 3 to 4 %, which is the fall of gm1. By hand,
+the flicker part of the pair's noise (12.1 of its 31.9 nV/rtHz a side in the Noise section) grows
+by sqrt(2) and the thermal part stays, which gives 32.2 a side, about 51.3 nV/rtHz in all; the
+lower gm1 adds the rest. A change of the pair's W alone cannot reach the row.
+
+The wide switch survives because S1 is thick oxide: at 3.0 um the device table under Reset
+switches gives 0.56 fA at 27 C and 4.5 fA at 85 C, a hundredth of the row and below the extracted
+bench's floor. Over the sign-off runs of this work the clean layout read 0.008 to 0.025 pA and
+the faulted one 0.021 and 0.022 pA.
+
+On the clean layout the own ramp check (`make ramp-check-sg13g2`) reads 0.5062 mV at tt (code 7), against
+0.5160 mV from signoff's extraction. Magic's own extraction gives the devices next to a tap the
+tap's Activ as their drain or source area, so some junction areas in it are far too large; the
+ramp at tt is hardly touched by them, and the check only needs to tell a shorted C_F from a
+working one.
 
 ### Headroom and start-up
 
@@ -332,16 +463,15 @@ From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, th
 
 ## Misses
 
-- The slew rate misses its stretch row (0.137 V/us at ss_hot against 0.5), because the 0.75 uA
-  second stage drives about 3.5 pF through the closed reset.
+- The slew rate misses its stretch row (0.131 V/us at ss_hot after extraction against 0.5),
+  because the 0.75 uA second stage drives about 3.5 pF through the closed reset.
 - Outside the locked corners the tail leaves saturation at ss and -20 C at 1.08 V (-76 mV of
   margin; +38 mV at 1.2 V), and at 1.08 V the second-stage load leaves it at the top of the swing
   (-3 to -50 mV). These are headroom bench runs for the crossing study, which is otherwise not run.
-- offset_sigma is met on the schematic with little room (0.92 mV against 1 mV). On the schematic
-  `m=` gives all fingers of a device one draw, so we expect the laid-out cell to read lower, as
-  SKY130 did (5.0 mV on its schematic against 1.13 mV after extraction).
-- The trim codes are centred for the schematic. The layout's IN to FB wiring must be given back
-  from the fixed part of C_F.
-- No layout, so no DRC, LVS, extraction, LEF or planted fault on SG13G2 yet.
+- reset_phase_margin keeps 1.6 deg at ff_cold after extraction (46.6 against 45 deg), where the
+  schematic kept 7.9 deg.
+- Two planted faults survive (the halved pair and the wide S1), and the ramp half of the C_F
+  short is a 'tool:' row, for the reasons under Faults.
+- The cell has no LEF yet, so signoff's lef check has nothing to judge.
 
-The slew rate, the crossing runs and the layout items are listed in signoff/pending.
+These items and the SG13G2 search are listed in signoff/pending.
