@@ -1,6 +1,8 @@
 """Both generators draw every size key they are given, or refuse it: one change a role held to signoff's lvs."""
 
 import concurrent.futures
+import dataclasses
+import functools
 import json
 import os
 import pathlib
@@ -57,25 +59,45 @@ def sizes_with(change=None, drop=(), base=BASE):
     return sizes
 
 
-def build(name, sizes_text):
-    """Writes sizes.toml under build/layout_roles/NAME/sky130A and builds its layout with the project's make."""
-    folder = WORK / name
+@dataclasses.dataclass(frozen=True)
+class Generator:
+    kit: str
+    target: str
+    sizes_variable: str
+    folder_variable: str
+    work: pathlib.Path
+    config: pathlib.Path
+    plan: dict
+    base: dict
+    changes: dict
+
+
+SKY = Generator("sky130A", "layout-sky130", "SKY_SIZES", "SKY_LAYOUT_DIR", WORK, CONFIG, PLAN, BASE, CHANGES)
+SG = Generator("ihp-sg13g2", "layout-sg13g2", "SG_SIZES", "SG_LAYOUT_DIR", SG_WORK, SG_CONFIG, SG_PLAN, SG_BASE,
+               SG_CHANGES)
+
+
+def build(name, sizes_text, generator=SKY):
+    """Writes sizes.toml under WORK/NAME/KIT and builds its layout with the project's make."""
+    folder = generator.work / name
     shutil.rmtree(folder, ignore_errors=True)
-    (folder / "sky130A").mkdir(parents=True)
-    sizes = folder / "sky130A" / "sizes.toml"
+    (folder / generator.kit).mkdir(parents=True)
+    sizes = folder / generator.kit / "sizes.toml"
     sizes.write_text(sizes_text)
-    done = subprocess.run(["make", "--no-print-directory", "layout-sky130", f"SKY_SIZES={sizes.relative_to(ROOT)}",
-                           f"SKY_LAYOUT_DIR={folder.relative_to(ROOT)}"],
+    done = subprocess.run(["make", "--no-print-directory", generator.target,
+                           f"{generator.sizes_variable}={sizes.relative_to(ROOT)}",
+                           f"{generator.folder_variable}={folder.relative_to(ROOT)}"],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
     return folder, done
 
 
-def role_run(role):
-    folder, built = build(role, toml_text(sizes_with({role: CHANGES[role]})))
+def role_run(role, generator=SKY):
+    folder, built = build(role, toml_text(sizes_with({role: generator.changes[role]}, base=generator.base)), generator)
     if built.returncode:
         return built, None
-    (folder / "headstage.spice").write_text(render.render(DESIGN / "headstage.sp.j2", folder / "sky130A" / "sizes.toml"))
-    lvs = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "lvs", "-D", f"role={role}"],
+    # render picks the kit's devices.j2 by the name of the folder that holds sizes.toml
+    (folder / "headstage.spice").write_text(render.render(DESIGN / "headstage.sp.j2", folder / generator.kit / "sizes.toml"))
+    lvs = subprocess.run(["signoff", "run", str(generator.config.relative_to(ROOT)), "--only", "lvs", "-D", f"role={role}"],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     return built, lvs
 
@@ -100,15 +122,17 @@ def refusals():
 
 # every role, every number
 
-def test_changes_cover_every_role_and_number():
-    assert sorted(CHANGES) == sorted(PLAN["roles"])
-    for role, change in CHANGES.items():
-        keys = PLAN["kinds"][PLAN["roles"][role]]
+@pytest.mark.parametrize("generator", [SKY, SG], ids=lambda generator: generator.kit)
+def test_changes_cover_every_role_and_number(generator):
+    plan, base = generator.plan, generator.base
+    assert sorted(generator.changes) == sorted(plan["roles"])
+    for role, change in generator.changes.items():
+        keys = plan["kinds"][plan["roles"][role]]
         assert set(change) <= set(keys), role
-        assert set(keys) <= set(sizes_with({role: change})[role]), role
+        assert set(keys) <= set(sizes_with({role: change}, base=base)[role]), role
         for key in keys:
-            if key != "model" and role in BASE:
-                assert change[key] != BASE[role][key], f"{role}.{key} is not changed"
+            if key != "model" and role in base:
+                assert change[key] != base[role][key], f"{role}.{key} is not changed"
 
 
 @pytest.mark.parametrize("role", sorted(CHANGES))
@@ -159,54 +183,18 @@ def test_generator_without_its_roles_fails(roles):
 
 # SG13G2, in build folders of its own
 
-def build_sg13g2(name, sizes_text):
-    """Writes sizes.toml under build/layout_roles_sg13g2/NAME/ihp-sg13g2 and builds its layout with the project's make."""
-    folder = SG_WORK / name
-    shutil.rmtree(folder, ignore_errors=True)
-    (folder / "ihp-sg13g2").mkdir(parents=True)
-    sizes = folder / "ihp-sg13g2" / "sizes.toml"
-    sizes.write_text(sizes_text)
-    done = subprocess.run(["make", "--no-print-directory", "layout-sg13g2", f"SG_SIZES={sizes.relative_to(ROOT)}",
-                           f"SG_LAYOUT_DIR={folder.relative_to(ROOT)}"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return folder, done
-
-
-def sg13g2_role_run(role):
-    folder, built = build_sg13g2(role, toml_text(sizes_with({role: SG_CHANGES[role]}, base=SG_BASE)))
-    if built.returncode:
-        return built, None
-    # render picks the kit's devices.j2 by the name of the folder that holds sizes.toml
-    sizes = folder / "ihp-sg13g2" / "sizes.toml"
-    (folder / "headstage.spice").write_text(render.render(DESIGN / "headstage.sp.j2", sizes))
-    lvs = subprocess.run(["signoff", "run", str(SG_CONFIG.relative_to(ROOT)), "--only", "lvs", "-D", f"role={role}"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return built, lvs
-
-
 @pytest.fixture(scope="module")
 def sg13g2_role_runs():
     assert shutil.which("signoff"), "signoff is not on PATH"
-    return on_two_workers(sg13g2_role_run, sorted(SG_CHANGES))
+    return on_two_workers(functools.partial(role_run, generator=SG), sorted(SG_CHANGES))
 
 
 @pytest.fixture(scope="module")
 def sg13g2_refusals():
     cases = {case["name"]: case for case in SG_REFUSED}
-    return on_two_workers(lambda name: build_sg13g2(name, toml_text(sizes_with(cases[name].get("change"),
-                                                                               cases[name].get("drop", ()),
-                                                                               base=SG_BASE))), sorted(cases))
-
-
-def test_sg13g2_changes_cover_every_role_and_number():
-    assert sorted(SG_CHANGES) == sorted(SG_PLAN["roles"])
-    for role, change in SG_CHANGES.items():
-        keys = SG_PLAN["kinds"][SG_PLAN["roles"][role]]
-        assert set(change) <= set(keys), role
-        assert set(keys) <= set(sizes_with({role: change}, base=SG_BASE)[role]), role
-        for key in keys:
-            if key != "model" and role in SG_BASE:
-                assert change[key] != SG_BASE[role][key], f"{role}.{key} is not changed"
+    return on_two_workers(lambda name: build(name, toml_text(sizes_with(cases[name].get("change"),
+                                                                        cases[name].get("drop", ()),
+                                                                        base=SG_BASE)), SG), sorted(cases))
 
 
 @pytest.mark.parametrize("role", sorted(SG_CHANGES))
@@ -238,7 +226,7 @@ def test_sg13g2_missing_sizes_file_fails():
 
 
 def test_sg13g2_garbled_sizes_file_fails():
-    folder, done = build_sg13g2("garbled", "[pair\nw = 8.0\n")
+    folder, done = build("garbled", "[pair\nw = 8.0\n", SG)
     assert done.returncode != 0
     assert f"{(folder / 'ihp-sg13g2' / 'sizes.toml').relative_to(ROOT)}: " in done.stdout + done.stderr, done.stdout
     assert not (folder / "headstage.gds").exists()

@@ -305,7 +305,9 @@ def test_wiring_lines_from_the_budget():
     lines = search.wiring_lines(DESIGN, "sky130A", DESIGN / "sky130A" / "seed.toml")
     assert lines[1:] == ["Csaunter_wiring IN FB 25f", "Csaunter_plate0 IN plate0 1f", "Csaunter_plate1 IN plate1 2f",
                          "Csaunter_plate2 IN plate2 4f", "Csaunter_plate3 IN plate3 8f"]
-    assert search.wiring_lines(DESIGN, "ihp-sg13g2", DESIGN / "ihp-sg13g2" / "seed.toml") == []
+    lines = search.wiring_lines(DESIGN, "ihp-sg13g2", DESIGN / "ihp-sg13g2" / "seed.toml")
+    assert lines[1:] == ["Csaunter_wiring IN FB 5f", "Csaunter_plate0 IN plate0 0.4f", "Csaunter_plate1 IN plate1 0.8f",
+                         "Csaunter_plate2 IN plate2 1.6f", "Csaunter_plate3 IN plate3 3.2f"]
 
 
 def design_copy(tmp_path, budget_text):

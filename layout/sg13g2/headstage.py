@@ -207,13 +207,12 @@ class Box:
 
 
 class Drawing:
-    def __init__(self, kdb, pcells):
+    def __init__(self, kdb):
         self.kdb = kdb
         self.layout = kdb.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell("headstage")
         self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.pcells = pcells
         self.devices = {}
         self.rails = []
         self.extents = []
@@ -328,7 +327,6 @@ def fet(drawing, size, table):
         "right": strips[1],
         "box": Box(bounds.left * DBU, bounds.bottom * DBU, bounds.right * DBU, bounds.top * DBU),
         "psd": shapes_box(cell, layers["pSD"], kdb),
-        "thick": is_thick(size["model"]),
     }
     drawing.devices[key] = found
     return found
@@ -347,12 +345,7 @@ PAD = 0.3
 def place_row(drawing, sizes, specs, side, x, ytop):
     devices = [fet(drawing, sizes[spec[0]], spec[0]) for spec in specs]
     tallest = max(d["activ"].y2 for d in devices)
-    if side == "up":
-        y = snap(ytop - PAD_GAP - PAD - tallest)
-        edge = y - 0.05
-    else:
-        y = snap(ytop - tallest)
-        edge = y + tallest - max(d["activ"].y2 for d in devices)
+    y = snap(ytop - PAD_GAP - PAD - tallest)
     placed = []
     for spec, device in zip(specs, devices):
         table, gate, drain, source, *rest = spec
@@ -365,7 +358,7 @@ def place_row(drawing, sizes, specs, side, x, ytop):
         placed.append({"gate": gate, "drain": drain, "source": source, "dummy": bool(rest),
                        "activ": device["activ"].moved(ox, oy), "poly": device["gate"].moved(ox, oy),
                        "dcol": device["left"].moved(ox, oy), "scol": device["right"].moved(ox, oy),
-                       "box": device["box"].moved(ox, oy), "thick": device["thick"],
+                       "box": device["box"].moved(ox, oy),
                        "psd": device["psd"].moved(ox, oy) if device["psd"] else None})
         x = ox + device["activ"].x2 + FINGER_GAP
     # one implant over a row of pfets, as the fingers' own are too close to stand apart
@@ -373,13 +366,10 @@ def place_row(drawing, sizes, specs, side, x, ytop):
     if implants:
         drawing.rect("pSD", min(b.x1 for b in implants), min(b.y1 for b in implants),
                      max(b.x2 for b in implants), max(b.y2 for b in implants))
-    if side == "up":
-        bottom = min(p["activ"].y1 for p in placed)
-        top = max(p["activ"].y2 for p in placed) + PAD_GAP + PAD
-    else:
-        bottom = min(p["activ"].y1 for p in placed) - PAD_GAP - PAD
-        top = ytop
-    return placed, x, bottom, top
+    bottom = min(p["activ"].y1 for p in placed)
+    if side == "down":
+        bottom -= PAD_GAP + PAD
+    return placed, x, bottom
 
 
 def gate_pad(drawing, finger, up):
@@ -520,11 +510,11 @@ def mos_block(drawing, sizes, ytop, rows, frame, taps=None, ring_net=None):
         sd_nets = nets_of(specs, ["drain", "source"])
         if side == "up":
             gate_rails, y = stack(list(reversed(gate_nets)), y, 0.3)
-            placed, end, bottom, _ = place_row(drawing, sizes, specs, "up", cx, y - 0.3)
+            placed, end, bottom = place_row(drawing, sizes, specs, "up", cx, y - 0.3)
             sd_rails, y = stack(sd_nets, bottom, 0.45)
         else:
             sd_rails, y = stack(list(reversed(sd_nets)), y, 0.3)
-            placed, end, bottom, _ = place_row(drawing, sizes, specs, "down", cx, y - 0.45)
+            placed, end, bottom = place_row(drawing, sizes, specs, "down", cx, y - 0.45)
             gate_rails, y = stack(gate_nets, bottom, 0.3)
         east = max(east, end)
         plan.append((placed, side, gate_rails, sd_rails))
@@ -826,7 +816,7 @@ def trunks(drawing, ports, east_nets):
 
 
 def draw(sizes, kdb):
-    drawing = Drawing(kdb, None)
+    drawing = Drawing(kdb)
     bits = list(range(sizes["trim"]["bits"] - 1, -1, -1))
 
     # trim switches, an inverter and two transmission gates a bit
