@@ -219,8 +219,8 @@ on the track next to them. RST, RSTB and the trim controls run east, so they nev
 | trim pfets | 12 sg13_lv_pmos, an inverter and two gates a bit | n-well with VDD taps |
 | trim nfets | 12 sg13_lv_nmos | VSS taps |
 | C_F | 4 fixed units in a 2x2 array, then 8, 4, 2 and 1 trim units in columns | one TopMetal1 sheet over every top plate (IN), a Metal5 strap a bottom net |
-| S1 | sg13_hv_nmos | its own block of thick oxide, VSS taps |
 | S2 and S3 | sg13_lv_nmos | VSS taps |
+| S1 | sg13_hv_nmos | its own block of thick oxide, VSS taps |
 | S2's pfet | sg13_lv_pmos | n-well with VDD taps |
 | input pair | 2 rows of 26 sg13_hv_pmos, ABBA with a dummy at each end | n-well at `tail` inside an n-tap guard ring |
 | tail, bias, second-stage load | sg13_lv_pmos | n-well with VDD taps |
