@@ -573,9 +573,10 @@ from the seed (-0.1 %), a mirror overdrive of 0.4449 V against 0.4453 V (-0.1 %)
 The SG13G2 budget holds the choices of the hand sizing in doc/headstage_sg13g2.md: VCM at 0.3 V,
 a 2.25 uA tail and a 0.75 uA second stage, the thick-oxide pair at 1 um, the mirror at 20 um, the
 thick-oxide second stage at 2 um with its table taken at a drain voltage of 0.3 V, a pair noise
-share of 42 nV/rtHz, a gain-bandwidth target of 1.35 MHz and a zero factor of 1.23. No wiring is
-counted in C_F, because there is no layout yet. The seed gives the hand sizing's devices, Cc and
-Rz, and its own C_F, and designs/headstage/ihp-sg13g2/sizes.toml is the seed as written:
+share of 42 nV/rtHz, a gain-bandwidth target of 1.35 MHz and a zero factor of 1.23. C_F counts
+the wiring of the extracted layout, 5 fF from IN to FB and 0.4 fF from IN to each trim unit's
+plate (doc/headstage_sg13g2.md, C_F trim). The seed gives the hand sizing's devices, Cc and Rz, and
+its own C_F, and designs/headstage/ihp-sg13g2/sizes.toml is the seed as written:
 
     $ python3 designs/headstage/hand.py --kit ihp-sg13g2 --explain
     at ss_hot: pair gm 21.88 uS at gm/ID 19.4, 24 fingers, 41.9 nV/rtHz at 10 kHz for the two
@@ -583,12 +584,13 @@ Rz, and its own C_F, and designs/headstage/ihp-sg13g2/sizes.toml is the seed as 
     pair and mirror 48.0 nV/rtHz at 10 kHz against 60.0 nV/rtHz
     second stage gm 14.63 uS at gm/ID 19.5
     Cc 2.666 pF, Rz 194 kohm wanted, 212 kohm drawn at ss_hot
-    C_F trim step 1.69 % at code 7
-    trim code at tt: 6.95 exact
-    trim code at ss_hot: 1.63 exact
-    trim code at ff_cold: 13.39 exact
+    C_F trim step 1.70 % at code 7
+    trim code at tt: 7.00 exact
+    trim code at ss_hot: 1.74 exact
+    trim code at ff_cold: 13.32 exact
 
-The noise bench reads 50.84 nV/rtHz at ss_hot for these sizes, against the 48.0 that the seed
+The noise bench read 50.84 nV/rtHz at ss_hot on the schematic of the seed before the wiring was
+counted (C_F alone differs), against the 48.0 that the seed
 counts for the pair and the mirror. In the bench the pair and the mirror give 49.9 nV/rtHz,
 because the table's figure, taken with the gate on a source, leaves out the pair's induced gate
 noise, and the bias diode (9.1) and the tail (3.2) add the rest (doc/headstage_sg13g2.md, Noise).
