@@ -120,24 +120,21 @@ layout-check: $(SKY_GDS) $(SG_GDS)
 
 # Ramp rows at tt on Magic's own flat extraction, one target a kit. They stand in where signoff
 # cannot extract a layout, as with the planted C_F short, whose IN and FB ports are one net.
-OWN_EXTRACTION := build/own_extraction
-ramp-check: $(VENV)/ready $(SKY_GDS)
-	rm -rf $(OWN_EXTRACTION)
-	mkdir -p $(OWN_EXTRACTION)
-	GDS=$(SKY_GDS) EXTRACT_DIR=$(OWN_EXTRACTION) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/sky130/extract.tcl < /dev/null > $(OWN_EXTRACTION)/magic.log 2>&1
-	test -s $(OWN_EXTRACTION)/headstage.spice || (tail -20 $(OWN_EXTRACTION)/magic.log; exit 1)
-	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION)/headstage.spice --out $(OWN_EXTRACTION)/ramp
+# Arguments: GDS, run folder, kit, folder of the kit's extract.tcl.
+define own_ramp_check
+	rm -rf $(2)
+	mkdir -p $(2)
+	GDS=$(1) EXTRACT_DIR=$(2) magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(3)/libs.tech/magic/$(3).magicrc \
+		layout/$(4)/extract.tcl < /dev/null > $(2)/magic.log 2>&1
+	test -s $(2)/headstage.spice || (tail -20 $(2)/magic.log; exit 1)
+	$(PYTHON) layout/checks/extracted_ramp.py $(2)/headstage.spice --kit $(3) --out $(2)/ramp
+endef
 
-OWN_EXTRACTION_SG := build/own_extraction_sg13g2
+ramp-check: $(VENV)/ready $(SKY_GDS)
+	$(call own_ramp_check,$(SKY_GDS),build/own_extraction,sky130A,sky130)
+
 ramp-check-sg13g2: $(VENV)/ready $(SG_GDS)
-	rm -rf $(OWN_EXTRACTION_SG)
-	mkdir -p $(OWN_EXTRACTION_SG)
-	GDS=$(SG_GDS) EXTRACT_DIR=$(OWN_EXTRACTION_SG) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/sg13g2/extract.tcl < /dev/null > $(OWN_EXTRACTION_SG)/magic.log 2>&1
-	test -s $(OWN_EXTRACTION_SG)/headstage.spice || (tail -20 $(OWN_EXTRACTION_SG)/magic.log; exit 1)
-	$(PYTHON) layout/checks/extracted_ramp.py $(OWN_EXTRACTION_SG)/headstage.spice --kit ihp-sg13g2 \
-		--out $(OWN_EXTRACTION_SG)/ramp
+	$(call own_ramp_check,$(SG_GDS),build/own_extraction_sg13g2,ihp-sg13g2,sg13g2)
 
 # Both configurations run, and the target fails if either fails.
 signoff: render layout

@@ -8,6 +8,9 @@ import sys
 import klayout.db as kdb
 import klayout.lay as klay
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout", "checks"))
+from layout_file import LayoutError, read_top  # noqa: E402
+
 MIN_WIDTH = 200
 MAX_WIDTH = 4000
 SIZE_WARNING = 300_000
@@ -62,7 +65,7 @@ KITS = {
 }
 
 
-class CannotDraw(Exception):
+class CannotDraw(LayoutError):
     pass
 
 
@@ -71,29 +74,6 @@ def warn(message):
 
 
 # reading
-
-def read_top(path, cell_name):
-    if not os.path.isfile(path):
-        raise CannotDraw(f"layout file not found: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CannotDraw(f"cannot read {path}: {error}")
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CannotDraw(f"no cell named {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotDraw(f"no cells in {path}")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CannotDraw(f"several top cells ({names}), name one with --cell")
-    return layout, tops[0]
-
 
 def has_drawing(layout, cell, layers):
     for _, layer, datatype, _, _ in layers:
@@ -353,7 +333,7 @@ def main():
     arguments = parser.parse_args()
     try:
         return draw(arguments)
-    except CannotDraw as error:
+    except LayoutError as error:
         print(f"floorplan: ERROR {error}", file=sys.stderr)
         return 1
     except Exception as error:

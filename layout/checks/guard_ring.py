@@ -12,10 +12,11 @@ cannot be judged.
 
 import argparse
 import math
-import os
 import sys
 
 import klayout.db as kdb
+
+from layout_file import LayoutError, read_top
 
 MAX_CONTACT_GAP = 2.0
 CENTROID_TOLERANCE = 0.1
@@ -120,7 +121,7 @@ KITS = {"sky130A": SKY130, "ihp-sg13g2": SG13G2}
 CLOSING_STEPS = (0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 
 
-class CannotRun(Exception):
+class CannotRun(LayoutError):
     pass
 
 
@@ -137,29 +138,6 @@ def point_text(x, y, dbu):
 
 
 # reading
-
-def read_top(path, cell_name):
-    if not os.path.isfile(path):
-        raise CannotRun(f"layout file not found: {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CannotRun(f"cannot read {path}: {error}")
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CannotRun(f"no cell named {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotRun(f"no cells in {path}")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CannotRun(f"several top cells ({names}), name one with --cell")
-    return layout, tops[0]
-
 
 def flat_region(layout, cell, layer):
     index = layout.find_layer(*layer)
@@ -502,7 +480,7 @@ def main():
     arguments = parser.parse_args()
     try:
         return check(arguments.layout, arguments.cell, KITS[arguments.kit])
-    except CannotRun as error:
+    except LayoutError as error:
         print(f"guard_ring: ERROR {error}", file=sys.stderr)
         return 2
     except Exception as error:

@@ -233,11 +233,8 @@ class Drawing:
     def label(self, net, layer, x, y):
         text = self.kdb.Text(net, self.kdb.Trans(self.kdb.Point(dbu(snap(x)), dbu(snap(y)))))
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(text)
-        self.rect_on(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-    def rect_on(self, spec, x1, y1, x2, y2):
-        box = self.kdb.Box(dbu(snap(x1)), dbu(snap(y1)), dbu(snap(x2)), dbu(snap(y2)))
-        self.top.shapes(self.layout.layer(*spec)).insert(box)
+        pin = self.kdb.Box(dbu(snap(x - 0.1)), dbu(snap(y - 0.1)), dbu(snap(x + 0.1)), dbu(snap(y + 0.1)))
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(pin)
 
     # cuts with their metal landings
     def via1(self, x, y):
@@ -250,11 +247,10 @@ class Drawing:
         self.square("Metal2", x, y, 0.29)
         self.square("Metal3", x, y, 0.29)
 
+    # Metal4 takes a wider landing for its least area (M4.d)
     def via_m5_to_m3(self, x, y):
-        for cut, lower, upper in (("Via3", "Metal3", "Metal4"), ("Via4", "Metal4", "Metal5")):
-            self.square(cut, x, y, 0.19)
-            self.square(lower, x, y, 0.29)
-            self.square(upper, x, y, 0.4 if upper == "Metal4" else 0.29)
+        for layer, side in (("Via3", 0.19), ("Via4", 0.19), ("Metal3", 0.29), ("Metal4", 0.4), ("Metal5", 0.29)):
+            self.square(layer, x, y, side)
 
     def via_tm1_to_m3(self, x, y):
         self.via_m5_to_m3(x, y)
