@@ -99,6 +99,13 @@ def write_measure(folder, title, spec, figures, corners, problems=()):
                          f"{_number(entry['value'])} | {_number(entry['least'])} | {_number(entry['greatest'])} | "
                          f"{entry['limit']} | {entry['unit']} | {entry['verdict']} |")
 
+    if spec.signoff_rows:
+        lines += ["", "## Rows that signoff alone judges", "",
+                  "These rows come from benches that run a command on signoff's extracted netlist, so saunter does "
+                  "not measure them.", ""]
+        lines += [f"- {row.name} ({row.figure}, bench command `{spec.commands[row.figure.split('.')[0]]}`)"
+                  for row in spec.signoff_rows]
+
     failed = [entry for entry in by_corner + by_sample if entry["verdict"].startswith("failed")]
     if failed or problems:
         lines += ["", "## Problems", ""]

@@ -62,6 +62,8 @@ class Spec:
     options: str = ""
     path: pathlib.Path = None
     includes: tuple = ()
+    commands: dict = dataclasses.field(default_factory=dict)
+    signoff_rows: tuple = ()
 
     def row(self, name):
         for row in self.rows:
@@ -192,18 +194,23 @@ def load(path, root=None):
     kit = by_signoff_name[named[0]]
 
     # corners, rows and benches of every file
-    corners, rows, benches, options, includes = [], [], {}, [], []
+    corners, rows, benches, commands, options, includes = [], [], {}, {}, [], []
     configuration = bool(_includes(path, parts[-1][1]))
     for index, (part, data) in enumerate(parts):
         own = configuration and index == len(parts) - 1
         corners += [_corner(part, entry) for entry in data.get("corner", [])]
         rows += [_row(part, entry, own) for entry in data.get("spec", [])]
         for entry in data.get("bench", []):
-            if "name" not in entry or "deck" not in entry:
-                raise SpecError(f"{part}: bench {entry.get('name', '?')} needs a name and a deck")
-            if entry["name"] in benches:
+            if "name" not in entry or ("deck" in entry) == ("command" in entry):
+                raise SpecError(f"{part}: bench {entry.get('name', '?')} needs a name and either a deck or a command")
+            if entry["name"] in benches or entry["name"] in commands:
                 raise SpecError(f"{part}: two benches are named {entry['name']}")
-            benches[entry["name"]] = root.resolve() / entry["deck"]
+            if "deck" in entry:
+                benches[entry["name"]] = root.resolve() / entry["deck"]
+            elif not isinstance(entry["command"], str) or not entry["command"].strip():
+                raise SpecError(f"{part}: bench {entry['name']} has an empty command")
+            else:
+                commands[entry["name"]] = entry["command"]
         # a model file or start-up line that saunter left out would change every figure unseen
         unread = sorted(set(data.get("spice", {})) - {"options", "include"})
         if unread:
@@ -239,4 +246,9 @@ def load(path, root=None):
         check_ramp_window(rows)
     except SpecError as error:
         raise SpecError(f"{path}: {error}") from None
-    return Spec(kit, tuple(corners), tuple(rows), benches, "".join(options), path, tuple(includes))
+
+    # A command bench runs on signoff's extracted netlist and header, which saunter's batches do
+    # not have, so its rows are set apart and reported as judged by signoff alone.
+    apart = tuple(row for row in rows if row.figure.split(".")[0] in commands)
+    rows = [row for row in rows if row not in apart]
+    return Spec(kit, tuple(corners), tuple(rows), benches, "".join(options), path, tuple(includes), commands, apart)

@@ -1,6 +1,7 @@
 """saunter.report and the measure command: the measure table, the run ledger and refusals."""
 
 import csv
+import dataclasses
 import os
 import pathlib
 import subprocess
@@ -143,3 +144,11 @@ def test_measure_refuses_a_missing_sizes_file(tmp_path):
     done = saunter("measure", "designs/headstage", "--sizes", "absent.toml", "--out", str(tmp_path / "out"))
     assert done.returncode == 2
     assert "absent.toml not found" in done.stderr
+
+
+def test_measure_lists_the_rows_that_signoff_alone_judges(tmp_path):
+    loaded = spec.load(CASES / "spec" / "command.toml")
+    report.write_measure(tmp_path, "command bench", dataclasses.replace(loaded, rows=()), {}, loaded.corners)
+    text = (tmp_path / "measure.md").read_text()
+    assert "## Rows that signoff alone judges" in text
+    assert "- model_ramp_error (model.ramp_error_pct, bench command `python3 -m saunter model-bench" in text

@@ -194,3 +194,28 @@ def test_other_rows_are_left_alone():
 def test_no_ramp_row_fails():
     with pytest.raises(spec.SpecError, match="no ramp row"):
         spec.check_ramp_window([dataclasses.replace(RAMP, name="ramp_low")])
+
+
+# benches run by a command
+
+def test_command_bench_rows_are_set_apart():
+    loaded = spec.load(CASES / "command.toml")
+    assert list(loaded.benches) == ["ac"]
+    assert loaded.commands == {"model": "python3 -m saunter model-bench --kit sky130A"}
+    assert [row.name for row in loaded.signoff_rows] == ["model_ramp_error"]
+    with pytest.raises(KeyError):
+        loaded.row("model_ramp_error")
+
+
+@pytest.mark.parametrize("case", ["deck_and_command.toml", "empty_command.toml"])
+def test_bench_needs_one_deck_or_one_command(case):
+    with pytest.raises(spec.SpecError, match="model"):
+        spec.load(CASES / case)
+
+
+def test_both_configurations_set_the_model_row_apart():
+    for config in (CONFIG, ROOT / "signoff" / "headstage_sg13g2.toml"):
+        loaded = spec.load(config)
+        assert list(loaded.commands) == ["model"]
+        assert [row.name for row in loaded.signoff_rows] == ["model_ramp_error"]
+        assert loaded.signoff_rows[0].maximum == 2.0
