@@ -201,6 +201,19 @@ def run_written(path, folder, expect=(), seed=1, executable="ngspice", timeout=T
     return read_log(completed.text, named, completed.log, expect), completed
 
 
+def subckt_ports(text, cell):
+    """Port names of a subcircuit's .subckt line, continuation lines included, or None without one."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", text)
+    if not match:
+        return None
+    names = match[1].split()
+    for line in text[match.end():].lstrip("\n").split("\n"):
+        if not line.startswith("+"):
+            break
+        names += line[1:].split()
+    return [name for name in names if "=" not in name]
+
+
 # merging benches into one deck
 
 PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")

@@ -3,7 +3,6 @@
 import argparse
 import math
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -19,7 +18,6 @@ LIMITS = {"sky130A": ROOT / "signoff" / "headstage_sky130.limits.toml",
           "ihp-sg13g2": ROOT / "signoff" / "headstage_sg13g2.limits.toml"}
 SCHEMATIC = DESIGN / "sky130A" / "headstage.spice"
 OPTIONS = "gmin=1e-15"
-SUBCKT = re.compile(r"(?im)^\.subckt\s+headstage\s+(.*)$")
 
 
 class CheckError(RuntimeError):
@@ -32,15 +30,10 @@ def ports(path):
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise CheckError(f"{path}: {error}") from None
-    match = SUBCKT.search(text)
-    if not match:
+    names = ngspice.subckt_ports(text, "headstage")
+    if names is None:
         raise CheckError(f"{path}: no .subckt headstage")
-    names = match[1].split()
-    for line in text[match.end():].lstrip("\n").split("\n"):
-        if not line.startswith("+"):
-            break
-        names += line[1:].split()
-    return [name for name in names if "=" not in name]
+    return names
 
 
 def verdicts(figures, row):
