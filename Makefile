@@ -16,7 +16,7 @@ SG_SIZES ?= $(DESIGN)/ihp-sg13g2/sizes.toml
 SG_LAYOUT_DIR ?= build/layout/ihp-sg13g2
 SG_GDS := $(SG_LAYOUT_DIR)/headstage.gds
 
-.PHONY: check size search-short measure test gmid gmid-check verdict-tests render render-sg13g2 netlist layout layout-sky130 layout-sg13g2 floorplan layout-check ramp-check ramp-check-sg13g2 signoff clean
+.PHONY: check size search-short measure test gmid gmid-check verdict-tests render render-sg13g2 netlist layout layout-sky130 layout-sg13g2 floorplan layout-check lef views model model-params ramp-check ramp-check-sg13g2 symbol-bench symbol-png signoff clean
 
 # pinned Python packages in a venv of the project's own
 $(VENV)/ready: pyproject.toml
@@ -39,7 +39,7 @@ measure: $(VENV)/ready
 	$(VENV)/bin/saunter measure $(DESIGN) --kit ihp-sg13g2 || status=1; \
 	exit $$status
 
-CHECK_STEPS := render layout test gmid-check measure search-short layout-check signoff
+CHECK_STEPS := render layout views test gmid-check measure search-short layout-check signoff
 
 # Every step runs and is timed, and check fails at the end if any step failed.
 check:
@@ -112,11 +112,50 @@ $(SG_GDS): layout/sg13g2/headstage.py layout/sg13g2/roles.json $(SG_SIZES)
 floorplan: $(SG_GDS)
 	$(KLAYOUT_PYTHON) scripts/floorplan.py $(SG_GDS) doc/headstage_sg13g2_floorplan.png --kit ihp-sg13g2 --width 1400
 
+# LEF abstracts of both layouts, with committed copies in views/headstage
+SKY_LEF := build/views/sky130A/headstage.lef
+SG_LEF := build/views/ihp-sg13g2/headstage.lef
+
+lef: $(SKY_LEF) $(SG_LEF)
+
+# the hand-over views: LEF abstracts, the compiled model and the symbol's testbench on both kits
+views: lef model symbol-bench
+
+$(SKY_LEF): $(SKY_GDS) layout/sky130/lef.tcl layout/lef_write.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_DIR=$(<D) VIEW_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sky130/lef.tcl < /dev/null > $(@D)/magic.log 2>&1
+	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)
+
+$(SG_LEF): $(SG_GDS) layout/sg13g2/lef.tcl layout/lef_write.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	GDS=$< VIEW_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/sg13g2/lef.tcl < /dev/null > $(@D)/magic.log 2>&1
+	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)
+
 layout-check: $(SKY_GDS) $(SG_GDS)
 	status=0; \
 	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SKY_GDS) --kit sky130A || status=1; \
 	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(SG_GDS) --kit ihp-sg13g2 || status=1; \
 	exit $$status
+
+# the Verilog-A model, compiled for ngspice; its parameters come from a sign-off run (model-params)
+MODEL_OSDI := build/views/headstage.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): views/headstage/headstage.va
+	mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || (cat $(@D)/openvaf.log; exit 1)
+	test -s $@
+
+# After a whole sign-off run of both configurations, write the model's parameters from its figures.
+model-params: $(VENV)/ready
+	$(PYTHON) -m saunter model-params $(DESIGN) --kit sky130A
+	$(PYTHON) -m saunter model-params $(DESIGN) --kit ihp-sg13g2
 
 # Ramp rows at tt on Magic's own flat extraction, one target a kit. They stand in where signoff
 # cannot extract a layout, as with the planted C_F short, whose IN and FB ports are one net.
@@ -136,8 +175,19 @@ ramp-check: $(VENV)/ready $(SKY_GDS)
 ramp-check-sg13g2: $(VENV)/ready $(SG_GDS)
 	$(call own_ramp_check,$(SG_GDS),build/own_extraction_sg13g2,ihp-sg13g2,sg13g2)
 
+# The xschem testbench of the symbol at tt on each kit's rendered netlist, in build/views/xschem/KIT
+symbol-bench: $(VENV)/ready $(SKY_NETLIST) $(SG_NETLIST)
+	status=0; \
+	$(PYTHON) scripts/xschem_bench.py sky130A || status=1; \
+	$(PYTHON) scripts/xschem_bench.py ihp-sg13g2 || status=1; \
+	exit $$status
+
+# the committed picture of the symbol
+symbol-png: $(VENV)/ready
+	$(PYTHON) scripts/symbol_png.py views/headstage/headstage.sym views/headstage/headstage_symbol.png
+
 # Both configurations run, and the target fails if either fails.
-signoff: render layout
+signoff: render layout lef model
 	status=0; \
 	signoff run signoff/headstage_sky130.toml || status=1; \
 	signoff run signoff/headstage_sg13g2.toml || status=1; \

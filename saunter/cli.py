@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from saunter import evaluate, gmid, kits, ngspice, render, report, search, spec
+from saunter import evaluate, gmid, kits, model, ngspice, render, report, search, spec
 
 
 def _render(args):
@@ -113,6 +113,8 @@ def _measure(args):
     verdicts = report.write_measure(out, title, dataclasses.replace(table, rows=rows),
                                     outcome.figures, corners, outcome.problems)
     print(f"wrote {out / 'measure.md'} and measure.csv")
+    for row in table.signoff_rows:
+        print(f"not measured by saunter: {row.name}, whose bench {row.figure.split('.')[0]} is a signoff command")
 
     for verdict in verdicts:
         if not verdict.met:
@@ -157,6 +159,38 @@ def _search(args):
             kind = "stretch" if verdict.stretch else "binding"
             print(f"{verdict.status} ({kind}): {verdict.row} {verdict.worst:.5g} at {verdict.worst_at or '-'} {verdict.reason}")
     return 1 if any(verdict.status == "failed" or (not verdict.stretch and not verdict.met) for verdict in verdicts) else 0
+
+
+def _model_params(args):
+    kit = kits.kit(args.kit)
+    design = pathlib.Path(args.design)
+    table = configuration(design, kit, (), None)
+    name = f"{design.name}_{kit.config_suffix}"
+    values = pathlib.Path(args.values or f"build/signoff/{name}/spec/values.csv")
+    out = pathlib.Path(args.out or f"views/{design.name}/{kit.name}/model.toml")
+    run = f"{values} of signoff/{name}.toml at commit {model.commit_name()}"
+    try:
+        model.write_params(kit.name, values, design / kit.name / "operating.sp",
+                           [corner.name for corner in table.corners], out, run)
+    except model.ModelError as error:
+        print(f"saunter: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    return 0
+
+
+def _model_bench(args):
+    kit = kits.kit(args.kit)
+    params = pathlib.Path(args.params or f"views/headstage/{kit.name}/model.toml")
+    try:
+        corner, header, netlist, folder = model.signoff_environment()
+        figures = model.run_bench(kit.name, params, args.osdi, folder, header, netlist, corner)
+    except model.ModelError as error:
+        print(f"saunter: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def _gmid(args):
@@ -239,6 +273,19 @@ def main(argv=None):
     tables.add_argument("--workers", type=int, default=2)
     tables.add_argument("--out", default="build/saunter", help="where the runs go")
     tables.set_defaults(run=_gmid)
+
+    parameters = commands.add_parser("model-params", help="write the Verilog-A model's parameters from a sign-off run")
+    parameters.add_argument("design")
+    parameters.add_argument("--kit", default="sky130A")
+    parameters.add_argument("--values", help="signoff's spec/values.csv (default: the configuration's last run)")
+    parameters.add_argument("--out", help="parameter file (default: views/DESIGN/KIT/model.toml)")
+    parameters.set_defaults(run=_model_params)
+
+    bench = commands.add_parser("model-bench", help="the model beside the extracted cell, as a signoff command bench")
+    bench.add_argument("--kit", default="sky130A")
+    bench.add_argument("--params", help="parameter file (default: views/headstage/KIT/model.toml)")
+    bench.add_argument("--osdi", default="build/views/headstage.osdi")
+    bench.set_defaults(run=_model_bench)
 
     args = parser.parse_args(argv)
     try:

@@ -64,8 +64,10 @@ TESTED_ONLY = {"headroom.sp", "startup.sp"}
 @pytest.mark.parametrize("kit_name", sorted(CONFIGS))
 def test_every_bench_is_in_the_signoff_configuration(kit_name):
     config = tomllib.loads(CONFIGS[kit_name].read_text())
-    assert sorted(entry["deck"] for entry in config["bench"]) == [str(path.relative_to(ROOT)) for path in BENCH_DECKS
-                                                                  if path.name not in TESTED_ONLY]
+    decks = sorted(entry["deck"] for entry in config["bench"] if "deck" in entry)
+    assert decks == [str(path.relative_to(ROOT)) for path in BENCH_DECKS if path.name not in TESTED_ONLY]
+    commands = [entry["command"] for entry in config["bench"] if "command" in entry]
+    assert commands == [f"build/venv/bin/python -m saunter model-bench --kit {kit_name}"]
 
 
 def test_both_kits_hold_the_same_project_rows():

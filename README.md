@@ -14,10 +14,11 @@ sweeps from the kit (doc/saunter.md).
 ## Set-up
 
 On a fresh machine of the project's kind (the `chip` machine, with ngspice, Magic, Netgen,
-KLayout, `signoff` and the kits under `$PDK_ROOT`), these two commands do all the set-up:
+KLayout, xschem, OpenVAF, `signoff` and the kits under `$PDK_ROOT`), these two commands do all the
+set-up:
 
     make size     # the main job: search the sizes of the headstage on SKY130
-    make check    # the tests: unit tests, netlist, layout, gm/ID check, a short search, guard-ring check and signoff run
+    make check    # the tests: netlist, layout, views, unit tests, gm/ID check, a short search, guard-ring check and signoff run
 
 Both make a venv in build/venv with the pinned packages of pyproject.toml. The main job runs
 `saunter search designs/headstage --kit sky130A`, an NSGA-II search over the variables of
@@ -55,10 +56,11 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | saunter/ | the tool: kits, specification reader, worst-corner reducer, renderer, ngspice runner, batch evaluation, measure table and ledger, gm/ID tables and their check, the search, command line |
 | designs/headstage/ | template, hand equations, and per kit the sizes, the search's variables, the rendered netlist and the gm/ID plan and tables (doc/saunter.md) |
 | benches/headstage/ | ngspice decks, shared by signoff and saunter |
-| layout/ | the Magic generator for SKY130 (layout/sky130/) and the KLayout generator for SG13G2 (layout/sg13g2/), each with the roles and keys it draws (roles.json) and Magic's own flat extraction, the guard-ring check of both kits, and the ramp check on our own extraction (`make ramp-check`, `make ramp-check-sg13g2`), which stands in where signoff cannot extract a faulted layout |
+| views/headstage/ | the hand-over views: the xschem symbol and its testbench, the symbol's picture, the Verilog-A model, and per kit the LEF abstract and the model's parameters (doc/headstage.md, Views) |
+| layout/ | the Magic generator for SKY130 (layout/sky130/) and the KLayout generator for SG13G2 (layout/sg13g2/), each with the roles and keys it draws (roles.json), its LEF writer (lef.tcl) and Magic's own flat extraction, the guard-ring check of both kits, and the ramp check on our own extraction (`make ramp-check`, `make ramp-check-sg13g2`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, and the floorplan picture of a built GDS (`make floorplan`) |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, the floorplan picture of a built GDS (`make floorplan`), the symbol's xschem testbench run (`make symbol-bench`) and its picture (`make symbol-png`) |
 | doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table and the SKY130 search run (doc/search/sky130A/: report, front and plot) |
 
 ## Packages

@@ -14,6 +14,8 @@ search and the measurement of the committed sizes both use it.
 | `saunter search designs/headstage --kit sky130A` | the NSGA-II search over the design's variables file (the main job, `make size`; see Search) |
 | `saunter sim designs/headstage --kit sky130A` | the committed sizes through `signoff sim` on the schematic at tt, bench by bench |
 | `saunter measure designs/headstage --kit sky130A` | the committed sizes at every locked corner, and 30 mismatch samples at tt, with saunter's own runs |
+| `saunter model-params designs/headstage --kit sky130A` | writes the Verilog-A model's parameters per corner (views/headstage/KIT/model.toml) from the figures of a sign-off run (`make model-params` for both kits) |
+| `saunter model-bench --kit sky130A` | the model bench, which signoff runs as a command at each corner (doc/headstage.md, Views) |
 
 `--kit ihp-sg13g2` names the other kit in each of them. `make measure` runs the last one for
 both kits, and `make check` runs it after the tests. It writes these files under
@@ -49,7 +51,10 @@ samples) and 63 s on two workers (`saunter measure` on this machine, at commit b
 limits file that it includes. Locked rows and the project's own rows are both read, with their
 `at` conditions, samples and statistic, and so are the corners, the benches and the `[spice]`
 options and includes (the operating point of the sizes). A configuration with `[spice]` osdi or
-init lines is refused, because saunter does not pass them on yet.
+init lines is refused, because saunter does not pass them on yet. A bench that signoff runs as a
+command (the model bench) is read, but saunter does not run it, because the command needs
+signoff's extracted netlist and header. Its rows are set apart, and measure.md lists them under
+"Rows that signoff alone judges".
 
 When it loads, it recomputes the ramp's nominal value, I*T/C_F = 5 pA * 62.5 us / 0.6 pF =
 0.520833 mV, and refuses a file whose ramp rows (ramp, ramp_low and ramp_high) are not 5 %
