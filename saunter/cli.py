@@ -168,7 +168,7 @@ def _model_params(args):
     name = f"{design.name}_{kit.config_suffix}"
     values = pathlib.Path(args.values or f"build/signoff/{name}/spec/values.csv")
     out = pathlib.Path(args.out or f"views/{design.name}/{kit.name}/model.toml")
-    run = f"{values} of signoff/{name}.toml at commit {model.commit_name()}"
+    run = f"{values} of signoff/{name}.toml at commit {args.commit or model.commit_name()}"
     try:
         model.write_params(kit.name, values, design / kit.name / "operating.sp",
                            [corner.name for corner in table.corners], out, run)
@@ -279,6 +279,7 @@ def main(argv=None):
     parameters.add_argument("--kit", default="sky130A")
     parameters.add_argument("--values", help="signoff's spec/values.csv (default: the configuration's last run)")
     parameters.add_argument("--out", help="parameter file (default: views/DESIGN/KIT/model.toml)")
+    parameters.add_argument("--commit", help="the commit the sign-off run was made on (default: the work tree's)")
     parameters.set_defaults(run=_model_params)
 
     bench = commands.add_parser("model-bench", help="the model beside the extracted cell, as a signoff command bench")
