@@ -299,3 +299,49 @@ from the sign-off runs recorded in doc/headstage_sg13g2.md.
        to /dev/full deleted that device file (it was made again at once with mknod).
      - The script removes a truncated picture only where the path is a regular file.
      - Fixed, before the script was committed.
+
+Found by the hand-over views
+----------------------------
+
+Writing the symbol, the LEF abstracts and the Verilog-A model turned up these cases. Figures come
+from the runs named in the Views sections of both datasheets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 30
+     - The first model clamped only OUT. Beside the extracted SG13G2 cell the DC operating point
+       failed every stepping, ngspice fell back to its transient operating point, and the model's
+       internal node was left far past the bottom of the swing, so OUT sat at 0.2 V and the model
+       bench read a ramp of 0 at every corner (model_ramp_error 100 %).
+     - A soft limiter on the gain stage keeps it within the swing. Its knee is 1 mV, because at
+       10 mV the limiter's slope 0.1 V from the swing already cut the model's gain 46 times.
+     - Fixed. The operating point now converges by gmin stepping, and the model reads 0.5140 mV
+       against the cell's 0.5169 mV at tt in the same deck.
+   * - 31
+     - The symbol's testbench at the operating trim code (7) read 0.5461 mV on the SKY130
+       schematic, 4.85 % over I*T/C_F and 0.15 % inside the window, because the schematic has none
+       of the layout's wiring from IN to FB.
+     - The testbench picks its own code by ratio from a 100 pA run, as the ramp bench does.
+     - Fixed. 0.5229 mV at code 9 on SKY130 and 0.5173 mV at code 8 on SG13G2.
+   * - 32
+     - xschem writes the same netlist for a symbol with FB renamed FBX, so ngspice runs and reads
+       a ramp, and it exits 0 for a symbol it cannot find.
+     - The symbol bench compares the pin names, in order, with the cell's .subckt line and looks
+       for xschem's missing-symbol line.
+     - Fixed. tests/test_symbol.py fails both copies.
+   * - 33
+     - The extracted cell's ramp depends on the deck around it. With the header of signoff's op
+       run copied into a deck of our own, FB joined to OUT and no kT/C source, SKY130 read
+       0.5122 mV at tt against the ramp bench's 0.5166 mV, and its zero-input drift was -5.4 uV a
+       period (about -0.05 pA on IN). On SG13G2 the same deck read 0.5152 or 0.5169 mV as the
+       operating point was found by ngspice's transient operating point or by gmin stepping.
+     - None here. The model's C_F comes from the ramp bench. In the model bench that signoff runs,
+       the cell reads within 0.1 % of the ramp bench on SKY130 and 1.3 % over it on SG13G2 at tt,
+       which model_ramp_error carries (1.29 % against 2).
+     - Open. This is the steady current on IN of the fourth review, which is not explained yet.

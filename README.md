@@ -7,7 +7,8 @@ capacitive-feedback integrating headstage of the Lehigh readout ("An Integrated 
 Ion Channel Current CMOS Amplifier", section 4.1.1), now built on SKY130 with a four-bit trim of
 its feedback capacitor. Its datasheet, with the trim procedure, is doc/headstage.md. The SG13G2
 headstage is sized, laid out in KLayout and signed off after extraction on every binding row,
-and its datasheet is doc/headstage_sg13g2.md. Its sizes are the hand-equation seed of designs/headstage/hand.py,
+and its datasheet is doc/headstage_sg13g2.md. Both kits hand over an xschem symbol, a LEF abstract
+and a Verilog-A model of the cell (doc/headstage.md, Views). Its sizes are the hand-equation seed of designs/headstage/hand.py,
 which works out sizes for either kit from a budget and the gm/ID tables that `saunter gmid`
 sweeps from the kit (doc/saunter.md).
 

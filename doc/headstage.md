@@ -341,6 +341,7 @@ signoff plants each fault on a copy of the project and rebuilds what it patches.
 | cf_shorted_own_ramp: the same layout | make ramp-check | caught: ramp_mv = 0 on Magic's own flat extraction, where the short is kept as a 0 V source between the two ports |
 | pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 59.14 nV/rtHz at ss_hot (55.07 at tt, 53.86 at ff_cold), against 57.12 without the fault |
 | reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.0 to 2.9 fA at 27 C, at the bench's resolution |
+| model_cf_doubled: the Verilog-A model's C_F doubled | spec:model_ramp_error | caught: 49.99 to 50.04 % (sign-off run of commit a3ed7ee) |
 
 The halved pair survives because the pair runs near weak inversion, where gm hardly depends on
 W, and the mirror leads the noise. The wide switch survives as the plan predicted (0.65 to 4.3
@@ -363,6 +364,122 @@ Hand estimates, from the operating points of the schematic at each corner:
   gm1 = 24.5 uS, and the mirror adds sqrt(2 * 4kT * (2/3) * gm3) / gm1 = 15 nV/rtHz, so 36 nV/rtHz
   of thermal noise. The mirror's thermal noise in the kit's model is well above the long-channel
   2/3, and flicker noise of the mirror and the pair and the bias diode make up the rest (Noise).
+
+## Views
+
+Three views go with the layout to a user who places the headstage in a larger chip: an xschem
+symbol, a LEF abstract per kit and a Verilog-A model. All three are built by `make views`, which
+`make check` runs before the tests.
+
+### Symbol
+
+![headstage symbol](../views/headstage/headstage_symbol.png)
+
+views/headstage/headstage.sym is one symbol for both kits. Its pins are the cell's ports in their
+order, TRIM[3:0] is a bus that netlists as TRIM[3] to TRIM[0], and VDD and VSS carry
+`supply=true`. The symbol netlists to an instance line only (`x1 ... headstage`), so the kit's
+netlist comes from the schematic that places it. The picture above is drawn from the .sym file by
+scripts/symbol_png.py (`make symbol-png`), because xschem's own PNG export needs an X display.
+
+views/headstage/headstage_tb.sch places the symbol with 2 pF at IN, 1 pF at OUT, FB joined to OUT,
+the slow RST edge of the ramp bench and a current into IN from 17.5 us. Three tcl variables
+(headstage_vdd, headstage_operating and headstage_netlist) choose the kit. A first run with
+100 pA picks the trim code by ratio, as the ramp bench does, and a second run at that code with
+5 pA gives the ramp over 25 to 87.5 us. `make symbol-bench` (scripts/xschem_bench.py) netlists
+it with `xschem -n -s -q -x`, puts the kit's tt models in front, runs ngspice on the rendered
+netlist, and fails unless the ramp is within 5 % of I*T/C_F. It also fails when the symbol's pin
+names, in order, differ from the `.subckt` line, because xschem writes the same netlist for a
+renamed pin and exits 0 for a missing symbol. tests/test_symbol.py holds it to copies of the
+symbol with FB removed or renamed.
+
+| Kit | Code the testbench picks | Ramp at tt (mV) |
+|---|---|---|
+| sky130A | 9 | 0.5229 |
+| ihp-sg13g2 | 8 | 0.5173 |
+
+These come from `make views` at commit a3ed7ee. The schematic picks code 9 where the extracted
+cell picks 7, because the layout's wiring from IN to FB adds to C_F.
+
+### LEF
+
+layout/sky130/lef.tcl has Magic read the .mag files of the built layout and write
+build/views/sky130A/headstage.lef with the port classes of layout/lef_write.tcl. The file is the
+same on every build, so it is committed as views/headstage/sky130A/headstage.lef and a
+[[rebuilt]] entry compares it with the one built in CI. The configuration names the built file,
+and signoff's lef check passes (13 pins, no metal outside a PIN or OBS, size as the layout).
+
+| Item | Value |
+|---|---|
+| MACRO | headstage, CLASS BLOCK |
+| SIZE | 62.52 by 272.2 um |
+| VDD, VSS | INOUT, USE POWER and GROUND, li1 to met2, VDD with its n-well |
+| IN, FB, OUT | IN and FB INOUT, OUT OUTPUT, USE ANALOG, li1 to met4 |
+| VCM, IBIAS | INPUT, USE ANALOG, li1 to met2 |
+| RST, RSTB, TRIM[3:0] | INPUT, USE SIGNAL, li1 to met2 |
+| OBS | nwell, li1, met1 to met4 |
+
+Each PIN holds all the metal of its net, which is Magic's default, so a router may land anywhere
+on it.
+
+### Verilog-A model
+
+views/headstage/headstage.va is a behavioural model of the cell (module headstage_model) for
+fast system simulation. It has the cell's ports in the same order, with the trim bits named trim3
+to trim0. It holds:
+
+| Part | Behaviour | Parameters |
+|---|---|---|
+| C_F | cf_zero + code * cf_lsb between IN and FB, the code read from the four TRIM bits against VDD/2 | cf_zero, cf_lsb |
+| OTA | one pole, inverting from IN to OUT about VCM | gain, ugbw |
+| output | OUT through 1 kohm, held inside swing_low to swing_high above VSS by a soft limiter on the gain stage | swing_low, swing_high, rout, knee |
+| reset | 10 kohm between IN and FB while RST is above VDD/2 (RSTB is not used) | ron, rst_width |
+| supply | a fixed VDD current, and IBIAS tied to VDD through 2.8 Mohm | supply, rbias |
+
+The limiter on the gain stage matters. A first version clamped only OUT, and in a deck with the
+extracted cell ngspice fell back to its transient operating point, which left the model's
+internal node wound up far past the bottom of the swing. OUT then sat at swing_low for the whole
+ramp (design review, finding 30).
+
+`saunter model-params` (`make model-params`) writes the parameters of each locked corner to
+views/headstage/KIT/model.toml from signoff's spec/values.csv of a whole sign-off run. C_F at the
+chosen code is I*T over the extracted ramp, and the step per code is trim_step of the operating
+point, scaled with that C_F, because the whole MIM array follows the corner. Gain and ugbw are
+the ac bench's, supply is the op bench's less IBIAS, and the swing is the declared one. A figure
+that is missing, not a number, or from the schematic refuses the file.
+
+| Corner | Code | Ramp (mV) | cf_zero (fF) | cf_lsb (fF) | Gain (dB) | ugbw (MHz) | Supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 0.5166 | 506.8 | 14.02 | 78.71 | 3.359 | 3.483 |
+| ss_hot | 2 | 0.5191 | 570.5 | 15.78 | 78.45 | 2.849 | 3.487 |
+| ff_cold | 13 | 0.5243 | 438.4 | 12.12 | 78.40 | 3.439 | 3.483 |
+
+The committed file comes from the sign-off run of commit a3ed7ee (values.csv of
+`signoff run signoff/headstage_sky130.toml`), written by `saunter model-params --commit a3ed7ee`.
+
+`make model` compiles the model with OpenVAF to build/views/headstage.osdi. The model bench is a
+command bench (`saunter model-bench`), which signoff runs at each corner with its header and
+extracted netlist. It places the extracted cell and the model side by side at the corner's code,
+with 2 pF at IN, 1 pF at OUT and FB joined to OUT, starts 5 pA at 17.5 us and reads each ramp from
+25 to 87.5 us. The project row model_ramp_error is the difference of the two ramps in percent of
+the cell's, at most 2 %. saunter measure does not run this bench and lists the row as judged by
+signoff alone.
+
+| Corner | Code | Cell (mV) | Model (mV) | model_ramp_error (%) | Ramp bench (mV) |
+|---|---|---|---|---|---|
+| tt | 7 | 0.5170 | 0.5164 | 0.12 | 0.5166 |
+| ss_hot | 2 | 0.5189 | 0.5188 | 0.02 | 0.5191 |
+| ff_cold | 13 | 0.5245 | 0.5240 | 0.10 | 0.5243 |
+
+These are from the same run of commit a3ed7ee, in which the parameter file already held the
+committed values. The model reads a little under I*T/C_F because of its finite gain, by about
+(1 + 2 pF / C_F) / gain, or 0.05 %. The cell's ramp in the model bench differs from the ramp bench's because the two decks
+differ (FB joined to OUT here, through the kT/C source there). On SG13G2 that difference reaches
+1.3 % (design review, finding 33).
+
+tests/test_model.py runs the model alone and holds its ramp within 1 % of I*T/C_F with the C_F
+of its parameter file at codes 0, 7 and 8, and its open-loop gain and unity-gain frequency to the
+parameters. The planted fault model_cf_doubled (tests/faults/model_cf_doubled.patch) doubles the
+model's C_F on a copy, and signoff must see spec:model_ramp_error fail.
 
 ## Open items
 

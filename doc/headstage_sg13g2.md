@@ -416,6 +416,7 @@ from the sign-off run named above.
 | cf_shorted_own_ramp: the same layout | make ramp-check-sg13g2 | caught: ramp_mv = 0 on Magic's own extraction, where the short is kept as a 0 V source between the two ports |
 | pair_width_halved: pair W from 5 to 2.5 um | spec:input_noise | survives: 54.08 nV/rtHz at ss_hot, against 50.93 without the fault |
 | reset_switch_wide: S1 W from 0.3 to 3.0 um | spec:leakage | survives: 0.0209 pA at 27 C (0.0185 to 0.0209 over the corners) against 0.0183 without the fault, at the extracted bench's floor |
+| model_cf_doubled: the Verilog-A model's C_F doubled | spec:model_ramp_error | caught: 49.8 to 50.6 % (sign-off run of commit a3ed7ee) |
 
 The halved pair survives because the pair runs in weak inversion (gm/ID 19.4 at ss_hot), where gm
 hardly depends on W, and the row keeps 15 % of margin. By the device contributions of the two runs
@@ -461,6 +462,58 @@ From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, th
 2 us of the end of the supply ramp, and sits 0.29 to 0.41 mV from VCM after the reset opens
 (startup bench at tt, ss_hot and ff_cold, at commit daaf970).
 
+## Views
+
+The SG13G2 cell shares the symbol, its testbench and the Verilog-A model with SKY130, and has a
+LEF abstract and model parameters of its own. doc/headstage.md (Views) describes all three.
+
+On SG13G2 the symbol's testbench picks code 8 and reads 0.5173 mV at tt on the rendered netlist
+(`make views` at commit a3ed7ee).
+
+layout/sg13g2/lef.tcl has Magic read the built GDS after `gds readonly true`, so the layers of
+KLayout's PCells are kept, and write build/views/ihp-sg13g2/headstage.lef with the port classes
+of layout/lef_write.tcl. The file is the same on every build, so it is committed as
+views/headstage/ihp-sg13g2/headstage.lef and compared by a [[rebuilt]] entry. signoff's lef check
+passes (13 pins, no metal outside a PIN or OBS, size as the layout).
+
+| Item | Value |
+|---|---|
+| MACRO | headstage, CLASS BLOCK |
+| SIZE | 75.26 by 246.9 um |
+| VDD, VSS | INOUT, USE POWER and GROUND, Metal1 to Metal3 |
+| IN | INOUT, USE ANALOG, Metal1 to TopMetal1 |
+| FB, OUT | FB INOUT, OUT OUTPUT, USE ANALOG, Metal1 to Metal5 |
+| VCM, IBIAS | INPUT, USE ANALOG, Metal1 to Metal3 |
+| RST, RSTB, TRIM[3:0] | INPUT, USE SIGNAL, Metal1 to Metal3 |
+| OBS | GatPoly, Metal1 to Metal5, TopMetal1 |
+
+Magic also writes the GatPoly of the gates under the pins of the nets that drive them.
+
+The model's parameters (views/headstage/ihp-sg13g2/model.toml) come from the sign-off run of
+commit a3ed7ee, written by `saunter model-params --commit a3ed7ee`:
+
+| Corner | Code | Ramp (mV) | cf_zero (fF) | cf_lsb (fF) | Gain (dB) | ugbw (MHz) | Supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 0.5136 | 536.2 | 10.32 | 89.60 | 3.071 | 2.990 |
+| ss_hot | 2 | 0.5137 | 585.8 | 11.27 | 87.64 | 2.288 | 2.992 |
+| ff_cold | 13 | 0.5258 | 475.4 | 9.149 | 89.94 | 3.129 | 2.993 |
+
+With those parameters the model bench (`signoff sim signoff/headstage_sg13g2.toml model` at
+commit 216785e, extracted netlist) reads:
+
+| Corner | Code | Cell (mV) | Model (mV) | model_ramp_error (%) |
+|---|---|---|---|---|
+| tt | 7 | 0.5202 | 0.5135 | 1.29 |
+| ss_hot | 2 | 0.5127 | 0.5137 | 0.20 |
+| ff_cold | 13 | 0.5273 | 0.5257 | 0.30 |
+
+The row is met at every corner, but at tt most of the 2 % goes on the cell itself. In the model
+bench the extracted cell reads 0.5202 mV, 1.3 % over the ramp bench's 0.5136 mV at the same code,
+and in a deck of our own it read 0.5152 or 0.5169 mV as ngspice found its operating point one way
+or the other. This is the steady current on IN of the fourth review, which moves with the deck
+around the cell (design review, finding 33). The planted fault model_cf_doubled is caught at 49.8
+to 50.6 % (sign-off run of commit a3ed7ee).
+
 ## Misses
 
 - The slew rate misses its stretch row (0.131 V/us at ss_hot after extraction against 0.5),
@@ -472,6 +525,7 @@ From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, th
   schematic kept 7.9 deg.
 - Two planted faults survive (the halved pair and the wide S1), and the ramp half of the C_F
   short is a 'tool:' row, for the reasons under Faults.
-- The cell has no LEF yet, so signoff's lef check has nothing to judge.
+- model_ramp_error keeps 0.7 % of its 2 % at tt, because the extracted cell's ramp moves by
+  about 1 % with the deck around it (Views).
 
 These items and the SG13G2 search are listed in signoff/pending.
