@@ -168,7 +168,7 @@ def _model_params(args):
     name = f"{design.name}_{kit.config_suffix}"
     values = pathlib.Path(args.values or f"build/signoff/{name}/spec/values.csv")
     out = pathlib.Path(args.out or f"views/{design.name}/{kit.name}/model.toml")
-    run = f"{values} of signoff/{name}.toml at commit {args.commit or model.commit_name()}"
+    run = f"{values} of signoff/{name}.toml at commit {args.commit or search.commit_name()}"
     try:
         model.write_params(kit.name, values, design / kit.name / "operating.sp",
                            [corner.name for corner in table.corners], out, run)

@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import tomllib
 
 from saunter import kits, ngspice, spec
@@ -23,17 +22,6 @@ START, END = 25e-6, 87.5e-6
 
 class ModelError(ValueError):
     pass
-
-
-def commit_name(root="."):
-    """The short commit of the work tree, with -dirty where it holds uncommitted changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
 
 
 def read_values(path, corners):

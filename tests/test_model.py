@@ -202,3 +202,23 @@ def test_model_open_loop_gain_and_bandwidth(tmp_path):
                                      init=[f"osdi {compiled(SOURCE, tmp_path)}"])
     assert figures["gain_db"] == pytest.approx(80.0, abs=0.05)
     assert figures["ugbw_hz"] == pytest.approx(table["ugbw"], rel=0.02)
+
+
+# command line
+
+def test_model_params_command_refuses(tmp_path, capsys, monkeypatch):
+    from saunter import cli
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "model.toml"
+    assert cli.main(["model-params", "designs/headstage", "--kit", "sky130A", "--values",
+                     str(CASES / "values.csv"), "--out", str(out)]) == 1
+    assert "at ss_hot" in capsys.readouterr().err and not out.exists()
+    assert cli.main(["model-params", "designs/headstage", "--kit", "nokit"]) == 2
+
+
+def test_model_bench_command_outside_signoff(capsys, monkeypatch):
+    from saunter import cli
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["model-bench", "--kit", "sky130A"]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
