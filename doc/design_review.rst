@@ -342,6 +342,6 @@ from the runs named in the Views sections of both datasheets.
        period (about -0.05 pA on IN). On SG13G2 the same deck read 0.5152 or 0.5169 mV as the
        operating point was found by ngspice's transient operating point or by gmin stepping.
      - None here. The model's C_F comes from the ramp bench. In the model bench that signoff runs,
-       the cell reads within 0.1 % of the ramp bench on SKY130 and 1.3 % over it on SG13G2 at tt,
-       which model_ramp_error carries (1.29 % against 2).
+       the cell reads within 0.1 % of the ramp bench on SKY130. On SG13G2 it read 1.3 % over it at
+       tt in one run and equal to it in another, so model_ramp_error reads 0.2 to 1.3 % against 2.
      - Open. This is the steady current on IN of the fourth review, which is not explained yet.

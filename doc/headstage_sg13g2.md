@@ -507,11 +507,13 @@ commit 216785e, extracted netlist) reads:
 | ss_hot | 2 | 0.5127 | 0.5137 | 0.20 |
 | ff_cold | 13 | 0.5273 | 0.5257 | 0.30 |
 
-The row is met at every corner, but at tt most of the 2 % goes on the cell itself. In the model
-bench the extracted cell reads 0.5202 mV, 1.3 % over the ramp bench's 0.5136 mV at the same code,
-and in a deck of our own it read 0.5152 or 0.5169 mV as ngspice found its operating point one way
-or the other. This is the steady current on IN of the fourth review, which moves with the deck
-around the cell (design review, finding 33). The planted fault model_cf_doubled is caught at 49.8
+The row is met at every corner, but on SG13G2 most of it goes on the cell itself, whose ramp
+moves from run to run even where no trnoise is in the deck. In the model bench above the extracted
+cell reads 0.5202 mV at tt, 1.3 % over the ramp bench's 0.5136 mV at the same code. In the .ci/run
+of commit fe81392 the same bench read 0.5165 mV and the ramp bench 0.5168 mV, so the row read 0.58,
+0.84 and 0.31 % at tt, ss_hot and ff_cold. In a deck of our own the cell read 0.5152 or 0.5169 mV
+as ngspice found its operating point one way or the other. This is the steady current on IN of
+the fourth review, which moves with the deck around the cell (design review, finding 33). The planted fault model_cf_doubled is caught at 49.8
 to 50.6 % (sign-off run of commit a3ed7ee).
 
 ## Misses
@@ -525,7 +527,7 @@ to 50.6 % (sign-off run of commit a3ed7ee).
   schematic kept 7.9 deg.
 - Two planted faults survive (the halved pair and the wide S1), and the ramp half of the C_F
   short is a 'tool:' row, for the reasons under Faults.
-- model_ramp_error keeps 0.7 % of its 2 % at tt, because the extracted cell's ramp moves by
-  about 1 % with the deck around it (Views).
+- model_ramp_error reads 0.2 to 1.3 % against 2 % from run to run, because the extracted cell's
+  ramp moves by about 1 % with the deck around it and between runs (Views).
 
 These items and the SG13G2 search are listed in signoff/pending.
