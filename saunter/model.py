@@ -182,6 +182,9 @@ def bench_deck(header, netlist, trim_drive, table, cell=True, model=True):
                   f"Xmd_{side} {ports} headstage" if side == "cell" else f"Nmd_{side} {ports} md_headstage"]
     if model:
         lines.append(model_card("md_headstage", table))
+    if cell:
+        # the cell's operating point starts at VCM, as in the deck benches, against a false one at low supply
+        lines.append(".nodeset v(md_cell_out)={vcm} v(md_cell_in)={vcm}")
     lines += [".control", "option gmin = 1e-15", "tran 20n 90.5u"]
     for side, wanted in sides:
         if wanted:

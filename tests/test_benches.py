@@ -3,6 +3,7 @@
 import math
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -260,6 +261,61 @@ def test_reset_noise_with_amplifier_off(tmp_path):
     assert figures["reset_noise_uv"] == pytest.approx(thermal_rms(seen) * 1e6, rel=0.03)
 
 
+# kT/C amplitude of the transient benches, sized from .noise in each run
+
+KTC_SWITCH = 50e6
+
+
+def with_temperature(celsius):
+    return stand_in(ron=KTC_SWITCH) + f"\n.temp {celsius}"
+
+
+def thermal_rms_at(capacitance, celsius):
+    return math.sqrt(BOLTZMANN * (273.15 + celsius) / capacitance)
+
+
+@pytest.mark.parametrize("bench, figure", [("ramp", "ramp_mv"), ("cds", "residual_uv")])
+def test_ktc_amplitude_follows_kt_over_cf_at_two_temperatures(tmp_path, bench, figure):
+    # With 50 Mohm arms IN is a virtual ground in the switch's band, so the switch sees C_F alone
+    # and the noise across it is kT/C_F (the ktc bench's test). The deck sizes its trnoise from it.
+    amplitudes = {}
+    for celsius in (0, 85):
+        figures = ngspice.run_deck(BENCHES / f"{bench}.sp", with_temperature(celsius), tmp_path / f"{bench}_{celsius}",
+                                   expect=["ktc_amplitude_uv", figure])
+        amplitudes[celsius] = figures.every["ktc_amplitude_uv"]
+        by_hand = thermal_rms_at(feedback(TRIM_CODE), celsius) * 1e6
+        assert figures.every["ktc_amplitude_uv"] == pytest.approx([by_hand] * len(amplitudes[celsius]), rel=0.2)
+        # tighter than the issue's 20 %, so that the hand figure and the deck's agree in fact
+        assert figures["ktc_amplitude_uv"] == pytest.approx(by_hand, rel=0.05)
+    assert amplitudes[85][-1] / amplitudes[0][-1] == pytest.approx(math.sqrt((273.15 + 85) / 273.15), rel=0.01)
+
+
+def patched_benches(folder, patch):
+    """A copy of the benches with a deliberate test bug from tests/cases/benches applied."""
+    copy = folder / "copy"
+    shutil.copytree(BENCHES, copy / "benches" / "headstage")
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(STAND_IN.parent / patch)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy / "benches" / "headstage"
+
+
+@pytest.mark.parametrize("bench, patch, figures", [
+    ("ramp", "ramp_noise_fails.patch", ["ramp_mv", "ramp_low_mv", "ramp_high_mv", "trim_code"]),
+    ("ramp", "ramp_second_noise_fails.patch", ["ramp_mv", "ramp_low_mv", "ramp_high_mv"]),
+    ("cds", "cds_noise_fails.patch", ["residual_uv"]),
+])
+def test_failed_noise_run_gives_no_figure(tmp_path, bench, patch, figures):
+    benches = patched_benches(tmp_path, patch)
+    folder = tmp_path / "run"
+    with pytest.raises(ngspice.DeckError, match="noise simulation"):
+        ngspice.run_deck(benches / f"{bench}.sp", stand_in(), folder, expect=figures)
+    log = (folder / f"{bench}.log").read_text()
+    assert "gave no amplitude" in log
+    printed = [name for name in figures if re.search(rf"(?m)^{name}\s*=", log)]
+    assert printed == []
+
+
 # ramp
 
 
@@ -472,6 +528,19 @@ def test_bench_without_the_trim_include_fails(tmp_path):
         ngspice.run_deck(deck, stand_in(), tmp_path / "run", expect=["supply_ua"])
 
 
+@pytest.mark.parametrize("code", ["16", "-1", "7.5"])
+@pytest.mark.parametrize("bench", ["op", "ramp"])
+def test_trim_code_outside_the_range_or_fractional_fails(tmp_path, bench, code):
+    # 16 would read as 0 and 7.5 as 7 on the bits, so trim_drive refuses them
+    operating = tmp_path / "operating.sp"
+    text, count = re.subn(r"\btrim_code=\S+", f"trim_code={code}", OPERATING_POINT.read_text())
+    assert count == 1
+    operating.write_text(text)
+    with pytest.raises(ngspice.DeckError, match="Error on line"):
+        ngspice.run_deck(BENCHES / f"{bench}.sp", stand_in(operating), tmp_path / "run", expect=["gmin_floor"])
+    assert "code_must_be_an_integer_from_0_to_15" in (tmp_path / "run" / f"{bench}.log").read_text()
+
+
 @pytest.mark.parametrize("bench", ["op", "ramp"])
 def test_trim_code_that_is_not_a_number_fails(tmp_path, bench):
     operating = tmp_path / "operating.sp"
@@ -517,3 +586,14 @@ def test_slew_step_narrows_near_the_bottom_of_the_swing(tmp_path, room, step):
     assert VCM - SWING_LOW >= 0.3
     assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.005)
     assert figures["rise_v_per_us"] == pytest.approx(figures["fall_v_per_us"], rel=0.01)
+
+
+def test_slew_fall_is_read_after_the_down_step_when_the_rise_rings(tmp_path):
+    # A first-stage pole four times higher than the stand-in's leaves about 30 deg of phase margin
+    # in unity gain, so the rise overshoots and rings back through its 90 % level. The stand-in
+    # is linear, so both edges take the same time.
+    margin, _ = loop_by_hand(1.0, C_LOAD, STAND_IN_VALUES | {"c1": 25e-12})
+    assert margin < 35
+    figures = run("slew", tmp_path, ["rise_v_per_us", "fall_v_per_us", "slew_v_per_us"], c1=25e-12)
+    assert figures["fall_v_per_us"] == pytest.approx(figures["rise_v_per_us"], rel=0.01)
+

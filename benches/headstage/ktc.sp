@@ -10,6 +10,10 @@ Vkt_rstb kt_rstb 0 0
 Ikt_bias kt_ibias 0 {ibias}
 Ckt_el kt_in 0 2p
 Ckt_load kt_out 0 1p
+
+* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
+* solution with OUT at a rail.
+.nodeset v(kt_out)={vcm} v(kt_in)={vcm}
 Xkt_trim kt_trim3 kt_trim2 kt_trim1 kt_trim0 trim_drive code={trim_code} high={vdd}
 Xkt_dut kt_vdd kt_vss kt_in kt_vcm kt_out kt_out kt_rst kt_rstb kt_ibias kt_trim3 kt_trim2 kt_trim1 kt_trim0 headstage
 
@@ -18,6 +22,8 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 op
+let kt_out_v = v(kt_out)
+print kt_out_v
 noise v(kt_out, kt_in) vkt_cm dec 20 1 100g
 let reset_noise_uv = onoise_total * 1e6
 print reset_noise_uv

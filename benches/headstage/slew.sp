@@ -12,6 +12,10 @@ Vsl_rstb sl_rstb 0 0
 Isl_bias sl_ibias 0 {ibias}
 Csl_el sl_in 0 2p
 Csl_load sl_out 0 1p
+
+* Start the operating point at the lower step level. At 10 % low supply ngspice can otherwise accept a false
+* solution with OUT at a rail.
+.nodeset v(sl_out)={sl_low} v(sl_in)={sl_low}
 Xsl_trim sl_trim3 sl_trim2 sl_trim1 sl_trim0 trim_drive code={trim_code} high={vdd}
 Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias sl_trim3 sl_trim2 sl_trim1 sl_trim0 headstage
 
@@ -23,10 +27,11 @@ tran 5n 45u
 let sl_step = vecmax(v(sl_vcm)) - v(sl_vcm)[0]
 let sl_10 = v(sl_vcm)[0] + 0.1 * sl_step
 let sl_90 = v(sl_vcm)[0] + 0.9 * sl_step
-meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1
-meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1
-meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1
-meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1
+* each edge is read from its own step on, so that ringing after the rise is not taken for the fall
+meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1 td=5u
+meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1 td=5u
+meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1 td=25u
+meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1 td=25u
 let rise_v_per_us = 0.8 * sl_step / (sl_r9 - sl_r1) / 1e6
 let fall_v_per_us = 0.8 * sl_step / (sl_f1 - sl_f9) / 1e6
 let slew_v_per_us = rise_v_per_us
