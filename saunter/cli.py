@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 
-from saunter import evaluate, gmid, kits, model, ngspice, render, report, search, spec
+from saunter import crossing, evaluate, gmid, kits, model, ngspice, render, report, search, spec
 
 
 def _render(args):
@@ -85,24 +85,40 @@ def _measure(args):
     kit = kits.kit(args.kit)
     design = pathlib.Path(args.design)
     sizes = design / kit.name / args.sizes
-    table = configuration(design, kit, (sizes,), args.corner)
+    netlist = pathlib.Path(args.netlist) if args.netlist else None
+    needed = (sizes,) + ((netlist,) if netlist else ())
+    if args.crossing:
+        table = configuration(design, kit, needed, None)
+        every = crossing.corners(kit)
+        unknown = sorted(set(args.corner or ()) - {corner.name for corner in every})
+        if unknown:
+            raise spec.SpecError(f"no crossing {', '.join(unknown)} for kit {kit.name}")
+        # the crossings stand in for the locked corners; mismatch samples belong to tt, which is not one
+        table = dataclasses.replace(table, corners=tuple(every))
+        args.no_samples = True
+    else:
+        table = configuration(design, kit, needed, args.corner)
     corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
+    if netlist and args.wiring:
+        raise spec.SpecError("--wiring adds an estimate to the template, and a fixed netlist has its own wiring")
 
     folder = kit.name if args.sizes == "sizes.toml" else f"{kit.name}-{pathlib.Path(args.sizes).stem}"
     folder += "-wiring" if args.wiring else ""
+    folder += "-netlist" if netlist else ""
+    folder += "-crossing" if args.crossing else ""
     cell_lines = search.wiring_lines(design, kit.name, sizes) if args.wiring else ()
     out = pathlib.Path(args.out) / design.name / folder
     if out.exists():
         shutil.rmtree(out)
-    netlist = render.render_design(design, kit.name, out / f"{design.name}.spice", args.sizes)
-    print(f"wrote {netlist}")
+    rendered = render.render_design(design, kit.name, out / f"{design.name}.spice", args.sizes)
+    print(f"wrote {rendered}" + (f", and measures {netlist} in its place" if netlist else ""))
 
     ledger = []
     try:
         batch = evaluate.evaluate(table, kit, design, sizes, [{}], out / "runs", benches=args.bench,
                                   corners=[corner.name for corner in corners], samples=not args.no_samples,
                                   workers=args.workers, max_runs=args.max_runs, ledger=ledger, cell_lines=cell_lines,
-                                  progress=lambda line: print(line, flush=True))
+                                  netlist=netlist, progress=lambda line: print(line, flush=True))
     finally:
         report.write_ledger(out, ledger)
         print(f"wrote {out / 'ledger.md'} and ledger.csv")
@@ -110,6 +126,8 @@ def _measure(args):
     rows = tuple(row for row in table.rows if (not args.bench or row.figure.split(".")[0] in args.bench)
                  and not (row.samples and args.no_samples))
     title = f"{design.name} on {kit.name}, {args.sizes}" + (", with the layout's wiring on IN" if args.wiring else "")
+    title += f", on the netlist {netlist}" if netlist else ""
+    title += ", at the crossings" if args.crossing else ""
     verdicts = report.write_measure(out, title, dataclasses.replace(table, rows=rows),
                                     outcome.figures, corners, outcome.problems)
     print(f"wrote {out / 'measure.md'} and measure.csv")
@@ -252,6 +270,9 @@ def main(argv=None):
     measure.add_argument("--max-runs", type=int, default=200, help="refuse a batch that needs more ngspice runs")
     measure.add_argument("--sizes", default="sizes.toml", help="sizes file in the design's kit folder, such as seed.toml")
     measure.add_argument("--wiring", action="store_true", help="add the budget's wiring on IN to the cell, as the search does")
+    measure.add_argument("--netlist", help="measure this fixed netlist (an extracted cell) in place of the template")
+    measure.add_argument("--crossing", action="store_true",
+                         help="at the crossing study's corners (saunter.crossing) in place of the locked ones")
     measure.add_argument("--out", default="build/saunter")
     measure.set_defaults(run=_measure)
 

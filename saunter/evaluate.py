@@ -131,18 +131,33 @@ def with_cell_lines(netlist, lines):
     return head + "\n" + "\n".join(lines) + found + tail
 
 
-def deck_text(run, spec, kit, design, sizes, candidates, cell_lines=()):
+def fixed_netlist(path, cell):
+    """The text of a fixed netlist, which must define the cell."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise render.VariableError(f"netlist {path} not found")
+    text = path.read_text()
+    if ngspice.subckt_ports(text, cell) is None:
+        raise render.VariableError(f"netlist {path} has no .subckt {cell}")
+    return text.rstrip("\n")
+
+
+def deck_text(run, spec, kit, design, sizes, candidates, cell_lines=(), netlist=None):
     """The whole deck of a run: models, design parameters, netlist, benches and the candidate loop.
 
     cell_lines go into the cell itself, such as the search's estimate of the layout's wiring.
+    netlist, when given, is a fixed netlist file (an extracted cell) used in place of the design's template.
     """
     benches = [ngspice.read_bench(name, spec.benches[name]) for name in run.benches]
     merged = ngspice.merge(benches, supplied=("vdd", *(name for name, _ in run.corner.params)))
     design = pathlib.Path(design)
     committed_sizes = render.load_sizes(sizes)
     shape = {variable: value for variable, value in candidates[run.candidates[0]].items() if render.geometry(variable)}
-    netlist = with_cell_lines(render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True, candidate=shape),
-                              cell_lines)
+    if netlist is None:
+        cell = render.render(design / f"{design.name}.sp.j2", sizes, symbolic=True, candidate=shape)
+    else:
+        cell = fixed_netlist(netlist, design.name)
+    netlist = with_cell_lines(cell, cell_lines)
     committed = render.parameters(committed_sizes, stepped_only=True)
     sized = {name: value for name, value in committed.items() if name not in render.OPERATING_PARAMETERS}
 
@@ -239,10 +254,12 @@ def read_run(text, run, candidates):
 
 def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners=None, samples=True,
              merged=(), workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None,
-             cell_lines=()):
+             cell_lines=(), netlist=None):
     """Run a batch of candidates ({"section.key": value}) and return every candidate's figures and the ledger.
 
     ledger, when given, is a list that receives each run's entry as soon as the run ends.
+    netlist, when given, is a fixed netlist (an extracted cell) in place of the design's template; its sizes
+    cannot move, so the batch then takes only the committed sizes, one empty candidate.
     """
     kit = kits.kit(kit) if isinstance(kit, str) else kit
     benches = list(benches or spec.benches)
@@ -252,6 +269,8 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
     corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
     if not corners or not candidates:
         raise ValueError("nothing to evaluate: no corner or no candidate")
+    if netlist is not None and list(candidates) != [{}]:
+        raise ValueError("a fixed netlist takes only the committed sizes, one empty candidate")
     committed = render.load_sizes(sizes)
     for candidate in candidates:
         render.parameters(committed, candidate)
@@ -280,7 +299,7 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
                 progress(f"{run.label}: {done} of {len(run.candidates)} candidates done")
 
         try:
-            deck.write_text(deck_text(run, spec, kit, design, sizes, candidates, cell_lines))
+            deck.write_text(deck_text(run, spec, kit, design, sizes, candidates, cell_lines, netlist))
             completed = ngspice.execute(deck, where, run.seed, executable, ngspice.TIMEOUT_SECONDS * len(run.candidates),
                                         kit.spiceinit_lines(), on_line)
         except (ngspice.DeckError, ngspice.MergeError, render.VariableError, OSError) as error:

@@ -35,6 +35,8 @@ build/saunter/headstage/KIT/:
 | `--no-samples` | samples on | leave out the mismatch samples |
 | `--workers N` | 2 | ngspice processes at once, each with one thread |
 | `--max-runs N` | 200 | refuse a batch that needs more ngspice runs than this |
+| `--netlist PATH` | the template | measure this fixed netlist, such as signoff's extracted cell, in place of the rendered template; the committed sizes still give the operating point, and `--wiring` is refused with it |
+| `--crossing` | the locked corners | measure at the crossing study's four corners (saunter/crossing.py) instead, without mismatch samples |
 
 An unknown kit (such as nokit) is refused before anything is written, and so is a configuration
 written for another kit than the one asked for, because the models come from the kit asked for. The ledger is written
@@ -177,9 +179,12 @@ on this machine (8 cores) with two workers, while other work used about two more
 | one merged deck with all six benches, tt alone | 543.9 s | 1 |
 
 The batch is 1.83 times as fast as the single runs, and its 51456 figures are equal to theirs
-to the last digit printed. Our goal was ten times. It cannot be reached with these models, because
-the load that batching saves is about 0.4 s a process, and most of each single run is the
-analyses themselves. The batch spends about 66 s of one worker on a corner, and the merged deck
+to the last digit printed. Our goal was ten times. That goal was set for a model load of about 7 s;
+with the combined models that signoff uses the load is about 0.4 s a process, so batching saves
+little, and most of each single run is the analyses themselves. The goal is no longer held open:
+the search's own benchmark lines in its report.md (evaluations per minute, and the share of ngspice
+time spent loading models) now show where the time goes in every search run (10.2 evaluations per
+minute and 13 % loading in doc/search/sky130A/report.md). The batch spends about 66 s of one worker on a corner, and the merged deck
 took 544 s for the same corner, eight times as long, because each of its analyses solves the
 circuits of all six benches.
 
