@@ -290,6 +290,18 @@ def test_ktc_amplitude_follows_kt_over_cf_at_two_temperatures(tmp_path, bench, f
     assert amplitudes[85][-1] / amplitudes[0][-1] == pytest.approx(math.sqrt((273.15 + 85) / 273.15), rel=0.01)
 
 
+@pytest.mark.parametrize("bench, figure", [("ramp", "ramp_mv"), ("cds", "residual_uv")])
+def test_ktc_amplitude_equals_the_ktc_bench_with_a_fast_switch(tmp_path, bench, figure):
+    # With the stand-in's 100 ohm arms the switch's band reaches far past the loop's, where the
+    # capacitance on FB and OUT sets the noise. The transient benches hold FB on OUT through the
+    # kT/C source, and must see the same circuit as the ktc bench, whose FB is OUT itself.
+    reference = run("ktc", tmp_path, ["reset_noise_uv"])
+    figures = ngspice.run_deck(BENCHES / f"{bench}.sp", stand_in(), tmp_path / bench,
+                               expect=["ktc_amplitude_uv", figure])
+    assert figures.every["ktc_amplitude_uv"] == pytest.approx([reference["reset_noise_uv"]] *
+                                                              len(figures.every["ktc_amplitude_uv"]), rel=0.01)
+
+
 def patched_benches(folder, patch):
     """A copy of the benches with a deliberate test bug from tests/cases/benches applied."""
     copy = folder / "copy"
