@@ -184,7 +184,7 @@ def bench_deck(header, netlist, trim_drive, table, cell=True, model=True):
         lines.append(model_card("md_headstage", table))
     if cell:
         # the cell's operating point starts at VCM, as in the deck benches, against a false one at low supply
-        lines.append(".nodeset v(md_cell_out)={vcm} v(md_cell_in)={vcm}")
+        lines.append(".nodeset v(md_cell_out)={vcm}")
     lines += [".control", "option gmin = 1e-15", "tran 20n 90.5u"]
     for side, wanted in sides:
         if wanted:

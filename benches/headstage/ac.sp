@@ -11,9 +11,8 @@ Iac_bias ac_ibias 0 {ibias}
 Cac_el ac_in 0 2p
 Cac_load ac_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(ac_out)={vcm} v(ac_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(ac_out)={vcm}
 
 * DC through the inductor, IN on AC ground through 1 F
 Lac_dc ac_out ac_in 1G

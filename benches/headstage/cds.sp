@@ -12,9 +12,8 @@ Icd_bias cd_ibias 0 {ibias}
 Ccd_el cd_in 0 2p
 Ccd_load cd_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(cd_out)={vcm} v(cd_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(cd_out)={vcm}
 
 * reset opens as in the ramp bench, between two trnoise steps
 Vcd_rstd cd_rstd 0 pwl(0 {vdd} 10.5u {vdd} 10.51u 0)

@@ -11,9 +11,8 @@ Ikt_bias kt_ibias 0 {ibias}
 Ckt_el kt_in 0 2p
 Ckt_load kt_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(kt_out)={vcm} v(kt_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(kt_out)={vcm}
 Xkt_trim kt_trim3 kt_trim2 kt_trim1 kt_trim0 trim_drive code={trim_code} high={vdd}
 Xkt_dut kt_vdd kt_vss kt_in kt_vcm kt_out kt_out kt_rst kt_rstb kt_ibias kt_trim3 kt_trim2 kt_trim1 kt_trim0 headstage
 

@@ -11,9 +11,8 @@ Ilk_bias lk_ibias 0 {ibias}
 Clk_el lk_in 0 2p
 Clk_load lk_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(lk_out)={vcm} v(lk_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(lk_out)={vcm}
 
 * DC path across C_F, cut once IN is held
 Llk_dc lk_out lk_dcm 1G

@@ -12,9 +12,8 @@ Ilp_bias lp_ibias 0 {ibias}
 Clp_el lp_in 0 2p
 Clp_load lp_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(lp_out)={vcm} v(lp_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(lp_out)={vcm}
 
 * probe: series voltage and shunt current injection at OUT
 Vlp_pr lp_fb lp_out dc 0 ac {lp_u}

@@ -12,9 +12,8 @@ Inz_bias nz_ibias 0 {ibias}
 Cnz_el nz_in 0 2p
 Cnz_load nz_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(nz_out)={vcm} v(nz_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(nz_out)={vcm}
 
 * DC path across C_F, open at 10 kHz
 Lnz_dc nz_out nz_in 1G

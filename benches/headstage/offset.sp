@@ -11,9 +11,8 @@ Iof_bias of_ibias 0 {ibias}
 Cof_el of_in 0 2p
 Cof_load of_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(of_out)={vcm} v(of_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(of_out)={vcm}
 Xof_trim of_trim3 of_trim2 of_trim1 of_trim0 trim_drive code={trim_code} high={vdd}
 Xof_dut of_vdd of_vss of_in of_vcm of_out of_out of_rst of_rstb of_ibias of_trim3 of_trim2 of_trim1 of_trim0 headstage
 

@@ -11,9 +11,10 @@ Iop_bias op_ibias 0 {ibias}
 Cop_el op_in 0 2p
 Cop_load op_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(op_out)={vcm} v(op_in)={vcm}
+* Start OUT's operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
+* solution with OUT at a rail. OUT alone: with IN set too, a SG13G2 mismatch sample of the offset
+* bench failed every stepping and fell back to the transient operating point.
+.nodeset v(op_out)={vcm}
 Xop_trim op_trim3 op_trim2 op_trim1 op_trim0 trim_drive code={trim_code} high={vdd}
 Xop_dut op_vdd op_vss op_in op_vcm op_out op_out op_rst op_rstb op_ibias op_trim3 op_trim2 op_trim1 op_trim0 headstage
 

@@ -16,9 +16,8 @@ Irp_bias rp_ibias 0 {ibias}
 Crp_el rp_in 0 2p
 Crp_load rp_out 0 1p
 
-* Start the operating point at VCM. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(rp_out)={vcm} v(rp_in)={vcm}
+* OUT's operating point starts at VCM, against a false one at low supply (op.sp says why)
+.nodeset v(rp_out)={vcm}
 
 * reset: RST falls from 10.5 us with a 2 us time constant, RSTB rises at 16.5 us once RST is low,
 * RSTB falls at 380.5 us and RST rises slowly from 381.5 us. Every corner of a source sits

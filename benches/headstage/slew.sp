@@ -13,9 +13,8 @@ Isl_bias sl_ibias 0 {ibias}
 Csl_el sl_in 0 2p
 Csl_load sl_out 0 1p
 
-* Start the operating point at the lower step level. At 10 % low supply ngspice can otherwise accept a false
-* solution with OUT at a rail.
-.nodeset v(sl_out)={sl_low} v(sl_in)={sl_low}
+* OUT's operating point starts at the lower step level, against a false one at low supply (op.sp says why)
+.nodeset v(sl_out)={sl_low}
 Xsl_trim sl_trim3 sl_trim2 sl_trim1 sl_trim0 trim_drive code={trim_code} high={vdd}
 Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias sl_trim3 sl_trim2 sl_trim1 sl_trim0 headstage
 
