@@ -345,3 +345,55 @@ from the runs named in the Views sections of both datasheets.
        the cell reads within 0.1 % of the ramp bench on SKY130. On SG13G2 it read 1.3 % over it at
        tt in one run and equal to it in another, so model_ramp_error reads 0.2 to 1.3 % against 2.
      - Open. This is the steady current on IN of the fourth review, which is not explained yet.
+
+Found by the crossing study
+---------------------------
+
+Running every bench at the four crossings (doc/crossing/KIT.md, made by scripts/crossing_study.py)
+and sizing the kT/C amplitude from each run's .noise turned up these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - 34
+     - trim_drive drove a code of 16 as 0, -1 as 15 and 7.5 as 7 without a word.
+     - A source in trim_drive becomes infinite for a code outside 0 to 15 or a fraction, and
+       ngspice stops on it.
+     - Fixed. tests/test_benches.py runs the op and ramp benches at 16, -1 and 7.5.
+   * - 35
+     - With the amplitude sized from .noise of the ramp bench's own circuit, the kT/C source's
+       1 kohm between OUT and FB changed that circuit: on the stand-in its own noise made the
+       amplitude 99.7 uV against kT/C_F's 79.2 uV at 0 C, and with it noiseless the extracted
+       SKY130 cell still read 222 uV at tt against the ktc bench's 126 uV, because FB was cut off
+       from OUT's load above about 160 MHz.
+     - The source holds FB on OUT through 1 ohm without noise.
+     - Fixed. The ramp and cds amplitudes equal the ktc bench's figure within 1 % on the stand-in
+       with a fast switch, and within 5 % of sqrt(kT/C_F) at 0 C and 85 C with a slow one.
+   * - 36
+     - The slew bench read the fall's 90 % crossing from the ringing after the rise: 0.0102 V/us
+       on SG13G2 at ss_low_rc, where the reset loop has 36 deg of margin.
+     - Each edge is read from its own step (td).
+     - Fixed. 0.151 V/us there now; a stand-in with about 30 deg of margin gives equal edges.
+   * - 37
+     - SKY130 input noise reads 65.8 nV/rtHz at ff_hot_low against 60. At ff and 85 C the LVT
+       pair's source-gate voltage is 0.14 V and the mirror diode's 0.93 V, so one pair device has
+       0.107 V across it, the pair is unbalanced and the bias diode's noise reaches OUT.
+     - None here: the mirror's headroom is also the systematic offset's cause, which the SKY130
+       re-size takes up.
+     - Open, listed in signoff/pending.
+   * - 38
+     - The reset-closed loop's margin falls under 45 deg at the passive crossings: 42.3 deg on
+       SKY130 and 28.5 on SG13G2 at ff_high_rc, 36.0 on SG13G2 at ss_low_rc. A poly Rz cannot
+       follow the second stage's gm2; its length already balances the two crossings.
+     - None here: a nulling resistor that tracks 1/gm2 comes with the class-AB output stage.
+     - Open, listed in signoff/pending with the schematic sweeps of Rz and Cc.
+   * - 39
+     - The ramp bench parks OUT 70 mV under a 1.62 V supply for ramp_high, and reads 0.492 mV
+       against 0.49479 on SKY130 at ff_hot_low.
+     - None: the swing is declared for the nominal supply.
+     - Open, listed in signoff/pending.

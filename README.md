@@ -34,8 +34,9 @@ and calls `make check`.
 
 `saunter measure designs/headstage --kit sky130A` measures the committed sizes at every locked
 corner and over 30 mismatch samples with saunter's own batch runs, and writes the measure table
-and the run ledger under build/saunter/. `make measure` does it for both kits. doc/saunter.md
-describes it.
+and the run ledger under build/saunter/. `make measure` does it for both kits. With `--netlist`
+and `--crossing` it measures signoff's extracted cell at the crossing study's corners, which
+scripts/crossing_study.py runs for both kits outside CI. doc/saunter.md describes both.
 
 ## Sign-off
 
@@ -61,8 +62,8 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | layout/ | the Magic generator for SKY130 (layout/sky130/) and the KLayout generator for SG13G2 (layout/sg13g2/), each with the roles and keys it draws (roles.json), its LEF writer (lef.tcl) and Magic's own flat extraction, the guard-ring check of both kits, and the ramp check on our own extraction (`make ramp-check`, `make ramp-check-sg13g2`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, the floorplan picture of a built GDS (`make floorplan`), the symbol's xschem testbench run (`make symbol-bench`) and its picture (`make symbol-png`) |
-| doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table and the SKY130 search run (doc/search/sky130A/: report, front and plot) |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, the floorplan picture of a built GDS (`make floorplan`), the symbol's xschem testbench run (`make symbol-bench`) and its picture (`make symbol-png`), and the crossing study of both kits outside CI (`python scripts/crossing_study.py`, doc/saunter.md) |
+| doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table, the SKY130 search run (doc/search/sky130A/: report, front and plot) and the crossing study's tables (doc/crossing/) |
 
 ## Packages
 

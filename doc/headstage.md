@@ -196,8 +196,17 @@ designs/headstage/sky130A/operating.sp, which saunter renders from the [operatin
 sizes and the configuration includes ahead of every bench. Each sets gmin to 1e-15 S before its first analysis and prints
 the floor it used, because the default 1e-12 S would put about 0.5 pA on IN. Every bench
 loads OUT with 1 pF and IN with the 2 pF electrode, and drives TRIM[3:0] at VDD and VSS levels
-through the trim_drive subcircuit of benches/headstage/trim_code.sp. The code is trim_code of
-operating.sp (7, the code that the hand equations predict at tt) unless the table says otherwise. The
+through the trim_drive subcircuit of benches/headstage/trim_code.sp, which refuses a code outside
+0 to 15 or a fraction (ngspice then stops with "unknown parameter (inf)" on the source
+code_must_be_an_integer_from_0_to_15, where it used to drive 16 as 0 and 7.5 as 7). The code is trim_code of
+operating.sp (7, the code that the hand equations predict at tt) unless the table says otherwise.
+Every deck in benches/headstage but start-up gives ngspice a .nodeset of OUT at VCM (the slew
+bench at its lower step level; settle and headroom set IN too, as before), because at 10 % low
+supply ngspice once accepted a false operating point with OUT at a rail; start-up begins from 0 V
+on purpose. OUT alone, because with IN set as well one SG13G2 mismatch sample of the offset bench
+(tt, sample 29) failed every stepping and fell back to ngspice's transient operating point, where
+OUT alone converges by gmin stepping to the same offset within 0.002 mV. The model bench of
+saunter model-bench sets the cell's OUT the same way. The
 loop and leak benches run at both end codes, 0 and 15, and print every figure once for each.
 The noise bench takes its voltage noise at code 15 and its current noise at both end codes
 (see Noise).
@@ -209,20 +218,38 @@ The noise bench takes its voltage noise at code 15 and its current noise at both
 | loop | Middlebrook double injection between OUT and FB, reset open with 1 GH across C_F, then reset closed, at codes 0 and 15; fails when v(out) is more than 50 mV from VCM | phase_margin_deg, reset_phase_margin_deg |
 | noise | integrator, reset open, 1 GH across C_F; single-point .noise at 10 kHz and at 1 kHz referred to VCM at code 15, with each device's share at OUT; 10 kHz at code 0 for the record; current noise into IN from 1 Hz to 2.5 kHz at codes 0 and 15; same operating-point check | input_noise_nv, input_noise_1k_nv, input_noise_code0_nv, inband_current_pa |
 | leak | reset open, at codes 0 and 15; IN first found by the loop, then held at that voltage by a source while the DC path is cut | leakage_pa, a magnitude |
-| ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv |
-| ramp | the trim procedure above with two 100 pA runs; then reset released at 10.5 us, 5 pA from 17.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | trim_cal_mv, trim_first, trim_check_mv, trim_exact, trim_code, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
+| ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv, kt_out_v (OUT at the operating point) |
+| ramp | .noise across C_F with the reset closed for the kT/C amplitude; the trim procedure above with two 100 pA runs; .noise again at the chosen code; then reset released at 10.5 us, 5 pA from 17.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | ktc_amplitude_uv (twice), trim_cal_mv, trim_first, trim_check_mv, trim_exact, trim_code, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
 | settle | OUT parked at swing_low + 0.05 V, reset closed by the port rules and held 40 us; OUT at the end of the hold is the reset level; then the same from min(swing_high, VDD - 0.2 V) - 0.05 V | reset_settle_us (bottom, then top), time from RSTB's fall until OUT stays within 1 mV of the level |
-| slew | unity gain through the closed reset, 0.6 V step on VCM | slew_v_per_us (the slower edge) |
+| slew | unity gain through the closed reset, 0.6 V step on VCM; each edge read from its own step, so that ringing after the rise is not taken for the fall | slew_v_per_us (the slower edge) |
 | offset | unity gain through the closed reset; without mismatch at every corner, and 30 mismatch samples at tt | offset_mv, signed |
-| cds | reset released, no input, two samples 62.5 us apart | residual_uv, a magnitude |
+| cds | .noise for the kT/C amplitude as in the ramp bench; reset released, no input, two samples 62.5 us apart | ktc_amplitude_uv, residual_uv, a magnitude |
 
 The kT/C noise enters the ramp and cds benches as a trnoise source that steps every 1 us,
-placed in series with the reset path between OUT and FB, and held once the reset opens. S1
-itself is inside the cell, so this is the nearest place a bench can reach. Every corner of the
-benches' sources sits between two trnoise steps, because ngspice stalls when a source corner
-falls on the same instant as a step. Its amplitude (104 uV) is the ktc bench's figure at tt on
-the schematic of the first layout. By hand, the switches alone give sqrt(kT/C_F) = 83 uV at
-27 C, and the OTA's own noise makes up the rest of the 106 uV that the extracted cell gives now.
+placed in series with the reset path between OUT and FB (benches/headstage/ktc_hold.sp), and held
+once the reset opens. S1 itself is inside the cell, so this is the nearest place a bench can reach.
+Every corner of the benches' sources sits between two trnoise steps, because ngspice stalls when a
+source corner falls on the same instant as a step.
+
+The amplitude is sized in each run from a .noise analysis of that run's own circuit, corner and
+kit, in the same deck before the transient: noise from FB to IN from 1 Hz to 100 GHz at the
+operating point, where RST is high and the reset closed, as the ktc bench reads it. The ramp bench
+does it before its calibrations and again at the code it chose, the cds bench once; each prints
+ktc_amplitude_uv. A run whose noise analysis gives no positive figure runs no transient and prints
+no ramp or residual, only an error. The source holds FB on OUT through 1 ohm without noise, so that
+the noise run sees the ktc bench's circuit: through the 1 kohm it used to have, the extracted cell
+read 222 uV at tt against the ktc bench's 126 uV, because FB was cut off from OUT's load above about
+160 MHz. Before this the amplitude was a fixed 104 uV, the ktc figure at tt on the schematic of the
+first layout, on both kits.
+
+| Check | Stand-in | Figure | By hand |
+|---|---|---|---|
+| amplitude at 0 C and 85 C, ramp and cds (tests/test_benches.py) | 50 Mohm switch arms, IN a virtual ground in the switch's band | within 5 % of sqrt(kT/C_F) at each temperature (the issue asks 20 %), ratio within 1 % of sqrt(358.15/273.15) | sqrt(kT/C_F), C_F = 0.6 pF: 79.3 uV at 0 C, 92.5 uV at 85 C |
+| amplitude against the ktc bench | 100 ohm arms, the switch's band far past the loop's | within 1 % | the ktc bench's own figure |
+| a noise run that fails (patches in tests/cases/benches) | default | an error and no ramp, trim code or residual printed | - |
+
+On the extracted cell the amplitude is not kT/C_F alone: the OTA's noise in the reset loop adds to
+the switches'. The sign-off run of this issue reads it at each corner (Results).
 
 On the schematic the ramp bench picks a higher code than on the extracted cell, because the
 schematic lacks the 25 fF of IN to FB wiring.

@@ -306,10 +306,12 @@ stays above swing_low, which gives 0.2 to 0.4 V on SG13G2. The SKY130 figure is 
 (`signoff sim signoff/headstage_sky130.toml slew --corner tt --schematic` read 0.14813 V/us before
 and after).
 
-The trnoise amplitude of the ramp and cds benches is 104 uV, the ktc bench's figure on SKY130. On
-SG13G2 the ktc bench reads 124 uV at tt (101 to 132 uV over the corners). It was left shared,
-because the sampled value cancels in both benches' differences, and because C_F, and with it the
-switches' sqrt(kT/C_F) of 83 uV at 27 C, is the same on both kits.
+The trnoise amplitude of the ramp and cds benches is sized in each run from a .noise analysis of
+that run's own circuit, corner and kit, as on SKY130 (doc/headstage.md, Benches): noise from FB to
+IN with the reset closed, before the transient, printed as ktc_amplitude_uv. It used to be a fixed
+104 uV, SKY130's figure, where the SG13G2 ktc bench reads 124 uV at tt. The benches' other repairs
+are shared too: .nodeset of OUT at VCM, trim_drive's refusal of a code outside
+0 to 15 or a fraction, and slew edges read from their own steps.
 
 Two benches run from tests/test_headroom.py and are not in the signoff configurations:
 

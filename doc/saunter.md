@@ -188,6 +188,32 @@ minute and 13 % loading in doc/search/sky130A/report.md). The batch spends about
 took 544 s for the same corner, eight times as long, because each of its analyses solves the
 circuits of all six benches.
 
+## Crossing study
+
+The crossings are the corners that the specification's ranges allow beyond the three locked ones
+(the plan, specification). saunter/crossing.py names them for each kit:
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold | ss | nominal | 0 C | typical |
+| ff_hot_low | ff | 90 % of nominal (1.62 V, 1.08 V) | 85 C | typical |
+| ss_low_rc | ss | nominal | 85 C | low R and C (SKY130 low, SG13G2 bcs) |
+| ff_high_rc | ff | nominal | 0 C | high R and C (SKY130 high, SG13G2 wcs) |
+
+The two passive crossings keep the temperature of the locked corner of the same process and turn
+its passives the other way. scripts/crossing_study.py runs the study for a kit: it builds the
+layout, has signoff extract it (`signoff run --only pex`), and measures every deck bench of the
+configuration on that extracted cell with `saunter measure`'s evaluation (`--netlist`,
+`--crossing`), two workers, one thread a run and no mismatch samples. The model bench is a signoff
+command bench, so the script runs it itself at each crossing, with the model's parameters taken
+from that crossing's own ramp, trim code, gain, bandwidth and supply current, as model-params takes
+them from a sign-off run. It also checks that OUT lies inside the declared swing at the operating
+point of every DC bench (`crossing.outside_swing`). It writes doc/crossing/KIT.md, which the
+datasheets quote.
+
+The study is not part of CI: one kit takes about 1600 s of ngspice time, 15 minutes on two
+workers.
+
 ## Search
 
 `saunter search` sizes a design by NSGA-II (pymoo 0.6.2) over the variables that
