@@ -345,6 +345,26 @@ one step of the figure is about 0.1 fA. The figures above are 38 to 44 such step
 schematic reads 0.2 fA, itself two steps. What they show is that the leakage at 27 C lies below
 about 5 fA, a hundredth of the limit.
 
+### kT/C amplitude by corner
+
+Sign-off run of commit 3d15bf0 (`signoff run signoff/headstage_sky130.toml`, the benches with the
+kT/C amplitude sized from .noise, the nodesets and the slew edges read from their own steps; the
+sizes and layout are those of the table above). It ends in SIGNOFF OPEN with the same three faults
+open and every binding and project row met. Each figure lies within 0.4 deg, 0.04 MHz, 0.02 dB
+and 0.0002 mV of the table above, and reset_noise within 0.9 uV; the largest moves are
+phase_margin at ff_cold (104.6 deg) and unity_gain_bandwidth at ff_cold (3.48 MHz). The amplitude
+that each run sized:
+
+| Corner | ramp, start code | ramp, chosen code | cds | ktc bench | sqrt(kT/C_F), C_F = 0.6 pF |
+|---|---|---|---|---|---|
+| tt, 27 C | 126.2 uV (code 7) | 126.2 uV (code 7) | 126.2 uV | 126.2 uV | 83.1 uV |
+| ss_hot, 85 C | 144.6 uV (code 7) | 150.0 uV (code 2) | 144.6 uV | 144.6 uV | 92.5 uV |
+| ff_cold, 0 C | 101.0 uV (code 7) | 99.2 uV (code 13) | 101.0 uV | 101.1 uV | 79.3 uV |
+
+At the start code the ramp and cds benches read the ktc bench's figure within 0.1 %, as the
+stand-in test asks. The extracted cell reads 1.25 to 1.6 times kT/C_F, the OTA's own noise in the
+reset loop on top of the switches'; the ratio is the stand-in's test, not the cell's.
+
 ### Reset at 10 % low supply
 
 The settle bench keeps 0.25 V between the top park level and VDD, so at 1.62 V it starts from
@@ -391,6 +411,70 @@ Hand estimates, from the operating points of the schematic at each corner:
   gm1 = 24.5 uS, and the mirror adds sqrt(2 * 4kT * (2/3) * gm3) / gm1 = 15 nV/rtHz, so 36 nV/rtHz
   of thermal noise. The mirror's thermal noise in the kit's model is well above the long-channel
   2/3, and flicker noise of the mirror and the pair and the bias diode make up the rest (Noise).
+
+## Crossing study
+
+Outside CI, every deck bench of signoff/headstage_sky130.toml ran once on the extracted cell at the
+four crossings that the specification's ranges allow beyond the locked corners (doc/saunter.md,
+Crossing study): ss at 0 C, ff at 85 C and 1.62 V, ss with low passives at 85 C and ff with high
+passives at 0 C. saunter's own evaluation ran them with two workers and one thread a run, on
+signoff's extraction of the layout, without mismatch samples. The model bench ran beside them with
+the model's parameters taken from each crossing's own figures. The table is doc/crossing/sky130A.md,
+made by `python scripts/crossing_study.py --kit sky130A` at commit d806029.
+
+| Row | Limit | Unit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Worst | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 4 | uA | 3.724 | 3.744 | 3.737 | 3.733 | 3.744 | met |
+| dc_gain | at least 70 | dB | 79.62 | 76.79 | 78.46 | 78.42 | 76.79 | met |
+| phase_margin | at least 55 | deg | 98.97 | 105.4 | 94.33 | 88.28 | 88.28 | met |
+| input_noise | at most 60 | nV/rtHz | 51.71 | 65.8 | 57.5 | 52.49 | 65.8 | missed |
+| leakage | at most 0.5 | pA | 0.003886 | 0.003553 | 0.003886 | 0.003553 | 0.003886 | met |
+| ramp | at least 0.49479, at most 0.54688 | mV | 0.5167 | 0.5274 | 0.5301 | 0.5136 | 0.5301 | met |
+| unity_gain_bandwidth | at least 1 | MHz | 3.79 | 2.611 | 2.329 | 4.046 | 2.329 | met (stretch) |
+| slew_rate | at least 0.5 | V/us | 0.1514 | 0.1317 | 0.1434 | 0.1388 | 0.1317 | missed (stretch) |
+| leakage_hot | at most 0.5 | pA | 0.05052 | 0.1019 | 0.05052 | 0.1023 | 0.1023 | met (stretch) |
+| cds_residual | at most 100 | uV | 0.5 | 10.4 | 6.2 | 0.2 | 10.4 | met (stretch) |
+| project reset_phase_margin | at least 45 | deg | 66.17 | 59.75 | 47.19 | 42.31 | 42.31 | missed |
+| project ramp_low | at least 0.49479, at most 0.54688 | mV | 0.5164 | 0.5266 | 0.5295 | 0.5134 | 0.5295 | met |
+| project ramp_high | at least 0.49479, at most 0.54688 | mV | 0.517 | 0.492 | 0.53 | 0.514 | 0.492 | missed |
+| project trim_code | at least 1, at most 14 | code | 7 | 7 | 13 | 2 | 2 | met |
+| project reset_settle | at most 20 | us | 10.34 | 8.255 | 7.661 | 10.18 | 10.34 | met |
+| project systematic_offset | at least -1, at most 1 | mV | -3.165 | -12.53 | -6.976 | -4.118 | -12.53 | missed (stretch) |
+| project input_noise_1k | at most 100 | nV/rtHz | 106.1 | 126.4 | 108.7 | 107.3 | 126.4 | missed (stretch) |
+| project inband_current_noise | at most 0.1 | pA | 0.1089 | 0.1464 | 0.1102 | 0.115 | 0.1464 | missed (stretch) |
+| project reset_kick | at most 60 | mV | 25.52 | 26 | 31.27 | 37.05 | 37.05 | met (stretch) |
+| project reset_noise | at most 300 | uV | 171.9 | 117.9 | 126.7 | 118.8 | 171.9 | met (stretch) |
+| project model_ramp_error | at most 2 | % | 0.116 | 0.1327 | 0.07544 | 0.01949 | 0.1327 | met |
+
+OUT lay inside the declared swing (0.2 to 1.6 V) at the operating point of the op, ac, ktc, leak,
+offset, loop and noise benches at every crossing, the low-supply one included.
+
+Three rows that gate at the locked corners miss at a crossing. Each is listed in signoff/pending;
+none is mended here, because the parts that would mend them are the next work on this cell.
+
+- input_noise reads 65.8 nV/rtHz at ff_hot_low against 60. The bias diode xmp0 gives 35 nV/rtHz
+  of it there against 12 at tt, the mirror xmn4 37 and the mirror diode xmn3 20
+  (scripts/noise_contributions.py on the crossing's noise log). At ff and 85 C the LVT pair's
+  source-gate voltage falls to 0.14 V while the 20 um mirror diode holds 0.93 V, so the pair
+  device on the diode side has 0.107 V across it against a saturation voltage of 0.057 V. The
+  pair is then unbalanced (the systematic offset is -12.5 mV there) and the tail's noise, the bias
+  diode's mirrored eleven times, no longer cancels at the mirror. A one-off operating point of the
+  schematic (saunter's kit header, not kept) gives the same 0.107 V at 1.8 V and 85 C, so the low
+  supply is not the cause. The mirror's headroom is also why the systematic offset misses at
+  every corner, which the SKY130 re-size takes up.
+- reset_phase_margin reads 42.3 deg at ff_high_rc against 45, and 47.2 at ss_low_rc. Rz is a
+  poly resistor and Cc a MIM capacitor, which move against the second stage's gm2. On the
+  schematic (a one-off batch of `saunter.evaluate` on the loop bench, not kept) the 38 um Rz
+  already balances the two passive crossings, 52.4 and 52.1 deg; 30 um gives 59.9 and 45.0, and
+  11 Cc units 53.4 and 57.0. Extraction takes another 5 to 10 deg. A nulling resistor that tracks
+  1/gm2 belongs with the class-AB output stage, which replaces the second stage.
+- ramp_high reads 0.492 mV at ff_hot_low against 0.49479. The bench parks OUT 50 mV under the
+  declared top of the swing, at 1.55 V, which is 70 mV under the 1.62 V supply, and the
+  second-stage load leaves saturation there. The swing is declared for the nominal supply; the
+  settle bench already keeps 0.25 V under VDD.
+
+The stretch rows that miss at the locked corners miss at the crossings too, worst at ff_hot_low
+for the same reason as the input noise.
 
 ## Views
 
@@ -511,5 +595,7 @@ model's C_F on a copy, and signoff must see spec:model_ramp_error fail.
 ## Open items
 
 The slew rate, the offset spread, the systematic offset and the two in-band noise rows miss their
-stretch rows. Two planted faults survive and the ramp half of the C_F short is a 'tool:' row.
-These and every part of the plan not built yet are listed in signoff/pending.
+stretch rows. Two planted faults survive and the ramp half of the C_F short is a 'tool:' row. At
+the crossings, input_noise misses at ff_hot_low, reset_phase_margin at ff_high_rc and ramp_high at
+1.62 V (Crossing study). These and every part of the plan not built yet are listed in
+signoff/pending.

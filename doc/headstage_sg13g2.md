@@ -406,6 +406,26 @@ tighter vntol and reltol, and the currents it reads in IN's wiring circulate thr
 milliohm resistors. S1's junctions, by the model, leak 0.06 fA at 27 C and 0.67 fA at 85 C. So
 the leakage lies below about 20 fA, under a twentieth of the limit.
 
+### kT/C amplitude by corner
+
+Sign-off run of commit d806029 (`signoff run signoff/headstage_sg13g2.toml -j 2`, the benches with
+the kT/C amplitude sized from .noise, the nodeset of OUT and the slew edges read from their own
+steps; the sizes and layout of the table above). It ends in SIGNOFF OPEN with the same three faults
+open and every binding and project row met. At tt, ss_hot and ff_cold, phase_margin reads 108.1,
+107.0 and 100.9 deg and reset_phase_margin 47.2, 54.9 and 46.1 deg (the worse code); the ramp
+rows move by at most 0.0018 mV from the table above (trnoise and the cell's run-to-run spread,
+finding 33 of the design review), cds_residual reads 2.1, 3.3 and 3.6 uV, the leakage floor 0.019
+to 0.023 pA, and model_ramp_error 1.19 % at tt. The amplitude that each run sized:
+
+| Corner | ramp, start code | ramp, chosen code | cds | ktc bench | sqrt(kT/C_F), C_F = 0.6 pF |
+|---|---|---|---|---|---|
+| tt, 27 C | 129.7 uV (code 7) | 129.7 uV (code 7) | 129.7 uV | 129.7 uV | 83.1 uV |
+| ss_hot, 85 C | 139.9 uV (code 7) | 143.0 uV (code 2) | 139.9 uV | 140.0 uV | 92.5 uV |
+| ff_cold, 0 C | 107.5 uV (code 7) | 106.0 uV (code 13) | 107.5 uV | 107.6 uV | 79.3 uV |
+
+The benches used a fixed 104 uV on this kit before, SKY130's figure at tt, which was 20 % under
+the ktc bench's 130 uV at tt.
+
 ### Faults
 
 signoff plants each fault on a copy of the project and rebuilds what it patches. The figures are
@@ -463,6 +483,53 @@ expects it to pass.
 From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, that is within
 2 us of the end of the supply ramp, and sits 0.29 to 0.41 mV from VCM after the reset opens
 (startup bench at tt, ss_hot and ff_cold, at commit daaf970).
+
+## Crossing study
+
+Outside CI, every deck bench of signoff/headstage_sg13g2.toml ran once on the extracted cell at the
+four crossings (doc/saunter.md, Crossing study): ss at 0 C, ff at 85 C and 1.08 V, ss with bcs
+passives (low R and C) at 85 C and ff with wcs passives (high R and C) at 0 C. saunter's own
+evaluation ran them with two workers and one thread a run, on signoff's extraction of the layout,
+without mismatch samples, and the model bench ran beside them with the model's parameters taken
+from each crossing's own figures. The table is doc/crossing/ihp-sg13g2.md, made by
+`python scripts/crossing_study.py --kit ihp-sg13g2` at commit d806029.
+
+| Row | Limit | Unit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc | Worst | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 4 | uA | 3.223 | 3.247 | 3.242 | 3.243 | 3.247 | met |
+| dc_gain | at least 70 | dB | 90.41 | 85.93 | 87.63 | 89.94 | 85.93 | met |
+| phase_margin | at least 55 | deg | 106.4 | 96.48 | 83.8 | 77.91 | 77.91 | met |
+| input_noise | at most 60 | nV/rtHz | 39.19 | 49.81 | 51.09 | 37.88 | 51.09 | met |
+| leakage | at most 0.5 | pA | 0.02315 | 0.0232 | 0.02315 | 0.0232 | 0.0232 | met |
+| ramp | at least 0.49479, at most 0.54688 | mV | 0.5094 | 0.5258 | 0.5098 | 0.5121 | 0.5094 | met |
+| unity_gain_bandwidth | at least 1 | MHz | 3.624 | 1.921 | 1.363 | 4.117 | 1.363 | met (stretch) |
+| slew_rate | at least 0.5 | V/us | 0.1458 | 0.1336 | 0.1511 | 0.1274 | 0.1274 | missed (stretch) |
+| leakage_hot | at most 0.5 | pA | 0.02243 | 0.02259 | 0.02243 | 0.02259 | 0.02259 | met (stretch) |
+| cds_residual | at most 100 | uV | 10.7 | 6.5 | 12.3 | 5.2 | 12.3 | met (stretch) |
+| project reset_phase_margin | at least 45 | deg | 50.03 | 51.07 | 35.97 | 28.47 | 28.47 | missed |
+| project ramp_low | at least 0.49479, at most 0.54688 | mV | 0.5092 | 0.5275 | 0.5103 | 0.5126 | 0.5092 | met |
+| project ramp_high | at least 0.49479, at most 0.54688 | mV | 0.5098 | 0.5269 | 0.5102 | 0.5126 | 0.5098 | met |
+| project trim_code | at least 1, at most 14 | code | 7 | 7 | 13 | 2 | 2 | met |
+| project reset_settle | at most 20 | us | 8.457 | 6.73 | 8.931 | 7.539 | 8.931 | met |
+| project systematic_offset | at least -1, at most 1 | mV | 0.2392 | -0.7966 | -0.5373 | 0.1656 | -0.7966 | met (stretch) |
+| project input_noise_1k | at most 100 | nV/rtHz | 76.61 | 88.3 | 93.27 | 71.95 | 93.27 | met (stretch) |
+| project inband_current_noise | at most 0.1 | pA | 0.07634 | 0.09027 | 0.09218 | 0.07383 | 0.09218 | met (stretch) |
+| project reset_kick | at most 60 | mV | 22.93 | 40.49 | 34.4 | 37.51 | 40.49 | met (stretch) |
+| project reset_noise | at most 300 | uV | 155.4 | 122.9 | 123.3 | 146.7 | 155.4 | met (stretch) |
+| project model_ramp_error | at most 2 | % | 0.692 | 0.09502 | 0.2754 | 0.4118 | 0.692 | met |
+
+OUT lay inside the declared swing (0.2 to 0.9 V) at the operating point of the op, ac, ktc, leak,
+offset, loop and noise benches at every crossing, the low-supply one included.
+
+One project row misses, and is listed in signoff/pending: reset_phase_margin reads 28.5 deg at
+ff_high_rc and 36.0 at ss_low_rc against 45. Rz is an rhigh resistor and Cc a MIM capacitor, which
+move against the second stage's gm2. On the schematic (a one-off batch of `saunter.evaluate` on
+the loop bench, not kept) the 60 um Rz sits between the two passive crossings, 35.4 and 40.5 deg;
+45 um gives 50.4 and 27.2, 75 um 22.4 and 50.0, 20 Cc units 36.3 and 47.9, and 30 second-stage
+fingers 28.9 and 41.4. No length of a poly Rz meets both. A nulling resistor that tracks 1/gm2
+belongs with the class-AB output stage, which replaces the second stage. The loop rings at these
+crossings: before the slew bench read each edge from its own step, it took the ringing after the
+rise for the fall and read 0.0102 V/us at ss_low_rc (design review, finding 36).
 
 ## Views
 
@@ -524,9 +591,12 @@ to 50.6 % (sign-off run of commit a3ed7ee).
   because the 0.75 uA second stage drives about 3.5 pF through the closed reset.
 - Outside the locked corners the tail leaves saturation at ss and -20 C at 1.08 V (-76 mV of
   margin; +38 mV at 1.2 V), and at 1.08 V the second-stage load leaves it at the top of the swing
-  (-3 to -50 mV). These are headroom bench runs for the crossing study, which is otherwise not run.
+  (-3 to -50 mV). These are headroom bench runs at -20 C, colder than the locked corners and the
+  crossings; at the crossings OUT stays inside the swing and every ramp row is met.
 - reset_phase_margin keeps 1.6 deg at ff_cold after extraction (46.6 against 45 deg), where the
   schematic kept 7.9 deg.
+- At the crossings reset_phase_margin reads 28.5 deg at ff_high_rc and 36.0 at ss_low_rc against
+  45 (Crossing study).
 - Two planted faults survive (the halved pair and the wide S1), and the ramp half of the C_F
   short is a 'tool:' row, for the reasons under Faults.
 - model_ramp_error reads 0.2 to 1.3 % against 2 % from run to run, because the extracted cell's
