@@ -124,7 +124,10 @@ def study(kit_name, out, workers):
     seconds = sum(entry.seconds for entry in ledger)
     write_doc(kit, commit, corners, by_corner_rows, verdicts, checks, models, outcome.problems, len(ledger), seconds,
               workers)
-    return outcome.problems
+    # an operating point outside the swing or not read, and a model bench that did not run, fail the study
+    failed = [f"{kit.name} {name}: OUT {said}" for name, said in checks.items() if said != "inside"]
+    failed += [f"{kit.name} {name}: model bench not run: {why}" for name, (value, why) in models.items() if value is None]
+    return outcome.problems + failed
 
 
 def write_doc(kit, commit, corners, rows, verdicts, checks, models, problems, runs, seconds, workers):
