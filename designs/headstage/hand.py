@@ -79,17 +79,57 @@ def stage2(budget, tables):
             "sizes": {"model": role["model"], "w": table.width, "l": role["l"], "fingers": role["fingers"]}}
 
 
+def resistor_length(budget, tables, resistance, width):
+    """The length of a poly resistor at the budget's rz_corner, a whole number of um in each of the odd number of
+    pieces of at most 40 um that both generators draw."""
+    sheet, fixed = tables.resistor(budget["loop"]["rz_corner"])
+    length = (resistance - fixed) / sheet * width
+    pieces = resistor_pieces(length)
+    piece = max(1, round(length / pieces))
+    # a rounded length that the generators would cut into fewer pieces is lengthened until they cut it into these
+    while resistor_pieces(piece * pieces) != pieces:
+        piece += 1
+    return float(piece * pieces)
+
+
+def resistor_pieces(length):
+    """The generators' rule: an odd number of pieces of at most 40 um."""
+    pieces = math.ceil(length / 40.0)
+    return pieces + 1 - pieces % 2
+
+
+def output_stage(budget, tables):
+    """The class-AB load mp7 at the bias unit's current density: cb for the coupling of x1 to its gate, rb for the
+    time constant that holds that coupling through a slew."""
+    role, corner, bias = budget["class_ab"], budget["corner"], budget["bias"]
+    table = tables.device(bias["model"])
+    current = budget["currents"]["stage2"] * 1e-6
+    fingers = round(budget["currents"]["stage2"] / budget["currents"]["reference"])
+    point = table.at_current(corner, bias["l"], current / (fingers * table.width))
+    gate = point.cgg_w * table.width * fingers
+    side = role["cb_unit"]
+    unit = tables.mim_capacitance(corner, side, side)
+    units = math.ceil(role["coupling"] / (1 - role["coupling"]) * gate / unit)
+    cb = units * unit
+    resistance = role["tau_us"] * 1e-6 / (cb + gate)
+    length = resistor_length(budget, tables, resistance, role["rb_width"])
+    return {"gm": point.gm_id * current, "gate": gate, "cb": cb, "coupling": cb / (cb + gate), "rb": resistance,
+            "rb_drawn": tables.resistance(corner, role["rb_width"], length),
+            "cb_sizes": {"model": budget["kits"]["mim_cap"], "w": side, "l": side, "units": units},
+            "rb_sizes": {"model": budget["kits"]["resistor"], "w": role["rb_width"], "l": length}}
+
+
 def compensation(budget, tables, gm_pair, gm_stage2):
-    """Cc from the pair's gm and the bandwidth target. Rz puts the zero at the reset-mode second pole over zero_factor."""
+    """Cc from the pair's gm and the bandwidth target. Rz puts the zero at the reset-mode second pole over zero_factor;
+    gm_stage2 is the output stage's gm at the unity-gain frequency, mn6's and the coupled share of mp7's."""
     loop, corner = budget["loop"], budget["corner"]
     side = loop["cc_unit"]
     unit = tables.mim_capacitance(corner, side, side)
     units = math.ceil(gm_pair / (2 * math.pi * loop["gbw_hz"]) / unit)
     cc = units * unit
     resistance = loop["zero_factor"] * (1 + loop["reset_load_pf"] * 1e-12 / cc) / gm_stage2
-    sheet, fixed = tables.resistor(loop["rz_corner"])
     width = loop["rz_width"]
-    length = float(round((resistance - fixed) / sheet * width))
+    length = resistor_length(budget, tables, resistance, width)
     return {"cc": cc, "rz": resistance, "rz_drawn": tables.resistance(corner, width, length),
             "cc_sizes": {"model": budget["kits"]["mim_cap"], "w": side, "l": side, "units": units},
             "rz_sizes": {"model": budget["kits"]["resistor"], "w": width, "l": length}}
@@ -152,7 +192,8 @@ def _seed(kit, budget, tables):
     first = pair(budget, tables)
     load = mirror(budget, tables, first["gm"])
     second = stage2(budget, tables)
-    comp = compensation(budget, tables, first["gm"], second["gm"])
+    output = output_stage(budget, tables)
+    comp = compensation(budget, tables, first["gm"], second["gm"] + output["coupling"] * output["gm"])
     feedback = feedback_capacitor(budget, tables)
     currents, bias = budget["currents"], budget["bias"]
     switches = budget["switches"]
@@ -170,6 +211,8 @@ def _seed(kit, budget, tables):
         "stage2": second["sizes"],
         "load2": bias_unit | {"fingers": round(currents["stage2"] / currents["reference"])},
         **{name: dict(entry) | {"fingers": 1} for name, entry in switches.items()},
+        "cb": output["cb_sizes"],
+        "rb": output["rb_sizes"],
         "rz": comp["rz_sizes"],
         "cc": comp["cc_sizes"],
         "cf": feedback["fixed"],
@@ -178,6 +221,8 @@ def _seed(kit, budget, tables):
     total = math.hypot(first["noise"], load["noise"])
     predicted = {"corner": budget["corner"], "pair_gm": first["gm"], "pair_gm_id": first["point"].gm_id,
                  "mirror_overdrive": load["overdrive"], "mirror_gm": load["gm"], "stage2_gm": second["gm"],
+                 "load2_gm": output["gm"], "load2_gate": output["gate"], "cb": output["cb"],
+                 "coupling": output["coupling"], "rb": output["rb"], "rb_drawn": output["rb_drawn"],
                  "cc": comp["cc"], "rz": comp["rz"], "rz_drawn": comp["rz_drawn"], "noise_10k": total,
                  "trim_codes": feedback["codes"], "trim_unit": feedback["unit"]}
     lines = [
@@ -187,6 +232,9 @@ def _seed(kit, budget, tables):
         f"{load['noise'] * 1e9:.1f} nV/rtHz at the input",
         f"pair and mirror {total * 1e9:.1f} nV/rtHz at 10 kHz against {budget['noise']['limit']} nV/rtHz",
         f"second stage gm {second['gm'] * 1e6:.2f} uS at gm/ID {second['point'].gm_id:.1f}",
+        f"class-AB load gm {output['gm'] * 1e6:.2f} uS, gate {output['gate'] * 1e15:.0f} fF, Cb {output['cb'] * 1e12:.3f} pF "
+        f"(coupling {output['coupling']:.2f}), Rb {output['rb'] / 1e6:.2f} Mohm wanted, {output['rb_drawn'] / 1e6:.2f} "
+        f"Mohm drawn at {budget['corner']}",
         f"Cc {comp['cc'] * 1e12:.3f} pF, Rz {comp['rz'] / 1e3:.0f} kohm wanted, {comp['rz_drawn'] / 1e3:.0f} kohm drawn "
         f"at {budget['corner']}",
         f"C_F trim step {feedback['step'] * 100:.2f} % at code {feedback['code']}",

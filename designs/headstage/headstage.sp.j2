@@ -1,5 +1,5 @@
 * {{ title }}
-* Integrating headstage: two-stage Miller OTA, C_F with a binary trim and a T-switch reset
+* Integrating headstage: two-stage Miller OTA with a class-AB output, C_F with a binary trim and a T-switch reset
 {%- import kit ~ "/devices.j2" as device %}
 {%- set bits = range(trim.bits) | reverse | list %}
 .subckt headstage VDD VSS IN VCM OUT FB RST RSTB IBIAS{% for bit in bits %} TRIM[{{ bit }}]{% endfor %}
@@ -16,9 +16,13 @@
 {{ device.fet("mn3", "x0", "x0", "VSS", "VSS", mirror) }}
 {{ device.fet("mn4", "x1", "x0", "VSS", "VSS", mirror) }}
 
-* second stage
+* second stage, class AB: mn6 from x1, and mp7's quasi-floating gate fg follows x1 through cb
 {{ device.fet("mn6", "OUT", "x1", "VSS", "VSS", stage2) }}
-{{ device.fet("mp7", "OUT", "IBIAS", "VDD", "VDD", load2) }}
+{{ device.fet("mp7", "OUT", "fg", "VDD", "VDD", load2) }}
+{{ device.capacitor("cb", "fg", "x1", cb, cb.units) }}
+
+* fg rests at IBIAS's voltage through rb, so mp7 mirrors the bias at rest
+{{ device.resistor("rb", "IBIAS", "fg", "VSS", rb) }}
 
 * Miller compensation with nulling resistor
 {{ device.resistor("rz", "x1", "z", "VSS", rz) }}

@@ -559,9 +559,9 @@ def mos_block(drawing, sizes, ytop, rows, frame, taps=None, ring_net=None):
     return drawing.done(ytop, content_bottom, rail_east)
 
 
-# Nulling resistor, split into an odd number of equal pieces in series when long
-def resistor_block(drawing, sizes, ytop, low_net, high_net):
-    size = sizes["rz"]
+# Poly resistor of a table, split into an odd number of equal pieces in series when long
+def resistor_block(drawing, sizes, ytop, table, low_net, high_net):
+    size = sizes[table]
     count = resistor_pieces(size["l"])
     piece = snap(size["l"] / count)
     cell = drawing.layout.create_cell(PCELLS[size["model"]], "SG13_dev",
@@ -571,7 +571,7 @@ def resistor_block(drawing, sizes, ytop, low_net, high_net):
     pads = sorted((Box(p.bbox().left * DBU, p.bbox().bottom * DBU, p.bbox().right * DBU, p.bbox().top * DBU)
                    for p in metal.each()), key=lambda b: b.y1)
     if len(pads) != 2:
-        raise Refused(f"sizes: rz: the kit's {PCELLS[size['model']]} PCell drew no usable resistor")
+        raise Refused(f"sizes: {table}: the kit's {PCELLS[size['model']]} PCell drew no usable resistor")
     bounds = cell.bbox()
     box = Box(bounds.left * DBU, bounds.bottom * DBU, bounds.right * DBU, bounds.top * DBU)
 
@@ -732,7 +732,7 @@ def folded(drawing, sizes, specs):
 # trim controls run east, so that RST and RSTB never cross the summing node.
 
 def trunks(drawing, ports, east_nets):
-    west_order = ["IN", "VCM", "FB", "mid", "tail", "x1", "x0", "z", "OUT", "IBIAS", "VDD", "VSS"]
+    west_order = ["IN", "VCM", "FB", "mid", "tail", "x1", "x0", "z", "fg", "OUT", "IBIAS", "VDD", "VSS"]
     by_net = {}
     for entry in drawing.rails:
         by_net.setdefault(entry[0], []).append(entry)
@@ -846,7 +846,7 @@ def draw(sizes, kdb):
     y = mos_block(drawing, sizes, y, pair_rows(sizes), "ring", None, "tail") - BLOCK_GAP
     pmos = [("tail", "IBIAS", "tail", "VDD")] * sizes["tail"]["fingers"] \
         + [("bias", "IBIAS", "IBIAS", "VDD")] * sizes["bias"]["fingers"] \
-        + [("load2", "IBIAS", "OUT", "VDD")] * sizes["load2"]["fingers"]
+        + [("load2", "fg", "OUT", "VDD")] * sizes["load2"]["fingers"]
     for group in by_oxide(sizes, pmos):
         y = mos_block(drawing, sizes, y, folded(drawing, sizes, group), "nwell", ("n", "VDD")) - BLOCK_GAP
     nmos = [("mirror", "x0", "x0", "VSS")] * sizes["mirror"]["fingers"] \
@@ -854,8 +854,12 @@ def draw(sizes, kdb):
         + [("stage2", "x1", "OUT", "VSS")] * sizes["stage2"]["fingers"]
     for group in by_oxide(sizes, nmos):
         y = mos_block(drawing, sizes, y, folded(drawing, sizes, group), "plain", ("p", "VSS")) - BLOCK_GAP
-    y = resistor_block(drawing, sizes, y, "x1", "z") - BLOCK_GAP
-    cap_block(drawing, sizes, y, "z", [("cc", sizes["cc"]["units"], "OUT")])
+    y = resistor_block(drawing, sizes, y, "rz", "x1", "z") - BLOCK_GAP
+    y = cap_block(drawing, sizes, y, "z", [("cc", sizes["cc"]["units"], "OUT")]) - BLOCK_GAP
+
+    # class-AB coupling: rb from IBIAS to mp7's gate fg, and cb from fg to x1
+    y = resistor_block(drawing, sizes, y, "rb", "IBIAS", "fg") - BLOCK_GAP
+    cap_block(drawing, sizes, y, "fg", [("cb", sizes["cb"]["units"], "x1")])
 
     ports = ["VDD", "VSS", "IN", "VCM", "OUT", "FB", "RST", "RSTB", "IBIAS"] + [f"TRIM[{bit}]" for bit in bits]
     east_nets = {"RST", "RSTB"} | {f"TRIM[{bit}]" for bit in bits} | {f"trimb{bit}" for bit in bits}

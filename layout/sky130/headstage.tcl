@@ -67,14 +67,14 @@ proc kit_check {table generator w l} {
 }
 
 # The xhigh_po and high_po resistors have one generator for each width the kit allows
-proc resistor_generator {model w} {
+proc resistor_generator {table model w} {
     if {[info commands sky130::${model}_draw] ne ""} { return $model }
     set generator ${model}_[string map {. p} [format %.2f $w]]
     if {[info commands sky130::${generator}_draw] eq ""} {
         set widths [lsort [lmap name [info commands sky130::${model}_*_draw] {
             string map {p .} [lindex [split [namespace tail $name] _] end-1]
         }]]
-        refuse rz.w $w "the kit draws $model only at [join $widths {, }] um"
+        refuse $table.w $w "the kit draws $model only at [join $widths {, }] um"
     }
     return $generator
 }
@@ -119,7 +119,7 @@ proc check_sizes {} {
             }
             resistor {
                 if {![regexp {^sky130_fd_pr__res_} $model]} { refuse $table.model $model "not a resistor of the kit" }
-                kit_check $table [resistor_generator $model $w] $w [g [expr {$l / [resistor_pieces $l]}]]
+                kit_check $table [resistor_generator $table $model $w] $w [g [expr {$l / [resistor_pieces $l]}]]
             }
             capacitor - trim {
                 # the arrays are strapped on met4, the top plate of cap_mim_m3_1
@@ -513,12 +513,12 @@ proc mos_block {ytop rows frame {taps {}} {ring_net {}}} {
     }
 }
 
-# Nulling resistor, split into an odd number of equal pieces in series when long
-proc resistor_block {ytop low_net high_net} {
-    set w [size rz w]
-    set l [size rz l]
+# Poly resistor of a table, split into an odd number of equal pieces in series when long
+proc resistor_block {ytop table low_net high_net} {
+    set w [size $table w]
+    set l [size $table l]
     set count [resistor_pieces $l]
-    set name [magic::gencell_makecell sky130::[resistor_generator [size rz model] $w] w $w l [g [expr {$l / $count}]] guard 0]
+    set name [magic::gencell_makecell sky130::[resistor_generator $table [size $table model] $w] w $w l [g [expr {$l / $count}]] guard 0]
     load $name
     lassign [cell_box] x1 y1 x2 y2
     set box [lmap n [list $x1 $y1 $x2 $y2] {um $n}]
@@ -754,7 +754,7 @@ set y [expr {[mos_block $y [folded $s2_p] nwell [list [tap_kind switch_p n] VDD]
 set y [expr {[mos_block $y [pair_rows] ring [tap_kind pair n] tail] - $block_gap}]
 set pmos [concat [repeated [size tail fingers] {tail IBIAS tail VDD}] \
     [repeated [size bias fingers] {bias IBIAS IBIAS VDD}] \
-    [repeated [size load2 fingers] {load2 IBIAS OUT VDD}]]
+    [repeated [size load2 fingers] {load2 fg OUT VDD}]]
 foreach group [by_oxide $pmos] {
     set kind [tap_kind [lindex $group 0 0] n]
     set y [expr {[mos_block $y [folded $group] nwell [list $kind VDD]] - $block_gap}]
@@ -766,8 +766,12 @@ foreach group [by_oxide $nmos] {
     set kind [tap_kind [lindex $group 0 0] p]
     set y [expr {[mos_block $y [folded $group] plain [list $kind VSS]] - $block_gap}]
 }
-set y [expr {[resistor_block $y x1 z] - $block_gap}]
-set y [cap_block $y z up [list [list cc [size cc units] OUT]]]
+set y [expr {[resistor_block $y rz x1 z] - $block_gap}]
+set y [expr {[cap_block $y z up [list [list cc [size cc units] OUT]]] - $block_gap}]
+
+# class-AB coupling: rb from IBIAS to mp7's gate fg, and cb from fg to x1
+set y [expr {[resistor_block $y rb IBIAS fg] - $block_gap}]
+set y [cap_block $y fg up [list [list cb [size cb units] x1]]]
 
 # Trunks
 #
@@ -781,7 +785,7 @@ foreach bit $bits {
     lappend ports "TRIM\[$bit\]"
     lappend east_nets "TRIM\[$bit\]" trimb$bit
 }
-set west_order {IN VCM FB mid tail x1 x0 z OUT IBIAS VDD VSS}
+set west_order {IN VCM FB mid tail x1 x0 z fg OUT IBIAS VDD VSS}
 set by_net {}
 foreach entry $rails { dict lappend by_net [lindex $entry 0] $entry }
 

@@ -119,6 +119,9 @@ value="tcleval(.param vdd=$headstage_vdd
 )"}
 C {devices/code_shown.sym} 860 -420 0 0 {name=ramp only_toplevel=false
 value="
+* OUT's operating point starts at VCM, as in the project's benches: after the reset between the two
+* runs, ngspice otherwise accepted a false solution with OUT at 17 mV on SKY130 at code 9
+.nodeset v(OUT)=\{vcm\}
 .param tb_current=100p tb_code=\{trim_code\}
 .csparam tb_start=\{trim_code\} tb_step=\{trim_step\}
 .control
