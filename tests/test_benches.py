@@ -52,7 +52,7 @@ STAND_IN_VALUES = dict(
     gm1=10e-6, r1=10e6, c1=100e-12,
     gm2=2e-3, r2=50e3, c2=0.4e-12,
     cf=C_TARGET - TRIM_CODE * TRIM_UNIT, cunit=TRIM_UNIT, rleak_ss=1e30, rleak_dd=1e30,
-    ron=100.0, roff=1e14, edge=1e-3,
+    ron=100.0, roff=1e14, edge=1e-3, floor=-10.0,
 )
 DC_GAIN = STAND_IN_VALUES["gm1"] * STAND_IN_VALUES["r1"] * STAND_IN_VALUES["gm2"] * STAND_IN_VALUES["r2"]
 
@@ -598,6 +598,41 @@ def test_slew_step_narrows_near_the_bottom_of_the_swing(tmp_path, room, step):
     assert VCM - SWING_LOW >= 0.3
     assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.005)
     assert figures["rise_v_per_us"] == pytest.approx(figures["fall_v_per_us"], rel=0.01)
+
+
+@pytest.mark.parametrize("floor", [0.68, 0.75])
+def test_slew_step_rises_above_the_lowest_level_the_loop_follows(tmp_path, floor):
+    # The stand-in's gm1 falls away under the floor, so in unity gain OUT stops following VCM
+    # there. The bench's sweep finds the level within its 5 mV steps and starts the step 50 mV
+    # above it. A first-stage pole four times lower keeps the stand-in from ringing past the
+    # floor, and its figure scales with the narrower step, as it is linear above the floor.
+    damped = 4 * STAND_IN_VALUES["c1"]
+    reference = run("slew", tmp_path / "reference", ["slew_v_per_us"], c1=damped)
+    figures = run("slew", tmp_path / "floor", ["input_floor_v", "slew_v_per_us"], c1=damped, floor=floor)
+    assert floor - 0.02 < figures["input_floor_v"] <= floor
+    step = 2 * (VCM - figures["input_floor_v"] - 0.05)
+    assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.01)
+
+
+def test_slew_floor_under_the_swing_leaves_the_step_to_the_swing(tmp_path):
+    # with the bottom of the swing at 0.75 V and the floor at 0.7 V, the step is the swing's 0.3 V
+    damped = 4 * STAND_IN_VALUES["c1"]
+    reference = run("slew", tmp_path / "reference", ["slew_v_per_us"], c1=damped)
+    operating = tmp_path / "operating.sp"
+    text, count = re.subn(r"\bswing_low=\S+", "swing_low=0.75", OPERATING_POINT.read_text())
+    assert count == 1
+    operating.write_text(text)
+    figures = ngspice.run_deck(BENCHES / "slew.sp", stand_in(operating, c1=damped, floor=0.7), tmp_path / "slew",
+                               expect=["input_floor_v", "slew_v_per_us"])
+    assert figures["input_floor_v"] < 0.75
+    assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * 0.3 / 0.6, rel=0.01)
+
+
+def test_slew_edge_that_locks_past_the_floor_is_refused(tmp_path):
+    # the stand-in as it is rings more than 40 mV past the lower level, under its floor, where it
+    # stays, so the fall never ends at its level and the bench gives an error and no figure
+    with pytest.raises(ngspice.DeckError, match="ERROR: OUT did not settle at a step level"):
+        run("slew", tmp_path, ["slew_v_per_us"], floor=0.75)
 
 
 def test_slew_fall_is_read_after_the_down_step_when_the_rise_rings(tmp_path):

@@ -1,8 +1,11 @@
 * headstage slew bench: unity-gain step through the closed reset, up and down
 .param vdd=1.8
 .include trim_code.sp
-* 0.6 V centred on VCM, narrowed where VCM sits less than 0.3 V above the bottom of the swing
-.param sl_half={min(0.3, vcm - swing_low)} sl_low={vcm - sl_half} sl_high={vcm + sl_half}
+* 0.6 V centred on VCM, narrowed where VCM sits less than 0.3 V above the bottom of the swing or
+* above the lowest level that the unity-gain loop follows (sl_floor, set in .control)
+.param sl_floor=-1
+.param sl_half={min(0.3, vcm - max(swing_low, sl_floor))} sl_low={vcm - sl_half} sl_high={vcm + sl_half}
+.csparam sl_vcm_value={vcm} sl_swing_low={swing_low}
 
 Vsl_dd sl_vdd 0 {vdd}
 Vsl_ss sl_vss 0 0
@@ -22,21 +25,62 @@ Xsl_dut sl_vdd sl_vss sl_in sl_vcm sl_out sl_out sl_rst sl_rstb sl_ibias sl_trim
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
+
+* The OTA follows VCM in unity gain only down to where the input pair's IN side leaves saturation
+* (on SKY130 the mirror diode holds x0 near 0.95 V). Below that OUT locks near VSS, so VCM is swept
+* down from its own value. Where OUT moves more than 5 mV away from VCM, against its offset at VCM,
+* above the bottom of the swing, the lower step level is put 50 mV above the last level it followed.
+let sl_bottom = sl_vcm_value - 0.3
+set sl_top_text = "$&sl_vcm_value"
+set sl_bottom_text = "$&sl_bottom"
+dc vsl_cm $sl_top_text $sl_bottom_text -5m
+let sl_lag = abs(v(sl_out) - v(sl_vcm) - v(sl_out)[0] + v(sl_vcm)[0])
+let sl_index = 1
+let sl_count = length(sl_lag)
+while sl_index < sl_count
+  if sl_lag[sl_index] > 5e-3
+    break
+  end
+  let sl_index = sl_index + 1
+end
+if sl_index < sl_count
+  let input_floor_v = v(sl_vcm)[sl_index - 1]
+  print input_floor_v
+  if input_floor_v > sl_swing_low
+    let sl_floor_value = input_floor_v + 0.05
+    set sl_floor_text = "$&sl_floor_value"
+    alterparam sl_floor = $sl_floor_text
+    reset
+  end
+end
+
 tran 5n 45u
 let sl_step = vecmax(v(sl_vcm)) - v(sl_vcm)[0]
 let sl_10 = v(sl_vcm)[0] + 0.1 * sl_step
 let sl_90 = v(sl_vcm)[0] + 0.9 * sl_step
-* each edge is read from its own step on, so that ringing after the rise is not taken for the fall
+* Each edge is read from its own step on, so that ringing after the rise is not taken for the fall.
+* Its 90 % point is the last crossing before the next step, so that an OUT that shoots past its
+* level ahead of the electrode and rings back is timed until it stays past it.
 meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1 td=5u
-meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1 td=5u
+meas tran sl_r9 when v(sl_out)=$&sl_90 cross=last from=5u to=24.9u
 meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1 td=25u
-meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1 td=25u
+meas tran sl_f1 when v(sl_out)=$&sl_10 cross=last from=25u to=44.9u
+meas tran sl_rise_end find v(sl_out) at=24.9u
+meas tran sl_fall_end find v(sl_out) at=44.9u
+* supply current at its peak on the rise, the reference, the tail and what the output stage sources
+meas tran sl_idd_low min i(vsl_dd) from=5u to=24.9u
 let rise_v_per_us = 0.8 * sl_step / (sl_r9 - sl_r1) / 1e6
 let fall_v_per_us = 0.8 * sl_step / (sl_f1 - sl_f9) / 1e6
+let rise_supply_peak_ua = -1e6 * sl_idd_low
 let slew_v_per_us = rise_v_per_us
 if fall_v_per_us < rise_v_per_us
   let slew_v_per_us = fall_v_per_us
 end
-print rise_v_per_us fall_v_per_us slew_v_per_us
+* each edge must end within a tenth of the step of its level
+if abs(sl_rise_end - vecmax(v(sl_vcm))) > 0.1 * sl_step or abs(sl_fall_end - v(sl_vcm)[0]) > 0.1 * sl_step
+  echo "ERROR: OUT did not settle at a step level before the next step"
+else
+  print rise_v_per_us fall_v_per_us slew_v_per_us rise_supply_peak_ua
+end
 .endc
 .end
