@@ -58,6 +58,16 @@ w = 0.63
 l = 0.18
 fingers = 2
 
+[cb]
+w = 8.5
+l = 9.5
+units = 3
+
+# five pieces of 30 um, on another of the kit's widths than rz's
+[rb]
+w = 1.41
+l = 150.0
+
 # long enough to be drawn in three pieces
 [rz]
 w = 0.69

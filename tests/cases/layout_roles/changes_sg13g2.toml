@@ -59,7 +59,17 @@ w = 0.2
 l = 0.16
 fingers = 3
 
-# five pieces of 30 um, where the committed 60 um is three of 20
+[cb]
+w = 8.5
+l = 9.5
+units = 5
+
+# thirteen pieces of 35 um, where the committed 612 um is seventeen of 36
+[rb]
+w = 0.9
+l = 455.0
+
+# five pieces of 30 um, where the committed 35 um is one piece
 [rz]
 w = 0.7
 l = 150.0

@@ -46,6 +46,11 @@ change = {rz = {w = 0.5}}
 says = "rz.w = 0.5: the kit draws sky130_fd_pr__res_xhigh_po only at 0.35, 0.69, 1.41, 2.85, 5.73 um"
 
 [[case]]
+name = "rb_no_kit_width"
+change = {rb = {w = 1.0}}
+says = "rb.w = 1.0: the kit draws sky130_fd_pr__res_xhigh_po only at 0.35, 0.69, 1.41, 2.85, 5.73 um"
+
+[[case]]
 name = "cc_no_units"
 change = {cc = {units = 0}}
 says = "cc.units = 0"

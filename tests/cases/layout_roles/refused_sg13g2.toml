@@ -201,3 +201,8 @@ says = "trim_n.w = 0.295: a finger under 0.3 um must be a multiple of 10 nm"
 name = "rz_pieces_off_grid"
 change = {rz = {l = 50.0}}
 says = "rz.l = 50.0"
+
+[[case]]
+name = "rb_pieces_off_grid"
+change = {rb = {l = 613.0}}
+says = "rb.l = 613.0: drawn in 17 equal pieces, each must lie on the 5 nm grid"
