@@ -98,11 +98,12 @@ def operating_point(tmp_path, kit_name, sizes, corner_name):
                f"let mirror_gm = {mirror}[gm]",
                f"let mirror_id = abs({mirror}[{'id' if kit_name == 'sky130A' else 'ids'}])",
                "let cc = @c.xsd_dut.xcc.c1[capacitance]",
-               "print pair_gm mirror_gm mirror_id cc", ".endc"]
+               "let cb = @c.xsd_dut.xcb.c1[capacitance]",
+               "print pair_gm mirror_gm mirror_id cc cb", ".endc"]
     prepend = "\n".join([kits.header(kit, corner, "gmin=1e-15"), f".param vdd={corner.vdd}",
                          f'.include "{operating}"', f'.include "{netlist}"', *control])
     return ngspice.run_deck(CASES / "operating_point.sp", prepend, tmp_path / "run",
-                            expect=["pair_gm", "mirror_gm", "mirror_id", "cc"], init=kit.spiceinit_lines())
+                            expect=["pair_gm", "mirror_gm", "mirror_id", "cc", "cb"], init=kit.spiceinit_lines())
 
 
 def test_seed_figures_agree_with_an_operating_point(tmp_path, seeded):
@@ -112,6 +113,7 @@ def test_seed_figures_agree_with_an_operating_point(tmp_path, seeded):
     assert figures["pair_gm"] == pytest.approx(predicted["pair_gm"], rel=0.10)
     assert 2 * figures["mirror_id"] / figures["mirror_gm"] == pytest.approx(predicted["mirror_overdrive"], rel=0.10)
     assert figures["cc"] == pytest.approx(predicted["cc"], rel=0.10)
+    assert figures["cb"] == pytest.approx(predicted["cb"], rel=0.10)
 
 
 # the choices of the equations, on a small stand-in of the tables
@@ -163,8 +165,8 @@ def test_missing_budget_is_refused(tmp_path):
 def test_budget_without_a_figure_is_refused(tmp_path):
     (tmp_path / "sky130A").mkdir()
     text = (DESIGN / "sky130A" / "budget.toml").read_text()
-    assert text.count("zero_factor = 0.75\n") == 1
-    (tmp_path / "sky130A" / "budget.toml").write_text(text.replace("zero_factor = 0.75\n", ""))
+    assert text.count("zero_factor = 1.15\n") == 1
+    (tmp_path / "sky130A" / "budget.toml").write_text(text.replace("zero_factor = 1.15\n", ""))
     tables = gmid.load(DESIGN, "sky130A", root=ROOT)
     with pytest.raises(hand.SeedError, match="sky130A budget has no 'zero_factor'"):
         hand.seed("sky130A", tmp_path, tables)

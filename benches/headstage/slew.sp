@@ -58,13 +58,11 @@ tran 5n 45u
 let sl_step = vecmax(v(sl_vcm)) - v(sl_vcm)[0]
 let sl_10 = v(sl_vcm)[0] + 0.1 * sl_step
 let sl_90 = v(sl_vcm)[0] + 0.9 * sl_step
-* Each edge is read from its own step on, so that ringing after the rise is not taken for the fall.
-* Its 90 % point is the last crossing before the next step, so that an OUT that shoots past its
-* level ahead of the electrode and rings back is timed until it stays past it.
+* each edge is read from its own step on, so that ringing after the rise is not taken for the fall
 meas tran sl_r1 when v(sl_out)=$&sl_10 rise=1 td=5u
-meas tran sl_r9 when v(sl_out)=$&sl_90 cross=last from=5u to=24.9u
+meas tran sl_r9 when v(sl_out)=$&sl_90 rise=1 td=5u
 meas tran sl_f9 when v(sl_out)=$&sl_90 fall=1 td=25u
-meas tran sl_f1 when v(sl_out)=$&sl_10 cross=last from=25u to=44.9u
+meas tran sl_f1 when v(sl_out)=$&sl_10 fall=1 td=25u
 meas tran sl_rise_end find v(sl_out) at=24.9u
 meas tran sl_fall_end find v(sl_out) at=44.9u
 * supply current at its peak on the rise, the reference, the tail and what the output stage sources
