@@ -52,7 +52,7 @@ STAND_IN_VALUES = dict(
     gm1=10e-6, r1=10e6, c1=100e-12,
     gm2=2e-3, r2=50e3, c2=0.4e-12,
     cf=C_TARGET - TRIM_CODE * TRIM_UNIT, cunit=TRIM_UNIT, rleak_ss=1e30, rleak_dd=1e30,
-    ron=100.0, roff=1e14, edge=1e-3, floor=-10.0,
+    ron=100.0, roff=1e14, edge=1e-3, floor=-10.0, ceiling=10.0,
 )
 DC_GAIN = STAND_IN_VALUES["gm1"] * STAND_IN_VALUES["r1"] * STAND_IN_VALUES["gm2"] * STAND_IN_VALUES["r2"]
 
@@ -612,6 +612,22 @@ def test_slew_step_rises_above_the_lowest_level_the_loop_follows(tmp_path, floor
     assert floor - 0.02 < figures["input_floor_v"] <= floor
     step = 2 * (VCM - figures["input_floor_v"] - 0.05)
     assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.01)
+
+
+def test_slew_step_stays_under_the_highest_level_the_loop_follows(tmp_path):
+    # the same at the top: gm1 falls away over 1.1 V, which the sweep finds within 20 mV
+    damped = 4 * STAND_IN_VALUES["c1"]
+    reference = run("slew", tmp_path / "reference", ["slew_v_per_us"], c1=damped)
+    figures = run("slew", tmp_path / "ceiling", ["input_ceiling_v", "slew_v_per_us"], c1=damped, ceiling=1.1)
+    assert 1.1 <= figures["input_ceiling_v"] < 1.12
+    step = 2 * (figures["input_ceiling_v"] - 0.05 - VCM)
+    assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.01)
+
+
+def test_slew_without_room_for_a_step_is_refused(tmp_path):
+    # a floor 30 mV under VCM leaves no 50 mV of room below it
+    with pytest.raises(ngspice.DeckError, match="no step fits"):
+        run("slew", tmp_path, ["slew_v_per_us"], floor=VCM - 0.03)
 
 
 def test_slew_floor_under_the_swing_leaves_the_step_to_the_swing(tmp_path):

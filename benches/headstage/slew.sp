@@ -1,11 +1,12 @@
 * headstage slew bench: unity-gain step through the closed reset, up and down
 .param vdd=1.8
 .include trim_code.sp
-* 0.6 V centred on VCM, narrowed where VCM sits less than 0.3 V above the bottom of the swing or
-* above the lowest level that the unity-gain loop follows (sl_floor, set in .control)
-.param sl_floor=-1
-.param sl_half={min(0.3, vcm - max(swing_low, sl_floor))} sl_low={vcm - sl_half} sl_high={vcm + sl_half}
-.csparam sl_vcm_value={vcm} sl_swing_low={swing_low}
+* 0.6 V centred on VCM, narrowed to stay inside the declared swing and inside the range that the
+* unity-gain loop follows (sl_floor to sl_ceiling, set in .control)
+.param sl_floor=-1 sl_ceiling=100
+.param sl_half={min(0.3, min(vcm - max(swing_low, sl_floor), min(swing_high, sl_ceiling) - vcm))}
+.param sl_low={vcm - sl_half} sl_high={vcm + sl_half}
+.csparam sl_vcm_value={vcm} sl_swing_low={swing_low} sl_swing_high={swing_high}
 
 Vsl_dd sl_vdd 0 {vdd}
 Vsl_ss sl_vss 0 0
@@ -26,14 +27,16 @@ set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
 
-* The OTA follows VCM in unity gain only down to where the input pair's IN side leaves saturation
-* (on SKY130 the mirror diode holds x0 near 0.95 V). Below that OUT locks near VSS, so VCM is swept
-* down from its own value. Where OUT moves more than 5 mV away from VCM, against its offset at VCM,
-* above the bottom of the swing, the lower step level is put 50 mV above the last level it followed.
+* The OTA follows VCM in unity gain only as far as its input pair stays in saturation (on SKY130
+* the mirror diode holds x0 near 0.95 V, and under about 0.7 V OUT locks near VSS). So VCM is swept
+* from its own value 0.3 V down and 0.3 V up first. Where OUT moves more than 5 mV from VCM, against
+* its offset at VCM, inside the swing, the step keeps 50 mV inside the last level it followed.
+set sl_floor_text = "-1"
+set sl_ceiling_text = "100"
 let sl_bottom = sl_vcm_value - 0.3
-set sl_top_text = "$&sl_vcm_value"
-set sl_bottom_text = "$&sl_bottom"
-dc vsl_cm $sl_top_text $sl_bottom_text -5m
+set sl_start_text = "$&sl_vcm_value"
+set sl_end_text = "$&sl_bottom"
+dc vsl_cm $sl_start_text $sl_end_text -5m
 let sl_lag = abs(v(sl_out) - v(sl_vcm) - v(sl_out)[0] + v(sl_vcm)[0])
 let sl_index = 1
 let sl_count = length(sl_lag)
@@ -47,12 +50,38 @@ if sl_index < sl_count
   let input_floor_v = v(sl_vcm)[sl_index - 1]
   print input_floor_v
   if input_floor_v > sl_swing_low
-    let sl_floor_value = input_floor_v + 0.05
-    set sl_floor_text = "$&sl_floor_value"
-    alterparam sl_floor = $sl_floor_text
-    reset
+    let sl_bound = input_floor_v + 0.05
+    set sl_floor_text = "$&sl_bound"
   end
 end
+let sl_top = sl_vcm_value + 0.3
+set sl_end_text = "$&sl_top"
+dc vsl_cm $sl_start_text $sl_end_text 5m
+let sl_lag = abs(v(sl_out) - v(sl_vcm) - v(sl_out)[0] + v(sl_vcm)[0])
+let sl_index = 1
+let sl_count = length(sl_lag)
+while sl_index < sl_count
+  if sl_lag[sl_index] > 5e-3
+    break
+  end
+  let sl_index = sl_index + 1
+end
+if sl_index < sl_count
+  let input_ceiling_v = v(sl_vcm)[sl_index - 1]
+  print input_ceiling_v
+  if input_ceiling_v < sl_swing_high
+    let sl_bound = input_ceiling_v - 0.05
+    set sl_ceiling_text = "$&sl_bound"
+  end
+end
+let sl_room_low = sl_vcm_value - $sl_floor_text
+let sl_room_high = $sl_ceiling_text - sl_vcm_value
+if sl_room_low < 0.05 or sl_room_high < 0.05
+  echo "ERROR: the unity-gain loop follows VCM less than 0.1 V either side of it, so no step fits"
+end
+alterparam sl_floor = $sl_floor_text
+alterparam sl_ceiling = $sl_ceiling_text
+reset
 
 tran 5n 45u
 let sl_step = vecmax(v(sl_vcm)) - v(sl_vcm)[0]

@@ -13,9 +13,10 @@ Ehs_half half VSS VDD VSS 0.5
 Vhs_offset VCM offset dc {hs_offset}
 Rhs_noise offset plus {hs_rnoise}
 
-* first stage, whose gm falls away where IN goes under hs_floor, as an input pair's does when it
-* leaves saturation
+* first stage, whose gm falls away where IN goes under hs_floor or over hs_ceiling, as an input
+* pair's does when it leaves saturation
 Bhs_gm1 VSS first I = {hs_gm1} * v(plus, IN) * (0.5 + 0.5 * tanh((v(IN, VSS) - {hs_floor}) / 0.002))
++ * (0.5 - 0.5 * tanh((v(IN, VSS) - {hs_ceiling}) / 0.002))
 Rhs_1 first VSS {hs_r1} noisy=0
 Chs_1 first VSS {hs_c1}
 
