@@ -1,6 +1,7 @@
 """The quiescent bench: the class-AB output stage's resting current on both kits' committed netlists."""
 
 import pathlib
+import re
 import tomllib
 
 import pytest
@@ -23,13 +24,18 @@ def prepend(kit_name, corner="tt", netlist=None):
     kit = kits.kit(kit_name)
     folder = DESIGN / kit_name
     return "\n".join([kits.header(kit, corners(kit_name)[corner], "gmin=1e-15").rstrip(),
-                      f".param vdd={corners(kit_name)[corner].vdd!r}", f'.include "{folder / "operating.sp"}"',
-                      f'.include "{netlist or folder / "headstage.spice"}"'])
+                      f'.include "{folder / "operating.sp"}"', f'.include "{netlist or folder / "headstage.spice"}"'])
 
 
 def run(kit_name, folder, deck=BENCHES / "quiescent.sp", corner="tt", netlist=None, expect=("output_quiescent_ua",)):
-    return ngspice.run_deck(deck, prepend(kit_name, corner, netlist), folder, expect=["gmin_floor", *expect],
-                            init=kits.kit(kit_name).spiceinit_lines())
+    # the deck's own supply (SKY130's 1.8 V) would override a prepended one, so the corner's replaces it
+    folder.mkdir(parents=True, exist_ok=True)
+    written = ngspice.write_deck(deck, prepend(kit_name, corner, netlist), folder)
+    text, count = re.subn(r"(?m)^\.param vdd=1\.8$", f".param vdd={corners(kit_name)[corner].vdd!r}", written.read_text())
+    assert count == 1
+    written.write_text(text)
+    return ngspice.run_written(written, folder, expect=["gmin_floor", *expect], init=kits.kit(kit_name).spiceinit_lines(),
+                               named=deck)[0]
 
 
 def sizes(kit_name):

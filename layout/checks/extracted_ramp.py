@@ -3,6 +3,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -78,8 +79,15 @@ def main(argv=None):
             raise CheckError(f"operating point {operating} not found")
         prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
             [f'.include "{operating.resolve()}"', f'.include "{pathlib.Path(args.netlist).resolve()}"'])
-        figures = ngspice.run_deck(DECK, prepend, pathlib.Path(args.out), expect=FIGURES,
-                                   init=kit.spiceinit_lines())
+        folder = pathlib.Path(args.out)
+        folder.mkdir(parents=True, exist_ok=True)
+        written = ngspice.write_deck(DECK, prepend, folder)
+        # the deck's own supply is SKY130's; the corner's replaces it, as signoff's does
+        text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={corner.vdd!r}", written.read_text())
+        if count != 1:
+            raise CheckError(f"{DECK} does not set vdd once")
+        written.write_text(text)
+        figures = ngspice.run_written(written, folder, expect=FIGURES, init=kit.spiceinit_lines(), named=DECK)[0]
     except (CheckError, spec.SpecError, kits.KitError, ngspice.DeckError, KeyError, StopIteration) as error:
         print(f"extracted_ramp: FAIL {error}")
         return 1
