@@ -1,8 +1,8 @@
 Design review of the headstage
 ==============================
 
-The headstage plan has three sets of review findings, and the search and the SG13G2 layout
-added their own. The first (fourteen findings, in the plan's
+The headstage plan has three sets of review findings, and the search, the SG13G2 layout, the
+views, the crossing study and the class-AB output stage added their own. The first (fourteen findings, in the plan's
 own design review) changed the plan before design work. The second (three cases) came as an
 issue once the first design existed, and the third (findings 15 to 20) came from a review of the
 first layout. The tables keep each finding with the test, bench or run
@@ -390,10 +390,133 @@ and sizing the kT/C amplitude from each run's .noise turned up these cases.
      - The reset-closed loop's margin falls under 45 deg at the passive crossings: 42.3 deg on
        SKY130 and 28.5 on SG13G2 at ff_high_rc, 36.0 on SG13G2 at ss_low_rc. A poly Rz cannot
        follow the second stage's gm2; its length already balances the two crossings.
-     - None here: a nulling resistor that tracks 1/gm2 comes with the class-AB output stage.
+     - None here. The class-AB output stage kept a poly Rz, so a nulling resistor that tracks 1/gm2
+       is still the mend.
      - Open, listed in signoff/pending with the schematic sweeps of Rz and Cc.
    * - 39
      - The ramp bench parks OUT 70 mV under a 1.62 V supply for ramp_high, and reads 0.492 mV
        against 0.49479 on SKY130 at ff_hot_low.
      - None: the swing is declared for the nominal supply.
      - Open, listed in signoff/pending.
+
+Review of the class-AB output stage
+-----------------------------------
+
+The output stage's design section (doc/headstage.md, Class-AB output stage) was given, with the
+specification and the project's rows, to a reviewer who had no part in the design. The reviewer
+worked the cases by hand and with a behavioural ngspice model of ideal elements, not with the
+project's netlists or benches; figures marked "model" are the reviewer's. The section as reviewed
+had the sizes of commit 3047d72 (SG13G2 Rz 35 um, cb 8 units).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - SG13G2 slew at ss_hot on the bench's 0.2 V step is set by the reset loop's bandwidth
+       and by I_tail/Cc, not by the output stage; Cc from 16 to 20 units lowered both (model
+       0.46 V/us rising). The first extracted run read 0.470 V/us at ss_hot.
+     - high
+     - Rz 38 um and cb 10 units, from a schematic sweep of Rz, cb and rb (Cc at 16 units with
+       the larger gm left under 45 deg at ff_cold, see the attempts table).
+     - slew bench after extraction: 0.527 V/us at ss_hot (sign-off run of commit 80e52c9), SG13G2
+       datasheet (Results and Class-AB attempts).
+   * - 41
+     - The falling rates quoted (34 and 3.4 V/us) exceed I_tail/Cc and a 1 MHz loop. The slew
+       bench took OUT's first crossing of the 10 % level: OUT runs ahead of the electrode,
+       which sits behind the closed switches, and rings back. On SKY130 the fall to VCM - 0.3 V
+       (0.6 V) also left the unity-gain input range: at DC OUT sits at 0.25 V (tt) and 0.014 V
+       (ss_hot) with VCM at 0.6 V, because the IN-side pair device has no drain-source voltage
+       left against the mirror diode at 0.95 V. The class-A cell does the same; the old read hid it.
+     - high
+     - The bench refuses an edge that does not end within a tenth of the step of its level, and
+       sweeps VCM down and up first to find the range the loop follows within 5 mV
+       (input_floor_v, input_ceiling_v); the step keeps 50 mV inside it. Timing each edge until
+       OUT stayed past its 90 % level was tried and dropped, because it timed a 10 % bounce of
+       the fall on SG13G2 (0.318 V/us at tt). The fast fall itself is real: mn6 pulls OUT down
+       ahead of the electrode behind the closed switches. The floor is the mirror's headroom,
+       which the SKY130 re-size takes up.
+     - tests/test_benches.py (a stand-in whose gm1 falls away under a floor or over a ceiling, a
+       floor under the swing, no room for a step, an edge that locks past the floor); slew bench
+       at every corner; signoff/pending (saunter:probe:sky130_input_floor).
+   * - 42
+     - The peak current was worked out for 3.3 pF; the rising edge also charges Cc, so 0.5 V/us
+       needs (C_L + Cc) x 0.5 V/us, 3.1 uA on SKY130 and 3.2 uA on SG13G2.
+     - medium
+     - The section gives (C_L + Cc) x SR and the bound I_tail/Cc; the slew bench prints the
+       supply's peak on the rise.
+     - slew bench (rise_supply_peak_ua), doc/headstage.md.
+   * - 43
+     - fg keeps the memory of a large step for a few rb (cb + C_gg7) time constants, so an
+       integration that starts within them drifts: model 6.4 mV on SG13G2 when the reset opens
+       5 us after the start-up ramp, 29 uV at 40 us, and 1.0 to 1.3 mV after a 20 us reset from
+       a railed OUT.
+     - medium
+     - None in the cell: the start-up bench opens the reset 40 us after the ramp, and the tile
+       must leave the same after start-up and after a reset from a rail. Written into the
+       section and into the tile's pending row.
+     - start-up bench (tests/test_headroom.py, OUT within 1 mV of VCM one period after the
+       reset opens); the ramp and cds benches (first period after a reset at VCM); open for the
+       tile.
+   * - 44
+     - rb loads IBIAS, which also biases the tail: on an edge, up to about 58 nA (SKY130) and 34
+       nA (SG13G2) flows through rb (model), a fifth of the reference, and the tail follows.
+       Channels that share one IBIAS line would disturb each other's tail on a reset.
+     - medium
+     - None in the cell, whose benches all pass with it. The tile must give each channel its own
+       reference or show by a two-channel bench that a reset in one leaves the other's ramp in
+       its band; added to the tile's pending row.
+     - open for the tile (signoff/pending, saunter:block:tile).
+   * - 45
+     - The section put the rb corner 30 dB down the loop gain; it is 18 to 21 dB on SKY130 and
+       about 26 dB on SG13G2 (model), and the slow tail is close to the 1 mV band.
+     - medium
+     - Corrected in the section with each kit's corner.
+     - settle bench at every corner after extraction (reset_settle).
+   * - 46
+     - The integrator's loop crosses over near 200 kHz, above the rb corner at ss_hot, so it does
+       see the new gm2 and Rz; the section said it did not.
+     - medium
+     - Corrected; the phase margin rows are given at every corner.
+     - loop bench after extraction.
+   * - 47
+     - Cc from 16 to 20 units lowers SG13G2's gm1/(2 pi Cc) by a fifth, near the 1 MHz stretch
+       row.
+     - medium
+     - None: the ac bench's unity-gain figure, with the output stage's gm, keeps well above
+       1 MHz.
+     - ac bench after extraction.
+   * - 48
+     - rb's noise share on SG13G2 is about 2.4 nV/rtHz at 10 kHz, not below 1.
+     - low
+     - Corrected; it adds under 0.1 nV/rtHz in quadrature.
+     - noise bench, contributions by device.
+   * - 49
+     - mp7's gate leakage on SG13G2 (thin oxide, a few pA) moves fg by about 10 uV through
+       2 Mohm, not well under 1 uV.
+     - low
+     - Corrected; 10 uV moves the resting current by about 0.03 %.
+     - quiescent bench (the resting current within 5 % of the hand figure on both kits).
+   * - 50
+     - The planned SG13G2 reset window is about +-30 mV, not +-60 mV.
+     - low
+     - Corrected: the window is given for each kit.
+     - doc/headstage.md.
+   * - 51
+     - The section used 3.3 pF for the reset load where the plan budgets 3.5 pF, and did not say
+       why the class-A cells read half of 0.23 V/us.
+     - low
+     - Corrected: Cc is in the load of the rising edge.
+     - doc/headstage.md.
+
+The reviewer also checked and found holding: the resting current and the DC gain (fg at IBIAS's
+voltage at DC, also at 1.62 V and 1.08 V), mp0 to mp7 matching as before, the supply sums, mn6's
+current density on SG13G2, the coupling (0.815 and 0.81) and time constants (1.21 and 3.28 us),
+fg's room to fall, start-up without a floating node, and the reset-mode margin with the smaller Rz.
+A first attempt before the review, a leakage pseudo-resistor of two diode-connected PMOS in place
+of rb, left fg 0.19 V above IBIAS on SG13G2 through mp7's gate leakage; it is in the attempts table.

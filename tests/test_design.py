@@ -71,11 +71,23 @@ def test_every_bench_is_in_the_signoff_configuration(kit_name):
 
 
 def test_both_kits_hold_the_same_project_rows():
+    # but output_quiescent's limits and reason, which follow each kit's output stage
     rows = {}
     for kit_name, path in CONFIGS.items():
         config = tomllib.loads(path.read_text())
-        rows[kit_name] = [{key: value for key, value in entry.items()} for entry in config["spec"]]
+        rows[kit_name] = [{key: value for key, value in entry.items()
+                           if entry["name"] != "output_quiescent" or key not in ("min", "max", "reason")}
+                          for entry in config["spec"]]
     assert rows["ihp-sg13g2"] == rows["sky130A"]
+
+
+@pytest.mark.parametrize("kit_name", sorted(CONFIGS))
+def test_resting_current_row_brackets_the_mirrored_bias(kit_name):
+    # 20 % either side of ibias times load2's fingers over the bias diode's
+    row = next(entry for entry in tomllib.loads(CONFIGS[kit_name].read_text())["spec"] if entry["name"] == "output_quiescent")
+    sizes = tomllib.loads((ROOT / "designs" / "headstage" / kit_name / "sizes.toml").read_text())
+    rest = sizes["operating"]["ibias_ua"] * sizes["load2"]["fingers"] / sizes["bias"]["fingers"]
+    assert row["min"] == pytest.approx(0.8 * rest) and row["max"] == pytest.approx(1.2 * rest)
 
 
 @pytest.mark.parametrize("deck", BENCH_DECKS, ids=lambda path: path.stem)

@@ -139,8 +139,8 @@ def test_committed_view_is_the_headstage(kit):
 
 
 def test_sizes_of_the_views():
-    assert read_lef(committed("sky130A"))["headstage"].size == (62.52, 272.2)
-    assert read_lef(committed("ihp-sg13g2"))["headstage"].size == (75.26, 246.9)
+    assert read_lef(committed("sky130A"))["headstage"].size == (63.32, 320.87)
+    assert read_lef(committed("ihp-sg13g2"))["headstage"].size == (85.04, 350.32)
 
 
 # edited copies

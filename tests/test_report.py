@@ -136,8 +136,8 @@ def test_measure_takes_another_sizes_file(tmp_path):
     assert done.returncode == 0, done.stderr[-2000:]
     folder = tmp_path / "out" / "headstage" / "sky130A-seed"
     assert (folder / "measure.md").read_text().startswith("# headstage on sky130A, seed.toml")
-    # the seed's Rz is 23 um where the committed sizes have 30 um
-    assert "l=23.0" in (folder / "headstage.spice").read_text()
+    # the seed's second stage has two fingers where the committed sizes have one
+    assert "xmn6 OUT x1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.0 l=1.0 m=2 " in (folder / "headstage.spice").read_text()
 
 
 def test_measure_refuses_a_missing_sizes_file(tmp_path):

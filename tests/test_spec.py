@@ -23,7 +23,8 @@ def test_sky130_configuration_reads_locked_and_project_rows():
     assert [corner.name for corner in loaded.corners] == ["tt", "ss_hot", "ff_cold"]
     assert not loaded.row("ramp").project and not loaded.row("offset_sigma").project
     assert loaded.row("ramp_low").project and loaded.row("reset_noise").project
-    assert [row.name for row in loaded.rows if row.project][:3] == ["reset_phase_margin", "ramp_low", "ramp_high"]
+    assert [row.name for row in loaded.rows if row.project][:4] == ["reset_phase_margin", "output_quiescent", "ramp_low",
+                                                                     "ramp_high"]
     assert loaded.row("trim_code").reason.startswith("one code to spare")
     assert loaded.row("supply_current").about == "headstage supply current, bias reference included"
     assert loaded.includes == (ROOT / "designs" / "headstage" / "sky130A" / "operating.sp",)
@@ -31,7 +32,8 @@ def test_sky130_configuration_reads_locked_and_project_rows():
 
 def test_sky130_benches_in_file_order():
     benches = spec.load(CONFIG).benches
-    assert list(benches) == ["op", "ac", "loop", "noise", "leak", "ktc", "ramp", "settle", "slew", "offset", "cds"]
+    assert list(benches) == ["op", "ac", "loop", "noise", "leak", "ktc", "ramp", "settle", "slew", "offset", "cds",
+                             "quiescent"]
     assert benches["ramp"] == ROOT / "benches" / "headstage" / "ramp.sp"
     assert all(deck.is_absolute() and deck.is_file() for deck in benches.values())
 

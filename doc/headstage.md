@@ -5,8 +5,8 @@ one 62.5 us period of the 16 kHz clock moves the output by I*T/C_F = 0.52083 mV.
 MIM part and a four-bit binary trim, set once for each chip, that takes out the kit's MIM spread. It follows
 the capacitive-feedback headstage of the Lehigh readout ("An Integrated Transimpedance Ion
 Channel Current CMOS Amplifier", section 4.1.1), rebuilt on sky130A at 1.8 V. The amplifier is
-a two-stage Miller OTA, and a T-switch across C_F resets the integrator when the output nears a
-rail. The differentiator downstream takes the difference of samples one period apart, so the
+a two-stage Miller OTA with a class-AB output stage, and a T-switch across C_F resets the
+integrator when the output nears a rail. The differentiator downstream takes the difference of samples one period apart, so the
 reset pedestal and its kT/C noise cancel.
 
 The netlist is rendered from designs/headstage/headstage.sp.j2 with the sizes in
@@ -25,8 +25,10 @@ the seed, the winner and the extracted winner side by side.
 | xmp1, xmp2 | pfet_01v8_lvt | 8/1, 16 each | input pair (IN on the diode side), own n-well at `tail` |
 | xmn3, xmn4 | nfet_01v8 | 1.5/20, 1 | mirror load |
 | xmn6 | nfet_g5v0d10v5 | 8/1, 1 | second stage |
-| xmp7 | pfet_01v8 | 2/4, 3 | second-stage load, 0.75 uA |
-| xrz | res_xhigh_po | 0.35/38 | nulling resistor, 280 kohm at tt (322 at ss_hot, 238 at ff_cold) |
+| xmp7 | pfet_01v8 | 2/4, 3 | class-AB pull-up, gate on fg, 0.75 uA at rest |
+| xcb | cap_mim_m3_1 | 2 units of 10x10 | couples x1 to fg, 0.41 pF at tt, top plate on fg |
+| xrb | res_xhigh_po | 0.35/288, drawn in 9 pieces | holds fg at IBIAS's voltage, 2.12 Mohm at tt (2.44 at ss_hot, 1.81 at ff_cold) |
+| xrz | res_xhigh_po | 0.35/22 | nulling resistor, 162 kohm at tt (186 at ss_hot, 138 at ff_cold) |
 | xcc | cap_mim_m3_1 | 9 units of 10x10 | Miller capacitor, 1.85 pF |
 | xcf | cap_mim_m3_1 | 4 units of 7.6x7.6 | fixed part of C_F, 480.5 fF, top plate on IN |
 | xct0 to xct3 | cap_mim_m3_1 | 1, 2, 4 and 8 units of 2.4x2.4 | binary trim of C_F, 13.0 fF a unit, top plates on IN |
@@ -52,6 +54,118 @@ less its threshold, at most about 0.95 V), so FB is never tied to VCM through S2
 S1 sits in an isolated p-well tied to VCM inside a deep n-well, so its junctions on IN carry no
 bias with the reset open. Capacitors and the bias are ordinary kit devices; no ideal element is
 in the cell.
+
+## Class-AB output stage
+
+The class-A second stage sourced a fixed 0.75 uA into OUT. A rising edge through the closed reset
+charges OUT's load and the Miller capacitor together (about 3.5 pF and 1.9 pF on SKY130), so it
+rose at 0.75 uA / 5.4 pF, about 0.14 V/us: the extracted cells read 0.122 V/us on SKY130 and
+0.131 V/us on SG13G2 at ss_hot, against the slew_rate row's 0.5. The output stage is now a
+quasi-floating-gate push-pull on both kits. The first stage is unchanged.
+
+| Instance | Between | Job |
+|---|---|---|
+| xmn6 | OUT and VSS, gate x1 | pull-down, as before |
+| xmp7 | OUT and VDD, gate fg | pull-up; its gate is fg, no longer IBIAS |
+| xcb | fg and x1, MIM, top plate on fg | carries x1's moves onto fg |
+| xrb | IBIAS and fg, poly | holds fg at IBIAS's voltage at rest |
+
+When x1 falls on a rising edge, mn6 turns off and fg falls with it, so mp7 sources several times
+its resting current. When x1 rises, mn6 sinks and fg rises, so mp7 turns down.
+
+### Resting current
+
+cb passes no DC, so at rest fg sits at IBIAS's voltage, less rb times mp7's gate leakage (a few pA
+on SG13G2's thin oxide, about 10 uV through 2 Mohm, 0.03 % of the current; less on SKY130). mp7
+then mirrors the bias diode by its fingers, with the same finger and length, as the class-A load
+did: 3 x 0.25 = 0.75 uA on SKY130 and 5 x 0.25 = 1.25 uA on SG13G2. So the resting current holds
+over corners, temperature and a 10 % low supply exactly as the old load's did, and only the
+drain-source voltages of mp0 and mp7 differ (a few per cent through channel-length modulation).
+The quiescent bench reads it at OUT with mn6 turned off: 0.749 uA on SKY130 and 1.254 uA on SG13G2
+at every locked corner on the schematic (Results has the extracted figures).
+
+SG13G2 spends 0.5 uA more than its class-A cell on the output stage (supply 3.74 uA against 4),
+because its reset loop needs the larger gm (below). mn6 has 33 fingers in place of 20, so it runs
+at the current density it had and x1 rests where it did, next to the mirror diode.
+
+### Peak current and time constant
+
+A rise at 0.5 V/us needs (C_L + Cc) x 0.5 V/us: 2.7 uA on SKY130 (3.5 pF and 1.9 pF at tt) and
+3.3 uA on SG13G2 (3.5 pF and 3.0 pF). The first stage can move x1 no faster than I_tail/Cc, which
+is 1.5 V/us on SKY130 and 0.74 V/us on SG13G2 at tt, so that is the ceiling of the slew on a large
+step. fg moves by k = cb / (cb + C_gg7) of x1's move, 0.81 on SKY130 (cb 2 units, 0.47 pF at ss_hot,
+against mp7's 107 fF) and 0.84 on SG13G2 (10 units, 1.67 pF, against 308 fF). x1 rests at about
+0.72 to 0.77 V on SKY130 and 0.46 V on SG13G2, and the mirror can pull it to VSS, so fg can fall by
+about 0.55 V and 0.38 V; a rise needs a small part of that (the reviewer's model moved fg by 0.12 V and 0.07 V). The
+slew bench prints the supply's peak on the rise: 8.9 uA on SKY130 and 6.2 uA on SG13G2 at tt on
+the extracted cells, which is the tail, the reference and mp7's peak.
+
+The coupling decays with rb (cb + C_gg7): 1.4 us on SKY130 (rb 2.44 Mohm) and 4.3 us on SG13G2
+(rb 2.16 Mohm) at ss_hot, from the kit's sheet and MIM figures, a corner at 110 kHz and 37 kHz; at
+ff_cold both are about 40 % shorter. An edge of
+the slew bench takes well under 1 us, so most of the coupling holds through it. While it decays,
+the first stage keeps pulling x1 down.
+
+### Loop and noise
+
+Above the rb corner the output stage's transconductance is mn6's plus k times mp7's, so the second
+pole moves up, and Rz, sized for mn6's gm alone, put its zero too low: on the SKY130 schematic
+the reset-mode margin fell from 56 to 36 deg at tt with Rz left at 38 um. Rz goes to 22 um on SKY130, and on SG13G2 to
+38 um with Cc at 20 units instead of 16 (the attempts below). The hand equations take the
+output stage's gm as mn6's plus k times mp7's. The integrator's loop crosses over near 200 kHz
+(reviewer's model), above the rb corner at ss_hot, so it sees the new gm and Rz as well; its phase margin rows are in
+Results. Below the corner mp7 is a plain mirror load, so the DC gain and the systematic offset are
+those of the class-A cell.
+
+The pole and zero at the rb corner sit where the reset-mode loop gain is only 18 to 21 dB on
+SKY130 and about 26 dB on SG13G2 (reviewer's model), so their slow tail is close to the 1 mV band
+of reset_settle; the settle bench reads it at every corner (Results).
+
+rb's thermal noise, sqrt(4kT rb) = 190 nV/rtHz, reaches fg only below its corner and is divided by
+the first stage's gain when referred to IN: at 10 kHz its share is about 1 nV/rtHz on SKY130 and
+2.4 nV/rtHz on SG13G2, under 0.1 nV/rtHz in quadrature with the rest.
+
+### Start-up, low supply and what fg remembers
+
+fg has a DC path at all times, so nothing floats at start-up. At 10 % low supply the resting
+current does not move and mp7's headroom at the top of the swing is the class-A load's.
+
+fg does keep the memory of a large step for a few time constants. If the reset opens while it
+decays, x1 is still moving and the integration drifts: the reviewer's model gives 6.4 mV on SG13G2
+when the reset opens 5 us after the start-up ramp, 29 uV at 40 us, and about 1 mV after a reset
+from a railed OUT (tens of uV on SKY130). The start-up bench opens the reset 40 us after the
+ramp and finds OUT within 1 mV of VCM one period later. The tile must leave as long after start-up
+and after a reset from a rail.
+
+rb also loads IBIAS, which biases the tail: on an edge a few tens of nA flow through it (model: up
+to 58 nA on SKY130 and 34 nA on SG13G2), a fifth of the reference, and the tail follows until fg
+has settled. Channels that share one IBIAS line would disturb each other this way, so the tile
+must give each its own reference or show that it does not matter.
+
+### The planned window reset
+
+In the planned chain a channel is reset once OUT leaves a window of about +-60 mV around VCM on
+SKY130 (about +-30 mV on SG13G2), so a reset moves OUT by that much, not by the row's 0.6 V. A
+60 mV step steers about half the tail (the pair runs at a gm/ID near 18, so tanh(60 mV x 18 / 2) =
+0.5), so such a reset is mostly small-signal: its time is set by the reset-mode bandwidth, about
+1 us, not by the slew (the model settles a 60 mV step in 0.7 to 1.2 us, against 1.3 to 5.2 us for
+the class-A cell). What the class-AB stage buys is the large step: a reset from the ends of the
+swing, which the settle bench times, and the rising edge of the slew row.
+
+### The slew bench and the input range
+
+The slew bench steps VCM in unity gain through the closed reset and times each edge of OUT from
+10 % to 90 %. On SKY130 the unity-gain loop does not follow VCM down to 0.6 V, the lower level of
+the old 0.6 V step: with IN there the IN-side pair device has no drain-source voltage left against
+the mirror diode at 0.95 V, and at DC OUT sits at 0.25 V (tt) or locks at 0.014 V (ss_hot). The
+class-A cell does the same; the bench read only the first crossing of each edge and missed it. The
+bench now sweeps VCM down from its own value first, takes the lowest level that OUT follows within
+5 mV (input_floor_v: 0.70 to 0.78 V on SKY130 over the corners), and starts the step 50 mV above it
+where that is above the bottom of the swing. It sweeps up as well, and at ss_hot OUT follows only
+to 1.045 V (input_ceiling_v), so the SKY130 step is 0.15 to 0.3 V. It also refuses
+an edge that does not end at its level. On SG13G2 the floor lies under the swing, and the step is
+the 0.2 V it was. The floor is the mirror's headroom, which also sets SKY130's systematic offset and
+which the SKY130 re-size takes up.
 
 ## Sizing
 
@@ -86,6 +200,11 @@ IN that the search adds (25 fF from IN to FB and 1 fF a trim unit). The extracte
 sign-off run under Results. The search asks the schematic for 10 deg beyond the reset-mode
 limit, because extraction takes 6 to 8 deg from it. The winner's noise is 5.7 % under the limit on the
 schematic and 4.8 % after extraction, short of our goal of 10 %.
+
+This table is of the class-A cell. The class-AB output stage kept every size the search chose but
+Rz, which went from 38 to 22 um, and added cb and rb from the seed (Class-AB output stage), so
+sizes.toml is no longer the search's output alone. The search runs again on this topology in the
+SKY130 re-size.
 
 ## C_F trim
 
@@ -175,12 +294,15 @@ takes a multiple of four`). It refuses:
 | fingers, units, bits | not a whole number of at least 1 (2.0 too) |
 | pair fingers | not a multiple of four |
 | any W or L | off the 5 nm grid, or changed by the kit's own check of that device (a fet narrower than 0.42 um or shorter than its model allows, a MIM side under 2 um or over 30 um) |
-| rz W | not one of the widths the kit draws its resistor at (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
-| model | a fet of the wrong polarity for its role, no resistor for rz, or a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
+| rz or rb W | not one of the widths the kit draws its resistor at (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
+| model | a fet of the wrong polarity for its role, no resistor for rz or rb, or a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
 
 A [switch_in] table, where a sizes file gives one, sizes S1 apart from S2 and S3, as the
-template does. A long Rz is drawn in an odd number of equal pieces of at most 40 um, each rounded
-to the grid, so a Rz longer than 40 um may be drawn up to a few nanometres off its length.
+template does. A long Rz or rb is drawn in an odd number of equal pieces of at most 40 um, each
+rounded to the grid, so a resistor longer than 40 um may be drawn up to a few nanometres off its
+length; the hand equations pick rb's length so that its pieces are whole micrometres (288 um in 9
+pieces of 32). rb and cb are drawn below Cc: rb as its own block of pieces between IBIAS and fg,
+and cb as a MIM array with its top plates on fg and its bottom plates on x1.
 
 tests/test_layout_roles.py builds the layout once for each role with every number of that role
 changed (tests/cases/layout_roles/changes.toml) and runs `signoff run --only lvs` on it, on two
@@ -221,7 +343,8 @@ The noise bench takes its voltage noise at code 15 and its current noise at both
 | ktc | reset closed, noise across C_F from 1 Hz to 100 GHz | reset_noise_uv, kt_out_v (OUT at the operating point) |
 | ramp | .noise across C_F with the reset closed for the kT/C amplitude; the trim procedure above with two 100 pA runs; .noise again at the chosen code; then reset released at 10.5 us, 5 pA from 17.5 us; OUT's fall over 62.5 us near VCM, then parked near 0.25 V and near 1.55 V; reset closed from the top at 380.5 us | ktc_amplitude_uv (twice), trim_cal_mv, trim_first, trim_check_mv, trim_exact, trim_code, ramp_mv, ramp_low_mv, ramp_high_mv, reset_kick_mv |
 | settle | OUT parked at swing_low + 0.05 V, reset closed by the port rules and held 40 us; OUT at the end of the hold is the reset level; then the same from min(swing_high, VDD - 0.2 V) - 0.05 V | reset_settle_us (bottom, then top), time from RSTB's fall until OUT stays within 1 mV of the level |
-| slew | unity gain through the closed reset, 0.6 V step on VCM; each edge read from its own step, so that ringing after the rise is not taken for the fall | slew_v_per_us (the slower edge) |
+| slew | unity gain through the closed reset; VCM first swept down from its own value to find the lowest level OUT follows within 5 mV, then a 0.6 V step on VCM, narrowed to stay above the bottom of the swing and 50 mV above that level; each edge read from 10 % to 90 % of its own step; an edge that does not end within a tenth of the step of its level is an error | slew_v_per_us (the slower edge), rise_v_per_us, fall_v_per_us, input_floor_v (where OUT stops following), rise_supply_peak_ua (the supply's peak on the rise) |
+| quiescent | open loop, reset open, IN 0.15 V and then 0.3 V under VCM so that mn6 is off, OUT held at VCM by a source; the current that mp7 sources into it; an error where the two readings differ by more than 1 % or the current is not positive | output_quiescent_ua, open_supply_ua |
 | offset | unity gain through the closed reset; without mismatch at every corner, and 30 mismatch samples at tt | offset_mv, signed |
 | cds | .noise for the kT/C amplitude as in the ramp bench; reset released, no input, two samples 62.5 us apart | ktc_amplitude_uv, residual_uv, a magnitude |
 
@@ -298,46 +421,54 @@ ss_hot, 0.07 pF of wiring and about 0.3 pF of the pair's gate.
 
 ## Results
 
-Sign-off run of the sizes of commit a9f6635 (`signoff run signoff/headstage_sky130.toml`,
-extracted netlist with RC parasitics). DRC, LVS, extraction, lock and rebuilt pass, and every
-binding row and project row is met at every corner. The area is 62.5 um by 272.2 um (17018 um2).
+Sign-off run of commit 80e52c9 (`signoff run signoff/headstage_sky130.toml --out
+build/signoff-main/sky`, extracted netlist with RC parasitics), the class-AB cell. DRC, LVS,
+extraction, lock and rebuilt pass, and every binding row and project row is met at every corner.
+The area is 63.3 um by 320.9 um (20317 um2; the class-A cell was 62.5 um by 272.2 um).
 The run ends in SIGNOFF OPEN, because two planted faults survive and one cannot be judged by
-signoff (Faults). Where a bench prints a figure for codes 0 and 15, the table gives the worse.
-The .ci/run of commit 3329b18 on a clean clone held to two cores (1141 s in all) gave the same
-figures, but for those that ride on trnoise (ramp and ramp_low within 0.0001 mV, reset_kick
-within 0.03 mV, cds_residual within 1e-9 uV).
+signoff (Faults). Where a bench prints a figure for codes 0 and 15, the table gives the worse. The
+class-A cell's figures are in the sizing table above (extracted column) and in the attempts below.
+The output_quiescent row came with the quiescent bench after this run; its figures are from
+`signoff sim signoff/headstage_sky130.toml quiescent -j 3` on the same extracted netlist. The
+sign-off run of commit 9400825, which has the row, reads the same quiescent figures and ends in
+SIGNOFF OPEN on the same faults; its other figures agree with this run's but for those that ride on
+trnoise (the ramp rows within 0.001 mV, reset_kick within 0.02 mV, cds_residual within 0.1 uV).
 
 | Row | Limit | tt | ss_hot | ff_cold | Hand estimate |
 |---|---|---|---|---|---|
 | supply_current (uA) | at most 4 | 3.733 | 3.737 | 3.733 | 3.75 (0.25 + 2.75 + 0.75) |
-| dc_gain (dB) | at least 70 | 78.71 | 78.45 | 78.40 | 78.5 at tt |
-| phase_margin (deg) | at least 55 | 101.9 | 96.3 | 104.2 | 121 at tt |
-| input_noise (nV/rtHz) | at most 60 | 53.57 | 57.12 | 52.79 | 36 thermal at ss_hot |
-| leakage at 27 C (pA) | at most 0.5 | 0.0040 | 0.0044 | 0.0038 | a floor, see below |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5167 | 0.5191 | 0.5244 | 0.52083 within 1.2 % |
-| reset_phase_margin (deg) | at least 45 | 48.2 | 50.5 | 50.2 | |
-| ramp_low (mV) | as ramp | 0.5164 | 0.5187 | 0.5241 | |
-| ramp_high (mV) | as ramp | 0.5170 | 0.5190 | 0.5240 | |
+| dc_gain (dB) | at least 70 | 78.71 | 78.46 | 78.42 | 78.5 at tt |
+| phase_margin (deg) | at least 55 | 98.7 | 101.7 | 93.6 | |
+| input_noise (nV/rtHz) | at most 60 | 53.56 | 57.10 | 52.79 | 36 thermal at ss_hot |
+| leakage at 27 C (pA) | at most 0.5 | 0.0037 | 0.0038 | 0.0037 | a floor, see below |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5168 | 0.5194 | 0.5245 | 0.52083 within 1.2 % |
+| reset_phase_margin (deg) | at least 45 | 53.6 | 56.6 | 52.5 | |
+| output_quiescent (uA) | 0.6 to 0.9 | 0.749 | 0.749 | 0.748 | 0.75 (3 x 0.25) |
+| ramp_low (mV) | as ramp | 0.5164 | 0.5186 | 0.5242 | |
+| ramp_high (mV) | as ramp | 0.5170 | 0.5200 | 0.5250 | |
 | trim_code | 1 to 14 | 7 | 2 | 13 | 7, 2, 13 (C_F trim) |
-| reset_settle (us), bottom and top | at most 20 | 9.15, 7.45 | 9.71, 8.25 | 8.27, 6.70 | |
-| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.36 | 2.85 | 3.44 | |
-| slew_rate (V/us), stretch | at least 0.5 | 0.145 | 0.122 | 0.154 | 0.23 (0.75 uA into 3.3 pF) |
-| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.063 | 0.050 | 0.101 | |
-| offset_sigma (mV), stretch | at most 1 | 1.42 (30 samples) | | | |
-| cds_residual (uV), stretch | at most 100 | 0.5 | 4.7 | 0.2 | 6 at ss_hot from 0.06 pA over one period |
-| systematic_offset (mV), stretch | -1 to 1 | -4.76 | -6.98 | -4.13 | |
+| reset_settle (us), bottom and top | at most 20 | 6.29, 7.09 | 6.23, 7.69 | 6.27, 6.46 | |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 2.81 | 2.46 | 2.78 | |
+| slew_rate (V/us), stretch | at least 0.5 | 1.09 | 0.785 | 1.03 | I_tail/Cc = 1.5 |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.064 | 0.051 | 0.102 | |
+| offset_sigma (mV), stretch | at most 1 | 1.22 (30 samples) | | | |
+| cds_residual (uV), stretch | at most 100 | 0.4 | 4.9 | 0.1 | 6 at ss_hot from 0.06 pA over one period |
+| systematic_offset (mV), stretch | -1 to 1 | -4.76 | -6.98 | -4.12 | |
 | input_noise_1k (nV/rtHz), stretch | at most 100 | 106.7 | 107.9 | 108.0 | |
 | inband_current_noise (pA), stretch | at most 0.1 | 0.110 | 0.118 | 0.107 | 0.129 at ss_hot (Noise) |
-| reset_kick (mV), stretch | at most 60 | 34.7 | 33.7 | 35.5 | |
-| reset_noise (uV), stretch | at most 300 | 126.2 | 144.4 | 100.2 | 83 from the switches at tt |
+| reset_kick (mV), stretch | at most 60 | 41.2 | 41.1 | 41.0 | |
+| reset_noise (uV), stretch | at most 300 | 109.7 | 126.8 | 90.1 | 83 from the switches at tt |
 
-The stretch rows with misses are listed in signoff/pending, and the sizing tool will size for
-them. The ramp and cds figures vary slightly from run to run because trnoise does not repeat.
-The loop crosses over at 412 to 506 kHz at code 0 and at 683 to 939 kHz at code 15, and at 1.38
-to 1.91 MHz with the reset closed. The offset spread rose from 1.13 mV with the first hand sizes
-to 1.42 mV, with the same pair and mirror. Thirty samples give a sigma to about 13 %, and the
-extracted netlist draws each finger anew, so the two runs differ in their draws as well as in the
-second stage.
+The slew bench's sweeps find the unity-gain loop following VCM from 0.705, 0.775 and 0.70 V up
+(input_floor_v at tt, ss_hot and ff_cold) and, at ss_hot, up to 1.045 V (input_ceiling_v), so its
+steps are 0.29, 0.15 and 0.3 V. The rise is the slower edge at every corner; the fall reads 16.5,
+3.4 and 18.4 V/us, because mn6 pulls OUT down ahead of the electrode behind the closed switches.
+The supply's peak on the rise is 8.9, 6.8 and 9.3 uA. The class-AB stage moved the reset-mode
+margin from 48.2 to 53.6 deg at tt and the slew from 0.145 to 1.09 V/us there; the noise, offset,
+ramp and leakage rows are those of the class-A cell within a few hundredths. The stretch rows with
+misses are listed in signoff/pending, and the SKY130 re-size takes them up. The ramp and cds
+figures vary slightly from run to run because trnoise does not repeat. Thirty samples give a sigma
+to about 13 %, and the extracted netlist draws each finger anew.
 
 The 27 C leakage figures are not measurements. The leak bench reads the current in the 1 Ohm
 resistor that holds IN, and the round-off of a node near 0.9 V is about 1e-16 V (2^-53 of it), so
@@ -345,29 +476,49 @@ one step of the figure is about 0.1 fA. The figures above are 38 to 44 such step
 schematic reads 0.2 fA, itself two steps. What they show is that the leakage at 27 C lies below
 about 5 fA, a hundredth of the limit.
 
+### Class-AB attempts
+
+scripts/class_ab_attempts.py writes each attempt's schematic netlist to doc/class_ab/sky130A/ and
+measures it with `saunter measure --netlist NETLIST --no-samples` at the three locked corners. The
+table is the script's output at commit 80e52c9 (doc/class_ab/sky130A.md), with the current benches.
+Each cell gives tt / ss_hot / ff_cold, on the schematic. The sign-off figures of the committed cell
+are in the table above.
+
+| Attempt | supply (uA) | phase_margin (deg) | reset_phase_margin (deg) | slew_rate (V/us) | reset_settle (us) | input_noise (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| A0: class-A cell of commit 41a4ab4 | 3.732 / 3.736 / 3.732 | 108.2 / 103.1 / 107.7 | 55.7 / 57.6 / 57.3 | 0.165 / 0.157 / 0.173 | 8.76 / 9.33 / 7.89 | 53.12 / 56.62 / 52.36 |
+| A1: fg held by two diode-connected pfet_01v8_lvt back to back, cb 3 units, Rz 22 um | 3.732 / 3.736 / 3.732 | 102.5 / 105.8 / 97.2 | 54.5 / 58.2 / 52.8 | 1.65 / 1.26 / 1.47 | 6.95 / 7.50 / 6.34 | 53.38 / 56.98 / 52.61 |
+| A2: rb 72 um (0.5 Mohm at tt), cb 2 units, Rz 22 um | 3.732 / 3.736 / 3.732 | 94.0 / 96.6 / 89.2 | 60.8 / 62.5 / 59.1 | 0.896 / 0.561 / 0.761 | 7.23 / 8.11 / 6.52 | 53.12 / 56.62 / 52.36 |
+| A3, committed: rb 288 um (2.1 Mohm), cb 2 units, Rz 22 um | 3.732 / 3.736 / 3.732 | 100.2 / 103.3 / 95.0 | 59.4 / 62.0 / 58.2 | 1.36 / 0.974 / 1.26 | 7.04 / 7.64 / 6.42 | 53.11 / 56.60 / 52.36 |
+
+A0 slews at 0.16 V/us, the class-A load's current into OUT's load and Cc. A1 meets every row on
+SKY130, but its DC point rests on leakage: the pseudo-resistor's off current against the
+junctions on fg. On SG13G2 the same circuit left fg 0.19 V above IBIAS through mp7's gate leakage,
+and the loop lost its margin there, so we rejected it for both kits. A2 shows the time constant at
+work: with a quarter of rb the coupling decays within the edge, and the slew at ss_hot is 0.56
+V/us, too little to keep after extraction. A3 is the committed cell. Before these runs, Rz at the
+class-A cell's 38 um with the pseudo-resistor read 36 deg of reset-mode margin at tt, which is why
+every attempt after A0 has Rz at 22 um.
+
 ### kT/C amplitude by corner
 
-Sign-off run of commit 3d15bf0 (`signoff run signoff/headstage_sky130.toml`, the benches with the
-kT/C amplitude sized from .noise, the nodesets and the slew edges read from their own steps; the
-sizes and layout are those of the table above). It ends in SIGNOFF OPEN with the same three faults
-open and every binding and project row met. Each figure lies within 0.4 deg, 0.04 MHz, 0.02 dB
-and 0.0002 mV of the table above, and reset_noise within 0.9 uV; the largest moves are
-phase_margin at ff_cold (104.6 deg) and unity_gain_bandwidth at ff_cold (3.48 MHz). The amplitude
-that each run sized:
+The amplitude that each run of the sign-off above sized:
 
 | Corner | ramp, start code | ramp, chosen code | cds | ktc bench | sqrt(kT/C_F), C_F = 0.6 pF |
 |---|---|---|---|---|---|
-| tt, 27 C | 126.2 uV (code 7) | 126.2 uV (code 7) | 126.2 uV | 126.2 uV | 83.1 uV |
-| ss_hot, 85 C | 144.6 uV (code 7) | 150.0 uV (code 2) | 144.6 uV | 144.6 uV | 92.5 uV |
-| ff_cold, 0 C | 101.0 uV (code 7) | 99.2 uV (code 13) | 101.0 uV | 101.1 uV | 79.3 uV |
+| tt, 27 C | 109.6 uV (code 7) | 109.6 uV (code 7) | 109.6 uV | 109.7 uV | 83.1 uV |
+| ss_hot, 85 C | 126.7 uV (code 7) | 130.4 uV (code 2) | 126.7 uV | 126.8 uV | 92.5 uV |
+| ff_cold, 0 C | 90.1 uV (code 7) | 89.0 uV (code 13) | 90.1 uV | 90.1 uV | 79.3 uV |
 
 At the start code the ramp and cds benches read the ktc bench's figure within 0.1 %, as the
-stand-in test asks. The extracted cell reads 1.25 to 1.6 times kT/C_F, the OTA's own noise in the
-reset loop on top of the switches'; the ratio is the stand-in's test, not the cell's.
+stand-in test asks. The extracted cell reads 1.1 to 1.4 times kT/C_F, the OTA's own noise in the
+reset loop on top of the switches'. The class-A cell read 126.2, 144.6 and 101.0 uV at the start
+code (sign-off run of commit 3d15bf0).
 
 ### Reset at 10 % low supply
 
-The settle bench keeps 0.25 V between the top park level and VDD, so at 1.62 V it starts from
+These runs are of the class-A cell and were not repeated on the class-AB cell. The settle bench
+keeps 0.25 V between the top park level and VDD, so at 1.62 V it starts from
 0.25 V and from 1.37 V. These runs are the first part of the crossing study (`signoff sim
 signoff/headstage_sky130.toml settle --corner CORNER --at vdd=1.62`, on the extracted netlist of
 the sizes of commit a9f6635):
@@ -379,21 +530,22 @@ the sizes of commit a9f6635):
 
 ### Faults
 
-signoff plants each fault on a copy of the project and rebuilds what it patches.
+signoff plants each fault on a copy of the project and rebuilds what it patches. The figures are
+from the sign-off run of commit 80e52c9 but where a run is named.
 
 | Fault | Must fail | Result |
 |---|---|---|
 | cf_shorted: a met4 bar joins IN to FB across C_F | lvs | caught: the ports IN and FB are shorted |
 | cf_shorted_ramp: the same layout | spec:ramp | not judged: signoff cannot extract a cell whose IN and FB ports are one net, so the row has no value ('tool:' row in signoff/pending) |
 | cf_shorted_own_ramp: the same layout | make ramp-check | caught: ramp_mv = 0 on Magic's own flat extraction, where the short is kept as a 0 V source between the two ports |
-| pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 59.14 nV/rtHz at ss_hot (55.07 at tt, 53.86 at ff_cold), against 57.12 without the fault |
-| reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.0 to 2.9 fA at 27 C, at the bench's resolution |
+| pair_width_halved: pair W from 8 to 4 um | spec:input_noise | survives: 59.13 nV/rtHz at ss_hot (55.06 at tt, 53.86 at ff_cold), against 57.10 without the fault |
+| reset_switch_wide: T-switch W from 0.42 to 4.2 um | spec:leakage | survives: 2.9 to 3.4 fA at 27 C against 3.7 to 3.8 fA without the fault, at the bench's resolution |
 | model_cf_doubled: the Verilog-A model's C_F doubled | spec:model_ramp_error | caught: 49.99 to 50.04 % (sign-off run of commit a3ed7ee) |
 
 The halved pair survives because the pair runs near weak inversion, where gm hardly depends on
 W, and the mirror leads the noise. The wide switch survives as the plan predicted (0.65 to 4.3
 fA for the switch alone), because S1 sits in its isolated p-well at VCM. On the clean layout the
-own ramp check reads 0.5177 mV at tt, against 0.5166 mV from signoff's extraction.
+own ramp check reads 0.5171 mV at tt, against 0.5168 mV from signoff's extraction.
 
 Hand estimates, from the operating points of the schematic at each corner:
 
@@ -413,6 +565,10 @@ Hand estimates, from the operating points of the schematic at each corner:
   2/3, and flicker noise of the mirror and the pair and the bias diode make up the rest (Noise).
 
 ## Crossing study
+
+The study below was run on the class-A cell (commit d806029) and has not been run on the
+class-AB cell. On its schematic, `saunter measure --crossing --bench loop --bench slew` at commit
+9400825 gives the figures that signoff/pending quotes for the crossing rows.
 
 Outside CI, every deck bench of signoff/headstage_sky130.toml ran once on the extracted cell at the
 four crossings that the specification's ranges allow beyond the locked corners (doc/saunter.md,
@@ -466,8 +622,8 @@ none is mended here, because the parts that would mend them are the next work on
   poly resistor and Cc a MIM capacitor, which move against the second stage's gm2. On the
   schematic (a one-off batch of `saunter.evaluate` on the loop bench, not kept) the 38 um Rz
   already balances the two passive crossings, 52.4 and 52.1 deg; 30 um gives 59.9 and 45.0, and
-  11 Cc units 53.4 and 57.0. Extraction takes another 5 to 10 deg. A nulling resistor that tracks
-  1/gm2 belongs with the class-AB output stage, which replaces the second stage.
+  11 Cc units 53.4 and 57.0. Extraction takes another 5 to 10 deg. The class-AB stage kept a poly
+  Rz, so a nulling resistor that tracks 1/gm2 is still the mend.
 - ramp_high reads 0.492 mV at ff_hot_low against 0.49479. The bench parks OUT 50 mV under the
   declared top of the swing, at 1.55 V, which is 70 mV under the 1.62 V supply, and the
   second-stage load leaves saturation there. The swing is declared for the nominal supply; the
@@ -594,8 +750,10 @@ model's C_F on a copy, and signoff must see spec:model_ramp_error fail.
 
 ## Open items
 
-The slew rate, the offset spread, the systematic offset and the two in-band noise rows miss their
-stretch rows. Two planted faults survive and the ramp half of the C_F short is a 'tool:' row. At
-the crossings, input_noise misses at ff_hot_low, reset_phase_margin at ff_high_rc and ramp_high at
-1.62 V (Crossing study). These and every part of the plan not built yet are listed in
+The offset spread, the systematic offset and the two in-band noise rows miss their stretch rows;
+the slew rate meets its row with the class-AB stage. Two planted faults survive and the ramp half
+of the C_F short is a 'tool:' row. The unity-gain loop follows VCM only from 0.70 to 0.78 V up, so
+the slew bench's step is narrower than 0.6 V (Class-AB output stage). At the crossings, input_noise
+misses at ff_hot_low, reset_phase_margin at ff_high_rc and ramp_high at 1.62 V on the class-A cell
+(Crossing study). These and every part of the plan not built yet are listed in
 signoff/pending.

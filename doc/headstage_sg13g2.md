@@ -4,7 +4,8 @@ The headstage integrates the channel current on a 0.6 pF feedback capacitor C_F,
 one 62.5 us period of the 16 kHz clock moves the output by I*T/C_F = 0.52083 mV. This is the
 SG13G2 version of the SKY130 headstage (doc/headstage.md), on ihp-sg13g2 at 1.2 V. It has the
 same topology, rendered from the same template, designs/headstage/headstage.sp.j2: a two-stage
-Miller OTA with a PMOS input pair, a four-bit binary trim of C_F and a T-switch reset across C_F.
+Miller OTA with a PMOS input pair and a class-AB output stage, a four-bit binary trim of C_F and a
+T-switch reset across C_F.
 The differentiator downstream takes the difference of samples one period apart, so the reset
 pedestal and its kT/C noise cancel.
 
@@ -15,7 +16,8 @@ kit and from the benches at ss and 85 C, where the noise is worst. That hand siz
 had the same devices as the seed and another C_F: 9.25x9.25 um fixed units and a 2.75x2.75 um trim
 unit. The seed's trim rule, with the wiring of the extracted layout in the budget, now gives 9.29
 and 2.50 um. The cell is laid out in KLayout from the same sizes (Layout), and every binding row
-is met after extraction at the three locked corners (Results).
+is met after extraction at the three locked corners (Results), every stretch row as well. The
+class-AB output stage is described in doc/headstage.md (Class-AB output stage).
 
 ## Circuit
 
@@ -25,10 +27,12 @@ is met after extraction at the three locked corners (Results).
 | xmp5 | sg13_lv_pmos | 1/8, 9 | tail, 2.25 uA |
 | xmp1, xmp2 | sg13_hv_pmos | 5/1, 24 each | input pair (IN on the diode side), own n-well at `tail` |
 | xmn3, xmn4 | sg13_lv_nmos | 1/20, 1 | mirror load |
-| xmn6 | sg13_hv_nmos | 1/2, 20 | second stage |
-| xmp7 | sg13_lv_pmos | 1/8, 3 | second-stage load, 0.75 uA |
-| xrz | rhigh | 0.5/60 | nulling resistor, 195 kohm at tt (155 to 212 kohm over the corners) |
-| xcc | cap_cmim | 16 units of 10x10 | Miller capacitor, 2.43 pF at tt |
+| xmn6 | sg13_hv_nmos | 1/2, 33 | second stage, class-AB pull-down |
+| xmp7 | sg13_lv_pmos | 1/8, 5 | class-AB pull-up, gate on fg, 1.25 uA at rest |
+| xcb | cap_cmim | 10 units of 10x10 | couples x1 to fg, 1.52 pF at tt, top plate on fg |
+| xrb | rhigh | 0.5/612, drawn in 17 pieces | holds fg at IBIAS's voltage, 1.98 Mohm at tt (1.58 to 2.16 Mohm over the corners) |
+| xrz | rhigh | 0.5/38 | nulling resistor, 123 kohm at tt (99 to 135 kohm over the corners) |
+| xcc | cap_cmim | 20 units of 10x10 | Miller capacitor, 3.03 pF at tt |
 | xcf | cap_cmim | 4 units of 9.29x9.29 | fixed part of C_F, 524 fF at tt, top plate on IN |
 | xct0 to xct3 | cap_cmim | 1, 2, 4 and 8 units of 2.50x2.50 | binary trim of C_F, 9.8 fF a unit at tt, top plates on IN |
 | xmtf*, xmtc* | sg13_lv_nmos and sg13_lv_pmos | 0.3/0.13 | transmission gates, a unit's plate to FB or to VCM |
@@ -134,7 +138,8 @@ of drain noise at 10 kHz at L = 10 um and 360 fA/rtHz at L = 20 um, which the pa
 into 25 and 17 nV/rtHz. Its gate-source voltage (0.62 V at ss_hot) is the drain voltage of the
 pair's IN side, which then keeps 76 mV of margin at ss_hot, the least of the pair.
 
-The second stage is sg13_hv_nmos 1/2 um with 20 fingers at 0.75 uA. At a drain voltage of 0.3 V
+The second stage is sg13_hv_nmos 1/2 um with 33 fingers at 1.25 uA (20 at 0.75 uA in the
+class-A cell, the same current density). At a drain voltage of 0.3 V
 its intrinsic gain is about 150, against 22 to 40 for sg13_lv_nmos at L = 1 to 4 um. Its
 gate-source voltage (0.54 to 0.56 V) is close to the mirror's, so both mirror devices see nearly
 the same drain voltage and the systematic offset stays within 0.54 mV.
@@ -145,8 +150,8 @@ the same drain voltage and the systematic offset stays within 0.54 mV.
 |---|---|---|
 | Reference | 0.25 uA | IBIAS itself, as on SKY130 |
 | Input pair tail | 2.25 uA | 1.12 uA a side gives 50.8 nV/rtHz at ss_hot, 15 % under the row |
-| Second stage | 0.75 uA | reset-mode margin of 52.8 deg at ff_cold with 2.43 pF of Miller capacitance |
-| Total | 3.24 uA | 0.76 uA under the 4 uA row |
+| Output stage | 1.25 uA | the class-AB stage's resting current, for the reset loop's gm (doc/headstage.md, Class-AB output stage) |
+| Total | 3.74 uA | 0.26 uA under the 4 uA row |
 
 The bias devices are sg13_lv_pmos at L = 8 um. The bias diode's noise is mirrored nine times into
 the tail and reaches IN through the pair's gate capacitance. At L = 4 um it gave 19.3 nV/rtHz at
@@ -158,8 +163,10 @@ ss_hot, and with the reference at 0.2 uA (3.0 uA) it read 53.5 with the in-band 
 its 0.1 pA bound. We kept the middle point, which meets the noise row with 15 % to spare.
 
 Cc and Rz are set by the reset mode, where the feedback factor is near 1 and OUT carries about
-3.5 pF. The integrator's loop then crosses over at 291 to 651 kHz with 103 to 113 deg of margin,
-and the reset-closed loop at 1.06 to 1.80 MHz with 52.8 to 64.2 deg.
+3.5 pF. In the class-A cell (0.75 uA, Cc 16 units, Rz 60 um) the integrator's loop crossed over at
+291 to 651 kHz with 103 to 113 deg of margin, and the reset-closed loop at 1.06 to 1.80 MHz with
+52.8 to 64.2 deg. The class-AB stage, its 1.25 uA, Cc of 20 units and Rz of 38 um are worked out
+in doc/headstage.md (Class-AB output stage), and its attempts are below (Class-AB attempts).
 
 ## C_F trim
 
@@ -223,13 +230,15 @@ on the track next to them. RST, RSTB and the trim controls run east, so they nev
 | S1 | sg13_hv_nmos | its own block of thick oxide, VSS taps |
 | S2's pfet | sg13_lv_pmos | n-well with VDD taps |
 | input pair | 2 rows of 26 sg13_hv_pmos, ABBA with a dummy at each end | n-well at `tail` inside an n-tap guard ring |
-| tail, bias, second-stage load | sg13_lv_pmos | n-well with VDD taps |
+| tail, bias, class-AB pull-up | sg13_lv_pmos | n-well with VDD taps |
 | mirror | 2 sg13_lv_nmos of L = 20 um | VSS taps |
-| second stage | 20 sg13_hv_nmos | thick oxide, VSS taps |
-| Rz | 3 rhigh pieces of 20 um in series | VSS taps |
-| Cc | 16 units of 10x10 um in a 4x4 array | TopMetal1 sheet (z), Metal5 strap (OUT) |
+| second stage | 33 sg13_hv_nmos | thick oxide, VSS taps |
+| Rz | one rhigh piece of 38 um | VSS taps |
+| Cc | 20 units of 10x10 um in columns | TopMetal1 sheet (z), Metal5 strap (OUT) |
+| rb | 17 rhigh pieces of 36 um in series, IBIAS to fg | VSS taps |
+| cb | 10 units of 10x10 um | TopMetal1 sheet (fg), Metal5 strap (x1) |
 
-The cell is 75.26 um by 246.90 um (18582 um2, signoff's figure). The picture above is rendered
+The cell is 85.04 um by 350.32 um (the LEF's size; 29791 um2, signoff's figure in the sign-off run of commit 80e52c9); the class-A cell was 75.26 um by 246.90 um. The picture above is rendered
 from the built GDS by scripts/floorplan.py (`make floorplan`), which is how the committed PNG was
 made. Ports are labelled on Metal3 trunks or Metal2 rails in the top cell, with the names and order
 of the SKY130 cell (Ports).
@@ -352,42 +361,53 @@ schematic.
 
 ## Results
 
-Sign-off run of commit 21a520e (`signoff run signoff/headstage_sg13g2.toml -j 5`, on the
-extracted netlist with RC parasitics). DRC, LVS, extraction, lock and rebuilt pass, and every
-binding and project row is met at every corner. Beside each extracted figure is the schematic's,
-from `saunter measure designs/headstage --kit ihp-sg13g2 --wiring` at the same commit, which adds
-the budget's wiring on IN to the schematic (63 runs). Where a bench prints a figure for codes 0
-and 15, the table gives the worse.
+Sign-off run of commit 80e52c9 (`signoff run signoff/headstage_sg13g2.toml --out
+build/signoff-main/sg`, on the extracted netlist with RC parasitics), the class-AB cell. DRC, LVS,
+extraction, lock and rebuilt pass, and every binding and project row is met at every corner. Every
+stretch row is met as well, the slew rate now among them. Where a bench prints a figure for codes 0
+and 15, the table gives the worse. The output_quiescent row came with the quiescent bench after
+this run; its figures are from `signoff sim signoff/headstage_sg13g2.toml quiescent -j 3` on the
+same extracted netlist. This run ended in SIGNOFF FAIL, because our own ramp check on Magic's
+extraction, which stands in for a fault, still ran the cell at 1.8 V (Faults). The sign-off run of
+commit 9400825, with that mended and the row added, reads the same quiescent figures and ends in
+SIGNOFF OPEN on the three listed faults; its other figures agree with this run's but for those that
+ride on trnoise (the ramp rows within 0.003 mV, cds_residual within 0.8 uV) and the leakage floor
+(0.006 to 0.009 pA). The schematic's figures of the main rows are in the attempts table (A4).
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| supply_current (uA) | at most 4 | 3.240 (3.240) | 3.242 (3.242) | 3.243 (3.243) |
-| dc_gain (dB) | at least 70 | 89.60 (89.60) | 87.64 (87.65) | 89.94 (89.94) |
-| phase_margin (deg) | at least 55 | 108.1 (111.6) | 107.4 (109.2) | 101.0 (103.2) |
-| input_noise (nV/rtHz) | at most 60 | 42.15 (42.07) | 50.93 (50.84) | 37.99 (37.94) |
-| leakage at 27 C (pA) | at most 0.5 | 0.0183 (0.0006) | 0.0183 (0.0007) | 0.0183 (0.0006) |
-| ramp (mV) | 0.49479 to 0.54688 | 0.5160 (0.5184) | 0.5144 (0.5171) | 0.5255 (0.5212) |
-| reset_phase_margin (deg) | at least 45 | 48.0 (54.8) | 56.4 (61.9) | 46.6 (52.9) |
-| ramp_low (mV) | as ramp | 0.5170 (0.5184) | 0.5146 (0.5171) | 0.5260 (0.5211) |
-| ramp_high (mV) | as ramp | 0.5166 (0.5183) | 0.5155 (0.5177) | 0.5254 (0.5209) |
-| trim_code | 1 to 14 | 7 (7) | 2 (2) | 13 (13) |
-| reset_settle (us), worse end | at most 20 | 7.28 (7.26) | 7.96 (7.93) | 6.04 (6.04) |
-| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.07 (3.73) | 2.29 (2.74) | 3.13 (3.76) |
-| slew_rate (V/us), stretch | at least 0.5 | 0.142 (0.148) | 0.131 (0.138) | 0.148 (0.154) |
-| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0177 (0.0002) | 0.0177 (0.0007) | 0.0177 (0.0028) |
-| offset_sigma (mV), stretch | at most 1 | 0.631 (0.916), 30 samples | | |
-| cds_residual (uV), stretch | at most 100 | 5.9 (2.1) | 3.4 (0.7) | 5.1 (2.2) |
-| systematic_offset (mV), stretch | -1 to 1 | 0.04 (0.04) | -0.54 (-0.54) | 0.17 (0.17) |
-| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.4 (79.5) | 92.9 (93.0) | 72.2 (72.3) |
-| inband_current_noise (pA), stretch | at most 0.1 | 0.080 (0.080) | 0.096 (0.097) | 0.071 (0.071) |
-| reset_kick (mV), stretch | at most 60 | 35.6 (35.6) | 36.4 (36.3) | 39.4 (39.4) |
-| reset_noise (uV), stretch | at most 300 | 129.7 (124.2) | 139.8 (131.8) | 107.6 (100.9) |
+| supply_current (uA) | at most 4 | 3.740 | 3.743 | 3.744 |
+| dc_gain (dB) | at least 70 | 89.57 | 87.60 | 89.91 |
+| phase_margin (deg) | at least 55 | 106.3 | 105.1 | 100.2 |
+| input_noise (nV/rtHz) | at most 60 | 42.15 | 50.92 | 37.99 |
+| leakage at 27 C (pA) | at most 0.5 | 0.0231 | 0.0231 | 0.0231 |
+| ramp (mV) | 0.49479 to 0.54688 | 0.5222 | 0.5123 | 0.5253 |
+| reset_phase_margin (deg) | at least 45 | 51.2 | 63.7 | 48.8 |
+| output_quiescent (uA) | 1.0 to 1.5 | 1.254 | 1.254 | 1.255 |
+| ramp_low (mV) | as ramp | 0.5222 | 0.5135 | 0.5263 |
+| ramp_high (mV) | as ramp | 0.5218 | 0.5148 | 0.5276 |
+| trim_code | 1 to 14 | 7 | 2 | 13 |
+| reset_settle (us), worse end | at most 20 | 7.25 | 7.65 | 6.13 |
+| unity_gain_bandwidth (MHz), stretch | at least 1 | 3.41 | 2.68 | 3.53 |
+| slew_rate (V/us), stretch | at least 0.5 | 0.594 | 0.527 | 0.529 |
+| leakage_hot at 85 C (pA), stretch | at most 0.5 | 0.0225 | 0.0225 | 0.0225 |
+| offset_sigma (mV), stretch | at most 1 | 0.695, 30 samples | | |
+| cds_residual (uV), stretch | at most 100 | 0.6 | 5.0 | 1.6 |
+| systematic_offset (mV), stretch | -1 to 1 | 0.04 | -0.53 | 0.17 |
+| input_noise_1k (nV/rtHz), stretch | at most 100 | 79.4 | 92.9 | 72.2 |
+| inband_current_noise (pA), stretch | at most 0.1 | 0.080 | 0.096 | 0.071 |
+| reset_kick (mV), stretch | at most 60 | 45.1 | 45.5 | 50.3 |
+| reset_noise (uV), stretch | at most 300 | 141.8 | 151.6 | 116.5 |
 
-Extraction costs the loop 2 to 3 deg of phase margin, and the reset-mode loop 5 to 7 deg at tt and
-ff_cold. The narrowest row after extraction is reset_phase_margin at ff_cold, with 1.6 deg to
-spare. The ramp rows and the cds residual ride on trnoise and differ slightly from run to run.
-The offset spread falls from 0.92 to 0.63 mV, because the extracted netlist draws each of the 24
-fingers of a side anew where the schematic's `m=` draws one.
+The slow edge is the rise, over the full 0.2 V step at every corner: the sweeps find no floor
+above the bottom of the swing (input_floor_v 0.05, 0.17 and 0.045 V) and no ceiling under 0.6 V.
+The fall reads 1.65, 1.50 and 1.07 V/us, and the supply's peak on the rise 6.2, 5.7 and 6.4 uA.
+The narrowest rows are reset_phase_margin at ff_cold, with 3.8 deg to spare, and the slew at
+ss_hot, with 5 %. Extraction took 7.7 deg of reset-mode margin at tt, 6.6 at ss_hot and 6.9 at
+ff_cold, and 0.06 to 0.08 V/us of slew, against the schematic (A4). The kT/C amplitude that each
+run sized was 141.8, 151.6 (154.8 at code 2) and 116.5 (114.8 at code 13) uV; the class-A cell read
+129.7, 139.9 and 107.5 uV. The ramp rows and the cds residual ride on trnoise and differ slightly
+from run to run. The offset spread is 0.70 mV, against 0.63 mV for the class-A cell.
 
 By hand at ss_hot, from the operating points of the schematic: the first stage gives
 gm1 / (gds2 + gds4) = 21.7 uS / 137 nS = 158 and the second gm6 / (gds6 + gds7) = 14.7 uS / 96 nS
@@ -429,15 +449,15 @@ the ktc bench's 130 uV at tt.
 ### Faults
 
 signoff plants each fault on a copy of the project and rebuilds what it patches. The figures are
-from the sign-off run named above.
+from the sign-off run of commit 80e52c9 but where a run is named.
 
 | Fault | Must fail | Result |
 |---|---|---|
 | cf_shorted: a TopMetal1 bar and a TopVia1 join the IN sheet to the FB strap | lvs | caught: the ports IN and FB are shorted |
 | cf_shorted_ramp: the same layout | spec:ramp | not judged: signoff cannot extract a cell whose IN and FB ports are one net, so the row has no value ('tool:' row in signoff/pending) |
 | cf_shorted_own_ramp: the same layout | make ramp-check-sg13g2 | caught: ramp_mv = 0 on Magic's own extraction, where the short is kept as a 0 V source between the two ports |
-| pair_width_halved: pair W from 5 to 2.5 um | spec:input_noise | survives: 54.08 nV/rtHz at ss_hot, against 50.93 without the fault |
-| reset_switch_wide: S1 W from 0.3 to 3.0 um | spec:leakage | survives: 0.0209 pA at 27 C (0.0185 to 0.0209 over the corners) against 0.0183 without the fault, at the extracted bench's floor |
+| pair_width_halved: pair W from 5 to 2.5 um | spec:input_noise | survives: 54.12 nV/rtHz at ss_hot, against 50.92 without the fault |
+| reset_switch_wide: S1 W from 0.3 to 3.0 um | spec:leakage | survives: 0.0198 to 0.0210 pA at 27 C over the corners against 0.0231 without the fault, at the extracted bench's floor |
 | model_cf_doubled: the Verilog-A model's C_F doubled | spec:model_ramp_error | caught: 49.8 to 50.6 % (sign-off run of commit a3ed7ee) |
 
 The halved pair survives because the pair runs in weak inversion (gm/ID 19.4 at ss_hot), where gm
@@ -453,8 +473,13 @@ switches gives 0.56 fA at 27 C and 4.5 fA at 85 C, a hundredth of the row and be
 bench's floor. Over the sign-off runs of this work the clean layout read 0.008 to 0.025 pA and
 the faulted one 0.021 and 0.022 pA.
 
-On the clean layout the own ramp check (`make ramp-check-sg13g2`) reads 0.5062 mV at tt (code 7), against
-0.5160 mV from signoff's extraction. Magic's own extraction gives the devices next to a tap the
+On the clean layout the own ramp check (`make ramp-check-sg13g2`) reads 0.4987 mV at tt (code 7), against
+0.5222 mV from signoff's extraction, and 0.5071 mV for ramp_low and ramp_high. Until commit 9400825
+the check ran this kit's cell at 1.8 V, because the ramp deck's own `.param vdd=1.8` came after the
+one it prepended; the class-A cell read 0.5062 mV there. At 1.8 V the class-AB cell read 0.4467 mV,
+which is how the mistake showed. The 0.4987 mV keeps 0.8 % above the row, so the check is thin
+on this kit: the first period after the reset reads 1.7 % under the later ones on Magic's own
+extraction, and not on signoff's. Magic's own extraction gives the devices next to a tap the
 tap's Activ as their drain or source area, so some junction areas in it are far too large; the
 ramp at tt is hardly touched by them, and the check only needs to tell a shorted C_F from a
 working one.
@@ -484,7 +509,45 @@ From zero bias, OUT comes within 1 mV of VCM 20.2 to 21.8 us after the start, th
 2 us of the end of the supply ramp, and sits 0.29 to 0.41 mV from VCM after the reset opens
 (startup bench at tt, ss_hot and ff_cold, at commit daaf970).
 
+## Class-AB attempts
+
+scripts/class_ab_attempts.py writes each attempt's schematic netlist to doc/class_ab/ihp-sg13g2/
+and measures it with `saunter measure --netlist NETLIST --no-samples` at the three locked corners.
+The table is the script's output at commit 80e52c9 (doc/class_ab/ihp-sg13g2.md), with the current
+benches. Each cell gives tt / ss_hot / ff_cold, on the schematic; the extracted figures of the
+committed cell are under Results.
+
+| Attempt | supply (uA) | phase_margin (deg) | reset_phase_margin (deg) | slew_rate (V/us) | reset_settle (us) | input_noise (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| A0: class-A cell of commit 41a4ab4 | 3.240 / 3.242 / 3.243 | 111.5 / 109.3 / 103.2 | 54.7 / 61.9 / 52.8 | 0.148 / 0.138 / 0.154 | 7.26 / 7.92 / 6.04 | 42.08 / 50.86 / 37.95 |
+| A1: fg held by two diode-connected sg13_lv_pmos back to back, class-A currents, cb 4 units | 2.534 / 2.750 / 2.542 | -26.6 / 84.3 / -20.2 | -79.9 / 39.7 / -76.9 | not read / 0.263 / not read | 40.0 / 8.37 / 40.0 | 42.09 / 50.92 / 37.96 |
+| A2: rb and cb 8 units at the class-A currents (0.75 uA), Cc 16 units, Rz 60 um | 3.239 / 3.242 / 3.243 | 114.8 / 113.2 / 105.9 | 42.7 / 56.2 / 42.9 | 0.641 / 0.518 / 0.556 | 7.34 / 8.11 / 6.09 | 42.07 / 50.85 / 37.95 |
+| A3: 1.25 uA, Cc 20 units, Rz 35 um, cb 8 units (commit 3047d72) | 3.740 / 3.743 / 3.744 | 104.9 / 103.8 / 99.4 | 62.1 / 70.5 / 58.0 | 0.597 / 0.519 / 0.535 | 6.72 / 8.16 / 5.95 | 42.07 / 50.84 / 37.95 |
+| A4, committed: 1.25 uA, Cc 20 units, Rz 38 um, cb 10 units | 3.740 / 3.743 / 3.744 | 107.6 / 106.4 / 101.6 | 58.9 / 70.3 / 55.7 | 0.678 / 0.589 / 0.591 | 7.25 / 7.68 / 5.84 | 42.07 / 50.84 / 37.94 |
+
+A1 failed on its DC point: mp7's thin-oxide gate leaks toward VDD, the two pseudo-resistor devices
+carry less than that at a source-gate voltage of 0, and fg settled 0.19 V above IBIAS, so mp7
+carried a fraction of its current and the loop had no margin at tt and ff_cold. A2 shows that the
+class-AB stage alone, at the class-A current, slews fast enough on the schematic but leaves the
+reset loop 43 deg at tt and ff_cold: mp7's coupled gm moves the second pole, and no Rz and Cc that
+we swept held 45 deg at every corner with more than 0.45 V/us at ss_hot (one-off schematic runs
+of Rz 30 to 50 um and Cc 16 to 24 units at 0.75 uA with an ideal 2 Mohm rb and cb 6 or 8 units,
+not kept; their slew bench read the first crossings without the sweeps of VCM). So A3 spends 0.5 uA
+more on the output stage. A3 read 0.470 V/us at ss_hot after extraction (sign-off run of commit
+3047d72, whose slew bench read the first crossings as now, without the sweeps of VCM), with
+reset-mode margins of 55.0, 64.6 and 51.5 deg. A4 trades 2 deg of margin at ff_cold for 0.07 V/us
+on the schematic, from a sweep of Rz (35 to 41 um), cb (8 and 10 units) and rb (612 and 850 um).
+
+On SG13G2's 0.2 V step the first stage slews only briefly (I_tail/Cc is 0.74 V/us, and 10 to
+90 % of the step takes about 0.3 us), and the rest of the edge is the reset loop settling. So the
+figure follows the loop's crossover, and the reset-mode margin at ff_cold, where the crossover is
+highest, is what bounds it.
+
 ## Crossing study
+
+The study below was run on the class-A cell (commit d806029) and has not been run on the
+class-AB cell. On its schematic, `saunter measure --crossing --bench loop --bench slew` at commit
+9400825 gives the figures that signoff/pending quotes for the crossing rows.
 
 Outside CI, every deck bench of signoff/headstage_sg13g2.toml ran once on the extracted cell at the
 four crossings (doc/saunter.md, Crossing study): ss at 0 C, ff at 85 C and 1.08 V, ss with bcs
@@ -526,8 +589,8 @@ ff_high_rc and 36.0 at ss_low_rc against 45. Rz is an rhigh resistor and Cc a MI
 move against the second stage's gm2. On the schematic (a one-off batch of `saunter.evaluate` on
 the loop bench, not kept) the 60 um Rz sits between the two passive crossings, 35.4 and 40.5 deg;
 45 um gives 50.4 and 27.2, 75 um 22.4 and 50.0, 20 Cc units 36.3 and 47.9, and 30 second-stage
-fingers 28.9 and 41.4. No length of a poly Rz meets both. A nulling resistor that tracks 1/gm2
-belongs with the class-AB output stage, which replaces the second stage. The loop rings at these
+fingers 28.9 and 41.4. No length of a poly Rz meets both. The class-AB stage kept a poly Rz, so a
+nulling resistor that tracks 1/gm2 is still the mend. The loop rings at these
 crossings: before the slew bench read each edge from its own step, it took the ringing after the
 rise for the fall and read 0.0102 V/us at ss_low_rc (design review, finding 36).
 
@@ -587,16 +650,17 @@ to 50.6 % (sign-off run of commit a3ed7ee).
 
 ## Misses
 
-- The slew rate misses its stretch row (0.131 V/us at ss_hot after extraction against 0.5),
-  because the 0.75 uA second stage drives about 3.5 pF through the closed reset.
+- The slew rate meets its stretch row with the class-AB stage by 5 % (0.527 V/us at ss_hot after
+  extraction); the class-A cell read 0.131 V/us.
 - Outside the locked corners the tail leaves saturation at ss and -20 C at 1.08 V (-76 mV of
   margin; +38 mV at 1.2 V), and at 1.08 V the second-stage load leaves it at the top of the swing
   (-3 to -50 mV). These are headroom bench runs at -20 C, colder than the locked corners and the
   crossings; at the crossings OUT stays inside the swing and every ramp row is met.
-- reset_phase_margin keeps 1.6 deg at ff_cold after extraction (46.6 against 45 deg), where the
-  schematic kept 7.9 deg.
-- At the crossings reset_phase_margin reads 28.5 deg at ff_high_rc and 36.0 at ss_low_rc against
-  45 (Crossing study).
+- reset_phase_margin keeps 3.8 deg at ff_cold after extraction (48.8 against 45 deg), where the
+  schematic keeps 10.7 deg; the class-A cell kept 1.6 deg.
+- At the crossings the class-A cell's reset_phase_margin read 28.5 deg at ff_high_rc and 36.0 at
+  ss_low_rc against 45 (Crossing study); the class-AB cell's schematic reads 24.0 deg at ff_high_rc.
+- The own ramp check on Magic's extraction keeps 0.8 % above the ramp row at tt (Faults).
 - Two planted faults survive (the halved pair and the wide S1), and the ramp half of the C_F
   short is a 'tool:' row, for the reasons under Faults.
 - model_ramp_error reads 0.2 to 1.3 % against 2 % from run to run, because the extracted cell's

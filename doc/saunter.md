@@ -607,9 +607,12 @@ from the seed (-0.1 %), a mirror overdrive of 0.4449 V against 0.4453 V (-0.1 %)
 ### The SG13G2 seed
 
 The SG13G2 budget holds the choices of the hand sizing in doc/headstage_sg13g2.md: VCM at 0.3 V,
-a 2.25 uA tail and a 0.75 uA second stage, the thick-oxide pair at 1 um, the mirror at 20 um, the
-thick-oxide second stage at 2 um with its table taken at a drain voltage of 0.3 V, a pair noise
-share of 42 nV/rtHz, a gain-bandwidth target of 1.35 MHz and a zero factor of 1.23. C_F counts
+a 2.25 uA tail and a 1.25 uA class-AB output stage (0.75 uA in the class-A cell), the thick-oxide
+pair at 1 um, the mirror at 20 um, the thick-oxide second stage at 2 um with 33 fingers and its
+table taken at a drain voltage of 0.3 V, a pair noise share of 42 nV/rtHz, a gain-bandwidth target
+of 1.07 MHz and a zero factor of 1.95 (1.35 MHz and 1.23 in the class-A cell). The class-AB stage's
+cb comes from the coupling k = cb / (cb + mp7's gate) of 0.84 and rb from a time constant of
+3.9 us; the SKY130 budget asks 0.8 and 1.2 us (doc/headstage.md, Class-AB output stage). C_F counts
 the wiring of the extracted layout, 5 fF from IN to FB and 0.4 fF from IN to each trim unit's
 plate (doc/headstage_sg13g2.md, C_F trim). The seed gives the hand sizing's devices, Cc and Rz, and
 its own C_F, and designs/headstage/ihp-sg13g2/sizes.toml is the seed as written:
@@ -640,7 +643,7 @@ figures:
 
 | Variable | First hand sizes | Seed (seed.toml) | Why |
 |---|---|---|---|
-| rz.l | 30 um | 23 um | the first equations took 2000 ohm/sq for res_xhigh_po, the kit's model gives 2582 ohm/sq at 0.35 um |
+| rz.l | 30 um | 23 um (22 um with the class-AB stage) | the first equations took 2000 ohm/sq for res_xhigh_po, the kit's model gives 2582 ohm/sq at 0.35 um |
 | cc.units | 10 | 9 | the seed counts MIM units at ss_hot, where the kit's capacitance is high |
 | operating.trim_step | 0.0232 | 0.02317 | rounding of the MIM figures |
 
@@ -661,6 +664,6 @@ none of the layout's wiring on IN. With the wiring that the search adds, it read
 | reset_settle | at most 20 us | 8.55 | ss_hot |
 | trim_code | 1 to 14 | 15 (missed) | ff_cold |
 
-The stretch rows it misses are those of the first hand sizes: slew_rate (0.136 V/us), the
+These figures are of the class-A seed. The stretch rows it misses are those of the first hand sizes: slew_rate (0.136 V/us), the
 schematic's offset_sigma (5.0 mV, one draw a device), systematic_offset (-7.96 mV),
 input_noise_1k (106.7 nV/rtHz) and inband_current_noise (0.114 pA).
