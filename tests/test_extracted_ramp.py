@@ -82,3 +82,21 @@ def test_sg13g2_reads_its_own_operating_point(tmp_path, capsys):
     assert extracted_ramp.main([str(schematic), "--kit", "ihp-sg13g2", "--operating", str(tmp_path / "none.sp"),
                                 "--out", str(tmp_path / "run")]) == 1
     assert f"operating point {tmp_path / 'none.sp'} not found" in capsys.readouterr().out
+
+
+def test_deck_runs_at_the_kits_supply(tmp_path):
+    # the ramp deck sets vdd=1.8 itself, which used to override the SG13G2 corner's 1.2 V
+    kit = extracted_ramp.kits.kit("ihp-sg13g2")
+    corner = next(corner for corner in spec.load(extracted_ramp.LIMITS["ihp-sg13g2"]).corners if corner.name == "tt")
+    operating = ROOT / "designs" / "headstage" / "ihp-sg13g2" / "operating.sp"
+    text = extracted_ramp.written_deck(kit, corner, operating, tmp_path / "cell.spice", tmp_path / "run").read_text()
+    assert ".param vdd=1.2\n" in text and ".param vdd=1.8" not in text
+
+
+def test_deck_without_its_supply_is_refused(tmp_path):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* ramp\nV1 a 0 1\n.end\n")
+    kit = extracted_ramp.kits.kit("sky130A")
+    corner = spec.load(extracted_ramp.LIMITS["sky130A"]).corners[0]
+    with pytest.raises(extracted_ramp.CheckError, match="does not set vdd once"):
+        extracted_ramp.written_deck(kit, corner, tmp_path / "operating.sp", tmp_path / "cell.spice", tmp_path / "run", deck)

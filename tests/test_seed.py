@@ -177,3 +177,14 @@ def test_missing_tables_are_refused(tmp_path):
     shutil.copy(DESIGN / "sky130A" / "budget.toml", tmp_path / "sky130A" / "budget.toml")
     with pytest.raises(gmid.TableError):
         hand.seed("sky130A", tmp_path)
+
+
+@pytest.mark.parametrize("wanted, drawn", [(22.4, 22.0), (50.0, 51.0), (602.2, 612.0)])
+def test_resistor_length_is_whole_pieces_that_the_generators_draw(wanted, drawn):
+    # 1000 ohm/sq at 0.5 um; 602.2 um asks for 17 pieces, and 17 x 35 um would be cut into 15, so each
+    # piece grows to 36 um
+    tables = types.SimpleNamespace(resistor=lambda corner: (1000.0, 0.0))
+    budget = {"loop": {"rz_corner": "tt"}}
+    length = hand.resistor_length(budget, tables, wanted / 0.5 * 1000.0, 0.5)
+    assert length == drawn
+    assert hand.resistor_pieces(length) == hand.resistor_pieces(wanted)

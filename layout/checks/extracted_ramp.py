@@ -53,6 +53,20 @@ def verdicts(figures, row):
     return lines, passed
 
 
+def written_deck(kit, corner, operating, netlist, folder, deck=DECK):
+    """The ramp deck in folder with the kit's header, the operating point and the netlist, at the corner's supply."""
+    prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
+        [f'.include "{operating.resolve()}"', f'.include "{netlist.resolve()}"'])
+    folder.mkdir(parents=True, exist_ok=True)
+    written = ngspice.write_deck(deck, prepend, folder)
+    # the deck's own supply is SKY130's and would override a prepended one, so the corner's replaces it
+    text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={corner.vdd!r}", written.read_text())
+    if count != 1:
+        raise CheckError(f"{deck} does not set vdd once")
+    written.write_text(text)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", help="flat extraction of the headstage (layout/KIT/extract.tcl)")
@@ -77,16 +91,8 @@ def main(argv=None):
         operating = pathlib.Path(args.operating or DESIGN / args.kit / "operating.sp")
         if not operating.is_file():
             raise CheckError(f"operating point {operating} not found")
-        prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
-            [f'.include "{operating.resolve()}"', f'.include "{pathlib.Path(args.netlist).resolve()}"'])
         folder = pathlib.Path(args.out)
-        folder.mkdir(parents=True, exist_ok=True)
-        written = ngspice.write_deck(DECK, prepend, folder)
-        # the deck's own supply is SKY130's; the corner's replaces it, as signoff's does
-        text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={corner.vdd!r}", written.read_text())
-        if count != 1:
-            raise CheckError(f"{DECK} does not set vdd once")
-        written.write_text(text)
+        written = written_deck(kit, corner, operating, pathlib.Path(args.netlist), folder)
         figures = ngspice.run_written(written, folder, expect=FIGURES, init=kit.spiceinit_lines(), named=DECK)[0]
     except (CheckError, spec.SpecError, kits.KitError, ngspice.DeckError, KeyError, StopIteration) as error:
         print(f"extracted_ramp: FAIL {error}")
