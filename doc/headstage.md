@@ -86,7 +86,8 @@ at every locked corner on the schematic (Results has the extracted figures).
 
 SG13G2 spends 0.5 uA more than its class-A cell on the output stage (supply 3.74 uA against 4),
 because its reset loop needs the larger gm (below). mn6 has 33 fingers in place of 20, so it runs
-at the current density it had and x1 rests where it did, next to the mirror diode.
+at the current density it had and x1 rests where it did, next to the mirror diode (the systematic
+offset is -0.53 mV at ss_hot, as in the class-A cell).
 
 ### Peak current and time constant
 
@@ -133,8 +134,8 @@ current does not move and mp7's headroom at the top of the swing is the class-A 
 fg does keep the memory of a large step for a few time constants. If the reset opens while it
 decays, x1 is still moving and the integration drifts: the reviewer's model gives 6.4 mV on SG13G2
 when the reset opens 5 us after the start-up ramp, 29 uV at 40 us, and about 1 mV after a reset
-from a railed OUT (tens of uV on SKY130). The start-up bench opens the reset 40 us after the
-ramp and finds OUT within 1 mV of VCM one period later. The tile must leave as long after start-up
+from a railed OUT (tens of uV on SKY130). On SG13G2 the start-up bench opens the reset 40 us
+after the ramp and finds OUT within 1 mV of VCM one period later (tests/test_headroom.py). The tile must leave as long after start-up
 and after a reset from a rail.
 
 rb also loads IBIAS, which biases the tail: on an edge a few tens of nA flow through it (model: up
@@ -150,7 +151,8 @@ SKY130 (about +-30 mV on SG13G2), so a reset moves OUT by that much, not by the 
 0.5), so such a reset is mostly small-signal: its time is set by the reset-mode bandwidth, about
 1 us, not by the slew (the model settles a 60 mV step in 0.7 to 1.2 us, against 1.3 to 5.2 us for
 the class-A cell). What the class-AB stage buys is the large step: a reset from the ends of the
-swing, which the settle bench times, and the rising edge of the slew row.
+swing, which the settle bench times (SKY130's worst end went from 9.7 to 7.7 us), and the rising
+edge of the slew row.
 
 ### The slew bench and the input range
 
