@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "headstage"
 STAND_IN = ROOT / "tests" / "cases" / "benches" / "headstage.sp"
 OPERATING_POINT = ROOT / "designs" / "headstage" / "sky130A" / "operating.sp"
+TRANSIENT = BENCHES / "sky130A" / "transient.sp"
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15 + 27
@@ -71,7 +72,7 @@ def stand_in(operating=OPERATING_POINT, **changes):
     """The stand-in headstage and the operating point, as signoff puts them ahead of a bench."""
     values = STAND_IN_VALUES | changes
     lines = [f".param hs_{name}={value!r}" for name, value in values.items()]
-    return "\n".join([f'.include "{operating}"', *lines, f'.include "{STAND_IN}"'])
+    return "\n".join([f'.include "{operating}"', f'.include "{TRANSIENT}"', *lines, f'.include "{STAND_IN}"'])
 
 
 def run(bench, folder, expect, **changes):
@@ -370,6 +371,13 @@ def test_ramp_at_three_positions(ramp):
     assert ramp["ramp_high_start_v"] == pytest.approx(SWING_HIGH - 0.05, abs=1e-3)
 
 
+def test_ramps_are_read_to_a_hundredth_of_a_percent(ramp):
+    # OUT read alone keeps 1 uV near the top of the swing, 0.19 % of the ramp, so each ramp is
+    # read from its own start level
+    hand = RAMP_CURRENT * RAMP_PERIOD / integrating(TRIM_CODE) * 1e3
+    assert [ramp["ramp_mv"], ramp["ramp_low_mv"], ramp["ramp_high_mv"]] == pytest.approx([hand] * 3, rel=1e-4)
+
+
 def reset_kick_by_hand(values=STAND_IN_VALUES):
     """Largest step of IN from VCM when the reset closes with OUT parked at the top of the swing.
 
@@ -622,6 +630,27 @@ def test_slew_step_stays_under_the_highest_level_the_loop_follows(tmp_path):
     assert 1.1 <= figures["input_ceiling_v"] < 1.12
     step = 2 * (figures["input_ceiling_v"] - 0.05 - VCM)
     assert figures["slew_v_per_us"] == pytest.approx(reference["slew_v_per_us"] * step / 0.6, rel=0.01)
+
+
+@pytest.mark.parametrize("edge, figure", [("floor", 0.6612), ("floor", 0.6688), ("floor", 0.6741), ("floor", 0.6803),
+                                          ("ceiling", 1.1037), ("ceiling", 1.1168)])
+def test_coarse_and_fine_sweeps_find_the_level_of_one_fine_sweep(tmp_path, edge, figure):
+    # The bench sweeps 25 mV steps and then 5 mV steps over the first one that lags. With the
+    # coarse step set to 5 mV as well it is one 5 mV sweep, and both must stop at the same level
+    # wherever the edge falls inside a coarse step.
+    damped = 4 * STAND_IN_VALUES["c1"]
+    name = f"input_{edge}_v"
+    deck = (BENCHES / "slew.sp").read_text()
+    fine_only, count = re.subn(r"(?m)^(  let sl_coarse = \$sl_sign \* )0\.025$", r"\g<1>0.005", deck)
+    assert count == 1
+    (tmp_path / "fine").mkdir()
+    (tmp_path / "fine" / "slew.sp").write_text(fine_only)
+    shutil.copy(BENCHES / "trim_code.sp", tmp_path / "fine")
+    values = {"c1": damped, edge: figure}
+    both = ngspice.run_deck(BENCHES / "slew.sp", stand_in(**values), tmp_path / "both", expect=[name])
+    single = ngspice.run_deck(tmp_path / "fine" / "slew.sp", stand_in(**values), tmp_path / "single", expect=[name])
+    assert both[name] == pytest.approx(single[name], abs=1e-6)
+    assert abs(both[name] - figure) < 0.02
 
 
 def test_slew_without_room_for_a_step_is_refused(tmp_path):

@@ -106,7 +106,8 @@ def test_every_bench_lowers_gmin_and_prints_it(deck):
 def test_signoff_options_lower_gmin(kit_name):
     config = tomllib.loads(CONFIGS[kit_name].read_text())
     assert re.search(r"gmin=1e-15\b", config["spice"]["options"])
-    assert config["spice"]["include"] == [f"designs/headstage/{kit_name}/operating.sp"]
+    assert config["spice"]["include"] == [f"designs/headstage/{kit_name}/operating.sp",
+                                          f"benches/headstage/{kit_name}/transient.sp"]
 
 
 def test_unknown_kit_is_refused():

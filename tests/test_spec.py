@@ -27,7 +27,8 @@ def test_sky130_configuration_reads_locked_and_project_rows():
                                                                      "ramp_high"]
     assert loaded.row("trim_code").reason.startswith("one code to spare")
     assert loaded.row("supply_current").about == "headstage supply current, bias reference included"
-    assert loaded.includes == (ROOT / "designs" / "headstage" / "sky130A" / "operating.sp",)
+    assert loaded.includes == (ROOT / "designs" / "headstage" / "sky130A" / "operating.sp",
+                               ROOT / "benches" / "headstage" / "sky130A" / "transient.sp")
 
 
 def test_sky130_benches_in_file_order():

@@ -49,7 +49,7 @@ if $cd_ktc_ok = 1
   alterparam cd_ktc = $cd_ktc_value
   reset
   * the run ends between two trnoise steps too
-  tran 20n 100.5u
+  tran 100n 100.5u
   meas tran cd_s0 find v(cd_out) at=30u
   meas tran cd_s1 find v(cd_out) at=92.5u
   * a magnitude, since the row has only an upper limit

@@ -8,6 +8,8 @@
 * the calibration current, changed to the 5 pA signal once the code is chosen
 .param rp_current=100p
 .csparam rp_start={trim_code} rp_step={trim_step} rp_calibration={rp_current}
+* largest time step of every transient, from the kit's transient.sp
+.csparam rp_tmax={ramp_step}
 
 Vrp_dd rp_vdd 0 {vdd}
 Vrp_ss rp_vss 0 0
@@ -48,6 +50,7 @@ echo "gmin_floor = $gmin_floor"
 
 * The start code is kept in a variable, because alterparam and reset evaluate the .csparam again.
 set rp_start_code = "$&rp_start"
+set rp_tmax_text = "$&rp_tmax"
 
 * kT/C amplitude: .noise across C_F with the reset closed (RST is high at the operating point), in
 * this run's circuit, corner and kit, as the ktc bench reads it. Without a positive figure the bench
@@ -67,7 +70,7 @@ if $rp_ktc_ok = 1
 
   * first calibration, at the start code, and the code by ratio
   * Every run ends between two trnoise steps too.
-  tran 20n 90.5u
+  tran $rp_tmax_text 90.5u
   meas tran rp_k0 find v(rp_out) at=25u
   meas tran rp_k1 find v(rp_out) at=87.5u
   let trim_cal_mv = (rp_k0 - rp_k1) * 1e3
@@ -97,7 +100,7 @@ if $rp_ktc_ok = 1
   * corner, which differs from the nominal one because the trim units spread more than C_F.
   alterparam trim_code = $rp_first_code
   reset
-  tran 20n 90.5u
+  tran $rp_tmax_text 90.5u
   meas tran rp_k2 find v(rp_out) at=25u
   meas tran rp_k3 find v(rp_out) at=87.5u
   let trim_check_mv = (rp_k2 - rp_k3) * 1e3
@@ -140,22 +143,30 @@ if $rp_ktc_ok = 1
   if $rp_ktc_ok = 1
     alterparam rp_ktc = $rp_ktc_value
     reset
-    tran 20n 400.5u
+    tran $rp_tmax_text 400.5u
     let rp_applied = (8 * v(rp_trim3)[0] + 4 * v(rp_trim2)[0] + 2 * v(rp_trim1)[0] + v(rp_trim0)[0]) / v(rp_vdd)[0]
     if abs(rp_applied - $rp_chosen) > 0.01
       echo "ERROR: the confirmation ran at a trim code other than the one chosen"
     end
+    * meas keeps seven digits, which is 1 uV of OUT near the top of the swing, so each ramp is
+    * read in millivolts from its own start level
     meas tran rp_a0 find v(rp_out) at=25u
-    meas tran rp_a1 find v(rp_out) at=87.5u
     meas tran rp_b0 find v(rp_out) at=150u
-    meas tran rp_b1 find v(rp_out) at=212.5u
     meas tran rp_c0 find v(rp_out) at=310u
-    meas tran rp_c1 find v(rp_out) at=372.5u
+    let rp_a_mv = (v(rp_out) - rp_a0) * 1e3
+    let rp_b_mv = (v(rp_out) - rp_b0) * 1e3
+    let rp_c_mv = (v(rp_out) - rp_c0) * 1e3
+    meas tran rp_a_start find rp_a_mv at=25u
+    meas tran rp_a_end find rp_a_mv at=87.5u
+    meas tran rp_b_start find rp_b_mv at=150u
+    meas tran rp_b_end find rp_b_mv at=212.5u
+    meas tran rp_c_start find rp_c_mv at=310u
+    meas tran rp_c_end find rp_c_mv at=372.5u
     let rp_dev = abs(v(rp_in) - v(rp_vcm))
     meas tran rp_kick max rp_dev from=379u to=400u
-    let ramp_mv = (rp_a0 - rp_a1) * 1e3
-    let ramp_low_mv = (rp_b0 - rp_b1) * 1e3
-    let ramp_high_mv = (rp_c0 - rp_c1) * 1e3
+    let ramp_mv = rp_a_start - rp_a_end
+    let ramp_low_mv = rp_b_start - rp_b_end
+    let ramp_high_mv = rp_c_start - rp_c_end
     let ramp_low_start_v = rp_b0
     let ramp_high_start_v = rp_c0
     let reset_kick_mv = rp_kick * 1e3

@@ -37,7 +37,7 @@ Xst_dut st_vdd st_vss st_in st_vcm st_out st_out st_rst st_rstb st_ibias st_trim
 set gmin_floor = 1e-15
 option gmin = $gmin_floor
 echo "gmin_floor = $gmin_floor"
-tran 20n 211.5u
+tran 100n 211.5u
 
 * from the bottom: the level is OUT at the end of the 40 us hold
 meas tran settle_low_start_v find v(st_out) at=70.5u

@@ -31,47 +31,67 @@ echo "gmin_floor = $gmin_floor"
 * the mirror diode holds x0 near 0.95 V, and under about 0.7 V OUT locks near VSS). So VCM is swept
 * from its own value 0.3 V down and 0.3 V up first. Where OUT moves more than 5 mV from VCM, against
 * its offset at VCM, inside the swing, the step keeps 50 mV inside the last level it followed.
+* Nearly every point of these sweeps needs gmin stepping, so each direction goes in 25 mV steps and
+* then in 5 mV steps over the first coarse step where OUT lags, which finds the same 5 mV level.
 set sl_floor_text = "-1"
 set sl_ceiling_text = "100"
-let sl_bottom = sl_vcm_value - 0.3
 set sl_start_text = "$&sl_vcm_value"
-set sl_end_text = "$&sl_bottom"
-dc vsl_cm $sl_start_text $sl_end_text -5m
-let sl_lag = abs(v(sl_out) - v(sl_vcm) - v(sl_out)[0] + v(sl_vcm)[0])
-let sl_index = 1
-let sl_count = length(sl_lag)
-while sl_index < sl_count
-  if sl_lag[sl_index] > 5e-3
-    break
+foreach sl_sign -1 1
+  let sl_end = sl_vcm_value + $sl_sign * 0.3
+  let sl_coarse = $sl_sign * 0.025
+  set sl_end_text = "$&sl_end"
+  set sl_coarse_text = "$&sl_coarse"
+  dc vsl_cm $sl_start_text $sl_end_text $sl_coarse_text
+  let sl_offset = v(sl_out)[0] - v(sl_vcm)[0]
+  set sl_offset_text = "$&sl_offset"
+  let sl_lag = abs(v(sl_out) - v(sl_vcm) - sl_offset)
+  let sl_index = 1
+  let sl_count = length(sl_lag)
+  while sl_index < sl_count
+    if sl_lag[sl_index] > 5e-3
+      break
+    end
+    let sl_index = sl_index + 1
   end
-  let sl_index = sl_index + 1
-end
-if sl_index < sl_count
-  let input_floor_v = v(sl_vcm)[sl_index - 1]
-  print input_floor_v
-  if input_floor_v > sl_swing_low
-    let sl_bound = input_floor_v + 0.05
-    set sl_floor_text = "$&sl_bound"
-  end
-end
-let sl_top = sl_vcm_value + 0.3
-set sl_end_text = "$&sl_top"
-dc vsl_cm $sl_start_text $sl_end_text 5m
-let sl_lag = abs(v(sl_out) - v(sl_vcm) - v(sl_out)[0] + v(sl_vcm)[0])
-let sl_index = 1
-let sl_count = length(sl_lag)
-while sl_index < sl_count
-  if sl_lag[sl_index] > 5e-3
-    break
-  end
-  let sl_index = sl_index + 1
-end
-if sl_index < sl_count
-  let input_ceiling_v = v(sl_vcm)[sl_index - 1]
-  print input_ceiling_v
-  if input_ceiling_v < sl_swing_high
-    let sl_bound = input_ceiling_v - 0.05
-    set sl_ceiling_text = "$&sl_bound"
+  if sl_index < sl_count
+    * from one 5 mV step before the last coarse level that OUT followed, since a level reached
+    * from the next coarse one can differ by a few tenths of a millivolt
+    let sl_fine = $sl_sign * 0.005
+    let sl_from = v(sl_vcm)[sl_index - 1] - sl_fine
+    let sl_to = v(sl_vcm)[sl_index]
+    set sl_from_text = "$&sl_from"
+    set sl_to_text = "$&sl_to"
+    set sl_fine_text = "$&sl_fine"
+    dc vsl_cm $sl_from_text $sl_to_text $sl_fine_text
+    let sl_lag = abs(v(sl_out) - v(sl_vcm) - $sl_offset_text)
+    let sl_index = 1
+    let sl_count = length(sl_lag)
+    while sl_index < sl_count
+      if sl_lag[sl_index] > 5e-3
+        break
+      end
+      let sl_index = sl_index + 1
+    end
+    * the coarse sweep saw OUT lag at the end of this step, so that level counts as lagging
+    if sl_index >= sl_count
+      let sl_index = sl_count - 1
+    end
+    let sl_edge = v(sl_vcm)[sl_index - 1]
+    if $sl_sign < 0
+      let input_floor_v = sl_edge
+      print input_floor_v
+      if input_floor_v > sl_swing_low
+        let sl_bound = input_floor_v + 0.05
+        set sl_floor_text = "$&sl_bound"
+      end
+    else
+      let input_ceiling_v = sl_edge
+      print input_ceiling_v
+      if input_ceiling_v < sl_swing_high
+        let sl_bound = input_ceiling_v - 0.05
+        set sl_ceiling_text = "$&sl_bound"
+      end
+    end
   end
 end
 let sl_room_low = sl_vcm_value - $sl_floor_text

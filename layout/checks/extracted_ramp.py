@@ -54,9 +54,12 @@ def verdicts(figures, row):
 
 
 def written_deck(kit, corner, operating, netlist, folder, deck=DECK):
-    """The ramp deck in folder with the kit's header, the operating point and the netlist, at the corner's supply."""
+    """The ramp deck in folder with the kit's header, the operating point, the kit's time step and the netlist, at the corner's supply."""
+    transient = DECK.parent / kit.name / "transient.sp"
+    if not transient.is_file():
+        raise CheckError(f"time step {transient} not found")
     prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
-        [f'.include "{operating.resolve()}"', f'.include "{netlist.resolve()}"'])
+        [f'.include "{operating.resolve()}"', f'.include "{transient}"', f'.include "{netlist.resolve()}"'])
     folder.mkdir(parents=True, exist_ok=True)
     written = ngspice.write_deck(deck, prepend, folder)
     # the deck's own supply is SKY130's and would override a prepended one, so the corner's replaces it
