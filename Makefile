@@ -51,9 +51,11 @@ check:
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # The guard-ring tests on the real layouts must not skip here. The check of the committed gm/ID
-# tables is left to gmid-check, so it runs once.
+# tables is left to gmid-check, so it runs once. One worker a core; each test file stays on one
+# worker, because the tests of a file share its module's build folders (build/layout_roles,
+# build/search_determinism).
 test: $(VENV)/ready $(SKY_GDS) $(SG_GDS)
-	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q tests --deselect tests/test_gmid.py::test_committed_tables_pass_the_check
+	SAUNTER_REQUIRE_LAYOUT=1 $(PYTHON) -m pytest -q -n auto --dist loadfile tests --deselect tests/test_gmid.py::test_committed_tables_pass_the_check
 
 # gm/ID tables of both kits: sweep them anew, or check the committed ones
 gmid: $(VENV)/ready
