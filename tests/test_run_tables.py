@@ -139,3 +139,79 @@ def test_missing_run_log_fails(tmp_path, capsys):
     before = ramp_run(tmp_path / "before", 0.5168)
     assert compare_runs.main([str(before), str(tmp_path / "none"), "--bench", "ramp", "--corner", "tt"]) == 1
     assert "run.log" in capsys.readouterr().err
+
+
+# a bench deck in place of signoff's
+
+rerun_bench = script("rerun_bench")
+
+WRITTEN = """* run at tt, 1.2 V, 27 C
+.param vdd=1.2
+.include cells.spice
+* the old bench
+Vold a 0 1
+.control
+op
+print v(a)
+.endc
+.param vdd=1.2
+.end
+"""
+
+
+def signoff_run(root, corner="tt", written=WRITTEN):
+    folder = root / "spec" / "divide" / corner
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(written)
+    (folder / "cells.spice").write_text(".subckt divider top mid\nRtop top mid 1k\nRbottom mid 0 3k\n.ends divider\n")
+    (root / "spice").mkdir(exist_ok=True)
+    (root / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    return root
+
+
+def new_deck(folder):
+    folder.mkdir()
+    (folder / "source.sp").write_text("Vtop top 0 {vdd * scale}\n")
+    (folder / "divide.sp").write_text("* divider bench\n.param vdd=1.8 scale=1\n.include source.sp\n"
+                                      "Xcell top mid divider\n.control\nop\nlet mid_v = v(mid)\nprint mid_v\n.endc\n.end\n")
+    return folder / "divide.sp"
+
+
+def test_new_deck_runs_on_the_old_header_cell_and_supply(tmp_path):
+    run = signoff_run(tmp_path / "run")
+    assert rerun_bench.main([str(run), "divide", str(new_deck(tmp_path / "deck")), "--out", str(tmp_path / "out"),
+                             "--corner", "tt"]) == 0
+    figures = compare_runs.printed_figures(tmp_path / "out" / "spec" / "divide" / "tt" / "run.log")
+    # signoff's supply after the bench, 1.2 V, wins over the deck's own 1.8 V
+    assert figures["mid_v"] == [pytest.approx(1.2 * 3 / 4)]
+    assert (tmp_path / "out" / "spec" / "divide" / "tt" / "run.log.cmd").is_file()
+
+
+def test_parameter_set_after_the_deck(tmp_path):
+    run = signoff_run(tmp_path / "run")
+    assert rerun_bench.main([str(run), "divide", str(new_deck(tmp_path / "deck")), "--out", str(tmp_path / "out"),
+                             "--corner", "tt", "--param", "scale=2"]) == 0
+    figures = compare_runs.printed_figures(tmp_path / "out" / "spec" / "divide" / "tt" / "run.log")
+    assert figures["mid_v"] == [pytest.approx(2 * 1.2 * 3 / 4)]
+
+
+def test_corner_without_a_deck_fails(tmp_path, capsys):
+    run = signoff_run(tmp_path / "run")
+    assert rerun_bench.main([str(run), "divide", str(new_deck(tmp_path / "deck")), "--out", str(tmp_path / "out"),
+                             "--corner", "ss_hot"]) == 1
+    assert "no run.sp of the divide bench at ss_hot" in capsys.readouterr().err
+
+
+def test_deck_that_signoff_did_not_write_fails(tmp_path):
+    run = signoff_run(tmp_path / "run", written=WRITTEN.replace(".include cells.spice", ".include other.spice"))
+    with pytest.raises(rerun_bench.RunError, match="not a deck signoff wrote"):
+        rerun_bench.rerun(run, "divide", new_deck(tmp_path / "deck"), tmp_path / "out", "tt")
+
+
+def test_missing_deck_and_garbled_parameter_are_refused(tmp_path):
+    run = signoff_run(tmp_path / "run")
+    assert rerun_bench.main([str(run), "divide", str(tmp_path / "none.sp"), "--out", str(tmp_path / "out")]) == 2
+    with pytest.raises(SystemExit) as refused:
+        rerun_bench.main([str(run), "divide", str(new_deck(tmp_path / "deck")), "--out", str(tmp_path / "out"),
+                          "--param", "scale"])
+    assert refused.value.code == 2
