@@ -62,11 +62,11 @@ The locked limits in signoff/*.limits.toml are copies of the shared lock and are
 | layout/ | the Magic generator for SKY130 (layout/sky130/) and the KLayout generator for SG13G2 (layout/sg13g2/), each with the roles and keys it draws (roles.json), its LEF writer (lef.tcl) and Magic's own flat extraction, the guard-ring check of both kits, and the ramp check on our own extraction (`make ramp-check`, `make ramp-check-sg13g2`), which stands in where signoff cannot extract a faulted layout |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests; tests/cases/ for inputs we write, tests/fixtures/ for files taken from elsewhere, tests/faults/ for the planted faults |
-| scripts/ | the batch benchmark (doc/saunter.md, Speed), the noise contributions by device from a noise bench log, the floorplan picture of a built GDS (`make floorplan`), the symbol's xschem testbench run (`make symbol-bench`) and its picture (`make symbol-png`), and the crossing study of both kits outside CI (`python scripts/crossing_study.py`, doc/saunter.md) |
-| doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table, the SKY130 search run (doc/search/sky130A/: report, front and plot) and the crossing study's tables (doc/crossing/) |
+| scripts/ | the batch benchmark (doc/saunter.md, Speed), the CI budget's tables (doc/saunter.md, CI budget: ngspice time by bench of a signoff run, two runs' transient figures side by side, and a bench deck rerun in a signoff run's own decks), the noise contributions by device from a noise bench log, the floorplan picture of a built GDS (`make floorplan`), the symbol's xschem testbench run (`make symbol-bench`) and its picture (`make symbol-png`), and the crossing study of both kits outside CI (`python scripts/crossing_study.py`, doc/saunter.md) |
+| doc/ | the headstage's datasheets for both kits with the SG13G2 floorplan picture, saunter's description, the design review table, the SKY130 search run (doc/search/sky130A/: report, front and plot) the crossing study's tables (doc/crossing/) and the transient benches' figures and times before and after the CI-time change (doc/ci/) |
 
 ## Packages
 
-The Python packages are Jinja2, pymoo (NSGA-II), NumPy, Matplotlib (the front's plot) and
-pytest, pinned in pyproject.toml. The EDA tools and the
+The Python packages are Jinja2, pymoo (NSGA-II), NumPy, Matplotlib (the front's plot),
+pytest and pytest-xdist (the tests on every core), pinned in pyproject.toml. The EDA tools and the
 kits are the machine's own and are not installed by the project.

@@ -350,6 +350,13 @@ The noise bench takes its voltage noise at code 15 and its current noise at both
 | offset | unity gain through the closed reset; without mismatch at every corner, and 30 mismatch samples at tt | offset_mv, signed |
 | cds | .noise for the kT/C amplitude as in the ramp bench; reset released, no input, two samples 62.5 us apart | ktc_amplitude_uv, residual_uv, a magnitude |
 
+The transients take a largest time step of 100 ns in the settle and cds benches, 5 ns in the
+slew bench and the kit's own step in the ramp bench (benches/headstage/KIT/transient.sp: 100 ns
+on SKY130, 20 ns on SG13G2). The slew bench sweeps VCM in 25 mV steps and then in 5 mV steps
+over the first coarse step where OUT lags, which finds the level that one 5 mV sweep finds
+(tests/test_benches.py), and the ramp bench reads each ramp from its own start level. These
+steps were chosen against the earlier benches' figures (doc/saunter.md, CI budget).
+
 The kT/C noise enters the ramp and cds benches as a trnoise source that steps every 1 us,
 placed in series with the reset path between OUT and FB (benches/headstage/ktc_hold.sp), and held
 once the reset opens. S1 itself is inside the cell, so this is the nearest place a bench can reach.

@@ -322,6 +322,16 @@ IN with the reset closed, before the transient, printed as ktc_amplitude_uv. It 
 are shared too: .nodeset of OUT at VCM, trim_drive's refusal of a code outside
 0 to 15 or a fraction, and slew edges read from their own steps.
 
+The ramp bench keeps a 20 ns step on this kit (benches/headstage/ihp-sg13g2/transient.sp), where
+SKY130 takes 100 ns. The extracted SG13G2 ramp moves by up to 3 % with the step, with no value it
+settles to as the step shrinks (0.5070, 0.5045, 0.5127, 0.5196, 0.5190, 0.5167 and 0.5146 mV at
+ss_hot for 5, 10, 20, 50, 100, 200 and 1000 ns), and by up to 0.42 % between two extractions of
+the same layout, whose nets Magic numbers differently (doc/ci/ihp-sg13g2.md). The 100 pA
+calibration carries the same offset of about 6 uV a period, so it is an additive error on IN of
+about 0.06 pA and not a change of C_F. Tighter abstol, vntol and chgtol and Gear integration do
+not remove it; the schematic moves by 0.6 %. The ramp rows therefore carry about 1.5 % of
+numerical error on this kit, which signoff/pending lists (saunter:probe:sg13g2_ramp_time_step).
+
 Two benches run from tests/test_headroom.py and are not in the signoff configurations:
 
 | Bench | Set-up | Figures |

@@ -188,6 +188,127 @@ minute and 13 % loading in doc/search/sky130A/report.md). The batch spends about
 took 544 s for the same corner, eight times as long, because each of its analyses solves the
 circuits of all six benches.
 
+## CI budget
+
+CI runs `.ci/run` on two cores and must end within 60 minutes. Each cell of the chain (cds,
+filter and tile) adds a signoff configuration on both kits, so this section keeps the two-core
+time of every step and configuration, what the transient benches cost, and what is left for the
+six configurations to come.
+
+### Where the time goes
+
+Both runs below are `.ci/run` on a clean clone with a copy of ../shared beside it and an empty
+HOME, held to two cores of this machine with `taskset -c 0,1` while other work ran on the other
+six cores. The issue that asked for this section measured 3092 s for the tree of fe96686 on its
+machine; the same tree with the cds lock copies (664e9b4) took 1947 s here, so timings move by a
+factor of 1.6 between machines and runs, and the budget below keeps a margin for it.
+
+| Step | 664e9b4 (s) | bcc2a35 (s) |
+|---|---:|---:|
+| render, layout, views | 37 | 38 |
+| test | 320 | 202 |
+| gmid-check, layout-check | 2 | 2 |
+| measure | 86 | 56 |
+| search-short | 100 | 61 |
+| signoff, both configurations | 1399 | 900 |
+| .ci/run in all | 1947 | 1262 |
+
+| Configuration | spec check, 664e9b4 (s) | faults check, 664e9b4 (s) | spec check, bcc2a35 (s) | faults check, bcc2a35 (s) |
+|---|---:|---:|---:|---:|
+| headstage_sky130 | 595 | 135 | 245 | 88 |
+| headstage_sg13g2 | 536 | 132 | 461 | 105 |
+
+The spec check runs two ngspice processes at once. Its ngspice seconds by bench, summed over the
+three corners and the 30 offset samples (scripts/bench_times.py on the same runs; the tables by
+corner are in doc/ci/sky130A.md and doc/ci/ihp-sg13g2.md):
+
+| Bench | SKY130 664e9b4 | SKY130 bcc2a35 | SG13G2 664e9b4 | SG13G2 bcc2a35 |
+|---|---:|---:|---:|---:|
+| ramp | 400 | 97 | 449 | 492 |
+| slew | 346 | 159 | 111 | 116 |
+| settle | 174 | 32 | 142 | 35 |
+| cds | 69 | 19 | 69 | 31 |
+| model | 67 | 54 | 66 | 63 |
+| loop, noise, offset and the rest | 104 | 104 | 211 | 154 |
+| all | 1160 | 465 | 1048 | 891 |
+
+The SG13G2 ramp runs as before, and its ff_cold run took 220 s in the second run against 135 s
+for the same 21309 time points in the first, which is the other work on the machine. The test
+step runs on pytest-xdist with one worker a core; each test file stays on one worker, because a
+file's tests share its module's build folders. Its slowest parts on two cores (pytest
+`--durations` at commit 1983e39, 251 s in all for 820 tests) are the search's determinism run
+(77 s), the agreement of saunter with `signoff sim` on both kits (55 s and 36 s), and the
+per-role layout builds and LVS runs of both kits (45 s and 39 s).
+
+### What the transient benches do now
+
+| Bench | Change | Why it holds the figures |
+|---|---|---|
+| ramp | largest time step from the kit's benches/headstage/KIT/transient.sp: 100 ns on SKY130, 20 ns on SG13G2 as before; each ramp read in millivolts from its own start level | SKY130's ramp_mv moves by at most 0.08 % from 10 to 1000 ns; SG13G2's moves by up to 3 % with the step and has no value it settles to (signoff/pending, saunter:probe:sg13g2_ramp_time_step) |
+| settle | 100 ns instead of 20 ns | the settle times move by at most 0.9 % |
+| cds | 100 ns instead of 20 ns | the kT/C amplitude comes from .noise and does not move; the residual, a few uV against 100, moves by up to 2.2 uV |
+| slew | VCM swept in 25 mV steps and then in 5 mV steps over the first coarse step where OUT lags, 33 to 40 points instead of 122; the transient keeps its 5 ns | the sweeps find the same 5 mV level at every corner of both kits; at 10 or 20 ns SKY130's fall (16 to 18 V/us, 15 ns from 10 to 90 %) moved by 2.0 % |
+
+The ramp's old read took OUT at each end of a ramp through `meas`, which keeps seven digits, so
+near the top of the swing (1.55 V on SKY130) one step of the figure was 1 uV, 0.19 % of the ramp.
+The sweeps of the slew bench need gmin stepping at nearly every point (110 of 122 on SKY130),
+which is what made them slow; neither itl2, abstol, vntol nor pivrel changed that.
+
+KLU (`.options klu`) stays out. It selects the solver when the deck is read: `option klu` in the
+control block left the solver at Sparse (its log says so), and `.if` does not guard `.options`.
+With it, a deck's .noise and .ac print nothing, so it could serve only slew and settle, which
+have neither. There it ran SKY130's slew transient 2.6 times faster with the same figures to
+seven digits, but SG13G2's 20 % slower with singular-matrix warnings on an r3_cmc resistor node,
+and a bench deck serves both kits.
+
+### The figures before and after
+
+Every toleranced figure that a changed bench prints, against the old bench's. The sign-off
+runs are those of the tables above; "one extraction" is the old ramp deck of 664e9b4 run in the
+second run's own decks on its extracted cell (scripts/rerun_bench.py). doc/ci/KIT.md holds every
+printed figure of both comparisons.
+
+| Figure (tolerance) | SKY130, sign-off runs | SKY130, one extraction | SG13G2, sign-off runs | SG13G2, one extraction |
+|---|---|---|---|---|
+| ramp, ramp_low, ramp_high (0.1 %) | -0.114 to +0.048 % | -0.114 to +0.048 % | -0.144 to +0.418 % | -0.028 to +0.057 % |
+| trim_code (equal) | equal | equal | equal | equal |
+| reset_kick (2 %) | -0.48 to -0.29 % | -0.49 to -0.35 % | +0.015 to +0.044 % | +0.038 to +0.041 % |
+| kT/C amplitude, ramp and cds (1 %) | 0.000 % | 0.000 % | 0.003 % at most | 0.000 % |
+| slew, rise and fall (2 %) | 0.000 % | | 0.000 % | |
+| reset_settle (2 %) | -0.23 to +0.70 % | | -0.33 to +0.90 % | |
+
+The entries past 0.1 % come from the runs, not from the benches:
+
+- SKY130's ramp_high at ss_hot read 0.52 mV before, one step of the old read, and 0.51941 mV now.
+  With the new read at the old 20 ns step the same extraction gives 0.51959 mV, so the step
+  itself moved it by 0.036 %; over all corners the read alone moved the ramps by at most 0.08 %
+  and the step alone by at most 0.036 % (doc/ci/sky130A.md).
+- SG13G2's ramps differ between the two sign-off runs by up to 0.42 %, because each run extracts
+  the layout anew and Magic numbers the nets differently, and the SG13G2 ramp is that sensitive
+  to the arithmetic. The old deck on the second run's extraction reads the same ramps as the new
+  one within 0.06 %.
+
+### What is left for the chain
+
+The unit a chain bench is built from is one 62.5 us period of transient on the extracted
+headstage: about 3.3 s of one core on SKY130 and 4 s on SG13G2 at a 100 ns step (the second
+run's SKY130 ramp and cds benches and SG13G2 cds bench, less their .noise runs), and about 14.4 s
+on SG13G2 at its 20 ns ramp step.
+
+| Item | Two-core seconds |
+|---|---:|
+| the limit | 3600 |
+| a margin of 10 % for the machine | 360 |
+| the headstage's .ci/run today (bcc2a35) | 1262 |
+| left for six configurations | 1978 |
+| each of cds, filter and tile on each kit | 330 |
+
+A configuration's 330 s of two cores are about 660 s of ngspice, or 200 periods of extracted
+transient at a 100 ns step on SKY130 (160 on SG13G2), spread over its benches, corners and
+faults. On a machine as slow as the one that measured 3092 s, the headstage would take about
+2000 s and each configuration would get about 205 s there, the work of 130 s here, so a chain
+bench is best held to a few tens of periods.
+
 ## Crossing study
 
 The crossings are the corners that the specification's ranges allow beyond the three locked ones
