@@ -2,8 +2,12 @@
 
 import argparse
 import pathlib
-import re
 import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saunter import ngspice  # noqa: E402
 
 BENCHES = ("ramp", "slew", "settle", "cds")
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -16,8 +20,6 @@ TOLERANCES = {
     "ktc_amplitude_uv": 0.01,
     "reset_kick_mv": 0.02,
 }
-# what ngspice's print writes, one figure a line
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 class RunError(ValueError):
@@ -25,22 +27,13 @@ class RunError(ValueError):
 
 
 def printed_figures(log):
-    """{name: [values in the order printed]} of a run log's print lines."""
+    """{name: [values in the order printed]} of a run log, read as saunter reads a bench's log."""
     try:
-        text = pathlib.Path(log).read_text()
+        return ngspice.read_log(pathlib.Path(log).read_text(), deck=log).every
     except OSError as error:
         raise RunError(f"{log}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise RunError(f"{log}: {match[1]} = {match[2]} is not a number") from None
-        figures.setdefault(match[1], []).append(value)
-    return figures
+    except ngspice.DeckError as error:
+        raise RunError(str(error)) from None
 
 
 def change(before, after):

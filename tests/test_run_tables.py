@@ -123,16 +123,23 @@ def test_figure_missing_after_fails_and_one_without_tolerance_is_shown(tmp_path)
     assert verdicts["ramp_low_mv"] == "missing" and verdicts["input_floor_v"] == "only one run"
 
 
-def test_meas_lines_are_not_taken_for_printed_figures(tmp_path):
+def test_meas_lines_count_as_signoff_reads_them(tmp_path):
     figures = compare_runs.printed_figures(ramp_run(tmp_path, 0.5168) / "spec" / "ramp" / "tt" / "run.log")
-    assert "rp_a0" not in figures and figures["ktc_amplitude_uv"] == [pytest.approx(109.62336329)]
+    assert figures["rp_a0"] == [pytest.approx(0.8955977)] and figures["ktc_amplitude_uv"] == [pytest.approx(109.62336329)]
+
+
+def test_log_with_an_error_fails(tmp_path, capsys):
+    before = ramp_run(tmp_path / "before", 0.5168)
+    later = ramp_run(tmp_path / "after", 0.5168, "ERROR: the kT/C noise run gave no amplitude, so no ramp is read\n")
+    assert compare_runs.main([str(before), str(later), "--bench", "ramp", "--corner", "tt"]) == 1
+    assert "kT/C noise run gave no amplitude" in capsys.readouterr().err
 
 
 def test_garbled_figure_fails(tmp_path, capsys):
     before = ramp_run(tmp_path / "before", 0.5168)
     later = ramp_run(tmp_path / "after", "nan-ish")
     assert compare_runs.main([str(before), str(later), "--bench", "ramp", "--corner", "tt"]) == 1
-    assert "ramp_mv = nan-ish is not a number" in capsys.readouterr().err
+    assert "ramp_mv is not a finite number" in capsys.readouterr().err
 
 
 def test_missing_run_log_fails(tmp_path, capsys):

@@ -62,6 +62,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2498879 | 0.2498875 | -0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5221 | 0.5222819 | +0.035 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 45.10946 | 45.12917 | +0.044 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.3006982 | 0.3000958 | -0.200 % |  |  |
+| ramp | rp_a1 | tt | 0.3001761 |  |  |  | only one run |
+| ramp | rp_a_end | tt |  | -0.5222595 |  |  | only one run |
+| ramp | rp_a_start | tt |  | 2.24474e-05 |  |  | only one run |
+| ramp | rp_b0 | tt | 0.2498879 | 0.2498875 | -0.000 % |  |  |
+| ramp | rp_b1 | tt | 0.2493657 |  |  |  | only one run |
+| ramp | rp_b_end | tt |  | -0.5227273 |  |  | only one run |
+| ramp | rp_b_start | tt |  | -2.783092e-05 |  |  | only one run |
+| ramp | rp_c0 | tt | 0.8498756 | 0.8498756 | +0.000 % |  |  |
+| ramp | rp_c1 | tt | 0.8493542 |  |  |  | only one run |
+| ramp | rp_c_end | tt |  | -0.5215735 |  |  | only one run |
+| ramp | rp_c_start | tt |  | 4.89465e-05 |  |  | only one run |
+| ramp | rp_k0 | tt | 0.2991456 | 0.2989709 | -0.058 % |  |  |
+| ramp | rp_k1 | tt | 0.2887364 | 0.2885625 | -0.060 % |  |  |
+| ramp | rp_k2 | tt | 0.2994993 | 0.2993793 | -0.040 % |  |  |
+| ramp | rp_k3 | tt | 0.2890901 | 0.2889708 | -0.041 % |  |  |
+| ramp | rp_kick | tt | 0.04510946 | 0.04512917 | +0.044 % |  |  |
 | ramp | trim_cal_mv | tt | 10.4092 | 10.4084 | -0.008 % |  |  |
 | ramp | trim_check_mv | tt | 10.4092 | 10.4085 | -0.007 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -76,6 +93,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2498883 | 0.2498878 | -0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5127 | 0.5146693 | +0.384 % | 0.1 % | outside |
 | ramp | reset_kick_mv | ss_hot | 45.48486 | 45.49185 | +0.015 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.2997589 | 0.299594 | -0.055 % |  |  |
+| ramp | rp_a1 | ss_hot | 0.2992462 |  |  |  | only one run |
+| ramp | rp_a_end | ss_hot |  | -0.5146464 |  |  | only one run |
+| ramp | rp_a_start | ss_hot |  | 2.291443e-05 |  |  | only one run |
+| ramp | rp_b0 | ss_hot | 0.2498883 | 0.2498878 | -0.000 % |  |  |
+| ramp | rp_b1 | ss_hot | 0.2493749 |  |  |  | only one run |
+| ramp | rp_b_end | ss_hot |  | -0.5155155 |  |  | only one run |
+| ramp | rp_b_start | ss_hot |  | 3.083616e-05 |  |  | only one run |
+| ramp | rp_c0 | ss_hot | 0.8498787 | 0.8498785 | -0.000 % |  |  |
+| ramp | rp_c1 | ss_hot | 0.8493635 |  |  |  | only one run |
+| ramp | rp_c_end | ss_hot |  | -0.5161207 |  |  | only one run |
+| ramp | rp_c_start | ss_hot |  | 5.271191e-06 |  |  | only one run |
+| ramp | rp_k0 | ss_hot | 0.2990498 | 0.2989534 | -0.032 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.28957 | 0.2894716 | -0.034 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.2986746 | 0.2988802 | +0.069 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.2883179 | 0.2885209 | +0.070 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04548486 | 0.04549185 | +0.015 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.4798 | 9.4818 | +0.021 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.3567 | 10.3593 | +0.025 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -90,6 +124,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.249888 | 0.249888 | +0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5254 | 0.5250533 | -0.066 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 50.35762 | 50.37585 | +0.036 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.3002728 | 0.3003645 | +0.031 % |  |  |
+| ramp | rp_a1 | ff_cold | 0.2997474 |  |  |  | only one run |
+| ramp | rp_a_end | ff_cold |  | -0.5250793 |  |  | only one run |
+| ramp | rp_a_start | ff_cold |  | -2.602477e-05 |  |  | only one run |
+| ramp | rp_b0 | ff_cold | 0.249888 | 0.249888 | +0.000 % |  |  |
+| ramp | rp_b1 | ff_cold | 0.2493614 |  |  |  | only one run |
+| ramp | rp_b_end | ff_cold |  | -0.5258115 |  |  | only one run |
+| ramp | rp_b_start | ff_cold |  | 3.045896e-05 |  |  | only one run |
+| ramp | rp_c0 | ff_cold | 0.8498737 | 0.8498738 | +0.000 % |  |  |
+| ramp | rp_c1 | ff_cold | 0.8493467 |  |  |  | only one run |
+| ramp | rp_c_end | ff_cold |  | -0.5269358 |  |  | only one run |
+| ramp | rp_c_start | ff_cold |  | -1.117998e-05 |  |  | only one run |
+| ramp | rp_k0 | ff_cold | 0.2994507 | 0.2992732 | -0.059 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.2879195 | 0.2877419 | -0.062 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.2995169 | 0.2994612 | -0.019 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.2890517 | 0.2889964 | -0.019 % |  |  |
+| ramp | rp_kick | ff_cold | 0.05035762 | 0.05037585 | +0.036 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.5312 | 11.5313 | +0.001 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4652 | 10.4648 | -0.004 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |
@@ -100,34 +151,79 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | slew | input_floor_v | tt | 0.05 | 0.05 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | tt | 6.205466 | 6.205455 | -0.000 % |  |  |
 | slew | rise_v_per_us | tt | 0.5944707 | 0.5944729 | +0.000 % | 2 % | within |
+| slew | sl_f1 | tt | 2.511762e-05 | 2.511762e-05 | +0.000 % |  |  |
+| slew | sl_f9 | tt | 2.502046e-05 | 2.502046e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | tt | 0.2000511 | 0.2000511 | +0.000 % |  |  |
+| slew | sl_idd_low | tt | -6.205466e-06 | -6.205455e-06 | +0.000 % |  |  |
+| slew | sl_r1 | tt | 5.053085e-06 | 5.053085e-06 | +0.000 % |  |  |
+| slew | sl_r9 | tt | 5.322232e-06 | 5.322231e-06 | -0.000 % |  |  |
+| slew | sl_rise_end | tt | 0.4000479 | 0.4000479 | +0.000 % |  |  |
 | slew | slew_v_per_us | tt | 0.5944707 | 0.5944729 | +0.000 % | 2 % | within |
 | slew | fall_v_per_us | ss_hot | 1.498548 | 1.498548 | +0.000 % | 2 % | within |
 | slew | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
 | slew | input_floor_v | ss_hot | 0.17 | 0.17 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | ss_hot | 5.661034 | 5.661015 | -0.000 % |  |  |
 | slew | rise_v_per_us | ss_hot | 0.5273914 | 0.5273897 | -0.000 % | 2 % | within |
+| slew | sl_f1 | ss_hot | 2.513107e-05 | 2.513107e-05 | +0.000 % |  |  |
+| slew | sl_f9 | ss_hot | 2.50243e-05 | 2.50243e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | ss_hot | 0.1978487 | 0.1978487 | +0.000 % |  |  |
+| slew | sl_idd_low | ss_hot | -5.661034e-06 | -5.661015e-06 | +0.000 % |  |  |
+| slew | sl_r1 | ss_hot | 5.061774e-06 | 5.061774e-06 | +0.000 % |  |  |
+| slew | sl_r9 | ss_hot | 5.365154e-06 | 5.365155e-06 | +0.000 % |  |  |
+| slew | sl_rise_end | ss_hot | 0.399595 | 0.399595 | +0.000 % |  |  |
 | slew | slew_v_per_us | ss_hot | 0.5273914 | 0.5273897 | -0.000 % | 2 % | within |
 | slew | fall_v_per_us | ff_cold | 1.07217 | 1.07217 | +0.000 % | 2 % | within |
 | slew | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | slew | input_floor_v | ff_cold | 0.045 | 0.045 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | ff_cold | 6.378447 | 6.37843 | -0.000 % |  |  |
 | slew | rise_v_per_us | ff_cold | 0.5294857 | 0.5294857 | +0.000 % | 2 % | within |
+| slew | sl_f1 | ff_cold | 2.516836e-05 | 2.516836e-05 | +0.000 % |  |  |
+| slew | sl_f9 | ff_cold | 2.501913e-05 | 2.501913e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | ff_cold | 0.200193 | 0.200193 | +0.000 % |  |  |
+| slew | sl_idd_low | ff_cold | -6.378447e-06 | -6.37843e-06 | +0.000 % |  |  |
+| slew | sl_r1 | ff_cold | 5.054833e-06 | 5.054833e-06 | +0.000 % |  |  |
+| slew | sl_r9 | ff_cold | 5.357013e-06 | 5.357013e-06 | +0.000 % |  |  |
+| slew | sl_rise_end | ff_cold | 0.4001649 | 0.4001649 | +0.000 % |  |  |
 | slew | slew_v_per_us | ff_cold | 0.5294857 | 0.5294857 | +0.000 % | 2 % | within |
 | settle | gmin_floor | tt | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | tt | 5.44036 | 5.45499 | +0.269 % | 2 % | within |
 | settle | reset_settle_us | tt | 7.2542 | 7.2301 | -0.332 % | 2 % | within |
+| settle | settle_high_start_v | tt | 0.8499213 | 0.84992 | -0.000 % |  |  |
+| settle | settle_low_start_v | tt | 0.2500073 | 0.2500061 | -0.000 % |  |  |
+| settle | st_high_level | tt | 0.3000389 | 0.3000389 | +0.000 % |  |  |
+| settle | st_high_settled | tt | 0.0001777542 | 0.0001777301 | -0.014 % |  |  |
+| settle | st_low_level | tt | 0.3000395 | 0.3000394 | -0.000 % |  |  |
+| settle | st_low_settled | tt | 7.594036e-05 | 7.595499e-05 | +0.019 % |  |  |
 | settle | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | ss_hot | 6.11656 | 6.12546 | +0.146 % | 2 % | within |
 | settle | reset_settle_us | ss_hot | 7.6515 | 7.6491 | -0.031 % | 2 % | within |
+| settle | settle_high_start_v | ss_hot | 0.8498502 | 0.849849 | -0.000 % |  |  |
+| settle | settle_low_start_v | ss_hot | 0.2500145 | 0.250013 | -0.001 % |  |  |
+| settle | st_high_level | ss_hot | 0.2994633 | 0.2994633 | +0.000 % |  |  |
+| settle | st_high_settled | ss_hot | 0.0001781515 | 0.0001781491 | -0.001 % |  |  |
+| settle | st_low_level | ss_hot | 0.2994651 | 0.2994651 | +0.000 % |  |  |
+| settle | st_low_settled | ss_hot | 7.661656e-05 | 7.662546e-05 | +0.012 % |  |  |
 | settle | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | ff_cold | 4.8631 | 4.87661 | +0.278 % | 2 % | within |
 | settle | reset_settle_us | ff_cold | 6.1334 | 6.1887 | +0.902 % | 2 % | within |
+| settle | settle_high_start_v | ff_cold | 0.8499684 | 0.8499686 | +0.000 % |  |  |
+| settle | settle_low_start_v | ff_cold | 0.2500026 | 0.2500025 | -0.000 % |  |  |
+| settle | st_high_level | ff_cold | 0.3001672 | 0.3001672 | +0.000 % |  |  |
+| settle | st_high_settled | ff_cold | 0.0001766334 | 0.0001766887 | +0.031 % |  |  |
+| settle | st_low_level | ff_cold | 0.3001673 | 0.3001673 | +0.000 % |  |  |
+| settle | st_low_settled | ff_cold | 7.53631e-05 | 7.537661e-05 | +0.018 % |  |  |
+| cds | cd_s0 | tt | 0.3001453 | 0.3005215 | +0.125 % |  |  |
+| cds | cd_s1 | tt | 0.300144 | 0.3005182 | +0.125 % |  |  |
 | cds | gmin_floor | tt | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | tt | 141.7559 | 141.7557 | -0.000 % | 1 % | within |
 | cds | residual_uv | tt | 1.3 | 3.3 | +153.846 % |  |  |
+| cds | cd_s0 | ss_hot | 0.2996761 | 0.3000592 | +0.128 % |  |  |
+| cds | cd_s1 | ss_hot | 0.299681 | 0.3000565 | +0.125 % |  |  |
 | cds | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | ss_hot | 151.547 | 151.5467 | -0.000 % | 1 % | within |
 | cds | residual_uv | ss_hot | 4.9 | 2.7 | -44.898 % |  |  |
+| cds | cd_s0 | ff_cold | 0.300663 | 0.3005914 | -0.024 % |  |  |
+| cds | cd_s1 | ff_cold | 0.3006607 | 0.3005898 | -0.024 % |  |  |
 | cds | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | ff_cold | 116.4528 | 116.4525 | -0.000 % | 1 % | within |
 | cds | residual_uv | ff_cold | 2.3 | 1.6 | -30.435 % |  |  |
@@ -145,6 +241,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2498876 | 0.2498875 | -0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5223 | 0.5222819 | -0.003 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 45.11078 | 45.12917 | +0.041 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.3003231 | 0.3000958 | -0.076 % |  |  |
+| ramp | rp_a1 | tt | 0.2998008 |  |  |  | only one run |
+| ramp | rp_a_end | tt |  | -0.5222595 |  |  | only one run |
+| ramp | rp_a_start | tt |  | 2.24474e-05 |  |  | only one run |
+| ramp | rp_b0 | tt | 0.2498876 | 0.2498875 | -0.000 % |  |  |
+| ramp | rp_b1 | tt | 0.2493652 |  |  |  | only one run |
+| ramp | rp_b_end | tt |  | -0.5227273 |  |  | only one run |
+| ramp | rp_b_start | tt |  | -2.783092e-05 |  |  | only one run |
+| ramp | rp_c0 | tt | 0.8498755 | 0.8498756 | +0.000 % |  |  |
+| ramp | rp_c1 | tt | 0.8493541 |  |  |  | only one run |
+| ramp | rp_c_end | tt |  | -0.5215735 |  |  | only one run |
+| ramp | rp_c_start | tt |  | 4.89465e-05 |  |  | only one run |
+| ramp | rp_k0 | tt | 0.2992263 | 0.2989709 | -0.085 % |  |  |
+| ramp | rp_k1 | tt | 0.2888179 | 0.2885625 | -0.088 % |  |  |
+| ramp | rp_k2 | tt | 0.2994289 | 0.2993793 | -0.017 % |  |  |
+| ramp | rp_k3 | tt | 0.2890204 | 0.2889708 | -0.017 % |  |  |
+| ramp | rp_kick | tt | 0.04511078 | 0.04512917 | +0.041 % |  |  |
 | ramp | trim_cal_mv | tt | 10.4084 | 10.4084 | +0.000 % |  |  |
 | ramp | trim_check_mv | tt | 10.4085 | 10.4085 | +0.000 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -159,6 +272,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2498878 | 0.2498878 | +0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5146 | 0.5146693 | +0.013 % | 0.1 % | within |
 | ramp | reset_kick_mv | ss_hot | 45.47477 | 45.49185 | +0.038 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.2999185 | 0.299594 | -0.108 % |  |  |
+| ramp | rp_a1 | ss_hot | 0.2994039 |  |  |  | only one run |
+| ramp | rp_a_end | ss_hot |  | -0.5146464 |  |  | only one run |
+| ramp | rp_a_start | ss_hot |  | 2.291443e-05 |  |  | only one run |
+| ramp | rp_b0 | ss_hot | 0.2498878 | 0.2498878 | +0.000 % |  |  |
+| ramp | rp_b1 | ss_hot | 0.2493723 |  |  |  | only one run |
+| ramp | rp_b_end | ss_hot |  | -0.5155155 |  |  | only one run |
+| ramp | rp_b_start | ss_hot |  | 3.083616e-05 |  |  | only one run |
+| ramp | rp_c0 | ss_hot | 0.8498784 | 0.8498785 | +0.000 % |  |  |
+| ramp | rp_c1 | ss_hot | 0.8493623 |  |  |  | only one run |
+| ramp | rp_c_end | ss_hot |  | -0.5161207 |  |  | only one run |
+| ramp | rp_c_start | ss_hot |  | 5.271191e-06 |  |  | only one run |
+| ramp | rp_k0 | ss_hot | 0.298689 | 0.2989534 | +0.089 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.2892072 | 0.2894716 | +0.091 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.2990596 | 0.2988802 | -0.060 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.2887002 | 0.2885209 | -0.062 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04547477 | 0.04549185 | +0.038 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.4818 | 9.4818 | +0.000 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.3594 | 10.3593 | -0.001 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -173,6 +303,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.2498882 | 0.249888 | -0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5252 | 0.5250533 | -0.028 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 50.3553 | 50.37585 | +0.041 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.300693 | 0.3003645 | -0.109 % |  |  |
+| ramp | rp_a1 | ff_cold | 0.3001678 |  |  |  | only one run |
+| ramp | rp_a_end | ff_cold |  | -0.5250793 |  |  | only one run |
+| ramp | rp_a_start | ff_cold |  | -2.602477e-05 |  |  | only one run |
+| ramp | rp_b0 | ff_cold | 0.2498882 | 0.249888 | -0.000 % |  |  |
+| ramp | rp_b1 | ff_cold | 0.2493623 |  |  |  | only one run |
+| ramp | rp_b_end | ff_cold |  | -0.5258115 |  |  | only one run |
+| ramp | rp_b_start | ff_cold |  | 3.045896e-05 |  |  | only one run |
+| ramp | rp_c0 | ff_cold | 0.8498737 | 0.8498738 | +0.000 % |  |  |
+| ramp | rp_c1 | ff_cold | 0.8493468 |  |  |  | only one run |
+| ramp | rp_c_end | ff_cold |  | -0.5269358 |  |  | only one run |
+| ramp | rp_c_start | ff_cold |  | -1.117998e-05 |  |  | only one run |
+| ramp | rp_k0 | ff_cold | 0.2992449 | 0.2992732 | +0.009 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.2877136 | 0.2877419 | +0.010 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.2992888 | 0.2994612 | +0.058 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.2888241 | 0.2889964 | +0.060 % |  |  |
+| ramp | rp_kick | ff_cold | 0.0503553 | 0.05037585 | +0.041 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.5313 | 11.5313 | +0.000 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4647 | 10.4648 | +0.001 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |

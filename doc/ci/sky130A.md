@@ -63,6 +63,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5168 | 0.5169079 | +0.021 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 41.14856 | 41.01286 | -0.330 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.8958309 | 0.8958524 | +0.002 % |  |  |
+| ramp | rp_a1 | tt | 0.8953141 |  |  |  | only one run |
+| ramp | rp_a_end | tt |  | -0.5169257 |  |  | only one run |
+| ramp | rp_a_start | tt |  | -1.781776e-05 |  |  | only one run |
+| ramp | rp_b0 | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
+| ramp | rp_b1 | tt | 0.2495693 |  |  |  | only one run |
+| ramp | rp_b_end | tt |  | -0.5166062 |  |  | only one run |
+| ramp | rp_b_start | tt |  | -2.262275e-05 |  |  | only one run |
+| ramp | rp_c0 | tt | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | tt | 1.549358 |  |  |  | only one run |
+| ramp | rp_c_end | tt |  | -0.5173269 |  |  | only one run |
+| ramp | rp_c_start | tt |  | -7.672932e-05 |  |  | only one run |
+| ramp | rp_k0 | tt | 0.8945612 | 0.8946437 | +0.009 % |  |  |
+| ramp | rp_k1 | tt | 0.8842104 | 0.8842928 | +0.009 % |  |  |
+| ramp | rp_k2 | tt | 0.8944524 | 0.8948203 | +0.041 % |  |  |
+| ramp | rp_k3 | tt | 0.8841015 | 0.8844693 | +0.042 % |  |  |
+| ramp | rp_kick | tt | 0.04114856 | 0.04101286 | -0.330 % |  |  |
 | ramp | trim_cal_mv | tt | 10.3508 | 10.3509 | +0.001 % |  |  |
 | ramp | trim_check_mv | tt | 10.3509 | 10.351 | +0.001 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -77,6 +94,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2500613 | 0.2500613 | +0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5194 | 0.5192572 | -0.028 % | 0.1 % | within |
 | ramp | reset_kick_mv | ss_hot | 41.07402 | 40.95476 | -0.290 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.8936291 | 0.8937497 | +0.013 % |  |  |
+| ramp | rp_a1 | ss_hot | 0.8931097 |  |  |  | only one run |
+| ramp | rp_a_end | ss_hot |  | -0.5192807 |  |  | only one run |
+| ramp | rp_a_start | ss_hot |  | -2.354337e-05 |  |  | only one run |
+| ramp | rp_b0 | ss_hot | 0.2500613 | 0.2500613 | +0.000 % |  |  |
+| ramp | rp_b1 | ss_hot | 0.2495426 |  |  |  | only one run |
+| ramp | rp_b_end | ss_hot |  | -0.5185787 |  |  | only one run |
+| ramp | rp_b_start | ss_hot |  | -5.081972e-06 |  |  | only one run |
+| ramp | rp_c0 | ss_hot | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | ss_hot | 1.549355 |  |  |  | only one run |
+| ramp | rp_c_end | ss_hot |  | -0.5193392 |  |  | only one run |
+| ramp | rp_c_start | ss_hot |  | 6.833864e-05 |  |  | only one run |
+| ramp | rp_k0 | ss_hot | 0.8926345 | 0.8926364 | +0.000 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.8835774 | 0.8835795 | +0.000 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.8925744 | 0.8924674 | -0.012 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.881993 | 0.8818862 | -0.012 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04107402 | 0.04095476 | -0.290 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.0571 | 9.0569 | -0.002 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.5814 | 10.5812 | -0.002 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -91,6 +125,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5245 | 0.5243293 | -0.033 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 41.04546 | 40.8494 | -0.478 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.8965593 | 0.8963615 | -0.022 % |  |  |
+| ramp | rp_a1 | ff_cold | 0.8960348 |  |  |  | only one run |
+| ramp | rp_a_end | ff_cold |  | -0.52428 |  |  | only one run |
+| ramp | rp_a_start | ff_cold |  | 4.934598e-05 |  |  | only one run |
+| ramp | rp_b0 | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
+| ramp | rp_b1 | ff_cold | 0.2495562 |  |  |  | only one run |
+| ramp | rp_b_end | ff_cold |  | -0.5240882 |  |  | only one run |
+| ramp | rp_b_start | ff_cold |  | -1.099893e-05 |  |  | only one run |
+| ramp | rp_c0 | ff_cold | 1.549873 | 1.549873 | +0.000 % |  |  |
+| ramp | rp_c1 | ff_cold | 1.549348 |  |  |  | only one run |
+| ramp | rp_c_end | ff_cold |  | -0.5243565 |  |  | only one run |
+| ramp | rp_c_start | ff_cold |  | 0.0003125867 |  |  | only one run |
+| ramp | rp_k0 | ff_cold | 0.8951135 | 0.8951524 | +0.004 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.8831994 | 0.8832385 | +0.004 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.8952396 | 0.8952377 | -0.000 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.8847415 | 0.8847396 | -0.000 % |  |  |
+| ramp | rp_kick | ff_cold | 0.04104546 | 0.0408494 | -0.478 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.9141 | 11.9139 | -0.002 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4981 | 10.4981 | +0.000 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |
@@ -101,6 +152,13 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | slew | input_floor_v | tt | 0.705 | 0.705 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | tt | 8.875464 | 8.875464 | +0.000 % |  |  |
 | slew | rise_v_per_us | tt | 1.090846 | 1.090846 | +0.000 % | 2 % | within |
+| slew | sl_f1 | tt | 2.502527e-05 | 2.502527e-05 | +0.000 % |  |  |
+| slew | sl_f9 | tt | 2.501124e-05 | 2.501124e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | tt | 0.7483684 | 0.7483684 | +0.000 % |  |  |
+| slew | sl_idd_low | tt | -8.875464e-06 | -8.875464e-06 | +0.000 % |  |  |
+| slew | sl_r1 | tt | 5.055896e-06 | 5.055896e-06 | +0.000 % |  |  |
+| slew | sl_r9 | tt | 5.268575e-06 | 5.268575e-06 | +0.000 % |  |  |
+| slew | sl_rise_end | tt | 1.040728 | 1.040728 | +0.000 % |  |  |
 | slew | slew_v_per_us | tt | 1.090846 | 1.090846 | +0.000 % | 2 % | within |
 | slew | fall_v_per_us | ss_hot | 3.419778 | 3.419778 | +0.000 % | 2 % | within |
 | slew | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
@@ -108,28 +166,66 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | slew | input_floor_v | ss_hot | 0.775 | 0.775 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | ss_hot | 6.791798 | 6.791798 | +0.000 % |  |  |
 | slew | rise_v_per_us | ss_hot | 0.7847702 | 0.7847702 | +0.000 % | 2 % | within |
+| slew | sl_f1 | ss_hot | 2.504899e-05 | 2.504899e-05 | +0.000 % |  |  |
+| slew | sl_f9 | ss_hot | 2.50139e-05 | 2.50139e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | ss_hot | 0.8164078 | 0.8164078 | +0.000 % |  |  |
+| slew | sl_idd_low | ss_hot | -6.791798e-06 | -6.791798e-06 | +0.000 % |  |  |
+| slew | sl_r1 | ss_hot | 5.05502e-06 | 5.05502e-06 | +0.000 % |  |  |
+| slew | sl_r9 | ss_hot | 5.207931e-06 | 5.207931e-06 | +0.000 % |  |  |
+| slew | sl_rise_end | ss_hot | 0.9686584 | 0.9686584 | +0.000 % |  |  |
 | slew | slew_v_per_us | ss_hot | 0.7847702 | 0.7847702 | +0.000 % | 2 % | within |
 | slew | fall_v_per_us | ff_cold | 18.37672 | 18.37672 | +0.000 % | 2 % | within |
 | slew | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | slew | input_floor_v | ff_cold | 0.7 | 0.7 | +0.000 % |  |  |
 | slew | rise_supply_peak_ua | ff_cold | 9.278894 | 9.278894 | +0.000 % |  |  |
 | slew | rise_v_per_us | ff_cold | 1.03348 | 1.03348 | +0.000 % | 2 % | within |
+| slew | sl_f1 | ff_cold | 2.502365e-05 | 2.502365e-05 | +0.000 % |  |  |
+| slew | sl_f9 | ff_cold | 2.501059e-05 | 2.501059e-05 | +0.000 % |  |  |
+| slew | sl_fall_end | ff_cold | 0.7440104 | 0.7440104 | +0.000 % |  |  |
+| slew | sl_idd_low | ff_cold | -9.278894e-06 | -9.278894e-06 | +0.000 % |  |  |
+| slew | sl_r1 | ff_cold | 5.059012e-06 | 5.059012e-06 | +0.000 % |  |  |
+| slew | sl_r9 | ff_cold | 5.291237e-06 | 5.291237e-06 | +0.000 % |  |  |
+| slew | sl_rise_end | ff_cold | 1.04631 | 1.04631 | +0.000 % |  |  |
 | slew | slew_v_per_us | ff_cold | 1.03348 | 1.03348 | +0.000 % | 2 % | within |
 | settle | gmin_floor | tt | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | tt | 6.28554 | 6.30404 | +0.294 % | 2 % | within |
 | settle | reset_settle_us | tt | 7.0917 | 7.085 | -0.094 % | 2 % | within |
+| settle | settle_high_start_v | tt | 1.549875 | 1.549875 | +0.000 % |  |  |
+| settle | settle_low_start_v | tt | 0.2501231 | 0.2501231 | +0.000 % |  |  |
+| settle | st_high_level | tt | 0.8952392 | 0.8952392 | +0.000 % |  |  |
+| settle | st_high_settled | tt | 0.0001775917 | 0.000177585 | -0.004 % |  |  |
+| settle | st_low_level | tt | 0.8952392 | 0.8952392 | +0.000 % |  |  |
+| settle | st_low_settled | tt | 7.678554e-05 | 7.680404e-05 | +0.024 % |  |  |
 | settle | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | ss_hot | 6.22722 | 6.2284 | +0.019 % | 2 % | within |
 | settle | reset_settle_us | ss_hot | 7.6928 | 7.6898 | -0.039 % | 2 % | within |
+| settle | settle_high_start_v | ss_hot | 1.549626 | 1.549626 | +0.000 % |  |  |
+| settle | settle_low_start_v | ss_hot | 0.2503645 | 0.2503644 | -0.000 % |  |  |
+| settle | st_high_level | ss_hot | 0.8930224 | 0.8930224 | +0.000 % |  |  |
+| settle | st_high_settled | ss_hot | 0.0001781928 | 0.0001781898 | -0.002 % |  |  |
+| settle | st_low_level | ss_hot | 0.8930224 | 0.8930224 | +0.000 % |  |  |
+| settle | st_low_settled | ss_hot | 7.672722e-05 | 7.67284e-05 | +0.002 % |  |  |
 | settle | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | settle | reset_settle_us | ff_cold | 6.2706 | 6.31466 | +0.703 % | 2 % | within |
 | settle | reset_settle_us | ff_cold | 6.456 | 6.4415 | -0.225 % | 2 % | within |
+| settle | settle_high_start_v | ff_cold | 1.549968 | 1.549969 | +0.000 % |  |  |
+| settle | settle_low_start_v | ff_cold | 0.2500311 | 0.2500312 | +0.000 % |  |  |
+| settle | st_high_level | ff_cold | 0.8958656 | 0.8958656 | +0.000 % |  |  |
+| settle | st_high_settled | ff_cold | 0.000176956 | 0.0001769415 | -0.008 % |  |  |
+| settle | st_low_level | ff_cold | 0.8958656 | 0.8958656 | +0.000 % |  |  |
+| settle | st_low_settled | ff_cold | 7.67706e-05 | 7.681466e-05 | +0.057 % |  |  |
+| cds | cd_s0 | tt | 0.8958718 | 0.8957178 | -0.017 % |  |  |
+| cds | cd_s1 | tt | 0.8958722 | 0.895718 | -0.017 % |  |  |
 | cds | gmin_floor | tt | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | tt | 109.6234 | 109.6234 | +0.000 % | 1 % | within |
 | cds | residual_uv | tt | 0.4 | 0.2 | -50.000 % |  |  |
+| cds | cd_s0 | ss_hot | 0.8936072 | 0.8936479 | +0.005 % |  |  |
+| cds | cd_s1 | ss_hot | 0.8936024 | 0.8936433 | +0.005 % |  |  |
 | cds | gmin_floor | ss_hot | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | ss_hot | 126.7297 | 126.7297 | +0.000 % | 1 % | within |
 | cds | residual_uv | ss_hot | 4.8 | 4.6 | -4.167 % |  |  |
+| cds | cd_s0 | ff_cold | 0.8967025 | 0.8965685 | -0.015 % |  |  |
+| cds | cd_s1 | ff_cold | 0.8967027 | 0.8965687 | -0.015 % |  |  |
 | cds | gmin_floor | ff_cold | 1e-15 | 1e-15 | +0.000 % |  |  |
 | cds | ktc_amplitude_uv | ff_cold | 90.08776 | 90.08776 | +0.000 % | 1 % | within |
 | cds | residual_uv | ff_cold | 0.2 | 0.2 | -0.000 % |  |  |
@@ -147,6 +243,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5167 | 0.5169079 | +0.040 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 41.15653 | 41.01286 | -0.349 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.8957729 | 0.8958524 | +0.009 % |  |  |
+| ramp | rp_a1 | tt | 0.8952562 |  |  |  | only one run |
+| ramp | rp_a_end | tt |  | -0.5169257 |  |  | only one run |
+| ramp | rp_a_start | tt |  | -1.781776e-05 |  |  | only one run |
+| ramp | rp_b0 | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
+| ramp | rp_b1 | tt | 0.2495693 |  |  |  | only one run |
+| ramp | rp_b_end | tt |  | -0.5166062 |  |  | only one run |
+| ramp | rp_b_start | tt |  | -2.262275e-05 |  |  | only one run |
+| ramp | rp_c0 | tt | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | tt | 1.549358 |  |  |  | only one run |
+| ramp | rp_c_end | tt |  | -0.5173269 |  |  | only one run |
+| ramp | rp_c_start | tt |  | -7.672932e-05 |  |  | only one run |
+| ramp | rp_k0 | tt | 0.8947583 | 0.8946437 | -0.013 % |  |  |
+| ramp | rp_k1 | tt | 0.8844074 | 0.8842928 | -0.013 % |  |  |
+| ramp | rp_k2 | tt | 0.8944097 | 0.8948203 | +0.046 % |  |  |
+| ramp | rp_k3 | tt | 0.8840589 | 0.8844693 | +0.046 % |  |  |
+| ramp | rp_kick | tt | 0.04115653 | 0.04101286 | -0.349 % |  |  |
 | ramp | trim_cal_mv | tt | 10.3509 | 10.3509 | +0.000 % |  |  |
 | ramp | trim_check_mv | tt | 10.3508 | 10.351 | +0.002 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -161,6 +274,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2500612 | 0.2500613 | +0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5194 | 0.5192572 | -0.028 % | 0.1 % | within |
 | ramp | reset_kick_mv | ss_hot | 41.09715 | 40.95476 | -0.346 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.893457 | 0.8937497 | +0.033 % |  |  |
+| ramp | rp_a1 | ss_hot | 0.8929376 |  |  |  | only one run |
+| ramp | rp_a_end | ss_hot |  | -0.5192807 |  |  | only one run |
+| ramp | rp_a_start | ss_hot |  | -2.354337e-05 |  |  | only one run |
+| ramp | rp_b0 | ss_hot | 0.2500612 | 0.2500613 | +0.000 % |  |  |
+| ramp | rp_b1 | ss_hot | 0.2495425 |  |  |  | only one run |
+| ramp | rp_b_end | ss_hot |  | -0.5185787 |  |  | only one run |
+| ramp | rp_b_start | ss_hot |  | -5.081972e-06 |  |  | only one run |
+| ramp | rp_c0 | ss_hot | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | ss_hot | 1.549355 |  |  |  | only one run |
+| ramp | rp_c_end | ss_hot |  | -0.5193392 |  |  | only one run |
+| ramp | rp_c_start | ss_hot |  | 6.833864e-05 |  |  | only one run |
+| ramp | rp_k0 | ss_hot | 0.892525 | 0.8926364 | +0.012 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.8834679 | 0.8835795 | +0.013 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.8922388 | 0.8924674 | +0.026 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.8816575 | 0.8818862 | +0.026 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04109715 | 0.04095476 | -0.346 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.0571 | 9.0569 | -0.002 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.5813 | 10.5812 | -0.001 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -175,6 +305,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5245 | 0.5243293 | -0.033 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 41.04911 | 40.8494 | -0.487 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.8963837 | 0.8963615 | -0.002 % |  |  |
+| ramp | rp_a1 | ff_cold | 0.8958592 |  |  |  | only one run |
+| ramp | rp_a_end | ff_cold |  | -0.52428 |  |  | only one run |
+| ramp | rp_a_start | ff_cold |  | 4.934598e-05 |  |  | only one run |
+| ramp | rp_b0 | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
+| ramp | rp_b1 | ff_cold | 0.2495561 |  |  |  | only one run |
+| ramp | rp_b_end | ff_cold |  | -0.5240882 |  |  | only one run |
+| ramp | rp_b_start | ff_cold |  | -1.099893e-05 |  |  | only one run |
+| ramp | rp_c0 | ff_cold | 1.549873 | 1.549873 | +0.000 % |  |  |
+| ramp | rp_c1 | ff_cold | 1.549348 |  |  |  | only one run |
+| ramp | rp_c_end | ff_cold |  | -0.5243565 |  |  | only one run |
+| ramp | rp_c_start | ff_cold |  | 0.0003125867 |  |  | only one run |
+| ramp | rp_k0 | ff_cold | 0.8952211 | 0.8951524 | -0.008 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.883307 | 0.8832385 | -0.008 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.8951872 | 0.8952377 | +0.006 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.8846891 | 0.8847396 | +0.006 % |  |  |
+| ramp | rp_kick | ff_cold | 0.04104911 | 0.0408494 | -0.487 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.9141 | 11.9139 | -0.002 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4981 | 10.4981 | +0.000 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |
@@ -194,6 +341,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5167 | 0.5167695 | +0.013 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 41.15653 | 41.14684 | -0.024 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.8957729 | 0.8957517 | -0.002 % |  |  |
+| ramp | rp_a1 | tt | 0.8952562 |  |  |  | only one run |
+| ramp | rp_a_end | tt |  | -0.5167756 |  |  | only one run |
+| ramp | rp_a_start | tt |  | -6.131437e-06 |  |  | only one run |
+| ramp | rp_b0 | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
+| ramp | rp_b1 | tt | 0.2495693 |  |  |  | only one run |
+| ramp | rp_b_end | tt |  | -0.5164372 |  |  | only one run |
+| ramp | rp_b_start | tt |  | 2.314686e-06 |  |  | only one run |
+| ramp | rp_c0 | tt | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | tt | 1.549358 |  |  |  | only one run |
+| ramp | rp_c_end | tt |  | -0.5171145 |  |  | only one run |
+| ramp | rp_c_start | tt |  | -4.330242e-05 |  |  | only one run |
+| ramp | rp_k0 | tt | 0.8947583 | 0.8946268 | -0.015 % |  |  |
+| ramp | rp_k1 | tt | 0.8844074 | 0.8842759 | -0.015 % |  |  |
+| ramp | rp_k2 | tt | 0.8944097 | 0.8947163 | +0.034 % |  |  |
+| ramp | rp_k3 | tt | 0.8840589 | 0.8843655 | +0.035 % |  |  |
+| ramp | rp_kick | tt | 0.04115653 | 0.04114684 | -0.024 % |  |  |
 | ramp | trim_cal_mv | tt | 10.3509 | 10.3509 | +0.000 % |  |  |
 | ramp | trim_check_mv | tt | 10.3508 | 10.3508 | +0.000 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -208,6 +372,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2500612 | 0.2500612 | +0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5194 | 0.5194122 | +0.002 % | 0.1 % | within |
 | ramp | reset_kick_mv | ss_hot | 41.09715 | 41.09455 | -0.006 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.893457 | 0.8935038 | +0.005 % |  |  |
+| ramp | rp_a1 | ss_hot | 0.8929376 |  |  |  | only one run |
+| ramp | rp_a_end | ss_hot |  | -0.51942 |  |  | only one run |
+| ramp | rp_a_start | ss_hot |  | -7.834986e-06 |  |  | only one run |
+| ramp | rp_b0 | ss_hot | 0.2500612 | 0.2500612 | +0.000 % |  |  |
+| ramp | rp_b1 | ss_hot | 0.2495425 |  |  |  | only one run |
+| ramp | rp_b_end | ss_hot |  | -0.5186409 |  |  | only one run |
+| ramp | rp_b_start | ss_hot |  | 1.90435e-05 |  |  | only one run |
+| ramp | rp_c0 | ss_hot | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c1 | ss_hot | 1.549355 |  |  |  | only one run |
+| ramp | rp_c_end | ss_hot |  | -0.5195721 |  |  | only one run |
+| ramp | rp_c_start | ss_hot |  | 2.196074e-05 |  |  | only one run |
+| ramp | rp_k0 | ss_hot | 0.892525 | 0.8927653 | +0.027 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.8834679 | 0.8837081 | +0.027 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.8922388 | 0.8924715 | +0.026 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.8816575 | 0.88189 | +0.026 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04109715 | 0.04109455 | -0.006 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.0571 | 9.0572 | +0.001 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.5813 | 10.5815 | +0.002 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -222,6 +403,23 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5245 | 0.5244732 | -0.005 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 41.04911 | 41.04627 | -0.007 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.8963837 | 0.8964605 | +0.009 % |  |  |
+| ramp | rp_a1 | ff_cold | 0.8958592 |  |  |  | only one run |
+| ramp | rp_a_end | ff_cold |  | -0.5244587 |  |  | only one run |
+| ramp | rp_a_start | ff_cold |  | 1.450877e-05 |  |  | only one run |
+| ramp | rp_b0 | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
+| ramp | rp_b1 | ff_cold | 0.2495561 |  |  |  | only one run |
+| ramp | rp_b_end | ff_cold |  | -0.5241806 |  |  | only one run |
+| ramp | rp_b_start | ff_cold |  | 1.553104e-05 |  |  | only one run |
+| ramp | rp_c0 | ff_cold | 1.549873 | 1.549873 | +0.000 % |  |  |
+| ramp | rp_c1 | ff_cold | 1.549348 |  |  |  | only one run |
+| ramp | rp_c_end | ff_cold |  | -0.5245217 |  |  | only one run |
+| ramp | rp_c_start | ff_cold |  | 0.0002871416 |  |  | only one run |
+| ramp | rp_k0 | ff_cold | 0.8952211 | 0.8951713 | -0.006 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.883307 | 0.8832573 | -0.006 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.8951872 | 0.8953856 | +0.022 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.8846891 | 0.8848874 | +0.022 % |  |  |
+| ramp | rp_kick | ff_cold | 0.04104911 | 0.04104627 | -0.007 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.9141 | 11.914 | -0.001 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4981 | 10.4982 | +0.001 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |
@@ -241,6 +439,20 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
 | ramp | ramp_mv | tt | 0.5167695 | 0.5169079 | +0.027 % | 0.1 % | within |
 | ramp | reset_kick_mv | tt | 41.14684 | 41.01286 | -0.326 % | 2 % | within |
+| ramp | rp_a0 | tt | 0.8957517 | 0.8958524 | +0.011 % |  |  |
+| ramp | rp_a_end | tt | -0.5167756 | -0.5169257 | -0.029 % |  |  |
+| ramp | rp_a_start | tt | -6.131437e-06 | -1.781776e-05 | -190.597 % |  |  |
+| ramp | rp_b0 | tt | 0.2500857 | 0.2500857 | +0.000 % |  |  |
+| ramp | rp_b_end | tt | -0.5164372 | -0.5166062 | -0.033 % |  |  |
+| ramp | rp_b_start | tt | 2.314686e-06 | -2.262275e-05 | -1077.357 % |  |  |
+| ramp | rp_c0 | tt | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c_end | tt | -0.5171145 | -0.5173269 | -0.041 % |  |  |
+| ramp | rp_c_start | tt | -4.330242e-05 | -7.672932e-05 | -77.194 % |  |  |
+| ramp | rp_k0 | tt | 0.8946268 | 0.8946437 | +0.002 % |  |  |
+| ramp | rp_k1 | tt | 0.8842759 | 0.8842928 | +0.002 % |  |  |
+| ramp | rp_k2 | tt | 0.8947163 | 0.8948203 | +0.012 % |  |  |
+| ramp | rp_k3 | tt | 0.8843655 | 0.8844693 | +0.012 % |  |  |
+| ramp | rp_kick | tt | 0.04114684 | 0.04101286 | -0.326 % |  |  |
 | ramp | trim_cal_mv | tt | 10.3509 | 10.3509 | +0.000 % |  |  |
 | ramp | trim_check_mv | tt | 10.3508 | 10.351 | +0.002 % |  |  |
 | ramp | trim_code | tt | 7 | 7 | +0.000 % | equal | within |
@@ -255,6 +467,20 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ss_hot | 0.2500612 | 0.2500613 | +0.000 % |  |  |
 | ramp | ramp_mv | ss_hot | 0.5194122 | 0.5192572 | -0.030 % | 0.1 % | within |
 | ramp | reset_kick_mv | ss_hot | 41.09455 | 40.95476 | -0.340 % | 2 % | within |
+| ramp | rp_a0 | ss_hot | 0.8935038 | 0.8937497 | +0.028 % |  |  |
+| ramp | rp_a_end | ss_hot | -0.51942 | -0.5192807 | +0.027 % |  |  |
+| ramp | rp_a_start | ss_hot | -7.834986e-06 | -2.354337e-05 | -200.490 % |  |  |
+| ramp | rp_b0 | ss_hot | 0.2500612 | 0.2500613 | +0.000 % |  |  |
+| ramp | rp_b_end | ss_hot | -0.5186409 | -0.5185787 | +0.012 % |  |  |
+| ramp | rp_b_start | ss_hot | 1.90435e-05 | -5.081972e-06 | -126.686 % |  |  |
+| ramp | rp_c0 | ss_hot | 1.549875 | 1.549875 | +0.000 % |  |  |
+| ramp | rp_c_end | ss_hot | -0.5195721 | -0.5193392 | +0.045 % |  |  |
+| ramp | rp_c_start | ss_hot | 2.196074e-05 | 6.833864e-05 | +211.186 % |  |  |
+| ramp | rp_k0 | ss_hot | 0.8927653 | 0.8926364 | -0.014 % |  |  |
+| ramp | rp_k1 | ss_hot | 0.8837081 | 0.8835795 | -0.015 % |  |  |
+| ramp | rp_k2 | ss_hot | 0.8924715 | 0.8924674 | -0.000 % |  |  |
+| ramp | rp_k3 | ss_hot | 0.88189 | 0.8818862 | -0.000 % |  |  |
+| ramp | rp_kick | ss_hot | 0.04109455 | 0.04095476 | -0.340 % |  |  |
 | ramp | trim_cal_mv | ss_hot | 9.0572 | 9.0569 | -0.003 % |  |  |
 | ramp | trim_check_mv | ss_hot | 10.5815 | 10.5812 | -0.003 % |  |  |
 | ramp | trim_code | ss_hot | 2 | 2 | +0.000 % | equal | within |
@@ -269,6 +495,20 @@ The two runs extract the layout anew, and Magic numbers the nets differently eac
 | ramp | ramp_low_start_v | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
 | ramp | ramp_mv | ff_cold | 0.5244732 | 0.5243293 | -0.027 % | 0.1 % | within |
 | ramp | reset_kick_mv | ff_cold | 41.04627 | 40.8494 | -0.480 % | 2 % | within |
+| ramp | rp_a0 | ff_cold | 0.8964605 | 0.8963615 | -0.011 % |  |  |
+| ramp | rp_a_end | ff_cold | -0.5244587 | -0.52428 | +0.034 % |  |  |
+| ramp | rp_a_start | ff_cold | 1.450877e-05 | 4.934598e-05 | +240.111 % |  |  |
+| ramp | rp_b0 | ff_cold | 0.2500803 | 0.2500803 | +0.000 % |  |  |
+| ramp | rp_b_end | ff_cold | -0.5241806 | -0.5240882 | +0.018 % |  |  |
+| ramp | rp_b_start | ff_cold | 1.553104e-05 | -1.099893e-05 | -170.819 % |  |  |
+| ramp | rp_c0 | ff_cold | 1.549873 | 1.549873 | +0.000 % |  |  |
+| ramp | rp_c_end | ff_cold | -0.5245217 | -0.5243565 | +0.031 % |  |  |
+| ramp | rp_c_start | ff_cold | 0.0002871416 | 0.0003125867 | +8.862 % |  |  |
+| ramp | rp_k0 | ff_cold | 0.8951713 | 0.8951524 | -0.002 % |  |  |
+| ramp | rp_k1 | ff_cold | 0.8832573 | 0.8832385 | -0.002 % |  |  |
+| ramp | rp_k2 | ff_cold | 0.8953856 | 0.8952377 | -0.017 % |  |  |
+| ramp | rp_k3 | ff_cold | 0.8848874 | 0.8847396 | -0.017 % |  |  |
+| ramp | rp_kick | ff_cold | 0.04104627 | 0.0408494 | -0.480 % |  |  |
 | ramp | trim_cal_mv | ff_cold | 11.914 | 11.9139 | -0.001 % |  |  |
 | ramp | trim_check_mv | ff_cold | 10.4982 | 10.4981 | -0.001 % |  |  |
 | ramp | trim_code | ff_cold | 13 | 13 | +0.000 % | equal | within |
