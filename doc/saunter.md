@@ -199,8 +199,8 @@ six configurations to come.
 
 Both runs below are `.ci/run` on a clean clone with a copy of ../shared beside it and an empty
 HOME, held to two cores of this machine with `taskset -c 0,1` while other work ran on the other
-six cores. The issue that asked for this section measured 3092 s for the tree of fe96686 on its
-machine; the same tree with the cds lock copies (664e9b4) took 1947 s here, so timings move by a
+six cores. The class-AB output stage's closing note gave 3092 s on two cores for the tree of
+fe96686; the same tree with the cds lock copies (664e9b4) took 1947 s here, so timings move by a
 factor of 1.6 between machines and runs, and the budget below keeps a margin for it.
 
 | Step | 664e9b4 (s) | bcc2a35 (s) |
@@ -218,22 +218,27 @@ factor of 1.6 between machines and runs, and the budget below keeps a margin for
 | headstage_sky130 | 595 | 135 | 245 | 88 |
 | headstage_sg13g2 | 536 | 132 | 461 | 105 |
 
-The spec check runs two ngspice processes at once. Its ngspice seconds by bench, summed over the
-three corners and the 30 offset samples (scripts/bench_times.py on the same runs; the tables by
-corner are in doc/ci/sky130A.md and doc/ci/ihp-sg13g2.md):
+The spec check runs two ngspice processes at once. The ngspice seconds of each bench and corner,
+664e9b4 / bcc2a35 in each cell, from scripts/bench_times.py on the same runs (doc/ci/KIT.md has
+them as the script prints them), add up to 1160 / 465 s on SKY130 and 1048 / 891 s on SG13G2:
 
-| Bench | SKY130 664e9b4 | SKY130 bcc2a35 | SG13G2 664e9b4 | SG13G2 bcc2a35 |
-|---|---:|---:|---:|---:|
-| ramp | 400 | 97 | 449 | 492 |
-| slew | 346 | 159 | 111 | 116 |
-| settle | 174 | 32 | 142 | 35 |
-| cds | 69 | 19 | 69 | 31 |
-| model | 67 | 54 | 66 | 63 |
-| loop, noise, offset and the rest | 104 | 104 | 211 | 154 |
-| all | 1160 | 465 | 1048 | 891 |
+| Bench | SKY130 tt | SKY130 ss_hot | SKY130 ff_cold | SG13G2 tt | SG13G2 ss_hot | SG13G2 ff_cold |
+|---|---:|---:|---:|---:|---:|---:|
+| ramp | 134 / 32 | 134 / 33 | 132 / 32 | 162 / 137 | 152 / 135 | 135 / 220 |
+| slew | 105 / 54 | 115 / 53 | 125 / 53 | 36 / 41 | 36 / 37 | 39 / 39 |
+| settle | 60 / 11 | 55 / 10 | 58 / 10 | 44 / 11 | 45 / 10 | 53 / 14 |
+| cds | 24 / 6 | 23 / 6 | 22 / 7 | 23 / 8 | 23 / 6 | 22 / 16 |
+| model | 19 / 19 | 20 / 18 | 28 / 17 | 21 / 21 | 22 / 23 | 23 / 20 |
+| loop | 13 / 11 | 15 / 14 | 7 / 6 | 27 / 15 | 10 / 6 | 29 / 15 |
+| noise | 11 / 11 | 11 / 12 | 11 / 11 | 21 / 16 | 12 / 11 | 18 / 17 |
+| offset | 1 / 1 | 1 / 1 | 1 / 1 | 2 / 2 | 0 / 1 | 1 / 1 |
+| offset, 30 samples at tt | 19 / 18 | | | 40 / 40 | | |
+| leak, 27 C and 85 C | 2 / 2 | 2 / 2 | 2 / 2 | 8 / 5 | 6 / 4 | 4 / 3 |
+| op, ktc, ac, quiescent | 4 / 4 | 4 / 4 | 5 / 5 | 13 / 8 | 4 / 5 | 15 / 7 |
 
 The SG13G2 ramp runs as before, and its ff_cold run took 220 s in the second run against 135 s
-for the same 21309 time points in the first, which is the other work on the machine. The test
+for the same 21309 time points in the first, most likely slowed by the other work on the
+machine. The test
 step runs on pytest-xdist with one worker a core; each test file stays on one worker, because a
 file's tests share its module's build folders. Its slowest parts on two cores (pytest
 `--durations` at commit 1983e39, 251 s in all for 820 tests) are the search's determinism run
