@@ -91,11 +91,23 @@ def test_deck_runs_at_the_kits_supply(tmp_path):
     operating = ROOT / "designs" / "headstage" / "ihp-sg13g2" / "operating.sp"
     text = extracted_ramp.written_deck(kit, corner, operating, tmp_path / "cell.spice", tmp_path / "run").read_text()
     assert ".param vdd=1.2\n" in text and ".param vdd=1.8" not in text
+    assert f'.include "{ROOT / "benches" / "headstage" / "ihp-sg13g2" / "transient.sp"}"' in text
+
+
+def test_deck_without_the_kits_time_step_is_refused(tmp_path):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* ramp\n.param vdd=1.8\nV1 a 0 1\n.end\n")
+    kit = extracted_ramp.kits.kit("sky130A")
+    corner = spec.load(extracted_ramp.LIMITS["sky130A"]).corners[0]
+    with pytest.raises(extracted_ramp.CheckError, match="transient.sp not found"):
+        extracted_ramp.written_deck(kit, corner, tmp_path / "operating.sp", tmp_path / "cell.spice", tmp_path / "run", deck)
 
 
 def test_deck_without_its_supply_is_refused(tmp_path):
     deck = tmp_path / "ramp.sp"
     deck.write_text("* ramp\nV1 a 0 1\n.end\n")
+    (tmp_path / "sky130A").mkdir()
+    (tmp_path / "sky130A" / "transient.sp").write_text(".param ramp_step=100n\n")
     kit = extracted_ramp.kits.kit("sky130A")
     corner = spec.load(extracted_ramp.LIMITS["sky130A"]).corners[0]
     with pytest.raises(extracted_ramp.CheckError, match="does not set vdd once"):

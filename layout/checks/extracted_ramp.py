@@ -55,7 +55,7 @@ def verdicts(figures, row):
 
 def written_deck(kit, corner, operating, netlist, folder, deck=DECK):
     """The ramp deck in folder with the kit's header, the operating point, the kit's time step and the netlist, at the corner's supply."""
-    transient = DECK.parent / kit.name / "transient.sp"
+    transient = pathlib.Path(deck).parent / kit.name / "transient.sp"
     if not transient.is_file():
         raise CheckError(f"time step {transient} not found")
     prepend = kits.header(kit, corner, OPTIONS) + "\n".join(
