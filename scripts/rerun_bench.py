@@ -9,20 +9,14 @@ import shutil
 import subprocess
 import sys
 
-INCLUDE = re.compile(r"^\.include\s+(\S+\.sp)\s*$", re.IGNORECASE)
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saunter import ngspice  # noqa: E402
 
 
 class RunError(ValueError):
     pass
-
-
-def inlined(deck):
-    """The deck's lines with its own includes (trim_code.sp and the like) written in, as signoff does."""
-    lines = []
-    for line in pathlib.Path(deck).read_text().splitlines():
-        match = INCLUDE.match(line)
-        lines += inlined(pathlib.Path(deck).parent / match[1]) if match else [line]
-    return lines
 
 
 def swapped(written, deck, params=()):
@@ -37,7 +31,12 @@ def swapped(written, deck, params=()):
         end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
     except (StopIteration, ValueError):
         raise RunError(f"{written}: no '.include cells.spice' or no .endc, so it is not a deck signoff wrote") from None
-    bench = [line for line in inlined(deck)[1:] if line.strip().lower() != ".end"]
+    _, _, body = pathlib.Path(deck).read_text().partition("\n")
+    try:
+        body = ngspice.resolve_includes(body, pathlib.Path(deck).parent, deck)
+    except ngspice.DeckError as error:
+        raise RunError(str(error)) from None
+    bench = [line for line in body.splitlines() if line.strip().lower() != ".end"]
     overrides = [f".param {name}={value}" for name, value in params]
     return "\n".join(lines[:head + 1] + bench + overrides + lines[end + 1:]) + "\n"
 

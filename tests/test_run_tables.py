@@ -222,3 +222,11 @@ def test_missing_deck_and_garbled_parameter_are_refused(tmp_path):
         rerun_bench.main([str(run), "divide", str(new_deck(tmp_path / "deck")), "--out", str(tmp_path / "out"),
                           "--param", "scale"])
     assert refused.value.code == 2
+
+
+def test_deck_whose_include_is_missing_fails(tmp_path):
+    run = signoff_run(tmp_path / "run")
+    deck = new_deck(tmp_path / "deck")
+    (deck.parent / "source.sp").unlink()
+    with pytest.raises(rerun_bench.RunError, match="source.sp not found"):
+        rerun_bench.rerun(run, "divide", deck, tmp_path / "out", "tt")
