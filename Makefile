@@ -95,19 +95,19 @@ layout-sky130: $(SKY_GDS)
 layout-sg13g2: $(SG_GDS)
 
 PDK_ROOT ?= /opt/pdk
-$(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl layout/sky130/roles.json $(SKY_SIZES)
+# Each generator draws only sizes that saunter's check of a sizes file has passed.
+$(SKY_GDS): $(VENV)/ready layout/sky130/headstage.tcl $(DESIGN)/roles.json $(SKY_SIZES) saunter/sizes.py
 	mkdir -p $(@D)
-	rm -f $@
-	$(PYTHON) -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"))' \
-		$(SKY_SIZES) $(@D)/sizes.json
-	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	rm -f $@ $(@D)/sizes.json
+	$(PYTHON) -m saunter check-sizes $(DESIGN) --kit sky130A --file $(SKY_SIZES) --json $(@D)/sizes.json
+	ROLES=$(DESIGN)/roles.json LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/sky130/headstage.tcl < /dev/null > $(@D)/magic.log 2>&1
 	test -s $@ || (tail -20 $(@D)/magic.log; exit 1)
 
-$(SG_GDS): layout/sg13g2/headstage.py layout/sg13g2/roles.json $(SG_SIZES)
+$(SG_GDS): layout/sg13g2/headstage.py $(DESIGN)/roles.json $(SG_SIZES) saunter/sizes.py
 	mkdir -p $(@D)
 	rm -f $@
-	$(KLAYOUT_PYTHON) layout/sg13g2/headstage.py $(SG_SIZES) $(@D) > $(@D)/klayout.log 2>&1 || (tail -20 $(@D)/klayout.log; exit 1)
+	$(KLAYOUT_PYTHON) layout/sg13g2/headstage.py $(SG_SIZES) $(@D) --roles $(DESIGN)/roles.json > $(@D)/klayout.log 2>&1 || (tail -20 $(@D)/klayout.log; exit 1)
 	test -s $@
 
 # the datasheet's picture of the SG13G2 layout, committed and rebuilt on request

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import pathlib
 import shutil
 import subprocess
@@ -10,11 +11,37 @@ import time
 import tomllib
 
 from saunter import crossing, evaluate, gmid, kits, model, ngspice, render, report, search, spec
+from saunter import sizes as sizing
+
+
+class InputError(ValueError):
+    pass
+
+
+def design_folder(path):
+    design = pathlib.Path(path)
+    if not design.is_dir():
+        raise InputError(f"design folder {design} not found")
+    template = design / f"{design.name}.sp.j2"
+    if not template.is_file():
+        raise InputError(f"design folder {design} has no template {template.name}")
+    return design
+
+
+def sizes_file(design, kit, name):
+    """A sizes file of the design's kit folder, checked. render picks the kit's devices by that folder."""
+    if pathlib.PurePath(name).name != name:
+        raise InputError(f"--sizes {name}: give the name of a sizes file in {design / kit.name}, such as seed.toml")
+    path = design / kit.name / name
+    render.checked_sizes(design / f"{design.name}.sp.j2", path)
+    return path
 
 
 def _render(args):
     kit = kits.kit(args.kit)
-    out = render.render_design(args.design, kit.name, args.out)
+    design = design_folder(args.design)
+    sizes_file(design, kit, "sizes.toml")
+    out = render.render_design(design, kit.name, args.out)
     print(f"wrote {out}")
     return 0
 
@@ -22,13 +49,14 @@ def _render(args):
 def _sim(args):
     # the committed sizes through signoff sim on the schematic, bench by bench
     kit = kits.kit(args.kit)
-    design = pathlib.Path(args.design)
-    out = render.render_design(design, kit.name)
-    print(f"wrote {out}")
+    design = design_folder(args.design)
+    sizes_file(design, kit, "sizes.toml")
     config = pathlib.Path("signoff") / f"{design.name}_{kit.config_suffix}.toml"
     if not config.exists():
         print(f"saunter: no sign-off configuration {config} for kit {kit.name}", file=sys.stderr)
         return 2
+    out = render.render_design(design, kit.name)
+    print(f"wrote {out}")
     broken, missed = [], []
     with open(config, "rb") as handle:
         benches = [entry["name"] for entry in tomllib.load(handle).get("bench", [])]
@@ -83,8 +111,8 @@ def configuration(design, kit, needed, corners):
 
 def _measure(args):
     kit = kits.kit(args.kit)
-    design = pathlib.Path(args.design)
-    sizes = design / kit.name / args.sizes
+    design = design_folder(args.design)
+    sizes = sizes_file(design, kit, args.sizes)
     netlist = pathlib.Path(args.netlist) if args.netlist else None
     needed = (sizes,) + ((netlist,) if netlist else ())
     if args.crossing:
@@ -101,12 +129,30 @@ def _measure(args):
     corners = [corner for corner in table.corners if not args.corner or corner.name in args.corner]
     if netlist and args.wiring:
         raise spec.SpecError("--wiring adds an estimate to the template, and a fixed netlist has its own wiring")
+    refusal = evaluate.unknown_benches(table, args.bench or ())
+    if refusal:
+        raise InputError(refusal)
+    if args.workers < 1:
+        raise InputError(f"--workers {args.workers}: at least 1")
+
+    # the mismatch samples run at tt alone
+    sampled = [row.name for row in table.rows if row.samples and (not args.bench or row.figure.split(".")[0] in args.bench)]
+    if sampled and not args.no_samples and "tt" not in [corner.name for corner in corners]:
+        print(f"saunter: the mismatch samples run at tt, which --corner leaves out, so {', '.join(sampled)} "
+              f"{'is' if len(sampled) == 1 else 'are'} not measured; add --corner tt to measure {'it' if len(sampled) == 1 else 'them'}")
+        args.no_samples = True
 
     folder = kit.name if args.sizes == "sizes.toml" else f"{kit.name}-{pathlib.Path(args.sizes).stem}"
     folder += "-wiring" if args.wiring else ""
     folder += "-netlist" if netlist else ""
     folder += "-crossing" if args.crossing else ""
     cell_lines = search.wiring_lines(design, kit.name, sizes) if args.wiring else ()
+    if netlist:
+        evaluate.fixed_netlist(netlist, design.name)
+    evaluate.prepare(table, kit, design, sizes, [{}], benches=args.bench, corners=[corner.name for corner in corners],
+                     samples=not args.no_samples, max_runs=args.max_runs, netlist=netlist)
+
+    # every input is checked; only now is the last result replaced
     out = pathlib.Path(args.out) / design.name / folder
     if out.exists():
         shutil.rmtree(out)
@@ -146,14 +192,22 @@ def _measure(args):
 
 def _search(args):
     kit = kits.kit(args.kit)
-    design = pathlib.Path(args.design)
-    seed_path = design / kit.name / "seed.toml"
+    design = design_folder(args.design)
+    seed_path = sizes_file(design, kit, "seed.toml")
     variables = pathlib.Path(args.variables) if args.variables else design / kit.name / "variables.toml"
     table = configuration(design, kit, (seed_path, variables), args.corner)
     space = search.load_space(variables, render.load_sizes(seed_path),
-                              overrides={"budget": args.budget, "population": args.population, "seed": args.seed})
+                              overrides={"budget": args.budget, "population": args.population, "seed": args.seed},
+                              check=lambda candidate: render.checked_sizes(design / f"{design.name}.sp.j2", seed_path,
+                                                                           candidate))
     search.check_widths(space, design / kit.name / "gmid.toml")
+    search.check_inputs(table, space, design, kit, seed_path)
+    sampled = [row.name for row in table.rows if row.samples]
+    if sampled and args.corner and "tt" not in args.corner:
+        print(f"saunter: the winner's mismatch samples run at tt, which --corner leaves out, so {', '.join(sampled)} "
+              "will not be measured")
 
+    # every input is checked; only now is the last report replaced
     out = pathlib.Path(args.out) / design.name / kit.name
     if out.exists():
         shutil.rmtree(out)
@@ -177,6 +231,19 @@ def _search(args):
             kind = "stretch" if verdict.stretch else "binding"
             print(f"{verdict.status} ({kind}): {verdict.row} {verdict.worst:.5g} at {verdict.worst_at or '-'} {verdict.reason}")
     return 1 if any(verdict.status == "failed" or (not verdict.stretch and not verdict.met) for verdict in verdicts) else 0
+
+
+def _check_sizes(args):
+    kit = kits.kit(args.kit)
+    design = design_folder(args.design)
+    path = pathlib.Path(args.file) if args.file else design / kit.name / "sizes.toml"
+    table = sizing.load(path, kit, sizing.load_roles(sizing.roles_path(design)))
+    if args.json:
+        pathlib.Path(args.json).write_text(json.dumps(table))
+        print(f"{path} passes the check of a sizes file on {kit.name}; wrote {args.json}")
+    else:
+        print(f"{path} passes the check of a sizes file on {kit.name}")
+    return 0
 
 
 def _model_params(args):
@@ -243,9 +310,16 @@ def _gmid(args):
     return 1 if failed else 0
 
 
+class Parser(argparse.ArgumentParser):
+    """Option errors as one line with exit 2, like every other refused input."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message} (--help lists the options)\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="saunter", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
+    parser = Parser(prog="saunter", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     sim = commands.add_parser("sim", help="render a design's committed sizes and run its benches through signoff sim")
     sim.add_argument("design")
@@ -287,6 +361,13 @@ def main(argv=None):
     find.add_argument("--out", default="build/saunter/search")
     find.set_defaults(run=_search)
 
+    checked = commands.add_parser("check-sizes", help="check a sizes file against the design's roles and the kit")
+    checked.add_argument("design")
+    checked.add_argument("--kit", default="sky130A")
+    checked.add_argument("--file", help="sizes file (default: the design's KIT/sizes.toml)")
+    checked.add_argument("--json", help="write the checked sizes here as JSON, for the Magic generator")
+    checked.set_defaults(run=_check_sizes)
+
     tables = commands.add_parser("gmid", help="sweep a design's gm/ID tables from the kit, or check them")
     tables.add_argument("design", nargs="?", default="designs/headstage")
     tables.add_argument("--kit", required=True)
@@ -312,7 +393,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (kits.KitError, spec.SpecError, evaluate.BudgetError, render.VariableError, ngspice.MergeError,
-            gmid.PlanError, search.SearchError) as error:
+    except (kits.KitError, spec.SpecError, evaluate.BudgetError, evaluate.InputError, render.VariableError,
+            ngspice.MergeError, gmid.PlanError, search.SearchError, sizing.SizesError, InputError) as error:
         print(f"saunter: {error}", file=sys.stderr)
         return 2

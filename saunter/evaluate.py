@@ -17,6 +17,10 @@ class BudgetError(RuntimeError):
     pass
 
 
+class InputError(ValueError):
+    pass
+
+
 @dataclasses.dataclass
 class Run:
     """One ngspice process: a corner, the benches merged into its deck, and where each runs."""
@@ -252,6 +256,42 @@ def read_run(text, run, candidates):
     return outcomes
 
 
+def unknown_benches(spec, benches):
+    """A refusal naming the benches that saunter cannot run, or None when it can run them all."""
+    unknown = [name for name in benches if name not in spec.benches]
+    if not unknown:
+        return None
+    commands = [name for name in unknown if name in spec.commands]
+    text = f"no bench {', '.join(unknown)} that saunter runs; it runs {', '.join(spec.benches)}"
+    if commands:
+        text += f", and {', '.join(commands)} {'is a command bench' if len(commands) == 1 else 'are command benches'} that only signoff runs"
+    return text
+
+
+def prepare(spec, kit, design, sizes, candidates, benches=None, corners=None, samples=True, merged=(), max_runs=None,
+            netlist=None):
+    """The runs of a batch, once every input is checked, so that a refusal comes before anything is written."""
+    benches = list(benches or spec.benches)
+    refusal = unknown_benches(spec, benches)
+    if refusal:
+        raise InputError(refusal)
+    corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
+    if not corners or not candidates:
+        raise InputError("nothing to evaluate: no corner or no candidate")
+    if netlist is not None and list(candidates) != [{}]:
+        raise InputError("a fixed netlist takes only the committed sizes, one empty candidate")
+    design = pathlib.Path(design)
+    committed = render.checked_sizes(design / f"{design.name}.sp.j2", sizes)
+    for candidate in candidates:
+        render.parameters(committed, candidate)
+        render.checked_sizes(design / f"{design.name}.sp.j2", sizes, candidate)
+
+    runs = plan(spec, benches, corners, samples, merged, geometry_groups(committed, candidates))
+    if max_runs is not None and len(runs) > max_runs:
+        raise BudgetError(f"the batch needs {len(runs)} ngspice runs, over the limit of {max_runs} (--max-runs)")
+    return runs
+
+
 def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners=None, samples=True,
              merged=(), workers=2, max_runs=None, progress=print, executable="ngspice", ledger=None,
              cell_lines=(), netlist=None):
@@ -262,22 +302,7 @@ def evaluate(spec, kit, design, sizes, candidates, folder, benches=None, corners
     cannot move, so the batch then takes only the committed sizes, one empty candidate.
     """
     kit = kits.kit(kit) if isinstance(kit, str) else kit
-    benches = list(benches or spec.benches)
-    unknown = [name for name in benches if name not in spec.benches]
-    if unknown:
-        raise ValueError("no such bench: " + ", ".join(unknown))
-    corners = [corner for corner in spec.corners if corners is None or corner.name in corners]
-    if not corners or not candidates:
-        raise ValueError("nothing to evaluate: no corner or no candidate")
-    if netlist is not None and list(candidates) != [{}]:
-        raise ValueError("a fixed netlist takes only the committed sizes, one empty candidate")
-    committed = render.load_sizes(sizes)
-    for candidate in candidates:
-        render.parameters(committed, candidate)
-
-    runs = plan(spec, benches, corners, samples, merged, geometry_groups(committed, candidates))
-    if max_runs is not None and len(runs) > max_runs:
-        raise BudgetError(f"the batch needs {len(runs)} ngspice runs, over the limit of {max_runs}")
+    runs = prepare(spec, kit, design, sizes, candidates, benches, corners, samples, merged, max_runs, netlist)
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

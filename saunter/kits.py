@@ -1,6 +1,8 @@
 """The kits saunter knows, their devices, and the model set-up that signoff writes for each corner."""
 
 import dataclasses
+import functools
+import json
 import os
 import pathlib
 import re
@@ -14,6 +16,14 @@ class KitError(ValueError):
 
 
 class UnknownKit(KitError):
+    pass
+
+
+class UnknownDevice(KitError):
+    pass
+
+
+class UndrawnSize(KitError):
     pass
 
 
@@ -34,6 +44,14 @@ def _read(path, what):
 
 
 @dataclasses.dataclass(frozen=True)
+class Least:
+    """The smallest width and length in um that the kit's own device generator draws."""
+    w: float
+    l: float
+    source: str
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     signoff_name: str
@@ -41,6 +59,7 @@ class Kit:
     config_suffix: str
     devices: tuple = ()
     passives: tuple = ()
+    grid: float = 0.005
 
     def device(self, role):
         for known, device in self.devices:
@@ -101,6 +120,30 @@ class Sky130(Kit):
     def spiceinit_lines(self, root=None):
         return [*BASE_INIT, "set ngbehavior=hsa"]
 
+    def generators(self, root=None):
+        return _magic_generators(self.folder(root) / "libs.tech" / "magic" / f"{self.name}.tcl")
+
+    def device_class(self, model, root=None):
+        """nfet, pfet, resistor or capacitor; KitError for a model the kit's Magic generators do not draw."""
+        name = model.removeprefix("sky130_fd_pr__") if isinstance(model, str) else ""
+        kind = next((kind for prefix, kind in SKY130_CLASSES if name.startswith(prefix)), None)
+        generators = self.generators(root)
+        if kind is None or not model.startswith("sky130_fd_pr__") or not (
+                model in generators or any(own.startswith(model + "_") for own in generators)):
+            raise UnknownDevice(f"{model} is no transistor, resistor or MIM capacitor that {self.name} draws")
+        return kind
+
+    def least(self, model, w, root=None):
+        """Least sizes of a model. A resistor with one generator a width takes that width's."""
+        generators = self.generators(root)
+        generator = model if model in generators else f"{model}_{w:.2f}".replace(".", "p")
+        if generator not in generators:
+            widths = sorted(float(own[len(model) + 1:].replace("p", ".")) for own in generators
+                            if own.startswith(model + "_") and re.fullmatch(r"\d+p\d+", own[len(model) + 1:]))
+            raise UndrawnSize(f"the kit draws {model} only at {', '.join(f'{width:g}' for width in widths)} um")
+        wmin, lmin = generators[generator]
+        return Least(wmin, lmin, f"Magic's {generator} generator")
+
 
 @dataclasses.dataclass(frozen=True)
 class Sg13g2(Kit):
@@ -125,6 +168,24 @@ class Sg13g2(Kit):
             raise KitError(f"{self.name}: model file {bondpad} not found")
         return lines + [f".include {bondpad}"]
 
+    def device_class(self, model, root=None):
+        if model not in SG13G2_PCELLS:
+            raise UnknownDevice(f"{model} is no transistor, resistor or MIM capacitor with a PCell of {self.name}")
+        return SG13G2_PCELLS[model][1]
+
+    def least(self, model, w, root=None):
+        self.device_class(model)
+        pcell = SG13G2_PCELLS[model][0]
+        path = self.folder(root) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+        params = _tech_params(path)
+        try:
+            found = [params[f"{pcell}_min{side}"] if f"{pcell}_min{side}" in params else params[f"{pcell}_minLW"]
+                     for side in "WL"]
+            wmin, lmin = (_micrometres(value) for value in found)
+        except (KeyError, ValueError) as error:
+            raise KitError(f"{path} gives no least size of the {pcell} PCell: {error}") from None
+        return Least(wmin, lmin, f"the kit's {pcell} PCell")
+
     def spiceinit_lines(self, root=None):
         # PSP and the r3 resistor are compiled Verilog-A, loaded at start-up.
         folder = self.folder(root) / "libs.tech" / "ngspice" / "osdi"
@@ -132,6 +193,59 @@ class Sg13g2(Kit):
         if not compiled:
             raise KitError(f"{self.name}: no compiled models (*.osdi) in {folder}")
         return [*BASE_INIT, *(f"osdi {path}" for path in compiled)]
+
+
+# devices the headstage's roles can take
+
+SKY130_CLASSES = (("nfet_", "nfet"), ("pfet_", "pfet"), ("res_", "resistor"), ("cap_mim_", "capacitor"))
+
+# model: (PCell, class)
+SG13G2_PCELLS = {
+    "sg13_lv_nmos": ("nmos", "nfet"),
+    "sg13_lv_pmos": ("pmos", "pfet"),
+    "sg13_hv_nmos": ("nmosHV", "nfet"),
+    "sg13_hv_pmos": ("pmosHV", "pfet"),
+    "rhigh": ("rhigh", "resistor"),
+    "rppd": ("rppd", "resistor"),
+    "rsil": ("rsil", "resistor"),
+    "cap_cmim": ("cmim", "capacitor"),
+}
+
+
+@functools.lru_cache(maxsize=None)
+def _magic_generators(path):
+    """{generator: (wmin, lmin)} of every device generator in the kit's Magic Tcl with both."""
+    text = _read(path, "Magic device generators")
+    found = {}
+    for name, body in re.findall(r"(?ms)^proc sky130::(sky130_fd_pr__\w+)_defaults \{\} \{\s*return \{(.*?)\}\s*$", text):
+        words = body.replace("\\", " ").split()
+        values = dict(zip(words[::2], words[1::2]))
+        try:
+            found[name] = (float(values["wmin"]), float(values["lmin"]))
+        except (KeyError, ValueError):
+            continue
+    if not found:
+        raise KitError(f"{path}: no device generator with wmin and lmin")
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _tech_params(path):
+    try:
+        params = json.loads(_read(path, "PCell technology file"))["techParams"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path} is not the kit's PCell technology file: {error}") from None
+    if not isinstance(params, dict):
+        raise KitError(f"{path}: techParams is not a table")
+    return params
+
+
+def _micrometres(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?\d+)?)([unm])", str(text).strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a length")
+    return float(match[1]) * scale[match[2]]
 
 
 def _section(library, name):

@@ -19,6 +19,7 @@ import tomllib
 
 import numpy
 
+from saunter import sizes as sizing
 from saunter import evaluate, kits, ngspice, render, report, worst
 
 LOOP_BENCHES = ("op", "ac", "loop", "noise", "leak", "offset")
@@ -136,10 +137,12 @@ def _check_value(path, name, value, layout):
         raise SearchError(f"{path}: {name} = {value}: the layout draws only {', '.join(f'{choice:g}' for choice in allowed)}")
 
 
-def load_space(path, seed_sizes, root=".", overrides=None):
+def load_space(path, seed_sizes, root=".", overrides=None, check=None):
     """The variables of a search, checked against the seed's sizes and the layout's roles and rules.
 
     overrides replace settings of [search] (budget, population, seed) before they are checked.
+    check, when given, takes a candidate ({name: value}) and raises SizesError where the seed with it
+    put in is no buildable sizes file; every value of every variable goes through it.
     """
     path = pathlib.Path(path)
     data = _read_toml(path, "variables")
@@ -195,6 +198,11 @@ def load_space(path, seed_sizes, root=".", overrides=None):
         values = _values(path, name, entry)
         for value in values:
             _check_value(path, name, value, layout)
+            if check is not None:
+                try:
+                    check({name: value})
+                except sizing.SizesError as error:
+                    raise SearchError(f"{path}: {name} = {value}: {error.reason}") from None
         if not any(abs(value - seed_values[name]) < 1e-9 for value in values):
             raise SearchError(f"{path}: the seed's {name} = {seed_values[name]} is not one of its values")
         variables.append(Variable(name, values))
@@ -414,6 +422,20 @@ def wiring_lines(design, kit_name, seed_path):
             if not re.search(rf"(?<![\w\[\]]){re.escape(node)}(?![\w\[\]])", netlist):
                 raise SearchError(f"the wiring estimate names {node}, which is no node of the cell")
     return [f"* the layout's wiring on IN, which the schematic lacks ({budget_file.name})"] + lines if lines else []
+
+
+def check_inputs(spec, space, design, kit, seed_path):
+    """What run would refuse on the way, so that a command can refuse it before it clears its folder."""
+    missing = [name for name in LOOP_BENCHES if name not in spec.benches]
+    if missing:
+        raise SearchError(f"the configuration has no bench {', '.join(missing)}")
+    if NOISE_ROW not in {row.name for row in spec.rows}:
+        raise SearchError(f"the configuration has no row {NOISE_ROW}, the search's second objective")
+    try:
+        with_margins(spec, space.margins)
+    except SearchError as error:
+        raise SearchError(f"{space.path}: {error}") from None
+    wiring_lines(design, kit.name, seed_path)
 
 
 def run(spec, kit, design, space, seed_path, folder, corners=None, progress=print, executable="ngspice"):

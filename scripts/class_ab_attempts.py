@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from saunter import render  # noqa: E402
+from saunter import sizes as sizing  # noqa: E402
 
 DESIGN = ROOT / "designs" / "headstage"
 OUT = ROOT / "doc" / "class_ab"
@@ -83,8 +84,11 @@ def netlist(kit, name, kind, changes):
     # render takes the kit from the sizes file's folder and its devices.j2 from the template's
     sizes = DESIGN / kit / f"{name}.toml"
     sizes.write_text(sizes_text)
+    roles = sizing.load_roles(sizing.roles_path(DESIGN))
+    if kind == "pseudo":
+        roles["roles"]["pseudo"] = "pfet"
     try:
-        return render.render(template, sizes)
+        return render.render(template, sizes, roles=roles)
     finally:
         sizes.unlink()
         if kind == "pseudo":

@@ -27,9 +27,12 @@ def test_committed_netlist_is_the_rendering(kit_name):
 
 def test_render_refuses_an_unknown_variable(tmp_path):
     (tmp_path / "t.sp.j2").write_text("* {{ title }}\nr1 a b {{ missing.value }}\n")
-    (tmp_path / "sizes.toml").write_text("[other]\nvalue = 1\n")
+    (tmp_path / "roles.json").write_text('{"kinds": {"k": ["value"]}, "classes": {}, "roles": {"other": "k"}, '
+                                         '"optional": [], "not_drawn": [], "operating": []}')
+    (tmp_path / "sky130A").mkdir()
+    (tmp_path / "sky130A" / "sizes.toml").write_text("[other]\nvalue = 1\n")
     with pytest.raises(Exception, match="missing"):
-        render.render(tmp_path / "t.sp.j2", tmp_path / "sizes.toml")
+        render.render(tmp_path / "t.sp.j2", tmp_path / "sky130A" / "sizes.toml")
 
 
 @pytest.mark.parametrize("kit_name", sorted(CONFIGS))

@@ -20,7 +20,7 @@ DESIGN = ROOT / "designs" / "headstage"
 CASES = ROOT / "tests" / "cases" / "layout_roles"
 CONFIG = CASES / "headstage.toml"
 GENERATOR = ROOT / "layout" / "sky130" / "headstage.tcl"
-PLAN = json.loads((ROOT / "layout" / "sky130" / "roles.json").read_text())
+PLAN = json.loads((DESIGN / "roles.json").read_text())
 BASE = tomllib.loads((DESIGN / "sky130A" / "sizes.toml").read_text())
 CHANGES = tomllib.loads((CASES / "changes.toml").read_text())
 REFUSED = tomllib.loads((CASES / "refused.toml").read_text())["case"]
@@ -30,7 +30,7 @@ MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "li
 
 SG_CONFIG = CASES / "headstage_sg13g2.toml"
 SG_GENERATOR = ROOT / "layout" / "sg13g2" / "headstage.py"
-SG_PLAN = json.loads((ROOT / "layout" / "sg13g2" / "roles.json").read_text())
+SG_PLAN = PLAN
 SG_BASE = tomllib.loads((DESIGN / "ihp-sg13g2" / "sizes.toml").read_text())
 SG_CHANGES = tomllib.loads((CASES / "changes_sg13g2.toml").read_text())
 SG_REFUSED = tomllib.loads((CASES / "refused_sg13g2.toml").read_text())["case"]
@@ -175,7 +175,8 @@ def test_generator_without_its_roles_fails(roles):
         (folder / "roles.json").write_text(roles)
     (folder / "sizes.json").write_text(json.dumps(BASE))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "headstage.tcl"], cwd=folder,
-                          env={**os.environ, "LAYOUT_DIR": str(folder)}, stdin=subprocess.DEVNULL,
+                          env={**os.environ, "LAYOUT_DIR": str(folder), "ROLES": str(folder / "roles.json")},
+                          stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=120)
     assert f"{folder / 'roles.json'}: " in done.stderr
     assert not (folder / "headstage.gds").exists()

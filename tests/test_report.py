@@ -4,6 +4,7 @@ import csv
 import dataclasses
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -111,8 +112,7 @@ def test_measure_refuses_a_configuration_of_another_kit(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "headstage_sky130.limits.toml").write_text((ROOT / "signoff" / "headstage_sky130.limits.toml").read_text())
     (tmp_path / "signoff" / "headstage_sg13g2.toml").write_text('include = "signoff/headstage_sky130.limits.toml"\n')
-    (tmp_path / "designs" / "headstage" / "ihp-sg13g2").mkdir(parents=True)
-    (tmp_path / "designs" / "headstage" / "ihp-sg13g2" / "sizes.toml").write_text("[operating]\nvcm = 0.3\n")
+    shutil.copytree(ROOT / "designs" / "headstage", tmp_path / "designs" / "headstage")
     done = saunter("measure", "designs/headstage", "--kit", "ihp-sg13g2", "--out", str(tmp_path / "out"), cwd=tmp_path)
     assert done.returncode == 2
     assert "written for sky130A, not ihp-sg13g2" in done.stderr
@@ -143,7 +143,7 @@ def test_measure_takes_another_sizes_file(tmp_path):
 def test_measure_refuses_a_missing_sizes_file(tmp_path):
     done = saunter("measure", "designs/headstage", "--sizes", "absent.toml", "--out", str(tmp_path / "out"))
     assert done.returncode == 2
-    assert "absent.toml not found" in done.stderr
+    assert "absent.toml: no such sizes file" in done.stderr
 
 
 def test_measure_lists_the_rows_that_signoff_alone_judges(tmp_path):

@@ -96,7 +96,7 @@ def test_missing_table_is_refused(tmp_path):
 
 def test_garbled_roles_are_refused(tmp_path):
     roles = tmp_path / "roles.json"
-    roles.write_text((ROOT / "layout" / "sky130" / "roles.json").read_text()[:-20])
+    roles.write_text((ROOT / "designs" / "headstage" / "roles.json").read_text()[:-20])
     path = variables_with(tmp_path, layout={"roles": str(roles)})
     with pytest.raises(search.SearchError, match="can't be read"):
         search.load_space(path, SEED, ROOT)

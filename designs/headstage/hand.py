@@ -1,6 +1,6 @@
 """Hand-equation seed of the headstage: budget and gm/ID tables in, sizes out, for either kit.
 
-Run as `python3 designs/headstage/hand.py --kit KIT` to print the sizes, with --write to replace
+Run as `build/venv/bin/python designs/headstage/hand.py --kit KIT` to print the sizes, with --write to replace
 designs/headstage/KIT/seed.toml (and --sizes to make them the design's sizes.toml too), or with
 --explain for the figures behind them. The budget is designs/headstage/KIT/budget.toml, and every
 device figure comes from the tables of `saunter gmid`.
@@ -13,6 +13,7 @@ import pathlib
 import tomllib
 
 from saunter import gmid, kits, render
+from saunter import sizes as sizing
 
 DESIGN = pathlib.Path(__file__).resolve().parent
 ROOT = DESIGN.parents[1]
@@ -263,9 +264,18 @@ def main(argv=None):
     if args.explain:
         print("\n".join(result.lines))
     text = to_toml(args.kit, result.sizes)
-    for wanted, name in ((args.write, "seed.toml"), (args.sizes, "sizes.toml")):
-        if wanted:
-            (DESIGN / args.kit / name).write_text(text)
+    targets = [DESIGN / args.kit / name for wanted, name in ((args.write, "seed.toml"), (args.sizes, "sizes.toml")) if wanted]
+    try:
+        sizing.check(result.sizes, args.kit, sizing.load_roles(sizing.roles_path(DESIGN)),
+                     targets[0] if targets else f"the {args.kit} seed")
+    except sizing.SizesError as error:
+        print(f"hand.py: {error}")
+        return 2
+    except kits.KitError as error:
+        print(f"hand.py: {error}")
+        return 1
+    for target in targets:
+        target.write_text(text)
     if not (args.write or args.sizes or args.explain):
         print(text, end="")
     return 0

@@ -1,14 +1,20 @@
 """Headstage layout on ihp-sg13g2, drawn by KLayout from the sized values with the kit's PCells."""
 
 import argparse
-import json
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+
+# saunter's check of a sizes file and its kit tables; they need nothing beyond the standard library
+sys.path.insert(0, str(ROOT))
+from saunter import kits  # noqa: E402
+from saunter import sizes as sizing  # noqa: E402
+
+PCELLS = {model: pcell for model, (pcell, _) in kits.SG13G2_PCELLS.items()}
 GRID = 0.005
 DBU = 0.001
 
@@ -35,30 +41,8 @@ LAYERS = {
 LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 
-PCELLS = {
-    "sg13_lv_nmos": "nmos",
-    "sg13_lv_pmos": "pmos",
-    "sg13_hv_nmos": "nmosHV",
-    "sg13_hv_pmos": "pmosHV",
-    "rhigh": "rhigh",
-    "rppd": "rppd",
-    "rsil": "rsil",
-    "cap_cmim": "cmim",
-}
-POLARITY = {"nfet": ("sg13_lv_nmos", "sg13_hv_nmos"), "pfet": ("sg13_lv_pmos", "sg13_hv_pmos")}
 THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
 
-# smallest sizes the PCells take (their Wmin and Lmin), in um
-LEAST = {
-    "sg13_lv_nmos": (0.15, 0.13),
-    "sg13_lv_pmos": (0.15, 0.13),
-    "sg13_hv_nmos": (0.30, 0.45),
-    "sg13_hv_pmos": (0.30, 0.40),
-    "rhigh": (0.50, 0.96),
-    "rppd": (0.50, 0.50),
-    "rsil": (0.50, 0.50),
-    "cap_cmim": (1.14, 1.14),
-}
 MIM_LARGEST = 30.0
 RESISTOR_PIECE = 40.0
 
@@ -89,88 +73,31 @@ def dbu(x):
 #
 # Every key of sizes.toml is drawn as given or refused before anything is drawn.
 
-def read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise Refused(f"{path}: {error}")
-
-
 def refuse(key, value, reason):
     raise Refused(f"sizes: {key} = {value}: {reason}")
 
 
-def check_count(key, value):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        refuse(key, value, "not a whole number of at least 1")
-
-
-def check_length(key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        refuse(key, value, "not a length in um above 0")
-    if not on_grid(value):
-        refuse(key, value, "off the 5 nm grid")
-
-
-def check_plan(plan, path):
-    shapes = {"kinds": dict, "roles": dict, "optional": list, "not_drawn": list}
-    for key, kind in shapes.items():
-        if not isinstance(plan.get(key) if isinstance(plan, dict) else None, kind):
-            raise Refused(f"{path}: no {key} {kind.__name__}")
-    for role, kind in plan["roles"].items():
-        if kind not in plan["kinds"]:
-            raise Refused(f"{path}: role {role} has no kind {kind}")
-
-
-def check_sizes(sizes, plan):
-    roles = plan["roles"]
-    for table, value in sizes.items():
-        if not isinstance(value, dict):
-            raise Refused(f"sizes: {table} is not a table")
-    for table in sizes:
-        if table not in plan["not_drawn"] and table not in roles:
-            raise Refused(f"sizes: [{table}] is no role that the layout draws")
-    for table, kind in roles.items():
+def check_sizes(sizes, plan, path):
+    """saunter's check of a sizes file, then what this generator alone knows."""
+    sizing.check(sizes, "ihp-sg13g2", plan, path)
+    for table, kind in plan["roles"].items():
         if table not in sizes:
-            if table in plan["optional"]:
-                continue
-            raise Refused(f"sizes: [{table}] is missing")
-        keys = plan["kinds"][kind]
-        for key in sizes[table]:
-            if key not in keys:
-                raise Refused(f"sizes: {table}.{key} is no key that the layout draws")
-        for key in keys:
-            if key not in sizes[table]:
-                raise Refused(f"sizes: {table}.{key} is missing")
+            continue
         size = sizes[table]
         model, w, l = size["model"], size["w"], size["l"]
-        check_length(f"{table}.w", w)
-        check_length(f"{table}.l", l)
-        if kind in POLARITY:
-            if model not in POLARITY[kind]:
-                refuse(f"{table}.model", model, f"not one of the kit's {kind}s with a PCell")
-            check_count(f"{table}.fingers", size["fingers"])
-        elif kind == "resistor":
-            if model not in ("rhigh", "rppd", "rsil"):
-                refuse(f"{table}.model", model, "not a resistor of the kit")
-        else:
-            if model != "cap_cmim":
-                refuse(f"{table}.model", model, "the MIM arrays are drawn for cap_cmim alone")
-            count = "units" if kind == "capacitor" else "bits"
-            check_count(f"{table}.{count}", size[count])
+        if kind in ("capacitor", "trim"):
             for key, side in (("w", w), ("l", l)):
                 if side > MIM_LARGEST:
                     refuse(f"{table}.{key}", side, f"a MIM unit is drawn up to {MIM_LARGEST} um on a side")
-        least_w, least_l = LEAST[model]
-        piece = l / resistor_pieces(l) if kind == "resistor" else l
-        if not on_grid(piece):
-            refuse(f"{table}.l", l, f"drawn in {resistor_pieces(l)} equal pieces, each must lie on the 5 nm grid")
-        if w < least_w - 1e-9:
-            refuse(f"{table}.w", w, f"the kit's {PCELLS[model]} PCell takes at least {least_w} um")
-        if piece < least_l - 1e-9:
-            refuse(f"{table}.l", l, f"the kit's {PCELLS[model]} PCell takes at least {least_l} um")
+        if kind == "resistor":
+            pieces = resistor_pieces(l)
+            if not on_grid(l / pieces):
+                refuse(f"{table}.l", l, f"drawn in {pieces} equal pieces, each must lie on the 5 nm grid")
+            least = kits.kit("ihp-sg13g2").least(model, w).l
+            if l / pieces < least - 1e-9:
+                refuse(f"{table}.l", l, f"drawn in {pieces} pieces, each under the {least} um that the kit's PCell takes")
         # the PCells leave a finger under 0.3 um without contacts unless it is a multiple of 10 nm
-        if kind in POLARITY and w < 0.3 and abs(w * 100 - round(w * 100)) > 1e-6:
+        if kind in ("nfet", "pfet") and w < 0.3 and abs(w * 100 - round(w * 100)) > 1e-6:
             refuse(f"{table}.w", w, "a finger under 0.3 um must be a multiple of 10 nm")
     if sizes["pair"]["fingers"] % 4:
         refuse("pair.fingers", sizes["pair"]["fingers"],
@@ -882,20 +809,22 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the SG13G2 headstage from its sizes.")
     parser.add_argument("sizes", help="sizes.toml")
     parser.add_argument("out", help="folder for headstage.gds")
-    parser.add_argument("--roles", default=str(HERE / "roles.json"))
+    parser.add_argument("--roles", default=str(ROOT / "designs" / "headstage" / "roles.json"))
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     target = out / "headstage.gds"
     target.unlink(missing_ok=True)
     try:
-        plan = read_json(arguments.roles)
-        check_plan(plan, arguments.roles)
         try:
-            sizes = tomllib.loads(Path(arguments.sizes).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise Refused(f"{arguments.sizes}: {error}")
-        check_sizes(sizes, plan)
+            plan = sizing.load_roles(arguments.roles)
+            sizes = sizing.read(arguments.sizes)
+        except sizing.SizesError as error:
+            raise Refused(str(error))
+        try:
+            check_sizes(sizes, plan, arguments.sizes)
+        except (sizing.SizesError, kits.KitError) as error:
+            raise Refused(str(error))
         # the PCell loader writes scratch files to TMPDIR
         os.environ["TMPDIR"] = str(out)
         kdb = load_kit()

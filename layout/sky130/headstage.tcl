@@ -14,7 +14,8 @@ proc read_json {path} {
 
 set out [file normalize $env(LAYOUT_DIR)]
 set sizes [read_json [file join $out sizes.json]]
-set plan [read_json [file join [file dirname [file normalize [info script]]] roles.json]]
+if {![info exists env(ROLES)]} { error "ROLES names no roles.json of the design" }
+set plan [read_json [file normalize $env(ROLES)]]
 
 cd $out
 foreach stale [glob -nocomplain *.mag *.ext] { file delete $stale }
@@ -42,20 +43,12 @@ proc size {table key} { dict get $::sizes $table $key }
 
 # Sizes
 #
-# Every key of sizes.toml is drawn as given or refused here, before anything
-# is drawn. gencell_makecell skips the kit's own size check and draws a size
-# under the kit's minimum as it stands, so each device goes through that check here.
+# saunter's check of a sizes file (saunter check-sizes, run by the Makefile) has passed every table,
+# key, count, grid and least size. What is left here is what this generator alone knows.
+# gencell_makecell skips the kit's own size check and draws a size as it stands, so each device
+# goes through that check here.
 
 proc refuse {key value reason} { error "sizes: $key = $value: $reason" }
-
-proc check_count {key value} {
-    if {![string is integer -strict $value] || $value < 1} { refuse $key $value "not a whole number of at least 1" }
-}
-
-proc check_length {key value} {
-    if {![string is double -strict $value] || $value <= 0} { refuse $key $value "not a length in um above 0" }
-    if {abs($value * 200.0 - round($value * 200.0)) > 1e-6} { refuse $key $value "off the 5 nm grid" }
-}
 
 proc kit_check {table generator w l} {
     set parameters [magic::gencell_defaults $generator sky130 [dict create w $w l $l]]
@@ -70,12 +63,7 @@ proc kit_check {table generator w l} {
 proc resistor_generator {table model w} {
     if {[info commands sky130::${model}_draw] ne ""} { return $model }
     set generator ${model}_[string map {. p} [format %.2f $w]]
-    if {[info commands sky130::${generator}_draw] eq ""} {
-        set widths [lsort [lmap name [info commands sky130::${model}_*_draw] {
-            string map {p .} [lindex [split [namespace tail $name] _] end-1]
-        }]]
-        refuse $table.w $w "the kit draws $model only at [join $widths {, }] um"
-    }
+    if {[info commands sky130::${generator}_draw] eq ""} { refuse $table.w $w "the kit has no $generator generator" }
     return $generator
 }
 
@@ -86,39 +74,16 @@ proc resistor_pieces {l} {
 }
 
 proc check_sizes {} {
-    set roles [dict get $::plan roles]
-    foreach table [dict keys $::sizes] {
-        if {$table ni [dict get $::plan not_drawn] && ![dict exists $roles $table]} {
-            error "sizes: \[$table\] is no role that the layout draws"
-        }
-    }
-    dict for {table kind} $roles {
-        if {![dict exists $::sizes $table]} {
-            if {$table in [dict get $::plan optional]} { continue }
-            error "sizes: \[$table\] is missing"
-        }
-        set keys [dict get $::plan kinds $kind]
-        foreach key [dict keys [dict get $::sizes $table]] {
-            if {$key ni $keys} { error "sizes: $table.$key is no key that the layout draws" }
-        }
-        foreach key $keys {
-            if {![dict exists $::sizes $table $key]} { error "sizes: $table.$key is missing" }
-        }
+    dict for {table kind} [dict get $::plan roles] {
+        if {![dict exists $::sizes $table]} { continue }
         set model [size $table model]
         set w [size $table w]
         set l [size $table l]
-        check_length $table.w $w
-        check_length $table.l $l
         switch $kind {
             pfet - nfet {
-                if {![regexp "^sky130_fd_pr__${kind}_" $model] || [info commands sky130::${model}_draw] eq ""} {
-                    refuse $table.model $model "not one of the kit's ${kind}s with a generator"
-                }
-                check_count $table.fingers [size $table fingers]
                 kit_check $table $model $w $l
             }
             resistor {
-                if {![regexp {^sky130_fd_pr__res_} $model]} { refuse $table.model $model "not a resistor of the kit" }
                 kit_check $table [resistor_generator $table $model $w] $w [g [expr {$l / [resistor_pieces $l]}]]
             }
             capacitor - trim {
@@ -126,8 +91,6 @@ proc check_sizes {} {
                 if {$model ne "sky130_fd_pr__cap_mim_m3_1"} {
                     refuse $table.model $model "the MIM arrays are drawn for sky130_fd_pr__cap_mim_m3_1 alone"
                 }
-                set count [dict get {capacitor units trim bits} $kind]
-                check_count $table.$count [size $table $count]
                 kit_check $table $model $w $l
             }
         }

@@ -23,17 +23,17 @@ says = "stage2.fingers = 2.0"
 [[case]]
 name = "switch_p_below_kit_width"
 change = {switch_p = {w = 0.415}}
-says = "switch_p.w = 0.415: the kit's sky130_fd_pr__pfet_01v8 generator draws 0.42"
+says = "switch_p.w = 0.415: below 0.42 um, the least that Magic's sky130_fd_pr__pfet_01v8 generator draws"
 
 [[case]]
 name = "switch_below_kit_length"
 change = {switch = {l = 0.145}}
-says = "switch.l = 0.145: the kit's sky130_fd_pr__nfet_01v8 generator draws 0.15"
+says = "switch.l = 0.145: below 0.15 um, the least that Magic's sky130_fd_pr__nfet_01v8 generator draws"
 
 [[case]]
 name = "mirror_off_grid"
 change = {mirror = {w = 1.5025}}
-says = "mirror.w = 1.5025: off the 5 nm grid"
+says = "mirror.w = 1.5025: off the kit's 5 nm grid"
 
 [[case]]
 name = "load2_width_text"
@@ -58,7 +58,7 @@ says = "cc.units = 0"
 [[case]]
 name = "cf_below_kit_width"
 change = {cf = {w = 1.995}}
-says = "cf.w = 1.995: the kit's sky130_fd_pr__cap_mim_m3_1 generator draws 2.0"
+says = "cf.w = 1.995: below 2 um, the least that Magic's sky130_fd_pr__cap_mim_m3_1 generator draws"
 
 [[case]]
 name = "trim_no_bits"
@@ -83,12 +83,12 @@ says = "cc.model = sky130_fd_pr__cap_mim_m3_2"
 [[case]]
 name = "pair_unknown_key"
 change = {pair = {nf = 2}}
-says = "pair.nf is no key that the layout draws"
+says = "pair.nf is no key of a pfet"
 
 [[case]]
 name = "unknown_role"
 change = {cascode = {model = "sky130_fd_pr__nfet_01v8", w = 1.0, l = 1.0, fingers = 1}}
-says = "[cascode] is no role that the layout draws"
+says = "[cascode] is no role of the design"
 
 [[case]]
 name = "mirror_without_length"
@@ -104,3 +104,20 @@ says = "[switch_p] is missing"
 name = "cc_above_kit_width"
 change = {cc = {w = 30.005}}
 says = "cc.w = 30.005: the kit's sky130_fd_pr__cap_mim_m3_1 generator draws 30.0"
+
+# refused by saunter's check of a sizes file before the generator runs
+
+[[case]]
+name = "cc_negative_units"
+change = {cc = {units = -9}}
+says = "cc.units = -9: not a whole number of at least 1"
+
+[[case]]
+name = "negative_bias"
+change = {operating = {ibias_ua = -0.25}}
+says = "operating.ibias_ua = -0.25: not above 0"
+
+[[case]]
+name = "other_kit_model"
+change = {mirror = {model = "sg13_lv_nmos"}}
+says = "mirror.model = sg13_lv_nmos: sg13_lv_nmos is no transistor, resistor or MIM capacitor that sky130A draws"

@@ -6,7 +6,7 @@
 [[case]]
 name = "unknown_role"
 change = {cascode = {model = "sg13_lv_nmos", w = 1.0, l = 1.0, fingers = 1}}
-says = "[cascode] is no role that the layout draws"
+says = "[cascode] is no role of the design"
 
 [[case]]
 name = "no_switch_p"
@@ -16,7 +16,7 @@ says = "[switch_p] is missing"
 [[case]]
 name = "pair_unknown_key"
 change = {pair = {nf = 2}}
-says = "pair.nf is no key that the layout draws"
+says = "pair.nf is no key of a pfet"
 
 [[case]]
 name = "mirror_without_length"
@@ -38,34 +38,34 @@ says = "load2.w = wide: not a length in um above 0"
 [[case]]
 name = "mirror_off_grid"
 change = {mirror = {w = 1.5025}}
-says = "mirror.w = 1.5025: off the 5 nm grid"
+says = "mirror.w = 1.5025: off the kit's 5 nm grid"
 
 [[case]]
 name = "cc_length_off_grid"
 change = {cc = {l = 10.0025}}
-says = "cc.l = 10.0025: off the 5 nm grid"
+says = "cc.l = 10.0025: off the kit's 5 nm grid"
 
 # models
 
 [[case]]
 name = "mirror_wrong_polarity"
 change = {mirror = {model = "sg13_lv_pmos"}}
-says = "mirror.model = sg13_lv_pmos: not one of the kit's nfets with a PCell"
+says = "mirror.model = sg13_lv_pmos: a pfet of ihp-sg13g2, where [mirror] takes an nfet"
 
 [[case]]
 name = "pair_wrong_polarity"
 change = {pair = {model = "sg13_hv_nmos"}}
-says = "pair.model = sg13_hv_nmos: not one of the kit's pfets with a PCell"
+says = "pair.model = sg13_hv_nmos: an nfet of ihp-sg13g2, where [pair] takes a pfet"
 
 [[case]]
 name = "rz_not_a_resistor"
 change = {rz = {model = "sg13_lv_nmos"}}
-says = "rz.model = sg13_lv_nmos: not a resistor of the kit"
+says = "rz.model = sg13_lv_nmos: an nfet of ihp-sg13g2, where [rz] takes a resistor"
 
 [[case]]
 name = "cc_other_mim"
 change = {cc = {model = "cap_rfcmim"}}
-says = "cc.model = cap_rfcmim: the MIM arrays are drawn for cap_cmim alone"
+says = "cc.model = cap_rfcmim: cap_rfcmim is no transistor, resistor or MIM capacitor with a PCell of ihp-sg13g2"
 
 # counts
 
@@ -121,74 +121,74 @@ says = "cf.l = 30.005: a MIM unit is drawn up to 30.0 um on a side"
 [[case]]
 name = "switch_below_kit_width"
 change = {switch = {w = 0.145}}
-says = "switch.w = 0.145: the kit's nmos PCell takes at least 0.15 um"
+says = "switch.w = 0.145: below 0.15 um, the least that the kit's nmos PCell draws"
 
 [[case]]
 name = "trim_p_below_kit_width"
 change = {trim_p = {w = 0.145}}
-says = "trim_p.w = 0.145: the kit's pmos PCell takes at least 0.15 um"
+says = "trim_p.w = 0.145: below 0.15 um, the least that the kit's pmos PCell draws"
 
 [[case]]
 name = "switch_in_below_kit_width"
 change = {switch_in = {w = 0.295}}
-says = "switch_in.w = 0.295: the kit's nmosHV PCell takes at least 0.3 um"
+says = "switch_in.w = 0.295: below 0.3 um, the least that the kit's nmosHV PCell draws"
 
 [[case]]
 name = "pair_below_kit_width"
 change = {pair = {w = 0.295}}
-says = "pair.w = 0.295: the kit's pmosHV PCell takes at least 0.3 um"
+says = "pair.w = 0.295: below 0.3 um, the least that the kit's pmosHV PCell draws"
 
 [[case]]
 name = "rz_below_kit_width"
 change = {rz = {w = 0.495}}
-says = "rz.w = 0.495: the kit's rhigh PCell takes at least 0.5 um"
+says = "rz.w = 0.495: below 0.5 um, the least that the kit's rhigh PCell draws"
 
 [[case]]
 name = "rz_rsil_below_kit_width"
 change = {rz = {model = "rsil", w = 0.495, l = 5.0}}
-says = "rz.w = 0.495: the kit's rsil PCell takes at least 0.5 um"
+says = "rz.w = 0.495: below 0.5 um, the least that the kit's rsil PCell draws"
 
 [[case]]
 name = "cf_below_kit_width"
 change = {cf = {w = 1.135}}
-says = "cf.w = 1.135: the kit's cmim PCell takes at least 1.14 um"
+says = "cf.w = 1.135: below 1.14 um, the least that the kit's cmim PCell draws"
 
 # smallest lengths of the PCells, a resistor's for each of its pieces
 
 [[case]]
 name = "switch_below_kit_length"
 change = {switch = {l = 0.125}}
-says = "switch.l = 0.125: the kit's nmos PCell takes at least 0.13 um"
+says = "switch.l = 0.125: below 0.13 um, the least that the kit's nmos PCell draws"
 
 [[case]]
 name = "switch_p_below_kit_length"
 change = {switch_p = {l = 0.125}}
-says = "switch_p.l = 0.125: the kit's pmos PCell takes at least 0.13 um"
+says = "switch_p.l = 0.125: below 0.13 um, the least that the kit's pmos PCell draws"
 
 [[case]]
 name = "switch_in_below_kit_length"
 change = {switch_in = {l = 0.445}}
-says = "switch_in.l = 0.445: the kit's nmosHV PCell takes at least 0.45 um"
+says = "switch_in.l = 0.445: below 0.45 um, the least that the kit's nmosHV PCell draws"
 
 [[case]]
 name = "pair_below_kit_length"
 change = {pair = {l = 0.395}}
-says = "pair.l = 0.395: the kit's pmosHV PCell takes at least 0.4 um"
+says = "pair.l = 0.395: below 0.4 um, the least that the kit's pmosHV PCell draws"
 
 [[case]]
 name = "rz_below_kit_length"
 change = {rz = {l = 0.955}}
-says = "rz.l = 0.955: the kit's rhigh PCell takes at least 0.96 um"
+says = "rz.l = 0.955: below 0.96 um, the least that the kit's rhigh PCell draws"
 
 [[case]]
 name = "rz_rppd_below_kit_length"
 change = {rz = {model = "rppd", l = 0.495}}
-says = "rz.l = 0.495: the kit's rppd PCell takes at least 0.5 um"
+says = "rz.l = 0.495: below 0.5 um, the least that the kit's rppd PCell draws"
 
 [[case]]
 name = "trim_below_kit_length"
 change = {trim = {l = 1.135}}
-says = "trim.l = 1.135: the kit's cmim PCell takes at least 1.14 um"
+says = "trim.l = 1.135: below 1.14 um, the least that the kit's cmim PCell draws"
 
 # contacts of a narrow finger
 
@@ -206,3 +206,20 @@ says = "rz.l = 50.0"
 name = "rb_pieces_off_grid"
 change = {rb = {l = 613.0}}
 says = "rb.l = 613.0: drawn in 17 equal pieces, each must lie on the 5 nm grid"
+
+# sizes the renderer refuses as well
+
+[[case]]
+name = "cc_negative_units"
+change = {cc = {units = -9}}
+says = "cc.units = -9: not a whole number of at least 1"
+
+[[case]]
+name = "negative_bias"
+change = {operating = {ibias_ua = -0.25}}
+says = "operating.ibias_ua = -0.25: not above 0"
+
+[[case]]
+name = "other_kit_model"
+change = {mirror = {model = "sky130_fd_pr__nfet_01v8"}}
+says = "mirror.model = sky130_fd_pr__nfet_01v8: sky130_fd_pr__nfet_01v8 is no transistor, resistor or MIM capacitor with a PCell of ihp-sg13g2"

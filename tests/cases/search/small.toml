@@ -18,7 +18,7 @@ tie = 0.01
 "sky130_fd_pr__nfet_g5v0d10v5" = 8.0
 
 [layout]
-roles = "layout/sky130/roles.json"
+roles = "designs/headstage/roles.json"
 grid = 0.005
 multiple = { "pair.fingers" = 4 }
 allowed = { "rz.w" = [0.35, 0.69, 1.41, 2.85, 5.73] }

@@ -283,21 +283,25 @@ generators, one block of single-finger devices a role, stacked from the trim swi
 to Cc at the bottom, with the wiring on trunks west and east of the blocks. The pair sits in its
 own n-well inside a tap ring, S1 in an isolated p-well, and the reset and trim clocks run on the
 east side so they never cross IN. Each role is drawn with the model, W, L and finger count (or
-unit count, or trim bits) that the file gives. layout/sky130/roles.json lists the roles and the
+unit count, or trim bits) that the file gives. designs/headstage/roles.json lists the roles and the
 keys each one takes, and [operating] is left to the benches.
 
-The generator checks the sizes before it draws anything, and stops with a message that names the
-key (for example `sizes: pair.fingers = 18: the pair is drawn as two mirrored ABBA rows, so it
-takes a multiple of four`). It refuses:
+Before the generator runs, `make` passes the file through saunter's check of a sizes file
+(`saunter check-sizes`, doc/saunter.md, Checks of the inputs), which refuses a missing or unknown
+table or key, a count that is not a whole number of at least 1, a W or L off the 5 nm grid or
+under the least that the kit's Magic generator draws, a resistor width the kit has no generator
+for, and a model of the wrong class or of the other kit. The check writes the sizes.json that the
+generator reads. The generator then refuses what it alone knows, and stops with a message that
+names the key (for example `sizes: pair.fingers = 18: the pair is drawn as two mirrored ABBA
+rows, so it takes a multiple of four`):
 
 | Size | Refused when |
 |---|---|
-| a table or key | it is not in roles.json, or a role other than switch_in is missing |
-| fingers, units, bits | not a whole number of at least 1 (2.0 too) |
 | pair fingers | not a multiple of four |
-| any W or L | off the 5 nm grid, or changed by the kit's own check of that device (a fet narrower than 0.42 um or shorter than its model allows, a MIM side under 2 um or over 30 um) |
-| rz or rb W | not one of the widths the kit draws its resistor at (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
-| model | a fet of the wrong polarity for its role, no resistor for rz or rb, or a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
+| any W or L | changed by the kit's own check of that device (a MIM side over 30 um, or a resistor piece the kit draws otherwise) |
+| capacitor model | a MIM other than cap_mim_m3_1 (the arrays are strapped on met4) |
+
+Both sets of refusals are cases in tests/cases/layout_roles/refused.toml, each just past its limit.
 
 A [switch_in] table, where a sizes file gives one, sizes S1 apart from S2 and S3, as the
 template does. A long Rz or rb is drawn in an odd number of equal pieces of at most 40 um, each

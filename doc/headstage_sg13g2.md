@@ -282,20 +282,22 @@ meets them as follows:
 
 ### Sizes the generator refuses
 
-The generator checks every key of sizes.toml against layout/sg13g2/roles.json before it draws,
-and stops with a message that names the key (for example `sizes: pair.fingers = 18: the pair is
-drawn as two mirrored ABBA rows, so it takes a multiple of four`). It refuses:
+The generator first runs saunter's check of a sizes file (doc/saunter.md, Checks of the inputs)
+against designs/headstage/roles.json. It refuses a missing or unknown table or key, a count that
+is not a whole number of at least 1, a W or L that is not a length above 0, off the 5 nm grid or
+under the least of its PCell (read from the kit's sg13g2_tech.json: 0.15/0.13 um for sg13_lv,
+0.30/0.45 for sg13_hv_nmos, 0.30/0.40 for sg13_hv_pmos, 0.5/0.96 for rhigh, 1.14 um for a cmim
+side), and a model of the wrong class or without a PCell of the kit. The generator then refuses
+what it alone knows, with a message that names the key (for example `sizes: pair.fingers = 18:
+the pair is drawn as two mirrored ABBA rows, so it takes a multiple of four`):
 
 | Size | Refused when |
 |---|---|
-| a table or key | it is not in roles.json, or a role other than switch_in is missing |
-| fingers, units, bits | not a whole number of at least 1 |
 | pair fingers | not a multiple of four |
-| any W or L | not a finite length above 0, off the 5 nm grid, under the PCell's least (0.15/0.13 um for sg13_lv, 0.30/0.45 for sg13_hv_nmos, 0.30/0.40 for sg13_hv_pmos, 0.5/0.96 for an rhigh piece, 1.14 um for a cmim side), or drawn otherwise by the PCell |
 | a finger under 0.3 um | not a multiple of 10 nm |
 | a cmim side | over 30 um |
-| rz L | not divisible into its pieces of at most 40 um on the grid |
-| model | a fet of the wrong polarity for its role, no resistor of the kit for rz, or a MIM other than cap_cmim |
+| rz or rb L | not divisible into its pieces of at most 40 um on the grid, or a piece under the PCell's least |
+| any W or L | drawn otherwise by the PCell |
 
 tests/test_layout_roles.py builds the SG13G2 layout once for each role with every number of that
 role changed (tests/cases/layout_roles/changes_sg13g2.toml) and runs `signoff run --only lvs` on

@@ -16,14 +16,18 @@ search and the measurement of the committed sizes both use it.
 | `saunter measure designs/headstage --kit sky130A` | the committed sizes at every locked corner, and 30 mismatch samples at tt, with saunter's own runs |
 | `saunter model-params designs/headstage --kit sky130A` | writes the Verilog-A model's parameters per corner (views/headstage/KIT/model.toml) from the figures of a sign-off run (`make model-params` for both kits) |
 | `saunter model-bench --kit sky130A` | the model bench, which signoff runs as a command at each corner (doc/headstage.md, Views) |
+| `saunter check-sizes designs/headstage --kit sky130A` | the check of a sizes file alone (`--file` for another file), and with `--json` the checked sizes for the Magic generator |
 
-`--kit ihp-sg13g2` names the other kit in each of them. `make measure` runs the last one for
-both kits, and `make check` runs it after the tests. It writes these files under
-build/saunter/headstage/KIT/:
+`--kit ihp-sg13g2` names the other kit in each of them. `make measure` runs `saunter measure` for
+both kits, and `make check` runs it after the tests and the gm/ID check. It writes these files
+into one folder under build/saunter/headstage/, which it empties first. The folder is named
+after the kit (sky130A) for the committed sizes and after the kit and the sizes file for another
+one (sky130A-seed for `--sizes seed.toml`). `--wiring`, `--netlist` and `--crossing` add -wiring,
+-netlist and -crossing to the name in that order (sky130A-netlist-crossing).
 
 | File | Contents |
 |---|---|
-| headstage.spice | the sized netlist that was measured |
+| headstage.spice | the netlist rendered from the sizes file, which is the one measured unless `--netlist` names another |
 | measure.md, measure.csv | every row at every place (corner, corner and condition, or sample), the worst value, where it was found and the verdict; the Monte Carlo rows with their statistic, sample count and seeds |
 | ledger.md, ledger.csv | one line for every ngspice run: deck, corner, candidates, seed, exit status, figures read, seconds and any problem |
 | runs/ | each run's deck, .spiceinit and log, one folder per run |
@@ -35,17 +39,60 @@ build/saunter/headstage/KIT/:
 | `--no-samples` | samples on | leave out the mismatch samples |
 | `--workers N` | 2 | ngspice processes at once, each with one thread |
 | `--max-runs N` | 200 | refuse a batch that needs more ngspice runs than this |
-| `--netlist PATH` | the template | measure this fixed netlist, such as signoff's extracted cell, in place of the rendered template; the committed sizes still give the operating point, and `--wiring` is refused with it |
-| `--crossing` | the locked corners | measure at the crossing study's four corners (saunter/crossing.py) instead, without mismatch samples |
+| `--sizes FILE` | sizes.toml | measure this sizes file of the design's kit folder instead, such as seed.toml |
+| `--wiring` | off | add the budget's wiring on IN to the cell as capacitors, as the search does (see Search) |
+| `--netlist PATH` | the template | measure this fixed netlist, such as signoff's extracted cell, in place of the rendered template; the sizes file still gives the operating values, and `--wiring` is refused with it |
+| `--crossing` | the locked corners | measure at the crossing study's four corners (saunter/crossing.py) instead, without mismatch samples; `--corner` then names a crossing |
+| `--out FOLDER` | build/saunter | where the design's folder goes |
 
-An unknown kit (such as nokit) is refused before anything is written, and so is a configuration
-written for another kit than the one asked for, because the models come from the kit asked for. The ledger is written
-even when runs fail. The command exits with 1 when a run failed or a row has no value, and with 2
-when the configuration, the kit or the budget refuses the batch. Rows that are measured and
-missed are printed and leave the exit status at 0, because they belong to the design.
+Every input is checked before the output folder is touched (Checks of the inputs), so a refusal
+leaves the last result as it was. The ledger is written even when runs fail. The command exits
+with 1 when a run failed or a row has no value, and with 2 when an input is refused. Rows that
+are measured and missed are printed and leave the exit status at 0, because they belong to the
+design. The mismatch samples run at tt, so `--corner` without tt drops the sample rows
+(offset_sigma) with a note that says so.
 
-The whole measurement of the committed headstage takes 63 runs (11 benches at 3 corners and 30
-samples) and 63 s on two workers (`saunter measure` on this machine, at commit bb29a16).
+The whole measurement of the committed headstage takes 66 runs: the 12 deck benches at 3 corners
+and 30 mismatch samples of the offset bench at tt. The model bench is signoff's own and adds
+none. At commit bb29a16, before the quiescent bench, it took 63 runs and 63 s on two workers
+(`saunter measure` on this machine).
+
+### Checks of the inputs
+
+render, measure, search, hand.py's writer and both layout generators hold a sizes file to one
+check (saunter/sizes.py). The design's roles.json, beside its template, lists every table the
+template reads with its kind (pfet, nfet, resistor, capacitor, trim) and the kind's keys, the
+device class each kind takes, the one optional table (switch_in), and the keys of [operating].
+The kit is the one whose folder holds the file.
+
+| Value | Refused when |
+|---|---|
+| a table or key | missing, or not in roles.json |
+| fingers, units, bits | not a whole number of at least 1 (2.0 and true too) |
+| w, l | not a length in um above 0, off the kit's 5 nm grid, or under the least the kit draws for the model |
+| model | not a transistor, resistor or MIM capacitor of the kit, or of the wrong class for its role (a pfet as the mirror) |
+| a resistor's w on SKY130 | not a width the kit has a generator for (0.35, 0.69, 1.41, 2.85 and 5.73 um for res_xhigh_po) |
+| operating.ibias_ua, trim_step | not above 0 |
+| operating.vcm, swing_low, swing_high | not between the rails, or swing_low not below swing_high |
+| operating.trim_code | not a whole number from 0 to 2^bits - 1 |
+
+The least sizes come from the kit's own files: on SKY130 the wmin and lmin of each device
+generator in Magic's sky130A.tcl, on SG13G2 the PCells' minW, minL and minLW in
+sg13g2_tech.json. The message names the file, the key, the value and the reason, such as
+`designs/headstage/sky130A/sizes.toml: sizes: cc.units = -9: not a whole number of at least 1`.
+The bounds of the model bins are not checked yet, so a size inside the generators' least
+sizes that no model bin covers (the SKY130 mirror at L = 40 um) still passes this check and
+stops in ngspice.
+
+measure and search check every input before they touch their output folder: the design folder
+and its template, the sizes file (a bare name in the kit folder, since the template takes the
+kit's device lines from that folder), the configuration and its corners, the benches, the
+variables file with its margins, and the run count against `--max-runs`. An unknown bench is
+refused with the benches saunter runs, and a command bench of the configuration (model) is named
+as one that only signoff runs. Each refusal is one line on stderr with exit 2 and no traceback.
+tests/cases/refusals/cases.toml holds a case for each mistake, on both kits where the kit
+matters, and tests/test_refusals.py asserts the line, the exit status and that an earlier
+measure table, search report and netlist are left as they were.
 
 ## The specification
 
@@ -356,14 +403,20 @@ rows of the benches that the loop runs, at every locked corner.
 | [widths] | the finger width of each device class, which must agree with the gm/ID plan and with the seed |
 | [layout] | the generator's roles file, the grid, the finger multiples and the values the layout allows (Rz widths the kit draws) |
 | [variables] | each variable, with its values as a list or as least, most and step |
+| [margins] | optional: for a binding row, how far beyond its limit the schematic must read, in the row's unit (reset_phase_margin = 10.0 deg on SKY130) |
 
 Every other size is the seed's (seed.toml). A candidate is an index into each variable's values,
 so finger counts stay whole and every width and length stays on the list. The file is refused
-before anything runs where a variable is not a role and key that layout/sky130/roles.json lists,
+before anything runs where a variable is not a role and key that designs/headstage/roles.json lists,
 is not a design variable of the seed, is a fixed finger width, or has a value that breaks the
 layout's rules (a count under 1 or not whole, a length off the 5 nm grid, pair fingers that are
-not a multiple of four, an Rz width the kit does not draw). It is refused too where the seed's
-value is not one of the variable's values. tests/cases/search/refused.toml holds those cases.
+not a multiple of four, an Rz width the kit does not draw). Each value is also put into the seed
+and passed through the check of a sizes file (Checks of the inputs), so a length under the
+kit's least is refused there. It is refused too where the seed's
+value is not one of the variable's values, or where a margin is not a number of 0 or more.
+tests/cases/search/refused.toml holds those cases. A margin that names no binding row of the
+configuration is refused as well, once the search has read the configuration and before the
+output folder is touched.
 
 The bias, the tail and the second-stage load keep one length (4 um) because they mirror the
 reference. The switches, C_F and its trim are not variables, since the leakage and the ramp rows
@@ -381,6 +434,13 @@ a fraction of the limit (0.05 for 63 nV/rtHz against 60). A candidate with a run
 missing figure gets every constraint at 1000. The stretch rows of those benches
 (unity_gain_bandwidth, leakage_hot, systematic_offset, input_noise_1k and inband_current_noise)
 add up to a stretch score in the same units.
+
+Extraction takes from some rows what the schematic cannot show, so [margins] draws a binding
+row's limits in by its margin for every verdict of the search, both the loop's constraints and
+the contenders' checks. On SKY130 the reset-mode phase margin must read at least 55 deg on the
+schematic against the row's 45 deg, because extraction took 5.7 deg from the hand sizes and
+6.9 deg from point 261 of the run at a47cabf, both at tt (as the variables file notes). The
+winner's measure table judges every row at its own limit, and report.md names each margin.
 
 A candidate that has run once is not run again. The budget counts the candidates that ngspice
 runs, and a generation whose new candidates would pass it is not run. Candidates are drawn by the
@@ -405,9 +465,10 @@ the trim_code row.
 Once the loop ends, the feasible points whose noise is at least 5 % under the limit (57
 nV/rtHz) are ordered by current, cheapest first. Points within 1 % of the same current are
 ordered by their stretch score. Four at a time, for at most three rounds, they run the rest of the
-configuration's benches (ktc, ramp, settle, slew and cds) at the three corners. The winner is the
-first that meets every binding row of the configuration at every corner. It then runs the 30
-mismatch samples of the offset bench at tt, and its measure table holds every row.
+configuration's benches (ktc, ramp, settle, slew, cds and quiescent) at the three corners. The
+winner is the first that meets every binding row of the configuration, with its margin, at every
+corner. It then runs the 30 mismatch samples of the offset bench at tt, and its measure table
+holds every row.
 
 ### The SKY130 run
 
@@ -688,29 +749,32 @@ The seed is the first sizing of a design on a kit, worked out by hand equations 
 the gm/ID tables. designs/headstage/hand.py holds the equations for the headstage, and
 designs/headstage/KIT/budget.toml the budget: the operating point, the branch currents at the
 slow hot corner (where noise is worst), the pair's share of the noise limit, the mirror's gm as a
-share of the pair's, the gain-bandwidth target, the load with the reset closed, the lengths and
-models by role, and the wiring of C_F that the extracted layout adds. Every device figure comes
-from the tables, so no constant of a device stays in the equations.
+share of the pair's, the gain-bandwidth target, the load with the reset closed, the class-AB
+stage's coupling and time constant, the lengths and models by role, and the wiring of C_F that
+the extracted layout adds. Every device figure comes from the tables, so no constant of a device
+stays in the equations.
 
 | Step | Equation |
 |---|---|
 | input pair | the fewest fingers (a multiple of four) for which both devices together stay inside the pair's noise share at 10 kHz, with the table's thermal and flicker noise at the side current |
 | mirror | gm3 = share * gm1 gives gm/ID = gm3 / (tail/2), and the table's ID/W at that gm/ID gives the fingers |
 | second stage | gm6 from the table at the budget's fingers and current |
+| class-AB load | mp7 is as many bias units as the second-stage current needs, and gm7 and its gate capacitance C7 come from the table. Cb is the fewest MIM units that reach the budget's coupling k_AB = Cb / (Cb + C7), and Rb = tau / (Cb + C7) |
 | Miller capacitor | Cc = gm1 / (2 pi GBW), rounded up to whole MIM units at the budget corner |
-| nulling resistor | Rz = k (1 + C_reset / Cc) / gm6 with the budget's zero factor k (0.75 on SKY130, a zero a third above the reset-mode second pole, and 1.23 on SG13G2), drawn from the table's sheet resistance at the nominal corner |
+| nulling resistor | Rz = k (1 + C_reset / Cc) / (gm6 + k_AB gm7) with the budget's zero factor k (1.15 on SKY130 and 1.95 on SG13G2), drawn from the table's sheet resistance at the nominal corner |
 | C_F | the smallest trim unit that keeps 1.5 codes spare at both ends over the corners, with a fixed part that centres the range, from the table's MIM area and perimeter figures |
 
-`python3 designs/headstage/hand.py --kit sky130A` prints the sizes, `--write` replaces
-designs/headstage/KIT/seed.toml, `--sizes` replaces sizes.toml as well, and `--explain` prints
-the figures behind them:
+`build/venv/bin/python designs/headstage/hand.py --kit sky130A` prints the sizes (it imports
+saunter, so it needs the venv), `--write` replaces designs/headstage/KIT/seed.toml, `--sizes`
+replaces sizes.toml as well, and `--explain` prints the figures behind them:
 
-    $ python3 designs/headstage/hand.py --kit sky130A --explain
+    $ build/venv/bin/python designs/headstage/hand.py --kit sky130A --explain
     at ss_hot: pair gm 24.63 uS at gm/ID 17.9, 16 fingers, 34.5 nV/rtHz at 10 kHz for the two
     mirror gm 5.38 uS at gm/ID 3.92 (overdrive 2 ID/gm 0.51 V), 39.6 nV/rtHz at the input
     pair and mirror 52.5 nV/rtHz at 10 kHz against 60.0 nV/rtHz
     second stage gm 11.77 uS at gm/ID 15.7
-    Cc 2.107 pF, Rz 170 kohm wanted, 195 kohm drawn at ss_hot
+    class-AB load gm 8.50 uS, gate 107 fF, Cb 0.468 pF (coupling 0.81), Rb 2.09 Mohm wanted, 2.44 Mohm drawn at ss_hot
+    Cc 2.107 pF, Rz 164 kohm wanted, 186 kohm drawn at ss_hot
     C_F trim step 2.32 % at code 7
     trim code at tt: 6.75 exact
     trim code at ss_hot: 1.56 exact
@@ -743,12 +807,13 @@ the wiring of the extracted layout, 5 fF from IN to FB and 0.4 fF from IN to eac
 plate (doc/headstage_sg13g2.md, C_F trim). The seed gives the hand sizing's devices, Cc and Rz, and
 its own C_F, and designs/headstage/ihp-sg13g2/sizes.toml is the seed as written:
 
-    $ python3 designs/headstage/hand.py --kit ihp-sg13g2 --explain
+    $ build/venv/bin/python designs/headstage/hand.py --kit ihp-sg13g2 --explain
     at ss_hot: pair gm 21.88 uS at gm/ID 19.4, 24 fingers, 41.9 nV/rtHz at 10 kHz for the two
     mirror gm 5.05 uS at gm/ID 4.49 (overdrive 2 ID/gm 0.45 V), 23.4 nV/rtHz at the input
     pair and mirror 48.0 nV/rtHz at 10 kHz against 60.0 nV/rtHz
-    second stage gm 14.63 uS at gm/ID 19.5
-    Cc 2.666 pF, Rz 194 kohm wanted, 212 kohm drawn at ss_hot
+    second stage gm 24.34 uS at gm/ID 19.5
+    class-AB load gm 9.85 uS, gate 308 fF, Cb 1.666 pF (coupling 0.84), Rb 1.98 Mohm wanted, 2.16 Mohm drawn at ss_hot
+    Cc 3.333 pF, Rz 122 kohm wanted, 135 kohm drawn at ss_hot
     C_F trim step 1.70 % at code 7
     trim code at tt: 7.00 exact
     trim code at ss_hot: 1.74 exact
@@ -773,11 +838,10 @@ figures:
 | cc.units | 10 | 9 | the seed counts MIM units at ss_hot, where the kit's capacitance is high |
 | operating.trim_step | 0.0232 | 0.02317 | rounding of the MIM figures |
 
-`saunter measure
-designs/headstage --kit sky130A --sizes seed.toml` (commit 4636edb, schematic, 63 runs) meets every
-binding row at every corner. The one project row it misses is trim_code, which reads 15 at
-ff_cold against 1 to 14, as the first hand sizes did on the schematic, because the schematic has
-none of the layout's wiring on IN. With the wiring that the search adds, it reads 13 (Search).
+`saunter measure designs/headstage --kit sky130A --sizes seed.toml` (commit 4636edb, schematic,
+63 runs before the quiescent bench) meets every binding row at every corner. The one project row
+it misses is trim_code, which reads 15 at ff_cold against 1 to 14, as the first hand sizes did on
+the schematic, because the schematic has none of the layout's wiring on IN. With the wiring that the search adds, it reads 13 (Search).
 
 | Row | Limit | Seed, worst | Where |
 |---|---|---|---|
