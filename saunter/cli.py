@@ -18,13 +18,12 @@ class InputError(ValueError):
     pass
 
 
-def design_folder(path):
+def design_folder(path, template=True):
     design = pathlib.Path(path)
     if not design.is_dir():
         raise InputError(f"design folder {design} not found")
-    template = design / f"{design.name}.sp.j2"
-    if not template.is_file():
-        raise InputError(f"design folder {design} has no template {template.name}")
+    if template and not (design / f"{design.name}.sp.j2").is_file():
+        raise InputError(f"design folder {design} has no template {design.name}.sp.j2")
     return design
 
 
@@ -280,7 +279,8 @@ def _model_bench(args):
 
 def _gmid(args):
     kit = kits.kit(args.kit)
-    design = pathlib.Path(args.design)
+    design = design_folder(args.design, template=False)
+    gmid.read_plan(design, kit.name)
     folder = pathlib.Path(args.out) / "gmid" / design.name / kit.name
     if folder.exists():
         shutil.rmtree(folder)

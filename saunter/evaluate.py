@@ -261,8 +261,8 @@ def unknown_benches(spec, benches):
     unknown = [name for name in benches if name not in spec.benches]
     if not unknown:
         return None
-    commands = [name for name in unknown if name in spec.commands]
     text = f"no bench {', '.join(unknown)} that saunter runs; it runs {', '.join(spec.benches)}"
+    commands = list(spec.commands)
     if commands:
         text += f", and {', '.join(commands)} {'is a command bench' if len(commands) == 1 else 'are command benches'} that only signoff runs"
     return text

@@ -97,12 +97,12 @@ says = "--sizes ../sizes.toml: give the name of a sizes file in "
 [[case]]
 name = "misspelled_bench"
 args = ["measure", "{design}", "--kit", "{kit}", "--bench", "ofset", "--out", "{out}"]
-says = "no bench ofset that saunter runs; it runs op, ac, loop, noise, leak, ktc, ramp, settle, slew, offset, cds, quiescent"
+says = "no bench ofset that saunter runs; it runs op, ac, loop, noise, leak, ktc, ramp, settle, slew, offset, cds, quiescent, and model is a command bench that only signoff runs"
 
 [[case]]
 name = "command_bench"
 args = ["measure", "{design}", "--kit", "{kit}", "--bench", "model", "--out", "{out}"]
-says = "and model is a command bench that only signoff runs"
+says = "no bench model that saunter runs; it runs op, ac, loop, noise, leak, ktc, ramp, settle, slew, offset, cds, quiescent, and model is a command bench that only signoff runs"
 
 [[case]]
 name = "run_count_over_the_limit"
