@@ -192,13 +192,14 @@ def _measure(args):
 def _search(args):
     kit = kits.kit(args.kit)
     design = design_folder(args.design)
-    seed_path = sizes_file(design, kit, "seed.toml")
+    seed_path = design / kit.name / "seed.toml"
     variables = pathlib.Path(args.variables) if args.variables else design / kit.name / "variables.toml"
+    roles = render.design_roles(design / f"{design.name}.sp.j2")
+    seed = render.checked_sizes(design / f"{design.name}.sp.j2", seed_path, roles=roles)
     table = configuration(design, kit, (seed_path, variables), args.corner)
-    space = search.load_space(variables, render.load_sizes(seed_path),
+    space = search.load_space(variables, seed,
                               overrides={"budget": args.budget, "population": args.population, "seed": args.seed},
-                              check=lambda candidate: render.checked_sizes(design / f"{design.name}.sp.j2", seed_path,
-                                                                           candidate))
+                              check=lambda candidate: render.checked_candidate(seed, seed_path, candidate, roles))
     search.check_widths(space, design / kit.name / "gmid.toml")
     search.check_inputs(table, space, design, kit, seed_path)
     sampled = [row.name for row in table.rows if row.samples]

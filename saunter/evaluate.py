@@ -281,10 +281,11 @@ def prepare(spec, kit, design, sizes, candidates, benches=None, corners=None, sa
     if netlist is not None and list(candidates) != [{}]:
         raise InputError("a fixed netlist takes only the committed sizes, one empty candidate")
     design = pathlib.Path(design)
-    committed = render.checked_sizes(design / f"{design.name}.sp.j2", sizes)
+    roles = render.design_roles(design / f"{design.name}.sp.j2")
+    committed = render.checked_sizes(design / f"{design.name}.sp.j2", sizes, roles=roles)
     for candidate in candidates:
         render.parameters(committed, candidate)
-        render.checked_sizes(design / f"{design.name}.sp.j2", sizes, candidate)
+        render.checked_candidate(committed, sizes, candidate, roles)
 
     runs = plan(spec, benches, corners, samples, merged, geometry_groups(committed, candidates))
     if max_runs is not None and len(runs) > max_runs:

@@ -85,12 +85,22 @@ def checked_sizes(template_path, sizes_path, candidate=None, roles=None):
     """The sizes file, held to the design's roles (or those given) and to the kit named by its folder, with a
     candidate put in."""
     template_path, sizes_path = pathlib.Path(template_path), pathlib.Path(sizes_path)
-    roles = roles or sizing.load_roles(sizing.roles_path(template_path.parent))
+    roles = roles or design_roles(template_path)
     table = sizing.read(sizes_path)
     sizing.check(table, sizes_path.parent.name, roles, sizes_path)
-    if candidate:
-        table = with_candidate(table, candidate)
-        sizing.check(table, sizes_path.parent.name, roles, f"{sizes_path} with {candidate}")
+    return checked_candidate(table, sizes_path, candidate, roles)
+
+
+def design_roles(template_path):
+    return sizing.load_roles(sizing.roles_path(pathlib.Path(template_path).parent))
+
+
+def checked_candidate(table, sizes_path, candidate, roles):
+    """A checked sizes table with a candidate put in, held to the same check."""
+    if not candidate:
+        return table
+    table = with_candidate(table, candidate)
+    sizing.check(table, pathlib.Path(sizes_path).parent.name, roles, f"{sizes_path} with {candidate}")
     return table
 
 
