@@ -259,7 +259,7 @@ After this trim the ramp rows hold at every locked corner (Results). A calibrati
 | OUT | output | OTA output, declared swing 0.2 to 1.6 V |
 | FB | inout | feedback side of C_F and S2; joined to OUT at the next level |
 | RST, RSTB | input | reset phase and its complement, full-swing levels |
-| IBIAS | input | reference current, 0.25 uA drawn out of the pin (the diode connects it to VDD) |
+| IBIAS | input | reference current, 0.25 uA drawn out of the pin (the diode connects it to VDD). The supply current is about 15 times IBIAS, so the supply_current row needs IBIAS no more than 7 % above 0.25 uA |
 | TRIM[3:0] | input | C_F trim code, static, full-swing levels |
 
 Port rules:
@@ -436,7 +436,9 @@ ss_hot, 0.07 pF of wiring and about 0.3 pF of the pair's gate.
 
 Sign-off run of commit 80e52c9 (`signoff run signoff/headstage_sky130.toml --out
 build/signoff-main/sky`, extracted netlist with RC parasitics), the class-AB cell. DRC, LVS,
-extraction, lock and rebuilt pass, and every binding row and project row is met at every corner.
+extraction, lock and rebuilt pass, and every binding row and project row is met at tt, ss_hot and
+ff_cold. The skewed corners (sf, fs) are not characterised, and at fs and 85 C the cell does not
+work (Open items).
 The area is 63.3 um by 320.9 um (20317 um2; the class-A cell was 62.5 um by 272.2 um).
 The run ends in SIGNOFF OPEN, because two planted faults survive and one cannot be judged by
 signoff (Faults). Where a bench prints a figure for codes 0 and 15, the table gives the worse. The
@@ -691,7 +693,7 @@ and signoff's lef check passes (13 pins, no metal outside a PIN or OBS, size as 
 | Item | Value |
 |---|---|
 | MACRO | headstage, CLASS BLOCK |
-| SIZE | 62.52 by 272.2 um |
+| SIZE | 63.32 by 320.87 um |
 | VDD, VSS | INOUT, USE POWER and GROUND, li1 to met2, VDD with its n-well |
 | IN, FB, OUT | IN and FB INOUT, OUT OUTPUT, USE ANALOG, li1 to met4 |
 | VCM, IBIAS | INPUT, USE ANALOG, li1 to met2 |
@@ -770,3 +772,9 @@ the slew bench's step is narrower than 0.6 V (Class-AB output stage). At the cro
 misses at ff_hot_low, reset_phase_margin at ff_high_rc and ramp_high at 1.62 V on the class-A cell
 (Crossing study). These and every part of the plan not built yet are listed in
 signoff/pending.
+
+The skewed corners (sf, fs) are not characterised. At fs and 85 C the IN-side pair device has no
+drain-source voltage left against the mirror diode, the same headroom that sets the input floor
+(The slew bench and the input range), and the cell does not work. The op bench's deck, run outside
+CI on the schematic of commit 339d4f3 with the kit's fs models at 85 C, leaves IN at 0.25 V and OUT
+at 0.19 V with VCM at 0.9 V. The requirements name no skewed corner.
